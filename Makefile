@@ -1,0 +1,23 @@
+# SILT: plain targets. Build products go to build/ (git-ignored).
+SILT := bin/silt
+
+.PHONY: setup test ref1 ref2 faults sheet spiral clean
+setup:
+	bash setup/setup.sh
+
+test:
+	tclsh tests/all.tcl
+
+ref1:
+	$(SILT) ref 1
+ref2:
+	$(SILT) ref 2
+
+sheet:
+	$(SILT) sheet
+
+spiral:
+	tclsh layout/spiral_flow.tcl
+
+clean:
+	rm -rf build

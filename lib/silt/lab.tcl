@@ -1,0 +1,149 @@
+# lab: what a lab is (labs/labN/lab.tcl), and grading a submission of it.
+namespace eval ::silt::lab {}
+
+# dir: the folder of lab n. Results: path, or an error for an unknown lab.
+proc ::silt::lab::dir {n} {
+    if {![string is integer -strict $n] || $n < 1} { ::silt::util::fail "lab number must be a whole number from 1 to 6, not '$n'" }
+    set d [file join $::silt::root labs lab$n]
+    if {$n > 6} { ::silt::util::fail "there is no lab $n: the course has labs 1 to 6" }
+    if {![file exists [file join $d lab.tcl]]} { ::silt::util::fail "lab $n is not available yet in this release" 3 }
+    return $d
+}
+
+# load: the lab's description dict, with defaults and checks.
+proc ::silt::lab::load {n} {
+    set d [dir $n]
+    set desc [::silt::util::readfile [file join $d lab.tcl]]
+    if {[catch {dict size $desc}]} { ::silt::util::fail "labs/lab$n/lab.tcl is not a Tcl dict" 1 }
+    set desc [dict merge {params {} faults {} files {} graded 1} $desc]
+    foreach k {title cell benches} {
+        if {![dict exists $desc $k]} { ::silt::util::fail "labs/lab$n/lab.tcl has no '$k'" 1 }
+    }
+    dict set desc n $n
+    dict set desc dir $d
+    return $desc
+}
+
+# check_submission: the folder exists and holds the lab's files.
+proc ::silt::lab::check_submission {desc sub} {
+    if {![file isdirectory $sub]} { ::silt::util::fail "no such folder: $sub" }
+    if {![file readable $sub] || ![file executable $sub]} { ::silt::util::fail "cannot read folder: $sub" }
+    foreach f [concat [list [dict get $desc cell].sch] [dict get $desc files]] {
+        if {![file readable [file join $sub $f]]} {
+            ::silt::util::fail "missing [file join $sub $f] (lab [dict get $desc n] needs: [join [lsort -unique [concat [list [dict get $desc cell].sch] [dict get $desc files]]] {, }])"
+        }
+    }
+}
+
+# hostile: refuse a netlist that could act beyond describing a circuit.
+# A student netlist is included into our decks; ngspice would run its control code.
+proc ::silt::lab::check_netlist {net} {
+    set n 0
+    foreach line [split [::silt::util::readfile $net] \n] {
+        incr n
+        set t [string tolower [string trim $line]]
+        if {[regexp {^\.(control|endc|include|inc|lib|exec|shell|option|options|temp|save|print|probe|tran|ac|dc|op|noise|sp|meas|measure)\M} $t kw]} {
+            ::silt::util::fail "netlist line $n: '$kw' is not allowed in a cell netlist (benches own analyses and includes)" 1
+        }
+    }
+}
+
+# grade: run the lab's benches on a submission folder and judge the spec rows.
+# Arguments: n, sub (folder), ?tag? (build sub-folder name), ?corners? (override).
+# Results: dict {rows {row dicts with corner value verdict} runs {id result} lab n dut path}
+proc ::silt::lab::grade {n sub {tag {}}} {
+    set desc [load $n]
+    check_submission $desc $sub
+    set sub [file normalize $sub]
+    if {$tag eq ""} { set tag [file tail $sub] }
+    set base [::silt::util::build_dir grade lab$n $tag]
+    # work on a copy: the student's folder is never written
+    set src [file join $base src]
+    file delete -force $src
+    file mkdir $src
+    ::silt::util::copy_tree $sub $src
+    set cell [dict get $desc cell]
+    set net [::silt::bench::dut_netlist $src $cell [file join $base netlist]]
+    check_netlist $net
+
+    set rows [::silt::spec::for_lab [::silt::spec::load] $n]
+    set jobs {}
+    set lib [::silt::util::kitfile libs.tech/combined/sky130.lib.spice]
+    dict for {bname b} [dict get $desc benches] {
+        set tf [file join [dict get $desc dir] [dict get $b template]]
+        if {![file readable $tf]} { ::silt::util::fail "lab $n bench template missing: $tf" 1 }
+        set tpl [::silt::util::readfile $tf]
+        set corners [dict get $b corners]
+        foreach corner $corners {
+            set rundir [file join $base run $bname-$corner]
+            set vals [dict merge [dict get $desc params] [dict create LIB $lib CORNER $corner DUT $net RUNDIR $rundir]]
+            ::silt::bench::prepare $rundir [::silt::bench::fill $tpl $vals]
+            lappend jobs [dict create id $bname/$corner rundir $rundir]
+        }
+    }
+    set runs [::silt::bench::run $jobs]
+    set out {}
+    foreach r $rows {
+        foreach corner [dict get $r corners] {
+            set id [dict get $r bench]/$corner
+            set value missing
+            set note ""
+            if {![dict exists $runs $id]} {
+                set note "bench [dict get $r bench] not run at $corner"
+            } else {
+                set res [dict get $runs $id]
+                if {[dict get $res timeout]} {
+                    set note "timed out: [dict get $res log]"
+                } elseif {[dict exists $res measures [dict get $r meas]]} {
+                    set value [dict get $res measures [dict get $r meas]]
+                    if {$value eq "nan"} { set note "ngspice gave nan: [dict get $res log]" }
+                } elseif {![dict get $res complete]} {
+                    set e [lindex [dict get $res errors] 0]
+                    set note "bench did not finish[expr {$e ne "" ? ": $e" : ""}] ([dict get $res log])"
+                } else {
+                    set note "measure [dict get $r meas] not computed ([dict get $res log])"
+                }
+            }
+            set row $r
+            dict set row corner $corner
+            dict set row value $value
+            dict set row verdict [::silt::spec::judge $r $value]
+            dict set row note $note
+            lappend out $row
+        }
+    }
+    return [dict create lab $n rows $out runs $runs dut $net title [dict get $desc title] base $base]
+}
+
+# fault: copy the reference, apply the fault's text map, grade, check expected FAILs.
+# Results: dict {grade G expected {rows} caught {rows} escaped {rows}}
+proc ::silt::lab::fault {n name} {
+    set desc [load $n]
+    if {![dict exists $desc faults $name]} {
+        set known [dict keys [dict get $desc faults]]
+        ::silt::util::fail "lab $n has no fault '$name'[expr {[llength $known] ? " (faults: [join $known {, }])" : " (no faults defined)"}]"
+    }
+    set f [dict get $desc faults $name]
+    set copy [::silt::util::build_dir fault lab$n-$name]
+    file delete -force $copy
+    file mkdir $copy
+    ::silt::util::copy_tree [file join [dict get $desc dir] ref] $copy
+    set target [file join $copy [dict get $f file]]
+    set text [::silt::util::readfile $target]
+    foreach {from to} [dict get $f map] {
+        set hits [regexp -all -- [string map {\\ \\\\ . \\. * \\* + \\+ ? \\? ( \\( ) \\) [ \\[ ] \\] \{ \\\{ \} \\\} ^ \\^ $ \\$ | \\|} $from] $text]
+        if {$hits != 1} { ::silt::util::fail "fault $name: '$from' occurs $hits times in [dict get $f file], expected once" 1 }
+    }
+    ::silt::util::writefile $target [string map [dict get $f map] $text]
+    set g [grade $n $copy fault-$name]
+    set failed {}
+    foreach r [dict get $g rows] {
+        if {[dict get $r verdict] eq "FAIL"} { lappend failed [dict get $r id] }
+    }
+    set failed [lsort -unique $failed]
+    set caught {}; set escaped {}
+    foreach e [dict get $f expect_fail] {
+        if {$e in $failed} { lappend caught $e } else { lappend escaped $e }
+    }
+    return [dict create grade $g expected [dict get $f expect_fail] caught $caught escaped $escaped failed $failed]
+}

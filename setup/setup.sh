@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+# make setup: install what SILT needs from Debian/PyPI and check the EDA tools and the kit.
+set -u
+missing=0
+need_apt=()
+command -v xvfb-run >/dev/null || need_apt+=(xvfb xauth)
+command -v tclsh >/dev/null || need_apt+=(tcl)
+if [ ${#need_apt[@]} -gt 0 ]; then
+    echo "setup: installing from Debian: ${need_apt[*]}"
+    if [ "$(id -u)" -eq 0 ]; then
+        apt-get update -qq >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need_apt[@]}" >/dev/null \
+            || { echo "setup: apt-get install ${need_apt[*]} failed"; missing=1; }
+    else
+        echo "setup: not root: install ${need_apt[*]} with apt-get"; missing=1
+    fi
+fi
+# the EDA tools come with the machine image; say exactly what is missing
+for t in ngspice xschem magic netgen klayout tclsh xvfb-run; do
+    if command -v "$t" >/dev/null; then echo "setup: $t: $(command -v "$t")"; else echo "setup: MISSING $t"; missing=1; fi
+done
+if [ -z "${PDK_ROOT:-}" ]; then
+    echo "setup: MISSING PDK_ROOT (the folder holding sky130A)"; missing=1
+else
+    for f in sky130A/libs.tech/combined/sky130.lib.spice sky130A/libs.tech/ngspice/spinit \
+             sky130A/libs.tech/xschem/xschemrc sky130A/libs.tech/magic/sky130A.magicrc \
+             sky130A/libs.tech/netgen/sky130A_setup.tcl; do
+        [ -e "$PDK_ROOT/$f" ] || { echo "setup: MISSING \$PDK_ROOT/$f"; missing=1; }
+    done
+    echo "setup: kit: $PDK_ROOT/sky130A"
+fi
+# klayout-pex for RC extraction (spiral, lab 5), in a venv under build/
+if [ -x setup/pex.sh ] || [ -f setup/pex.sh ]; then
+    bash setup/pex.sh || { echo "setup: klayout-pex install failed"; missing=1; }
+fi
+[ $missing -eq 0 ] && echo "setup: ok" || { echo "setup: incomplete (see MISSING lines)"; exit 1; }

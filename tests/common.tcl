@@ -1,0 +1,42 @@
+# Shared set-up of every test file: tcltest, the package, constraints, helpers.
+package require tcltest 2
+namespace import ::tcltest::*
+set ::silt_root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $::silt_root lib]
+package require silt
+set ::silt_bin [file join $::silt_root bin silt]
+# tests build into their own folder so a grading test never meets a stale run
+set ::env(SILT_BUILD) [file join $::silt_root build test]
+foreach tool {ngspice xschem magic netgen xvfb-run} {
+    testConstraint $tool [expr {[auto_execok $tool] ne ""}]
+}
+testConstraint pdk [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory $::env(PDK_ROOT)/sky130A]}]
+
+# silt: run bin/silt; Results: {exit-code stdout stderr}
+proc silt {args} {
+    set so [file tempfile sof]; set se [file tempfile sef]
+    close $so; close $se
+    set rc 0
+    if {[catch {exec [info nameofexecutable] $::silt_bin {*}$args > $sof 2> $sef} msg opt]} {
+        set ec [dict get $opt -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    set out [::silt::util::readfile $sof]; set err [::silt::util::readfile $sef]
+    file delete $sof $sef
+    return [list $rc [string trimright $out] [string trimright $err]]
+}
+
+# tmpdir: a fresh private folder for one test.
+proc tmpdir {name} {
+    set d [file join $::env(SILT_BUILD) tmp $name]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
+
+# verdicts: {row/corner verdict ...} of a grade result.
+proc verdicts {g} {
+    set out {}
+    foreach r [dict get $g rows] { dict set out [dict get $r id]/[dict get $r corner] [dict get $r verdict] }
+    return $out
+}

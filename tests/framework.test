@@ -1,0 +1,159 @@
+# Framework: template filler, measure parser, parallel runner, spec table, CLI errors.
+source [file join [file dirname [info script]] common.tcl]
+
+# --- template filler ---------------------------------------------------------
+test fill-1.1 {fills every placeholder} -body {
+    ::silt::bench::fill ".lib {{LIB}} {{CORNER}}\n.include {{DUT}}" {LIB /k/sky.lib CORNER ss DUT /d.spice}
+} -result ".lib /k/sky.lib ss\n.include /d.spice"
+test fill-1.2 {an unfilled placeholder is an error naming it} -body {
+    ::silt::bench::fill "V1 a 0 {{VDD}}" {LIB x}
+} -returnCodes error -result {bench placeholder {{VDD}} has no value}
+test fill-1.3 {ngspice braces are left alone} -body {
+    ::silt::bench::fill "R1 a b {2*rr}\n.param rr={{R}}" {R 1k}
+} -result "R1 a b {2*rr}\n.param rr=1k"
+
+# --- measure parser ----------------------------------------------------------
+test measure-2.1 {name = value lines between the markers} -body {
+    dict get [::silt::measure::parse "noise\ns21_db = 9.9\nSILT-BEGIN\ns21_db = 1.234000e+01\nnf_db = 2.5\nSILT-END\n"] measures
+} -result {s21_db 12.34 nf_db 2.5}
+test measure-2.2 {nan and inf become nan} -body {
+    dict get [::silt::measure::parse "SILT-BEGIN\na = nan\nb = -inf\nc = NaN\nSILT-END"] measures
+} -result {a nan b nan c nan}
+test measure-2.3 {a missing end marker leaves the run incomplete, measures kept} -body {
+    set r [::silt::measure::parse "SILT-BEGIN\na = 1\n"]
+    list [dict get $r complete] [dict get $r measures]
+} -result {0 {a 1.0}}
+test measure-2.4 {errors are collected; a failed meas is simply missing} -body {
+    set r [::silt::measure::parse "Error: measure  s21_db  : FAIL\ndoAnalyses: TRAN:  Timestep too small\nSILT-BEGIN\nnf_db = 3\nSILT-END"]
+    list [llength [dict get $r errors]] [dict exists $r measures s21_db] [dict get $r complete]
+} -result {2 0 1}
+test measure-2.5 {complex print keeps the real part} -body {
+    dict get [::silt::measure::parse "SILT-BEGIN\ncp = 2.434449e+02,0.000000e+00\nSILT-END"] measures
+} -result {cp 243.4449}
+test measure-2.6 {no markers at all: nothing, incomplete} -body {
+    set r [::silt::measure::parse "ngspice crashed"]
+    list [dict get $r measures] [dict get $r complete]
+} -result {{} 0}
+
+# --- spec table ----------------------------------------------------------------
+test spec-3.1 {every brief row is in the table} -body {
+    set ids [lmap r [::silt::spec::load] {dict get $r id}]
+    set missing {}
+    foreach id {vdd_headroom idd s11 s21_tt s21_ss nf_esd s21_loss_tank nf_added_tank tank_f0 pad_v_pd pad_v_ps pad_v_nd pad_v_ns area} {
+        if {$id ni $ids} { lappend missing $id }
+    }
+    set missing
+} -result {}
+test spec-3.2 {judge max, min, band, missing and nan} -body {
+    set rows [::silt::spec::load]
+    foreach r $rows { set R([dict get $r id]) $r }
+    list [::silt::spec::judge $R(idd) 2.9] [::silt::spec::judge $R(idd) 3.1] \
+         [::silt::spec::judge $R(s21_tt) 12.5] [::silt::spec::judge $R(s21_tt) 11.9] \
+         [::silt::spec::judge $R(tank_f0) 2.7] [::silt::spec::judge $R(tank_f0) 2.9] [::silt::spec::judge $R(tank_f0) 2.5] \
+         [::silt::spec::judge $R(idd) missing] [::silt::spec::judge $R(idd) nan]
+} -result {PASS FAIL PASS FAIL PASS FAIL FAIL FAIL FAIL}
+test spec-3.3 {a bad table is refused with the line number} -setup {
+    set d [tmpdir spec33]
+    set f [file join $d spec.tsv]
+    ::silt::util::writefile $f "id\tquantity\tunit\tbound\tbrief\tlimit\treason\tmeasure\tcorners\nx\tq\tmA\tmax\t-\tthree\t-\t2:b:m\ttt\n"
+} -body {
+    ::silt::spec::load $f
+} -returnCodes error -match glob -result {*spec.tsv:2: limit three is not a number}
+test spec-3.4 {every row has a unit, a limit and a reason when the limit differs from the brief} -body {
+    set bad {}
+    foreach r [::silt::spec::load] {
+        if {[dict get $r brief] eq "-" && [dict get $r reason] eq "-"} { lappend bad [dict get $r id] }
+    }
+    set bad
+} -result {}
+
+# --- runner ----------------------------------------------------------------------
+proc nfet_jobs {tag corners vgs} {
+    set net [::silt::bench::dut_netlist [file join $::silt_root tests cases framework nfet] nfet [file join $::env(SILT_BUILD) $tag net]]
+    set tpl [::silt::util::readfile [file join $::silt_root docs milestone1 nfet_wt.spice]]
+    set jobs {}
+    foreach c $corners {
+        set rd [file join $::env(SILT_BUILD) $tag $c]
+        ::silt::bench::prepare $rd [::silt::bench::fill $tpl [dict create LIB [::silt::util::kitfile libs.tech/combined/sky130.lib.spice] CORNER $c DUT $net RUNDIR $rd VDS 0.6 VGS $vgs]]
+        lappend jobs [dict create id $c rundir $rd]
+    }
+    return $jobs
+}
+test runner-4.1 {a real bench at tt, ss, ff in parallel: currents order ss < tt < ff} -constraints {ngspice xschem pdk} -body {
+    set t0 [clock milliseconds]
+    set res [::silt::bench::run [nfet_jobs run41 {tt ss ff} 0.7]]
+    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set id {}
+    foreach c {ss tt ff} { lappend id [dict get $res $c measures id_ua] }
+    set serial 0
+    foreach c {ss tt ff} { set serial [expr {$serial + [dict get $res $c seconds]}] }
+    list [expr {[lindex $id 0] < [lindex $id 1] && [lindex $id 1] < [lindex $id 2]}] \
+         [dict get $res tt complete] [expr {[dict get $res tt measures ft_ghz] > 1}] \
+         [expr {[::silt::util::nproc] < 3 || $wall < 0.8 * $serial}]
+} -result {1 1 1 1}
+test runner-4.2 {.spiceinit is in every run folder; nothing is written outside it} -constraints {ngspice xschem pdk} -body {
+    set jobs [nfet_jobs run42 {tt} 0.7]
+    ::silt::bench::run $jobs
+    set rd [dict get [lindex $jobs 0] rundir]
+    lsort [concat [glob -tails -directory $rd *] [glob -tails -directory $rd -types hidden .s*]]
+} -result {.spiceinit deck.spice ngspice.log}
+test runner-4.3 {a hung run is killed by the timeout and reported} -constraints {ngspice} -body {
+    set rd [file join $::env(SILT_BUILD) run43]
+    ::silt::bench::prepare $rd "* endless\nV1 a 0 sin(0 1 1e9)\nR1 a 0 1k\n.control\ntran 1p 10m\necho SILT-BEGIN\necho SILT-END\n.endc\n.end\n"
+    set t0 [clock seconds]
+    set res [::silt::bench::run [list [dict create id x rundir $rd]] -timeout 2]
+    list [dict get $res x timeout] [dict get $res x complete] [expr {[clock seconds] - $t0 < 15}]
+} -result {1 0 1}
+test runner-4.4 {a deck with an error finishes incomplete with the error collected} -constraints {ngspice} -body {
+    set rd [file join $::env(SILT_BUILD) run44]
+    ::silt::bench::prepare $rd "* broken\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet x = v(nonode)\necho SILT-BEGIN\nprint x\necho SILT-END\n.endc\n.end\n"
+    set res [::silt::bench::run [list [dict create id x rundir $rd]]]
+    list [dict exists $res x measures x] [expr {[llength [dict get $res x errors]] > 0}]
+} -result {0 1}
+
+# --- netlisting and hostile netlists ------------------------------------------
+test net-5.1 {xschem netlists the cell as a subcircuit} -constraints {xschem pdk} -body {
+    set net [::silt::bench::dut_netlist [file join $::silt_root tests cases framework nfet] nfet [file join $::env(SILT_BUILD) net51]]
+    regexp -line {^\.subckt nfet d g s b$} [::silt::util::readfile $net]
+} -result 1
+test net-5.2 {a schematic that is not there} -constraints {xschem pdk} -body {
+    ::silt::bench::dut_netlist [tmpdir net52] nfet [file join $::env(SILT_BUILD) net52o]
+} -returnCodes error -result {missing nfet.sch in the submission}
+test net-5.3 {a netlist with control code is refused} -body {
+    set f [file join [tmpdir net53] lna.spice]
+    ::silt::util::writefile $f ".subckt lna in out\nR1 in out 1k\n.ends\n.control\nshell rm -rf ~\n.endc\n"
+    ::silt::lab::check_netlist $f
+} -returnCodes error -result {netlist line 4: '.control' is not allowed in a cell netlist (benches own analyses and includes)}
+test net-5.4 {a netlist including another file is refused} -body {
+    set f [file join [tmpdir net54] lna.spice]
+    ::silt::util::writefile $f ".subckt lna in out\n.include /etc/passwd\n.ends\n"
+    ::silt::lab::check_netlist $f
+} -returnCodes error -result {netlist line 2: '.include' is not allowed in a cell netlist (benches own analyses and includes)}
+
+# --- CLI errors ----------------------------------------------------------------------
+test cli-6.1 {no verb: usage, exit 2} -body { lindex [silt] 0 } -result 2
+test cli-6.2 {unknown verb} -body { silt frobnicate } -result {2 {} {silt: unknown verb 'frobnicate' (try: silt help)}}
+test cli-6.3 {lab that does not exist} -body { silt grade 9 . } -result {2 {} {silt grade: there is no lab 9: the course has labs 1 to 6}}
+test cli-6.4 {lab number that is not a number} -body { silt ref two } -result {2 {} {silt ref: lab number must be a whole number from 1 to 6, not 'two'}}
+test cli-6.5 {wrong number of arguments: the verb's usage} -body { silt grade 2 } -result {2 {} {usage: silt grade N DIR
+  grade the submission in DIR against lab N's rows at every corner}}
+test cli-6.6 {help names every verb} -body {
+    set out [lindex [silt help] 1]
+    lmap v {start grade ref fault sheet spec} { regexp "\n  $v " $out }
+} -result {1 1 1 1 1 1}
+test cli-6.7 {silt spec prints every row with limit and brief} -body {
+    set out [lindex [silt spec] 1]
+    list [regexp {idd\s+mA\s+<= 3.0\s+<= 3 mA} $out] [regexp {pad_v_ps\s+V\s+<= 5.0} $out] [regexp {area\s+mm2\s+<= 0.5} $out]
+} -result {1 1 1}
+test cli-6.8 {a lab not yet in this release says so} -body {
+    set r [silt ref 6]
+    list [lindex $r 0] [lindex $r 2]
+} -result {3 {silt ref: lab 6 is not available yet in this release}}
+testConstraint anylab [llength [glob -nocomplain -directory [file join $::silt_root labs] lab*/lab.tcl]]
+test cli-6.9 {unknown fault of an existing lab} -constraints {pdk anylab} -body {
+    set lab [file tail [file dirname [lindex [lsort [glob -directory [file join $::silt_root labs] lab*/lab.tcl]] 0]]]
+    set r [silt fault [string range $lab 3 end] no_such_fault]
+    list [lindex $r 0] [string match "silt fault: lab * has no fault 'no_such_fault'*" [lindex $r 2]]
+} -result {2 1}
+
+cleanupTests

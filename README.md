@@ -1,0 +1,55 @@
+# SILT: an LC-tank ESD-protected 2.7 GHz LNA input on SKY130
+
+On a fresh machine of this kind (Debian, sky130A under `$PDK_ROOT`, ngspice,
+xschem, magic, netgen, klayout on PATH):
+
+```
+make setup && bin/silt ref 2      # install, check the tools, grade lab 2's reference LNA at tt/ss/ff
+make test                          # the whole test suite (tcltest); ends "N passed, N failed"
+```
+
+(While lab 2 is not in a release, `bin/silt ref 1` grades lab 1's ESD
+network; `bin/silt spec` prints the specification table.)
+
+## What it is
+
+A graded lab course, and its grader, on protecting a 2.7 GHz LNA input with a
+resonant LC-tank ESD network (Ker et al., see `../shared/refs/INDEX.md`).
+Students work from the shell:
+
+| command | does |
+|---|---|
+| `silt start N DIR [--no-open]` | copies lab N's starter, benches and handout to `DIR/labN` (never overwrites), opens the schematic in xschem |
+| `silt grade N DIR` | netlists the student's schematic with xschem, runs the lab's ngspice benches at every corner in parallel, prints one row per (spec row, corner) and `grade lab N: P passed, F failed`; exit 0 only if all pass |
+| `silt ref N` | the same on the reference solution |
+| `silt fault N NAME` | breaks a copy of the reference in a named way; exit 0 only if the grader catches it |
+| `silt sheet` | grades every reference and prints a datasheet (min / typ / max over corners, limit, failing corners) |
+| `silt spec` | the specification table: limit in force, the brief's figure, the reason |
+
+Labs: 1 pad diodes + RC power clamp, four-mode pulse; 2 cascode LNA at 1.2 V;
+3 the cost of Z_ESD (compared, not graded); 4 the LC tank; 5 the input cell
+laid out (DRC, LVS, extraction); 6 corners and Monte Carlo.
+
+## Layout
+
+```
+bin/silt            CLI (tclsh 8.6)
+lib/silt/           the Tcl package: spec, bench (templates, parallel runner), measure, report, lab, cli, spiral
+lib/xschem/         the project's own xschem symbols
+spec/spec.tsv       the specification table (data), fixed at milestone 1: docs/milestone1.md
+labs/labN/          lab.tcl (what the grader needs), starter/, ref/, bench/, handout.md
+docs/               architecture.md (the contracts), milestone1.md (hand analysis)
+tests/              tcltest files; tests/cases/ (our inputs), tests/fixtures/ (from elsewhere)
+build/              everything generated (git-ignored)
+```
+
+## Setup notes
+
+`make setup` (`setup/setup.sh`) installs `xvfb` and `xauth` from Debian (used
+to test `silt start` with a real xschem window) and klayout-pex from PyPI
+into `build/venv-pex` (RC extraction), and checks ngspice, xschem, magic,
+netgen, klayout and the kit files, naming whatever is missing. The EDA tools
+and the sky130A kit come with the machine image; they are not installed by
+this project.
+
+CI: `.ci/run` runs `make setup` then `make test`.
