@@ -130,6 +130,30 @@ test net-5.4 {a netlist including another file is refused} -body {
     ::silt::lab::check_netlist $f
 } -returnCodes error -result {netlist line 2: '.include' is not allowed in a cell netlist (benches own analyses and includes)}
 
+# --- Tcl answer checks (safe interpreter) ---------------------------------------
+proc run_check {script} {
+    set d [tmpdir chk]
+    ::silt::util::writefile [file join $d t.tcl] $script
+    set desc [dict create checks [dict create e_pct [dict create script t.tcl call f0s expect {3.0 2.0}]]]
+    dict get [::silt::lab::run_checks $desc $d] e_pct
+}
+test check-7.1 {largest relative error in percent} -body {
+    lassign [run_check {proc f0s {} { list 3.03 2.0 }}] v note
+    list [format %.6f $v] $note
+} -result {1.000000 {worst: 3.03 against 3.0}}
+test check-7.2 {a script cannot run programs or touch files} -body {
+    run_check {exec touch /tmp/silt_pwned; proc f0s {} { list 3 2 }}
+} -result {missing {t.tcl: invalid command name "exec"}}
+test check-7.3 {an endless script is stopped} -body {
+    lindex [run_check {proc f0s {} { while 1 {} }}] 0
+} -result missing
+test check-7.4 {wrong number of values} -body {
+    run_check {proc f0s {} { list 3 }}
+} -result {missing {f0s returned 1 values, expected 2}}
+test check-7.5 {the starter's TODO error is reported} -body {
+    run_check {proc f0s {} { error "TODO: compute f0" }}
+} -result {missing {t.tcl: TODO: compute f0}}
+
 # --- CLI errors ----------------------------------------------------------------------
 test cli-6.1 {no verb: usage, exit 2} -body { lindex [silt] 0 } -result 2
 test cli-6.2 {unknown verb} -body { silt frobnicate } -result {2 {} {silt: unknown verb 'frobnicate' (try: silt help)}}

@@ -82,13 +82,16 @@ proc ::silt::lab::grade {n sub {tag {}}} {
         }
     }
     set runs [::silt::bench::run $jobs]
+    set checks [run_checks $desc $src]
     set out {}
     foreach r $rows {
         foreach corner [dict get $r corners] {
             set id [dict get $r bench]/$corner
             set value missing
             set note ""
-            if {![dict exists $runs $id]} {
+            if {[dict get $r bench] eq "check"} {
+                lassign [dict get $checks [dict get $r meas]] value note
+            } elseif {![dict exists $runs $id]} {
                 set note "bench [dict get $r bench] not run at $corner"
             } else {
                 set res [dict get $runs $id]
@@ -113,6 +116,37 @@ proc ::silt::lab::grade {n sub {tag {}}} {
         }
     }
     return [dict create lab $n rows $out runs $runs dut $net title [dict get $desc title] base $base]
+}
+
+# run_checks: the lab's Tcl answers (e.g. lab 4's Table I), each run in a safe
+# interpreter with a time limit: a student's script can compute, not act.
+# Results: dict measure -> {value note}; value = largest relative error in %.
+proc ::silt::lab::run_checks {desc src} {
+    set out {}
+    dict for {meas c} [dict get [dict merge {checks {}} $desc] checks] {
+        set f [file join $src [dict get $c script]]
+        if {![file readable $f]} { dict set out $meas [list missing "missing [dict get $c script]"]; continue }
+        set i [interp create -safe]
+        interp limit $i time -seconds [expr {[clock seconds] + 10}]
+        set rc [catch {
+            interp eval $i [::silt::util::readfile $f]
+            interp eval $i [dict get $c call]
+        } got]
+        interp delete $i
+        if {$rc} { dict set out $meas [list missing "[dict get $c script]: [lindex [split $got \n] 0]"]; continue }
+        set exp [dict get $c expect]
+        if {[llength $got] != [llength $exp]} {
+            dict set out $meas [list missing "[dict get $c call] returned [llength $got] values, expected [llength $exp]"]; continue
+        }
+        set worst 0.0; set note ""
+        foreach g $got e $exp {
+            if {![string is double -strict $g]} { set worst missing; set note "[dict get $c call] returned '$g', not a number"; break }
+            set err [expr {abs($g - $e) / abs($e) * 100.0}]
+            if {$err > $worst} { set worst $err; set note "worst: $g against $e" }
+        }
+        dict set out $meas [list $worst $note]
+    }
+    return $out
 }
 
 # fault: copy the reference, apply the fault's text map, grade, check expected FAILs.
