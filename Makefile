@@ -16,8 +16,10 @@ ref2:
 sheet:
 	$(SILT) sheet
 
+# the 4.5-turn tank spiral by default: model, layout, DRC, LVS, RC extraction
+SPIRAL ?= spiral_n4p5_w10_s2_d232
 spiral:
-	tclsh layout/spiral_flow.tcl
+	tclsh layout/spiral_flow.tcl $(SPIRAL)
 
 clean:
 	rm -rf build
