@@ -63,8 +63,16 @@ proc ::silt::lab::grade {n sub {tag {}}} {
     file mkdir $src
     ::silt::util::copy_tree $sub $src
     set cell [dict get $desc cell]
-    set net [::silt::bench::dut_netlist $src $cell [file join $base netlist]]
-    check_netlist $net
+    set flowres {}
+    if {[dict exists $desc flow]} {
+        # a layout lab: the lab's own sign-off flow (grader code, not the
+        # student's) turns the submission into an extracted netlist and measures
+        set flowres [run_flow $desc $src [file join $base flow]]
+        set net [dict get $flowres dut]
+    } else {
+        set net [::silt::bench::dut_netlist $src $cell [file join $base netlist]]
+        check_netlist $net
+    }
 
     set rows [::silt::spec::for_lab [::silt::spec::load] $n]
     set jobs {}
@@ -91,6 +99,12 @@ proc ::silt::lab::grade {n sub {tag {}}} {
             set note ""
             if {[dict get $r bench] eq "check"} {
                 lassign [dict get $checks [dict get $r meas]] value note
+            } elseif {[dict exists $desc flow] && [dict get $r bench] eq [dict get $desc flow bench]} {
+                if {[dict exists $flowres measures [dict get $r meas]]} {
+                    set value [dict get $flowres measures [dict get $r meas]]
+                } else {
+                    set note "the layout flow gave no [dict get $r meas] ([dict get $flowres log])"
+                }
             } elseif {![dict exists $runs $id]} {
                 set note "bench [dict get $r bench] not run at $corner"
             } else {
@@ -116,6 +130,26 @@ proc ::silt::lab::grade {n sub {tag {}}} {
         }
     }
     return [dict create lab $n rows $out runs $runs dut $net title [dict get $desc title] base $base]
+}
+
+# run_flow: the lab's layout sign-off. lab.tcl: flow {script F proc P bench B}.
+# P is called as `P -layout SRC -out DIR` and returns a dict with at least
+# dut (extracted netlist, .subckt of the cell), measures {name value ...}, log.
+# A flow that stops before it has a netlist FAILs every row through a missing dut.
+proc ::silt::lab::run_flow {desc src out} {
+    set f [dict get $desc flow]
+    set script [file join [dict get $desc dir] [dict get $f script]]
+    if {![file readable $script]} { ::silt::util::fail "lab [dict get $desc n] flow script missing: $script" 1 }
+    namespace eval :: [list source $script]
+    file mkdir $out
+    set res [[dict get $f proc] -layout $src -out $out]
+    foreach k {dut measures log} {
+        if {![dict exists $res $k]} { ::silt::util::fail "layout flow returned no '$k'" 1 }
+    }
+    if {![file readable [dict get $res dut]]} {
+        ::silt::util::fail "layout flow produced no extracted netlist (see [dict get $res log])" 1
+    }
+    return $res
 }
 
 # run_checks: the lab's Tcl answers (e.g. lab 4's Table I), each run in a safe
