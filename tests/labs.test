@@ -4,8 +4,14 @@
 # every corner; FAIL: fails at one corner at least) or id/corner (that corner exactly).
 source [file join [file dirname [info script]] common.tcl]
 
+# a case folder is tests/cases/labN/CASE; `starter` may be the lab's own starter
+proc case_dir {n case} {
+    set d [file join $::silt_root tests cases lab$n $case]
+    if {![file isdirectory $d] && $case eq "starter"} { set d [file join $::silt_root labs lab$n starter] }
+    return $d
+}
 proc check_case {n case expect} {
-    set g [::silt::lab::grade $n [file join $::silt_root tests cases lab$n $case] case-$case]
+    set g [::silt::lab::grade $n [case_dir $n $case] case-$case]
     set v [verdicts $g]
     set wrong {}
     dict for {row want} $expect {
@@ -28,8 +34,12 @@ proc check_case {n case expect} {
 foreach ef [lsort [glob -nocomplain -directory [file join $::silt_root tests cases] lab*/expect.tcl]] {
     set n [string range [file tail [file dirname $ef]] 3 end]
     if {[catch {::silt::lab::load $n}]} continue
+    # SILT_LABS="2 3" limits a developer's run to some labs; CI runs them all
+    if {[info exists ::env(SILT_LABS)] && $n ni $::env(SILT_LABS)} continue
     set expect [::silt::util::readfile $ef]
     dict for {case e} $expect {
+        # the reference is graded whole by lab$n-ref-all below
+        if {$case eq "ref"} continue
         test lab$n-$case "lab $n case $case gives the expected verdicts" -constraints {ngspice xschem pdk} -body {
             check_case $n $case $e
         } -result ok

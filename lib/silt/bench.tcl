@@ -1,8 +1,9 @@
 # bench: fill ngspice bench templates and run them, one ngspice process per
 # (bench, corner), in parallel, each in a private run folder under build/.
 namespace eval ::silt::bench {
-    # the combined library loads ~3.6 s per process; a bench of one corner is
-    # seconds, so 300 s means a hung or diverging run, not a slow one
+    # the combined library loads ~3.6 s per process and a bench of one corner
+    # runs in 5-60 s (pulse benches the longest), so 300 s means a hung or
+    # diverging run, not a slow one on a loaded 2-core machine
     variable timeout_s 300
 }
 
@@ -92,9 +93,12 @@ proc ::silt::bench::dut_netlist {srcdir cell outdir} {
     set net [file join $outdir $cell.spice]
     file delete -force $net
     set libs [list [file normalize $srcdir] [file join $::silt::root lib xschem]]
-    set tcl "append XSCHEM_LIBRARY_PATH :[join $libs :]; set top_is_subckt 1"
+    # the kit's rc makes xschem listen on TCP port 2022: parallel gradings then
+    # collide and one writes no netlist; port 0 lets the system pick a free one
+    set myrc [file join $outdir xschemrc]
+    ::silt::util::writefile $myrc "source {$rc}\nset bespice_listen_port 0\nset top_is_subckt 1\nappend XSCHEM_LIBRARY_PATH :[join $libs :]\n"
     # xschem can exit non-zero on a good netlist: the guard is the file, below
-    catch {exec xschem -n -s -q -x -r --rcfile $rc --tcl $tcl -o $outdir -N $cell.spice $sch 2>@1} xout
+    catch {exec xschem -n -s -q -x -r --rcfile $myrc -o $outdir -N $cell.spice $sch 2>@1} xout
     set xlog [file join $outdir xschem.log]
     ::silt::util::writefile $xlog $xout
     if {![file exists $net]} { ::silt::util::fail "xschem wrote no netlist for $cell.sch (see $xlog)" 1 }

@@ -118,13 +118,23 @@ proc ::silt::cli::print_grade {g} {
 }
 
 proc ::silt::cli::verb_grade {n dir} {
-    ::silt::lab::load $n
-    return [print_grade [::silt::lab::grade $n $dir]]
+    set desc [::silt::lab::load $n]
+    return [print_result $desc [::silt::lab::grade $n $dir]]
 }
 
 proc ::silt::cli::verb_ref {n} {
     set desc [::silt::lab::load $n]
-    return [print_grade [::silt::lab::grade $n [file join [dict get $desc dir] ref] ref]]
+    return [print_result $desc [::silt::lab::grade $n [file join [dict get $desc dir] ref] ref]]
+}
+
+# print_result: a graded lab prints its verdicts; an ungraded lab with a
+# `compare` key (lab 3) prints the comparison and exits 0 when it ran.
+proc ::silt::cli::print_result {desc g} {
+    if {![dict get $desc graded] && [dict exists $desc compare]} {
+        puts [::silt::compare::run $desc [file join [dict get $g base] src] [dict get $g base] [dict get $g runs]]
+        return 0
+    }
+    return [print_grade $g]
 }
 
 proc ::silt::cli::verb_fault {n name} {

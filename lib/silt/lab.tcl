@@ -48,6 +48,73 @@ proc ::silt::lab::check_netlist {net} {
     }
 }
 
+# check_pins: the cell has exactly the lab's pins. The benches connect by
+# position, so a cell drawn with its pins in another order gets its .subckt
+# line rewritten in the lab's order (the order of iopins is the drawing's business).
+proc ::silt::lab::check_pins {net cell want} {
+    set text [::silt::util::readfile $net]
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\M(\[^\n\]*)$" $text -> rest]} {
+        ::silt::util::fail "netlist has no .subckt $cell" 1
+    }
+    set have {}
+    foreach p $rest { if {![string match *=* $p]} { lappend have [string tolower $p] } }
+    set missing {}; set extra {}
+    foreach p $want { if {$p ni $have} { lappend missing $p } }
+    foreach p $have { if {$p ni $want} { lappend extra $p } }
+    if {[llength $missing] || [llength $extra]} {
+        ::silt::util::fail "$cell.sch pins are {$have}; the lab needs {$want}[expr {[llength $missing] ? " (missing: [join $missing {, }])" : ""}][expr {[llength $extra] ? " (unknown: [join $extra {, }])" : ""}]" 1
+    }
+    if {$have ne $want} {
+        # pins are names inside the subcircuit: listing them in the lab's order changes nothing else
+        regsub -line -nocase "^\\.subckt\\s+$cell\\M\[^\n\]*$" $text ".subckt $cell $want" text
+        ::silt::util::writefile $net $text
+    }
+}
+
+# floating: nets of a subcircuit that touch one device pin only (and are not
+# its pins): xschem names them net1, net2... A floating node makes the
+# operating point singular; say so in one line instead of timing out.
+# Results: list of {subckt net element}.
+proc ::silt::lab::floating {net} {
+    set text [string map [list "\n+" " "] [::silt::util::readfile $net]]
+    set out {}
+    set sub ""
+    foreach line [split $text \n] {
+        set t [string trim $line]
+        if {$t eq "" || [string index $t 0] in {* ;}} continue
+        set tok [regexp -all -inline {\S+} $t]
+        set kw [string tolower [lindex $tok 0]]
+        if {$kw eq ".subckt"} {
+            set sub [lindex $tok 1]; set pins {}
+            foreach p [lrange $tok 2 end] { if {![string match *=* $p]} { lappend pins [string tolower $p] } }
+            array unset use; array unset who
+            continue
+        }
+        if {$kw eq ".ends"} {
+            foreach n [array names use] {
+                if {$use($n) == 1 && $n ni $pins && $n ni {0 gnd}} { lappend out [list $sub $n $who($n)] }
+            }
+            set sub ""
+            continue
+        }
+        if {$sub eq "" || [string index $kw 0] eq "."} continue
+        set nodes {}
+        foreach x [lrange $tok 1 end] { if {[string match *=* $x]} break; lappend nodes $x }
+        switch -- [string index $kw 0] {
+            x { set nodes [lrange $nodes 0 end-1] }
+            m { set nodes [lrange $nodes 0 3] }
+            q { set nodes [lrange $nodes 0 2] }
+            default { set nodes [lrange $nodes 0 1] }
+        }
+        foreach n $nodes {
+            set n [string tolower $n]
+            incr use($n)
+            set who($n) [lindex $tok 0]
+        }
+    }
+    return $out
+}
+
 # grade: run the lab's benches on a submission folder and judge the spec rows.
 # Arguments: n, sub (folder), ?tag? (build sub-folder name), ?corners? (override).
 # Results: dict {rows {row dicts with corner value verdict} runs {id result} lab n dut path}
@@ -72,6 +139,12 @@ proc ::silt::lab::grade {n sub {tag {}}} {
     } else {
         set net [::silt::bench::dut_netlist $src $cell [file join $base netlist]]
         check_netlist $net
+        if {[dict exists $desc pins]} { check_pins $net $cell [dict get $desc pins] }
+        set fl [floating $net]
+        if {[llength $fl]} {
+            lassign [lindex $fl 0] s n e
+            ::silt::util::fail "floating net '$n' in $s: only $e connects to it (unconnected pin in the schematic?)" 1
+        }
     }
 
     set rows [::silt::spec::for_lab [::silt::spec::load] $n]

@@ -6,8 +6,8 @@ proc ::silt::report::fmt {v} {
     if {$v == 0} { return 0 }
     set a [expr {abs($v)}]
     if {$a >= 100} { return [format %.1f $v] }
-    if {$a >= 0.1} { return [format %.3f $v] }
-    return [format %.3g $v]
+    # six significant digits: mu = 1.00004 must not print as 1.000
+    return [format %.6g $v]
 }
 
 # grade: the grade table. One row per (spec row, corner); last line counts.

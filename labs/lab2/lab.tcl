@@ -1,0 +1,22 @@
+title   "Lab 2: inductively degenerated cascode LNA, 2.7 GHz, VDD 1.2 V (SKY130)"
+cell    lna
+pins    {in out vdd vss}
+files   {lna.sch}
+benches {
+  lna_op   {template bench/lna_op.spice   corners {tt ss ff}}
+  lna_sp   {template bench/lna_sp.spice   corners {tt ss ff}}
+  lna_stab {template bench/lna_stab.spice corners {tt ss ff}}
+}
+params  {
+  DP_AREA 490 DP_PERIM 88.5
+  DN_AREA 289 DN_PERIM 68
+}
+faults  {
+  lna_width_cut {file lna.sch map {{name=M1
+L=0.15
+W=700
+nf=70} {name=M1
+L=0.15
+W=350
+nf=35}} expect_fail {nf_esd s11}}
+}
