@@ -7,9 +7,11 @@ package require silt
 set ::silt_bin [file join $::silt_root bin silt]
 # tests build into their own folder so a grading test never meets a stale run
 set ::env(SILT_BUILD) [file join $::silt_root build test]
-foreach tool {ngspice xschem magic netgen xvfb-run} {
+foreach tool {ngspice xschem magic netgen} {
     testConstraint $tool [expr {[auto_execok $tool] ne ""}]
 }
+# a constraint with a '-' in its name would be read as an expression
+testConstraint xvfb [expr {[auto_execok xvfb-run] ne ""}]
 testConstraint pdk [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory $::env(PDK_ROOT)/sky130A]}]
 
 # silt: run bin/silt; Results: {exit-code stdout stderr}

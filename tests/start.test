@@ -31,7 +31,7 @@ test start-1.3 {a folder whose parent does not exist} -constraints {starter} -bo
 test start-1.4 {an unknown option} -constraints {starter} -body {
     lindex [silt start $::lab [tmpdir start14] --bogus] 0
 } -result 2
-test start-1.5 {under Xvfb, xschem opens the copied schematic} -constraints {starter pdk xvfb-run xschem} -body {
+test start-1.5 {under Xvfb, xschem opens the copied schematic} -constraints {starter pdk xvfb xschem} -body {
     set d [tmpdir start15]
     set probe [file join $d probe.txt]
     set ::env(SILT_XSCHEM_COMMAND) "set f \[open $probe w\]; puts \$f \[xschem get current_name\]; puts \$f \[xschem get instances\]; close \$f; exit"
