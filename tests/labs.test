@@ -11,7 +11,13 @@ proc case_dir {n case} {
     return $d
 }
 proc check_case {n case expect} {
-    set g [::silt::lab::grade $n [case_dir $n $case] case-$case]
+    # a case whose every verdict names its corner is graded at those corners only
+    set only {}
+    dict for {row want} $expect {
+        if {![string match */* $row]} { set only {}; break }
+        lappend only [lindex [split $row /] 1]
+    }
+    set g [::silt::lab::grade $n [case_dir $n $case] case-$case [lsort -unique $only]]
     set v [verdicts $g]
     set wrong {}
     dict for {row want} $expect {
@@ -36,7 +42,8 @@ foreach ef [lsort [glob -nocomplain -directory [file join $::silt_root tests cas
     if {[catch {::silt::lab::load $n}]} continue
     # SILT_LABS="2 3" limits a developer's run to some labs; CI runs them all
     if {[info exists ::env(SILT_LABS)] && $n ni $::env(SILT_LABS)} continue
-    set expect [::silt::util::readfile $ef]
+    # expect.tcl is a dict; lines starting with # are comments
+    set expect [join [lsearch -all -inline -not -regexp [split [::silt::util::readfile $ef] \n] {^\s*#}] \n]
     dict for {case e} $expect {
         # the reference is graded whole by lab$n-ref-all below
         if {$case eq "ref"} continue

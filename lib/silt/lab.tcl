@@ -13,7 +13,8 @@ proc ::silt::lab::dir {n} {
 # load: the lab's description dict, with defaults and checks.
 proc ::silt::lab::load {n} {
     set d [dir $n]
-    set desc [::silt::util::readfile [file join $d lab.tcl]]
+    # a dict; whole lines starting with # are comments
+    set desc [join [lsearch -all -inline -not -regexp [split [::silt::util::readfile [file join $d lab.tcl]] \n] {^\s*#}] \n]
     if {[catch {dict size $desc}]} { ::silt::util::fail "labs/lab$n/lab.tcl is not a Tcl dict" 1 }
     set desc [dict merge {params {} faults {} files {} graded 1} $desc]
     foreach k {title cell benches} {
@@ -116,9 +117,10 @@ proc ::silt::lab::floating {net} {
 }
 
 # grade: run the lab's benches on a submission folder and judge the spec rows.
-# Arguments: n, sub (folder), ?tag? (build sub-folder name), ?corners? (override).
+# Arguments: n, sub (folder), ?tag? (build sub-folder name), ?only? (grade only
+# these corners: the tests use it for cases whose verdicts are stated at tt).
 # Results: dict {rows {row dicts with corner value verdict} runs {id result} lab n dut path}
-proc ::silt::lab::grade {n sub {tag {}}} {
+proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
     set desc [load $n]
     check_submission $desc $sub
     set sub [file normalize $sub]
@@ -155,6 +157,7 @@ proc ::silt::lab::grade {n sub {tag {}}} {
         if {![file readable $tf]} { ::silt::util::fail "lab $n bench template missing: $tf" 1 }
         set tpl [::silt::util::readfile $tf]
         set corners [dict get $b corners]
+        if {[llength $only]} { set corners [lmap c $corners {expr {$c in $only ? $c : [continue]}}] }
         foreach corner $corners {
             set rundir [file join $base run $bname-$corner]
             set vals [dict merge [dict get $desc params] [dict create LIB $lib CORNER $corner DUT $net RUNDIR $rundir]]
@@ -167,6 +170,7 @@ proc ::silt::lab::grade {n sub {tag {}}} {
     set out {}
     foreach r $rows {
         foreach corner [dict get $r corners] {
+            if {[llength $only] && $corner ni $only && $corner ne "-"} continue
             set id [dict get $r bench]/$corner
             set value missing
             set note ""

@@ -733,3 +733,40 @@ proc ::silt::layout::check_all {file} {
     }
     return $out
 }
+
+# --------------------------------------------------------------------
+# dnw_junctions -- the deep n-well junctions Magic's sky130 extraction does
+# not write (lab 5 flow step "junctions"): for every dnwell rectangle of a
+# .mag (with subcells)
+#   ps2dn: DNW / p-substrate, area and perimeter of the DNW rectangle;
+#   pw2dn: isolated p-well / DNW, the part of the DNW not covered by n-well:
+#          the hole of its n-well ring, found as the largest box around the
+#          DNW centre free of n-well (rectangular pockets, as dnw_pocket draws).
+# Results: list of dicts {kind area perim box} (um2, um, um).
+proc ::silt::layout::dnw_junctions {file} {
+    set R [read_mag $file]
+    set out {}
+    set nw [_sel $R {nw}]
+    foreach d [_sel $R {dnw}] {
+        lassign $d l a b c e
+        lappend out [dict create kind ps2dn area [expr {($c-$a)*($e-$b)}] \
+            perim [expr {2.0*(($c-$a)+($e-$b))}] box [list $a $b $c $e]]
+        set cx [expr {($a+$c)/2.0}]; set cy [expr {($b+$e)/2.0}]
+        set x1 $a; set y1 $b; set x2 $c; set y2 $e
+        foreach r $nw {
+            lassign $r - p q s t
+            if {$s <= $a || $p >= $c || $t <= $b || $q >= $e} continue
+            if {$q <= $cy && $t >= $cy} {
+                if {$s <= $cx} { set x1 [expr {max($x1,$s)}] } elseif {$p >= $cx} { set x2 [expr {min($x2,$p)}] }
+            }
+            if {$p <= $cx && $s >= $cx} {
+                if {$t <= $cy} { set y1 [expr {max($y1,$t)}] } elseif {$q >= $cy} { set y2 [expr {min($y2,$q)}] }
+            }
+        }
+        if {$x2 > $x1 && $y2 > $y1} {
+            lappend out [dict create kind pw2dn area [expr {($x2-$x1)*($y2-$y1)}] \
+                perim [expr {2.0*(($x2-$x1)+($y2-$y1))}] box [list $x1 $y1 $x2 $y2]]
+        }
+    }
+    return $out
+}

@@ -1,0 +1,505 @@
+#!/usr/bin/env tclsh
+# flow.tcl -- lab 5 layout flow: layout (Magic, from params.tcl), full DRC,
+# LVS (netgen against the xschem schematic), capacitance extraction and the
+# extracted netlist for the benches, klayout-pex RC (second view), layout
+# rule checks, area, PNG.
+#
+# Grader code (labs/lab5/lab.tcl: flow {script flow.tcl proc ::lab5::run
+# bench cell_layout}): the grader calls `::lab5::run -layout SRC -out DIR`
+# on a COPY of a submission (cell.tcl params.tcl input_cell.sch) in its own
+# interpreter; this file writes only under DIR, restores the working folder
+# and never exits when sourced. Result: dict with dut (extracted netlist,
+# .subckt cell5), log, measures {drc_errors lvs_fail area_mm2 ring_dist_um
+# spiral_gap_um spiral_cut_um dnw_dn1_um diode_ma_per_um} and every figure
+# of the run (summary.txt).
+#
+#   tclsh labs/lab5/flow.tcl ?-layout DIR? ?-out DIR? ?-fault NAME? ?-pex 1? ?-sim 1?
+#     -layout DIR  folder with params.tcl, cell.tcl, input_cell.sch (default
+#                  labs/lab5/ref)
+#     -fault       guard_ring_removed | dnw_removed | spiral_turn_less (drawn
+#                  by cell.tcl; the grader's faults are text maps instead)
+#     -out         build folder (default build/lab5/ref or build/lab5/<fault>)
+#     -pex 1       also run klayout-pex (on the spiral subcell only, capped)
+#     -sim 1       also run the benches here (the grader runs them itself)
+# Outputs in DIR: magic_layout.log, drc.log (count + every error + subcell
+# check), lvs.out/lvs.log, pex_magic.spice (C extraction), dut.spice (the
+# extracted netlist for the benches, subckt `cell5' pins PAD VDD VSS NT
+# LNA_G LNA_S LNA_D), kpex/ (klayout-pex 2.5D RC), checks.txt, area.txt,
+# input_cell.png, summary.txt (one "name = value" a line).
+# Exit status 0 only if DRC = 0 with every subcell loaded, LVS matches
+# without property errors, and every layout check passes.
+#
+# Procs (tests/lab5.test): ::lab5::run OPTS -> summary dict.
+
+set ::lab5_here [file dirname [file normalize [info script]]]
+set ::lab5_root [file normalize [file join $::lab5_here .. ..]]
+source [file join $::lab5_root lib silt spiral.tcl]
+source [file join $::lab5_root lib silt layout.tcl]
+
+namespace eval ::lab5 {
+    variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set ::env(PDK_ROOT) $pdk
+    variable pins {PAD VDD VSS NT LNA_G LNA_S LNA_D}
+    set ::env(SILT_ROOT) $::lab5_root
+}
+
+proc ::lab5::readf {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc ::lab5::writef {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+proc ::lab5::log {msg} { puts $msg; flush stdout }
+
+proc ::lab5::magic {dir script logname} {
+    variable pdk
+    set f [file join $dir $logname.tcl]
+    writef $f "if {\[catch {\n$script\n} e]} { puts \"SILT-ERROR \$::errorInfo\" }\nquit -noprompt\n"
+    set log [file join $dir $logname.log]
+    set here [pwd]; cd $dir
+    try {
+        catch {exec timeout 300 magic -dnull -noconsole -rcfile $pdk/sky130A/libs.tech/magic/sky130A.magicrc $f < /dev/null > $log 2>@1}
+    } finally { cd $here }
+    return [readf $log]
+}
+
+# ---------------------------------------------------------------- layout
+proc ::lab5::layout {ldir dir fault} {
+    set params [readf [file join $ldir params.tcl]]
+    set cellscript [file join $ldir cell.tcl]
+    set top [dict get [::lab5::pdict $params] cell]
+    file mkdir [file join $dir mag]
+    foreach f [glob -nocomplain [file join $dir mag *]] { file delete -force $f }
+    set s [join [list \
+        "cd [file join $dir mag]" \
+        "source [file join $::lab5_root lib silt spiral.tcl]" \
+        "source [file join $::lab5_root lib silt layout.tcl]" \
+        "source $cellscript" \
+        "set ::lab5::root $::lab5_root" \
+        "set ::lab5::params \[::lab5::pdict [list $params]\]" \
+        "set ::lab5::fault $fault" \
+        "set top \[::lab5::draw\]" \
+        "magic::load \$top" \
+        "magic::select top cell; magic::expand" \
+        "magic::writeall force" \
+        "magic::gds write \$top.gds" \
+        "puts \"SILT-BBOX \[magic::box values\]\"" \
+        ] \n]
+    set pre "namespace eval ::lab5 {}\nproc ::lab5::pdict {t} {[info body ::lab5::pdict]}\n"
+    set txt [magic $dir "$pre$s" magic_layout]
+    return [list $top $txt]
+}
+# a params.tcl: dict text with # comments (also after ;#)
+proc ::lab5::pdict {t} {
+    set out {}
+    foreach ln [split $t \n] {
+        regsub {;?\s*#.*$} $ln {} ln
+        append out $ln \n
+    }
+    return [dict create {*}$out]
+}
+# ---------------------------------------------------------------- DRC
+# A fresh Magic loads the written .mag (not the drawing session), so a
+# missing subcell shows in the log; drc(full) on the whole hierarchy.
+proc ::lab5::drc {dir top} {
+    set mag [file join $dir mag]
+    set txt [magic $mag [join [list \
+        "magic::load $top" \
+        "magic::select top cell; magic::expand" \
+        "puts \"SILT-CELLS \[magic::cellname list allcells\]\"" \
+        "magic::drc style drc(full)" \
+        "magic::drc check; magic::drc catchup" \
+        "set n \[magic::drc list count total\]" \
+        "puts \"SILT-DRC-COUNT \$n\"" \
+        "foreach {w b} \[magic::drc listall why\] { puts \"SILT-DRC-WHY \[llength \$b\] \$w : \[lrange \$b 0 3\]\" }" \
+        ] \n] drc_run]
+    set n -1
+    regexp {SILT-DRC-COUNT (\d+)} $txt -> n
+    set cells {}; regexp {SILT-CELLS ([^\n]*)} $txt -> cells
+    # every cell used in a .mag must be loaded (its .mag present and read)
+    set want {}
+    foreach f [glob -nocomplain [file join $mag *.mag]] {
+        foreach {- c} [regexp -all -inline -line {^use (\S+) } [readf $f]] { lappend want $c }
+    }
+    set missing {}
+    foreach c [lsort -unique $want] {
+        if {$c ni $cells || ![file exists [file join $mag $c.mag]]} { lappend missing $c }
+    }
+    set bad [regexp -all -nocase -line {^.*(failed to load|cannot find|could not|couldn't|not found|SILT-ERROR).*$} $txt]
+    set why [regexp -all -inline -line {^SILT-DRC-WHY .*$} $txt]
+    writef [file join $dir drc.log] [join [concat \
+        [list "drc(full) count = $n" "cells loaded = $cells" \
+              "cells used = [lsort -unique $want]" "missing = $missing" \
+              "load errors in log = $bad"] $why] \n]\n
+    return [dict create drc_count $n drc_log_ok [expr {$bad == 0 && $missing eq ""}]]
+}
+
+# ---------------------------------------------------------------- LVS
+proc ::lab5::schematic {ldir dir top} {
+    # xschem LVS netlist of the schematic (top cell as subckt), plus the
+    # LVS view of every project spiral (no black box)
+    variable pdk
+    set sch [file join $ldir $top.sch]
+    set out [file join $dir sch]
+    file mkdir $out
+    file delete -force [file join $out $top.spice]
+    catch {exec timeout 120 xschem -n -s -q -x -r --rcfile $pdk/sky130A/libs.tech/xschem/xschemrc \
+        --tcl "set lvs_netlist 1; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[file dirname $sch]:[file join $::lab5_here ref]" \
+        -o $out -N $top.spice $sch > [file join $out xschem.log] 2>@1}
+    # xschem can exit non-zero on a good netlist: the guard is the file
+    set f [file join $out $top.spice]
+    if {![file exists $f]} { error "xschem wrote no netlist (see $out/xschem.log)" }
+    set t [readf $f]
+    foreach nm [lsort -unique [regexp -all -inline {spiral_n[0-9p]+_w[0-9p]+_s[0-9p]+_d[0-9p]+} $t]] {
+        append t \n [::silt::spiral::subckt $nm -lvs]
+    }
+    writef $f $t
+    return $f
+}
+
+proc ::lab5::lvs {dir top schspice} {
+    set mag [file join $dir mag]
+    file delete -force [file join $dir lay_lvs.spice]
+    magic $mag [join [list \
+        "magic::load $top" "magic::select top cell; magic::expand" \
+        "magic::extract do local" "magic::extract all" \
+        "magic::ext2spice lvs" "magic::ext2spice -o [file join $dir lay_lvs.spice]" \
+        ] \n] lvs_extract
+    set lay [file join $dir lay_lvs.spice]
+    if {![file exists $lay]} { return [dict create lvs_match 0 lvs_property_errors -1 lvs_verdict "no layout netlist"] }
+    # diode area/perimeter: Magic writes um2 x 1e12 and um x 1e6 (the kit's
+    # extraction rule a=area*1E12 p=perim*1E6); the schematic (and ngspice)
+    # use um2 and um: scale the layout netlist (same conversion as pex)
+    writef $lay [diode_units [readf $lay]]
+    set setup [file join $::lab5_here lvs_setup.tcl]
+    set out [file join $dir lvs.out]
+    file delete -force $out
+    catch {exec timeout 300 netgen -batch lvs "$lay $top" "$schspice $top" $setup $out > [file join $dir lvs.log] 2>@1}
+    set t [expr {[file exists $out] ? [readf $out] : ""}]
+    set match [regexp {Final result: Circuits match uniquely} $t]
+    set perr [regexp {Property errors were found} $t]
+    set verdict [expr {$match && !$perr ? "match" : ($match ? "match with property errors" : "mismatch")}]
+    return [dict create lvs_match $match lvs_property_errors $perr lvs_verdict $verdict]
+}
+
+# ---------------------------------------------------------------- extraction
+# Magic capacitance extraction (coupling C, no series R: extresist crashes in
+# this Magic build). The spiral cell stays a subcircuit; for simulation its
+# definition is replaced by the project's spiral model (lib/silt/spiral.tcl:
+# L, R at 2.7 GHz, its C), as the grader does for schematics.
+# Diodes: Magic writes area in um2 x 1e12 and perim in um x 1e6 (the kit's
+# a=area*1E12 p=perim*1E6 rule); ngspice's sky130 diode wants um2 and um, so
+# both are scaled back (area*1e-12, perim*1e-6).
+proc ::lab5::pex {dir top} {
+    variable pins
+    set mag [file join $dir mag]
+    set raw [file join $dir pex_magic.spice]
+    file delete -force $raw
+    magic $mag [join [list \
+        "magic::load $top" "magic::select top cell; magic::expand" \
+        "magic::extract do coupling" "magic::extract do local" "magic::extract all" \
+        "magic::ext2spice cthresh 0" "magic::ext2spice rthresh 0" "magic::ext2spice subcircuit top on" "magic::ext2spice hierarchy on" \
+        "magic::ext2spice -o $raw" \
+        ] \n] pex_extract
+    if {![file exists $raw]} { return {} }
+    set t [diode_units [readf $raw]]
+    # Magic marks caps on nodes without a DC path "**FLOATING": a comment
+    # that ngspice reads as a parameter
+    set t [regsub -all -nocase {[ \t]*\*\*FLOATING} $t ""]
+    set t [merge_parallel $t]
+    # spiral: drop the extracted definition, append the model's
+    set sp {}
+    foreach nm [lsort -unique [regexp -all -inline {spiral_n[0-9p]+_w[0-9p]+_s[0-9p]+_d[0-9p]+} $t]] {
+        set t [regsub "\\.subckt $nm .*?\\.ends\n?" $t ""]
+        # instances: keep p1 p2 sub; Magic adds the track's own node as a
+        # port when parent-level caps reach it. Those caps (track to
+        # substrate/VSS and to NT) are the spiral's own C, already in the
+        # model (c_sub, c_turn): dropped, so they are not counted twice.
+        set keep {}
+        foreach ln [split $t \n] {
+            if {[regexp "^(X\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+.*\\s$nm\\s*\$" $ln -> i a b c]} {
+                set ln "$i $a $b $c $nm"
+            } elseif {[regexp {^C\S*\s} $ln] && [string match "*${nm}_*/*" $ln]} {
+                lappend dropped $ln
+                continue
+            }
+            lappend keep $ln
+        }
+        set t [join $keep \n]
+        append sp [::silt::spiral::subckt $nm] \n
+        lappend spl $nm
+    }
+    # wrapper with the bench pin order
+    if {![regexp -line "^\\.subckt $top (.*)\$" $t -> ports]} {
+        # nothing extracted as the cell (e.g. the starter: no pins): an empty
+        # cell5, so the benches run and fail on what is (not) there
+        writef [file join $dir pex_error.txt] "no .subckt $top in $raw: empty cell5\n"
+        set dut [file join $dir dut.spice]
+        writef $dut "* SILT lab 5: no extracted $top (see pex_error.txt): empty cell\n.subckt cell5 [join $pins]\n.ends cell5\n"
+        return $dut
+    }
+    set ports [string trim $ports]
+    set miss {}
+    foreach p $pins { if {$p ni $ports} { lappend miss $p } }
+    if {[llength $miss]} {
+        # a pin merged into another net (e.g. VSS into NT without the DNW):
+        # the benches still run on what the layout is; that pin of cell5
+        # connects to nothing inside (LVS reports the merge)
+        writef [file join $dir pex_error.txt] "pins $miss missing from the extracted $top ($ports)\n"
+    }
+    # junctions Magic's sky130 rules do not extract (flow step, see junctions)
+    set jn [junctions $dir $top $ports]
+    if {[llength $jn]} {
+        set L [split $t \n]
+        set s [lsearch -regexp $L "^\\.subckt $top "]
+        set e [lsearch -start $s -regexp $L {^\.ends}]
+        set t [join [linsert $L $e {*}$jn] \n]
+    }
+    set w "* cell5: the extracted $top with the bench pin order\n.subckt cell5 [join $pins]\nXcell $ports $top\n.ends cell5\n"
+    set dut [file join $dir dut.spice]
+    writef $dut "* SILT lab 5: extracted netlist of $top (Magic C extraction, flow.tcl)\n$t\n$sp\n$w"
+    return $dut
+}
+
+# junctions -- the deep n-well junctions of the layout, as kit parasitic
+# diodes (labs/lab4/ref/esd_tank.sch uses the same two models):
+#   sky130_fd_pr__model__parasitic__diode_pw2dn  isolated p-well (anode) /
+#       DNW (cathode): area and perimeter of the p-well inside the DNW's
+#       n-well ring;
+#   sky130_fd_pr__model__parasitic__diode_ps2dn  substrate (anode) / DNW
+#       (cathode): area and perimeter of the DNW.
+# Measured from the written .mag by ::silt::layout::dnw_junctions (um2, um,
+# the units ngspice's sky130 diodes take). Magic's sky130 extraction rules
+# write neither (its DNW is a well, not a device). Nets, by the cell's
+# convention: DNW = VDD (its n-well ring taps), p-well = NT (Dn1's anode),
+# substrate = VSS; a net that is not a pin of the extracted cell (e.g. no
+# DNW drawn) gives no junction. Listed in junctions.txt.
+proc ::lab5::junctions {dir top ports} {
+    set lines {}
+    set rep {}
+    foreach j [::silt::layout::dnw_junctions [file join $dir mag $top.mag]] {
+        dict with j {}
+        if {$kind eq "pw2dn"} { set a NT; set c VDD } else { set a VSS; set c VDD }
+        if {$a ni $ports || $c ni $ports} { lappend rep "$kind: net $a or $c is not a pin, skipped"; continue }
+        set n [llength $lines]
+        lappend lines [format "XJ%d %s %s sky130_fd_pr__model__parasitic__diode_%s area=%.4f perim=%.4f" $n $a $c $kind $area $perim]
+        lappend rep "[lindex $lines end]   ;# box $box"
+    }
+    writef [file join $dir junctions.txt] "[join $rep \n]\n"
+    return $lines
+}
+
+# merge_parallel -- identical device lines (same nodes, model, parameters)
+# become one line with m=N: exact for parallel identical devices, and it
+# cuts the clamp's 800 fingers to a few lines (ngspice time).
+proc ::lab5::merge_parallel {t} {
+    set out {}; set seen {}; set order {}
+    foreach ln [split $t \n] {
+        if {[regexp {^(X\S+)\s+(.*\ssky130_fd_pr__[np]fet\S*\s.*)$} $ln -> nm rest] && ![regexp {\mm=} $rest]} {
+            if {![dict exists $seen $rest]} { dict set seen $rest [list $nm 0]; lappend out "@@$rest" }
+            dict set seen $rest [list [lindex [dict get $seen $rest] 0] [expr {[lindex [dict get $seen $rest] 1]+1}]]
+            continue
+        }
+        lappend out $ln
+    }
+    set res {}
+    foreach ln $out {
+        if {[string match @@* $ln]} {
+            set rest [string range $ln 2 end]
+            lassign [dict get $seen $rest] nm n
+            lappend res "$nm $rest m=$n"
+        } else { lappend res $ln }
+    }
+    return [join $res \n]
+}
+
+# diode_units -- diode lines of a Magic netlist: area/1e12, perim/1e6
+proc ::lab5::diode_units {t} {
+    set out {}
+    foreach ln [split $t \n] {
+        if {[regexp {sky130_fd_pr__diode_\S+} $ln]} {
+            foreach {k f} {area 1e-12 perim 1e-6} {
+                if {[regexp "\\m$k=(\[0-9.eE+-\]+)" $ln -> v]} {
+                    regsub "\\m$k=\[0-9.eE+-\]+" $ln "$k=[format %.6g [expr {$v*$f}]]" ln
+                }
+            }
+        }
+        lappend out $ln
+    }
+    return [join $out \n]
+}
+
+# klayout-pex 2.5D RC on the GDS (series R by square counting, ground and
+# coupling C); a second view, summarised (R and C counts, total C).
+# Full cell (measured 2026-12: exit 1 after 513 s): kpex's own KLayout LVS
+# mismatches and its 2.5D engine spends > 5 min on the clamp's ~30000
+# contacts, then stops after "no nodes for device terminals" (pd2nw cathode
+# on the well). So it runs on the spiral subcell only, capped at 180 s.
+proc ::lab5::kpex {dir top} {
+    set kp [file join $::lab5_root build venv-pex bin kpex]
+    if {![file executable $kp]} { return [dict create kpex "not run (no build/venv-pex: run setup/pex.sh)"] }
+    set od [file join $dir kpex]
+    file delete -force $od; file mkdir $od
+    set t0 [clock milliseconds]
+    set sp [lindex [regexp -all -inline {spiral_n[0-9p]+_w[0-9p]+_s[0-9p]+_d[0-9p]+} [readf [file join $dir mag $top.mag]]] 0]
+    if {$sp eq ""} { return [dict create kpex "not run (no spiral cell)"] }
+    set rc [catch {exec timeout 180 env PDK=sky130A $kp --pdk sky130A --gds [file join $dir mag $top.gds] --cell $sp --2.5D --mode RC --out-dir $od > [file join $dir kpex.log] 2>@1} err]
+    set dt [expr {([clock milliseconds]-$t0)/1000.0}]
+    set nets [glob -nocomplain -directory $od -types f */*.spice */*/*.spice *.spice]
+    set res [dict create kpex_s $dt kpex_rc $rc kpex_files [llength $nets]]
+    foreach f $nets {
+        set t [readf $f]
+        if {![regexp {\.subckt} $t]} continue
+        set nc 0; set nr 0; set ct 0.0
+        foreach ln [split $t \n] {
+            if {[regexp -nocase {^C\S*\s+\S+\s+\S+\s+([0-9.eE+-]+)([fpa]?)} $ln -> v u]} {
+                incr nc
+                set m [dict get {f 1e-15 p 1e-12 a 1e-18 "" 1} [string tolower $u]]
+                set ct [expr {$ct + $v*$m}]
+            }
+            if {[regexp -nocase {^R\S*\s} $ln]} { incr nr }
+        }
+        dict set res kpex_netlist $f
+        dict set res kpex_c_count $nc; dict set res kpex_r_count $nr
+        dict set res kpex_c_total_ff [format %.1f [expr {$ct*1e15}]]
+    }
+    return $res
+}
+
+# ---------------------------------------------------------------- PNG
+proc ::lab5::png {dir top} {
+    set gds [file join $dir mag $top.gds]
+    set png [file join $dir $top.png]
+    set rb [file join $dir png.rb]
+    writef $rb "lv = RBA::LayoutView::new\nlv.load_layout(\"$gds\", 0)\nlv.max_hier\nlv.zoom_fit\nlv.save_image(\"$png\", 1600, 1600)\n"
+    catch {exec klayout -zz -r $rb > [file join $dir png.log] 2>@1}
+    return [expr {[file exists $png] ? $png : ""}]
+}
+
+# ---------------------------------------------------------------- benches
+# bench -- fill a lab-5 bench template (docs/architecture.md section 2) with
+# the extracted netlist, run ngspice in its own folder, parse the results.
+proc ::lab5::bench {name dut corner dir {extra {}}} {
+    variable pdk
+    set rd [file join $dir sim ${name}_$corner]
+    file delete -force $rd; file mkdir $rd
+    set t [readf [file join $::lab5_here bench $name.spice]]
+    set map [list "{{LIB}}" $pdk/sky130A/libs.tech/combined/sky130.lib.spice "{{CORNER}}" $corner \
+        "{{DUT}}" $dut "{{RUNDIR}}" $rd {*}$extra]
+    writef [file join $rd deck.spice] [string map $map $t]
+    file copy -force $pdk/sky130A/libs.tech/ngspice/spinit [file join $rd .spiceinit]
+    set here [pwd]; cd $rd
+    try {
+        catch {exec ngspice -b deck.spice < /dev/null > ngspice.log 2>@1}
+    } finally { cd $here }
+    set log [readf [file join $rd ngspice.log]]
+    set res {}
+    if {[regexp {SILT-BEGIN\n(.*?)SILT-END} $log -> body]} {
+        foreach {- k v} [regexp -all -inline -line {^\s*(\w+)\s*=\s*(\S+)} $body] { dict set res $k $v }
+    }
+    return $res
+}
+
+# ---------------------------------------------------------------- run
+proc ::lab5::run {args} {
+    set o [dict merge [dict create -fault none -out "" -layout [file join $::lab5_here ref] -pex 0 -sim 0] $args]
+    # older switches
+    if {[dict exists $o -nopex]} { dict set o -pex [expr {![dict get $o -nopex]}] }
+    if {[dict exists $o -nosim]} { dict set o -sim [expr {![dict get $o -nosim]}] }
+    set fault [dict get $o -fault]
+    set dir [dict get $o -out]
+    if {$dir eq ""} {
+        set dir [file join $::lab5_root build lab5 [expr {$fault eq "none" ? "ref" : $fault}]]
+    }
+    set dir [file normalize $dir]
+    set ldir [file normalize [dict get $o -layout]]
+    file mkdir $dir
+    set tstart [clock milliseconds]
+    set S [dict create dir $dir fault $fault layout $ldir]
+    set t0 [clock milliseconds]
+    lassign [layout $ldir $dir $fault] top txt
+    dict set S layout_s [expr {([clock milliseconds]-$t0)/1000.0}]
+    if {[regexp {SILT-ERROR ([^\n]*)} $txt -> e]} { dict set S layout_error $e }
+    set t0 [clock milliseconds]
+    set S [dict merge $S [drc $dir $top]]
+    dict set S drc_s [expr {([clock milliseconds]-$t0)/1000.0}]
+    # area from the .mag bounding box (layout.tcl reader, um)
+    if {![catch {::silt::layout::bbox [file join $dir mag $top.mag]} A]} {
+        lassign $A x1 y1 x2 y2
+        dict set S area_mm2 [format %.4f [expr {($x2-$x1)*($y2-$y1)*1e-6}]]
+        dict set S bbox_um [list $x1 $y1 $x2 $y2]
+        writef [file join $dir area.txt] "area_mm2 = [dict get $S area_mm2]\nbbox_um = [dict get $S bbox_um]\n"
+    }
+    set t0 [clock milliseconds]
+    if {[catch {schematic $ldir $dir $top} sch]} {
+        dict set S lvs_verdict "no schematic netlist: $sch"
+    } else {
+        set S [dict merge $S [lvs $dir $top $sch]]
+    }
+    dict set S lvs_s [expr {([clock milliseconds]-$t0)/1000.0}]
+    set t0 [clock milliseconds]
+    if {[catch {pex $dir $top} dut]} { dict set S pex_error $dut; set dut "" }
+    dict set S dut $dut
+    dict set S pex_s [expr {([clock milliseconds]-$t0)/1000.0}]
+    if {[dict get $o -pex]} { set S [dict merge $S [kpex $dir $top]] }
+    if {[dict get $o -sim] && [dict get $S dut] ne ""} {
+        set t0 [clock milliseconds]
+        foreach c {tt ss ff} {
+            foreach b {cell_f0 cell_sp cell_pulse} {
+                dict for {k v} [bench $b [dict get $S dut] $c $dir] { dict set S sim_${c}_$k $v }
+            }
+        }
+        dict set S sim_s [expr {([clock milliseconds]-$t0)/1000.0}]
+    }
+    # layout rule checks
+    set ck {}
+    catch {set ck [::silt::layout::check_all [file join $dir mag $top.mag]]}
+    set lines {}
+    set allpass [expr {[llength $ck] > 0}]
+    foreach c $ck {
+        lappend lines [::silt::layout::fmt $c]
+        dict set S check_[dict get $c name] [dict get $c value]
+        dict set S check_[dict get $c name]_verdict [dict get $c verdict]
+        if {[dict get $c verdict] ne "PASS"} { set allpass 0 }
+    }
+    writef [file join $dir checks.txt] [join $lines \n]\n
+    dict set S checks_pass $allpass
+    if {[dict get $o -sim]} { dict set S png [png $dir $top] }
+    set ok [expr {[dict exists $S drc_count] && [dict get $S drc_count] == 0 && [dict get $S drc_log_ok] &&
+                  [dict exists $S lvs_verdict] && [dict get $S lvs_verdict] eq "match" && $allpass}]
+    dict set S flow_pass $ok
+    # the grader's measures (spec rows of bench cell_layout); a figure the
+    # flow could not measure is left out (the grader marks it missing)
+    set M {}
+    if {[dict exists $S drc_count] && [dict get $S drc_log_ok] && [dict get $S drc_count] >= 0} {
+        dict set M drc_errors [dict get $S drc_count]
+    }
+    dict set M lvs_fail [expr {[dict exists $S lvs_verdict] && [dict get $S lvs_verdict] eq "match" ? 0 : 1}]
+    if {[dict exists $S area_mm2]} { dict set M area_mm2 [dict get $S area_mm2] }
+    foreach {m c} {ring_dist_um ring_dist spiral_gap_um spiral_gap spiral_cut_um spiral_cut dnw_dn1_um dnw_dn1} {
+        if {[dict exists $S check_$c] && [string is double -strict [dict get $S check_$c]]} {
+            dict set M $m [dict get $S check_$c]
+        }
+    }
+    set dd {}
+    foreach c {diode_width_dp1 diode_width_dn1} {
+        if {[dict exists $S check_$c] && [string is double -strict [dict get $S check_$c]]} { lappend dd [dict get $S check_$c] }
+    }
+    if {[llength $dd] == 2} { dict set M diode_ma_per_um [tcl::mathfunc::max {*}$dd] }
+    dict set S measures $M
+    dict set S total_s [expr {([clock milliseconds]-$tstart)/1000.0}]
+    set sum {}
+    dict for {k v} $S { lappend sum "$k = $v" }
+    set log [file join $dir summary.txt]
+    writef $log [join $sum \n]\n
+    dict set S log $log
+    return $S
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set a {}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set k [lindex $argv $i]
+        if {$k in {-nopex -nosim}} { lappend a $k 1 } else { lappend a $k [lindex $argv [incr i]] }
+    }
+    set S [::lab5::run {*}$a]
+    foreach l [split [::lab5::readf [file join [dict get $S dir] checks.txt]] \n] { if {$l ne ""} { puts $l } }
+    dict for {k v} $S { puts "$k = $v" }
+    exit [expr {[dict get $S flow_pass] ? 0 : 1}]
+}

@@ -1,0 +1,22 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=primitive
+format="@spiceprefix@name @pinlist @model"
+template="name=L1 model=spiral_n2p5_w30_s2_d300 spiceprefix=X"
+}
+V {}
+S {}
+E {}
+L 4 0 -30 0 -20 {}
+L 4 0 20 0 30 {}
+L 4 -20 0 -10 0 {}
+A 4 0 -15 5 270 180 {}
+A 4 0 -5 5 270 180 {}
+A 4 0 5 5 270 180 {}
+A 4 0 15 5 270 180 {}
+B 5 -2.5 -32.5 2.5 -27.5 {name=p1 dir=inout}
+B 5 -2.5 27.5 2.5 32.5 {name=p2 dir=inout}
+B 5 -22.5 -2.5 -17.5 2.5 {name=sub dir=inout}
+T {@name} 10 -25 0 0 0.2 0.2 {}
+T {@model} 10 10 0 0 0.15 0.15 {}

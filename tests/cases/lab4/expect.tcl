@@ -1,0 +1,24 @@
+# Lab 4 cases: case -> {row verdict ...}; row = spec id/corner (table1 has no
+# corner: table1/-). The reference is graded whole at every corner (labs.test
+# lab4-ref-all) and tank_cap_small (MIM halved) is the fault; `starter` is
+# labs/lab4/starter, the others are folders here.
+starter {
+  tank_f0/tt FAIL pad_v_ns/tt FAIL pad_v_nd/tt FAIL table1/- FAIL
+  s21_loss_tank/tt PASS pad_v_pd/tt PASS pad_v_ps/tt PASS
+}
+no_dnw {
+  tank_f0/tt FAIL s21_loss_tank/tt PASS nf_added_tank/tt PASS
+  pad_v_pd/tt PASS pad_v_ps/tt PASS pad_v_nd/tt PASS pad_v_ns/tt PASS
+}
+table1_wrong {
+  table1/- FAIL tank_f0/tt PASS
+}
+no_dp1 {
+  pad_v_pd/tt FAIL pad_v_ps/tt FAIL pad_v_nd/tt PASS pad_v_ns/tt PASS tank_f0/tt PASS
+}
+# series_tuned: MIM 27.8 x 20 um: the tank is inductive at 2.7 GHz and
+# series-resonates with Dn1's 300 fF (a student who tunes the Dn1 + tank
+# branch instead of the tank): the pad sees the spiral's R, a dissipative shunt
+series_tuned {
+  tank_f0/tt FAIL s21_loss_tank/tt FAIL nf_added_tank/tt FAIL nf_added_tank/ss FAIL
+}

@@ -8,8 +8,9 @@ make setup && bin/silt ref 2      # install, check the tools, grade lab 2's refe
 make test                          # the whole test suite (tcltest); ends "N passed, N failed"
 ```
 
-(While lab 2 is not in a release, `bin/silt ref 1` grades lab 1's ESD
-network; `bin/silt spec` prints the specification table.)
+`bin/silt spec` prints the specification table; `bin/silt ref 1` and
+`bin/silt ref 4` grade the ESD network without and with the LC tank;
+`make spiral` builds, checks and extracts the 4.5-turn tank spiral.
 
 ## What it is
 
@@ -29,6 +30,13 @@ Students work from the shell:
 Labs: 1 pad diodes + RC power clamp, four-mode pulse; 2 cascode LNA at 1.2 V;
 3 the cost of Z_ESD (compared, not graded); 4 the LC tank; 5 the input cell
 laid out (DRC, LVS, extraction); 6 corners and Monte Carlo.
+
+State of this release: labs 1 to 4 are graded (`silt ref N`, `silt grade N
+DIR`, `silt fault N NAME`); lab 5's layout flow, DRC, LVS and layout checks
+run (`tclsh labs/lab5/flow.tcl`, tests/lab5.test) but the lab is not
+released: its pulse benches on the extracted cell do not finish inside the
+grader's timeout yet (labs/lab5/lab.draft.tcl, labs/lab5/handout.md). Lab 6
+is not written.
 
 ## Layout
 

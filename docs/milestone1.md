@@ -158,6 +158,12 @@ VDD and VSS are AC ground.
   on (for a passive network at 290 K this equals its available-gain loss,
   which the bench also prints as a check).
 
+Noise figures in SILT are IEEE noise figures, with the source at T0 = 290 K.
+ngspice's `.sp` NF takes the source at the circuit temperature (27 C) and is
+already in dB; the benches convert: F(290 K) = 1 + (F(27 C) - 1) x 300.15/290
+(+0.07 to +0.09 dB on the LNA; labs/lab2/noise_budget.md checks `.sp` against
+`.noise` to 4-5 digits).
+
 Both with the tank (labs 4, 5; limit 0.8 dB each) and the diodes-only network
 (lab 1's Fig. 1, printed for comparison: the paper measured 1.05 dB loss
 without the tank, Ker Fig. 5).
@@ -167,5 +173,19 @@ without the tank, Ker Fig. 5).
 `bin/silt spec` prints the table. Brief rows: supply (as headroom), current,
 S11, S21 tt, S21 ss, NF with ESD, S21 loss with tank, NF added with tank, tank
 f0 after extraction (+/-5 % of 2.7 GHz), pad voltage (four rows, 5.0 V), tile
-area. Added: mu (stability), cd_p, cd_n (300 fF +/-10 %), clamp leakage
+area. Added: mu (stability), cd_p, cd_n (300 fF +/-10 % at tt: the kit moves junction capacitance by +14.8/-16.3 % at ss/ff, which is process, not design), clamp leakage
 (10 uA), clamp false trigger (1 mA on a 10 us ramp).
+
+## 10. What later work found against this analysis (no limit changed)
+
+- The kit's pad-diode models carry an effective series resistance of ~1e-12 ohm
+  (`rs = rs_int` scaled by area), not the ~1 ohm assumed in sections 3 and 7:
+  the diodes are lossless at 2.7 GHz in simulation and their forward drop at
+  1.33 A is only the ideal exponential (labs 3, 4, 5 show the consequences).
+- Met5 spirals reach a series Q of ~13 at 2.7 GHz only with 30 um tracks
+  (labs/lab2/handout.md, docs/spiral.md), so the Lg of section 2 was realised
+  as a 3.5 nH spiral with the pad diodes taking part in the match; the lab-2
+  reference meets NF <= 3.5 dB with 0.015 dB to spare at ss (T0 = 290 K).
+- The paper-like narrow tank spiral (4.5 turns, 10 um) drops 12-13 V across its
+  own resistance in the NS/ND modes (labs/lab4/handout.md): section 7's warning
+  held; the lab-4 reference uses a 60 um, 1.5-turn spiral to stay below 5.0 V.
