@@ -33,14 +33,17 @@ XDNB vss padb sky130_fd_pr__diode_pw2nd_05v5 area=289 perim=68
   let nf_added_diodes_db = 10*log10((1 - mag(s21b[5] - 1)^2)/mag(s21b[5])^2)
   sp lin 11 2.2e9 3.2e9 1
   let s21_loss_db = -db(S_2_1[5])
-  let nf_added_db = NF[5]
+  * ngspice's sp NF is in dB with the source at 27 C; SILT's NF is IEEE (T0 = 290 K),
+  * so the added noise F-1 scales by 300.15/290 (docs/milestone1.md section 8)
+  let nf_27c_db = real(NF[5])
+  let nf_added_db = 10*log10(1 + (10^(real(NF[5])/10) - 1)*300.15/290)
   let nf_ga_db = 10*log10((1 - mag(S_2_2[5])^2)/mag(S_2_1[5])^2)
   let s11_db = db(S_1_1[5])
   let f_check_ghz = frequency[5]/1e9
   let s21_loss_diodes_db = ac1.s21_loss_diodes_db
   let nf_added_diodes_db = ac1.nf_added_diodes_db
   echo SILT-BEGIN
-  print s21_loss_db nf_added_db nf_ga_db s21_loss_diodes_db nf_added_diodes_db s11_db f_check_ghz
+  print s21_loss_db nf_added_db nf_27c_db nf_ga_db s21_loss_diodes_db nf_added_diodes_db s11_db f_check_ghz
   echo SILT-END
 .endc
 .end

@@ -76,11 +76,16 @@ area capacitance to substrate to the tank as well.
 
 ## 5. Figures per corner (reference, `bin/silt ref 4`)
 
+Dp1 is 490 um^2 / 88.5 um (299 fF at tt, as lab 2's fixture; the first
+draft used 20 x 20 um = 243 fF), NF added is the IEEE figure at T0 = 290 K.
+The trend table below was run with the first draft (Dp1 20 x 20 um, NF at
+27 C); its loss figures are ~0.03 dB lower than they would be now.
+
 | corner | f0 (GHz) | S21 loss (dB) | NF added (dB) | PD (V) | PS (V) | ND (V) | NS (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.700 | 0.527 | 0.443 | 1.09 | 2.63 | 4.37 | 3.17 |
-| ss | 2.684 | 0.504 | 0.410 | 1.09 | 2.75 | 4.42 | 3.17 |
-| ff | 2.716 | 0.555 | 0.478 | 1.09 | 2.48 | 4.28 | 3.18 |
+| tt | 2.700 | 0.553 | 0.457 | 1.09 | 2.62 | 4.36 | 3.18 |
+| ss | 2.684 | 0.534 | 0.424 | 1.09 | 2.75 | 4.42 | 3.19 |
+| ff | 2.716 | 0.577 | 0.493 | 1.09 | 2.47 | 4.25 | 3.19 |
 
 Limits: f0 2.565-2.835 GHz, loss and NF <= 0.8 dB, |V_pad| <= 5.0 V. The
 worst margin is ND at ss (0.58 V). Diodes only (Ker Fig. 1, same diodes),
