@@ -42,8 +42,7 @@ foreach ef [lsort [glob -nocomplain -directory [file join $::silt_root tests cas
     if {[catch {::silt::lab::load $n}]} continue
     # SILT_LABS="2 3" limits a developer's run to some labs; CI runs them all
     if {[info exists ::env(SILT_LABS)] && $n ni $::env(SILT_LABS)} continue
-    # expect.tcl is a dict; lines starting with # are comments
-    set expect [join [lsearch -all -inline -not -regexp [split [::silt::util::readfile $ef] \n] {^\s*#}] \n]
+    set expect [::silt::util::read_dict $ef]
     dict for {case e} $expect {
         # the reference is graded whole by lab$n-ref-all below
         if {$case eq "ref"} continue

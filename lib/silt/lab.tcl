@@ -13,8 +13,7 @@ proc ::silt::lab::dir {n} {
 # load: the lab's description dict, with defaults and checks.
 proc ::silt::lab::load {n} {
     set d [dir $n]
-    # a dict; whole lines starting with # are comments
-    set desc [join [lsearch -all -inline -not -regexp [split [::silt::util::readfile [file join $d lab.tcl]] \n] {^\s*#}] \n]
+    set desc [::silt::util::read_dict [file join $d lab.tcl]]
     if {[catch {dict size $desc}]} { ::silt::util::fail "labs/lab$n/lab.tcl is not a Tcl dict" 1 }
     set desc [dict merge {params {} faults {} files {} graded 1} $desc]
     foreach k {title cell benches} {

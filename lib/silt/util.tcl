@@ -89,3 +89,8 @@ proc ::silt::util::writefile {f text} {
     file mkdir [file dirname $f]
     set h [open $f w]; puts -nonewline $h $text; close $h
 }
+
+# read_dict: a data file holding a Tcl dict; whole lines starting with # are comments.
+proc ::silt::util::read_dict {f} {
+    join [lsearch -all -inline -not -regexp [split [readfile $f] \n] {^\s*#}] \n
+}
