@@ -44,6 +44,12 @@ test err-1.6 {grading never changes the student's files} -constraints {lab2 xsch
 test err-1.7 {a schematic whose pin is misnamed} -constraints {lab2 xschem pdk} -body {
     silt grade 2 [file join $::cases pin_renamed]
 } -result {1 {} {silt grade: lna.sch pins are {in rfout vdd vss}; the lab needs {in out vdd vss} (missing: out) (unknown: rfout)}}
+test err-1.8 {the input device renamed: the op bench could not find it} -constraints {lab2 xschem pdk} -body {
+    set d [tmpdir err18]
+    set sch [::silt::util::readfile [file join $::silt_root labs lab2 ref lna.sch]]
+    ::silt::util::writefile [file join $d lna.sch] [string map [list "name=M1\n" "name=MIN\n"] $sch]
+    silt grade 2 $d
+} -result {1 {} {silt grade: lna.sch needs a device named M1 (nfet_01v8_lvt): the benches read its operating point by that name}}
 test float-2.1 {floating-net finder: only single-pin non-port nets} -body {
     set f [file join [tmpdir fl21] n.spice]
     ::silt::util::writefile $f ".subckt top a b\nXM1 a g net1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1\nR1 g vss 1k\nXL1 net2 b vss spiral_n1p5_w10_s2_d100\n+ m=1\n.ends\n"

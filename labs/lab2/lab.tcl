@@ -1,6 +1,8 @@
 title   "Lab 2: inductively degenerated cascode LNA, 2.7 GHz, VDD 1.2 V (SKY130)"
 cell    lna
 pins    {in out vdd vss}
+# lna_op reads Vds/Vdsat of the input device and the cascode by these names
+devices {M1 nfet_01v8_lvt M2 nfet_0(1v8_lvt|3v3_nvt)}
 files   {lna.sch}
 benches {
   lna_op   {template bench/lna_op.spice   corners {tt ss ff}}

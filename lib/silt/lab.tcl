@@ -71,6 +71,19 @@ proc ::silt::lab::check_pins {net cell want} {
     }
 }
 
+# check_devices: the benches read op-point values of named devices
+# (@m.x1.xm1...), so the lab lists the instance names and models they need.
+proc ::silt::lab::check_devices {net cell want} {
+    set text "\n[::silt::util::readfile $net]"
+    set head [format {\n\.subckt\s+%s\M[^\n]*\n(.*?)\n\.ends} $cell]
+    if {![regexp -nocase $head $text -> body]} { return }
+    foreach {name model} $want {
+        if {![regexp -line -nocase [format {^x?%s\s.*\m(sky130_fd_pr__)?%s\M} $name $model] $body]} {
+            ::silt::util::fail "$cell.sch needs a device named $name ($model): the benches read its operating point by that name" 1
+        }
+    }
+}
+
 # floating: nets of a subcircuit that touch one device pin only (and are not
 # its pins): xschem names them net1, net2... A floating node makes the
 # operating point singular; say so in one line instead of timing out.
@@ -141,6 +154,7 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
         set net [::silt::bench::dut_netlist $src $cell [file join $base netlist]]
         check_netlist $net
         if {[dict exists $desc pins]} { check_pins $net $cell [dict get $desc pins] }
+        if {[dict exists $desc devices]} { check_devices $net $cell [dict get $desc devices] }
         set fl [floating $net]
         if {[llength $fl]} {
             lassign [lindex $fl 0] s n e

@@ -31,8 +31,8 @@ C {lab_pin.sym} 420 330 0 0 {name=l11 sig_type=std_logic lab=s}
 C {lab_pin.sym} 420 300 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 100 0 0 {name=M2
 L=0.5
-W=560
-nf=56
+W=400
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -43,14 +43,14 @@ sa=0 sb=0 sd=0
 model=nfet_03v3_nvt
 spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l14 sig_type=std_logic lab=d}
-C {lab_pin.sym} 380 100 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 100 0 0 {name=l15 sig_type=std_logic lab=ncg}
 C {lab_pin.sym} 420 130 0 0 {name=l16 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 100 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {spiral.sym} 600 400 0 0 {name=Ls spiceprefix=X model=spiral_n1p5_w30_s3_d200}
 C {lab_pin.sym} 600 370 0 0 {name=l19 sig_type=std_logic lab=s}
 C {lab_pin.sym} 600 430 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {spiral.sym} 600 0 0 0 {name=Ld spiceprefix=X model=spiral_n2p5_w30_s2_d350}
+C {spiral.sym} 600 0 0 0 {name=Ld spiceprefix=X model=spiral_n2p5_w30_s2_d375}
 C {lab_pin.sym} 600 -30 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 30 0 0 {name=l24 sig_type=std_logic lab=d}
 C {lab_pin.sym} 620 0 0 0 {name=l25 sig_type=std_logic lab=vss}
@@ -84,3 +84,14 @@ C {lab_pin.sym} 300 530 0 0 {name=l43 sig_type=std_logic lab=g}
 C {lab_pin.sym} 280 500 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {lab 2 LNA, reference: inductively degenerated cascode LNA, 2.7 GHz, VDD 1.2 V} -200 -300 0 0 0.4 0.4 {}
 T {Lg in-g, Ls s-vss, Ld vdd-d (spirals, lib/xschem/spiral.sym); Ld resonates with the d-node capacitance (no tank MIM needed), Co output coupling/match (MIM); bias mirror XMB:XM1 = WB:W1} -200 -260 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 300 0 0 {name=Rc1 L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 270 0 0 {name=l50 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 330 0 0 {name=l51 sig_type=std_logic lab=ncg}
+C {lab_pin.sym} 980 300 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 500 0 0 {name=Rc2 L=16 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 470 0 0 {name=l53 sig_type=std_logic lab=ncg}
+C {lab_pin.sym} 1000 530 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 500 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=Ccg model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {lab_pin.sym} 1200 370 0 0 {name=l56 sig_type=std_logic lab=ncg}
+C {lab_pin.sym} 1200 430 0 0 {name=l57 sig_type=std_logic lab=vss}

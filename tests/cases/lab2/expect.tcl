@@ -14,7 +14,7 @@ bias_high {
     vdd_headroom PASS idd FAIL s11 PASS s21_tt PASS nf_esd PASS
 }
 nvt {
-    vdd_headroom FAIL idd FAIL s11 PASS s21_tt FAIL nf_esd PASS
+    vdd_headroom PASS idd PASS s11 PASS s21_tt FAIL s21_ss PASS nf_esd PASS mu PASS
 }
 no_cascode {
     mu FAIL s21_tt FAIL s21_ss FAIL idd FAIL vdd_headroom FAIL
