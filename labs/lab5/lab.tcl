@@ -1,6 +1,3 @@
-# DRAFT, not active: lab 5 is not released until the pulse benches on the
-# extracted cell finish inside the grader timeout (see labs/lab5/handout.md).
-# Rename to lab.tcl to grade with `silt ref 5`.
 title   "Lab 5: the input cell laid out (Magic), full DRC, LVS, extraction and re-simulation (SKY130)"
 cell    input_cell
 pins    {PAD VDD VSS NT LNA_G LNA_S LNA_D}

@@ -105,7 +105,7 @@ proc ::silt::compare::table {desc sub runs} {
                 ::silt::util::fail "$script: [dict get $c call] failed at C_total [format %.0f [dict get $p c_total_ff]] fF ($corner): [lindex [split $got \n] 0]" 1
             }
             foreach k {s21_loss_db nf_added_db} {
-                if {[catch {dict get $got $k} v] || ![string is double -strict $v]} {
+                if {[catch {dict get $got $k} v] || ![string is double -strict $v] || [string match -nocase *nan* $v]} {
                     interp delete $i
                     ::silt::util::fail "$script: [dict get $c call] returned no number for $k at C_total [format %.0f [dict get $p c_total_ff]] fF ($corner)" 1
                 }

@@ -264,7 +264,7 @@ proc ::silt::lab::run_checks {desc src} {
         }
         set worst 0.0; set note ""
         foreach g $got e $exp {
-            if {![string is double -strict $g]} { set worst missing; set note "[dict get $c call] returned '$g', not a number"; break }
+            if {![string is double -strict $g] || [string match -nocase *nan* $g]} { set worst missing; set note "[dict get $c call] returned '$g', not a number"; break }
             set err [expr {abs($g - $e) / abs($e) * 100.0}]
             if {$err > $worst} { set worst $err; set note "worst: $g against $e" }
         }

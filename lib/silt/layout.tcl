@@ -33,6 +33,9 @@ namespace eval ::silt::layout::mag {
     # origin added to every coordinate painted by r/er/pin (org sets it)
     variable ox 0.0
     variable oy 0.0
+    # base: a block's offset (a floorplan region moved as one), added by org
+    variable bx 0.0
+    variable by 0.0
 }
 
 # ====================================================================
@@ -72,10 +75,16 @@ proc ::silt::layout::mag::pin {name layer x1 y1 x2 y2 {port 1}} {
 
 # org -- set the origin for the following drawing calls; Results: old origin
 proc ::silt::layout::mag::org {x y} {
-    variable ox; variable oy
-    set old [list $ox $oy]
-    set ox $x; set oy $y
+    variable ox; variable oy; variable bx; variable by
+    set old [list [expr {$ox-$bx}] [expr {$oy-$by}]]
+    set ox [expr {$x+$bx}]; set oy [expr {$y+$by}]
     return $old
+}
+# base -- move the following block (drawn at its own coordinates) by dx dy
+proc ::silt::layout::mag::base {dx dy} {
+    variable bx; variable by
+    set bx $dx; set by $dy
+    org 0 0
 }
 # shift -- box (list x1 y1 x2 y2) moved by dx dy
 proc ::silt::layout::mag::shift {bx dx dy} {

@@ -2,7 +2,7 @@
 namespace eval ::silt::report {}
 
 proc ::silt::report::fmt {v} {
-    if {![string is double -strict $v]} { return $v }
+    if {![string is double -strict $v] || [string match -nocase *nan* $v]} { return $v }
     if {$v == 0} { return 0 }
     set a [expr {abs($v)}]
     if {$a >= 100} { return [format %.1f $v] }
@@ -63,7 +63,7 @@ proc ::silt::report::sheet {graded} {
                 if {[dict get $r id] ne $id} continue
                 set unit [dict get $r unit]; set lim [limit_text $r]
                 set v [dict get $r value]
-                if {[string is double -strict $v] && $v eq [string trim $v]} { lappend vals $v }
+                if {[string is double -strict $v] && ![string match -nocase *nan* $v] && $v eq [string trim $v]} { lappend vals $v }
                 if {[dict get $r corner] eq "tt"} { set typ [fmt $v] }
                 if {[dict get $r verdict] ne "PASS"} { lappend bad [dict get $r corner] }
             }

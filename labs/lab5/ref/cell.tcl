@@ -34,21 +34,39 @@ proc ::lab5::draw {} {
     ::silt::layout::mag::newcell $top
     namespace eval ::silt::layout::mag { namespace export * }
     namespace import -force ::silt::layout::mag::r ::silt::layout::mag::stack \
-        ::silt::layout::mag::pin ::silt::layout::mag::org ::silt::layout::mag::shift
+        ::silt::layout::mag::pin ::silt::layout::mag::org ::silt::layout::mag::shift \
+        ::silt::layout::mag::base
     magic::box 0 0 0 0
     magic::getcell $sp child 0 0 parent 0 0
     magic::select clear
     set term [dict get $sg term]; set sw [dict get $sg w]; set h [expr {$sw/2.0}]
     set rin [dict get $sg ring_in]; set rw [dict get $sg gr_width]
     set rout [expr {$rin+$rw}]
+    # the floorplan was drawn around a spiral whose outer terminal edge is at
+    # 194.2 um; a larger spiral pushes the left column, the rails and the
+    # clamp band outwards by g (each moved as one block, by its own g)
+    # per side: left block clear of the spiral's outer terminal, rails 14 um
+    # off the guard ring, the right rail 6 um off the inner terminal
+    set gl [expr {max(0.0, $term + $h + 5.8 - 228)}]
+    set gr [expr {max(0.0, $term + $h + 5.8 - 200)}]
+    set gt [expr {max(0.0, $rout + 14 - 175)}]
+    set gb [expr {max(0.0, $rout + 14 - 175)}]
+    set C [dict get $P clamp]
+    set extra [expr {([dict get $C big rows] - 10) * 8.5}]
+    set ybot [expr {-350 - $extra}]
 
     # ---- rails (met3)
-    r m3 -310 175 210 185          ;# VDD top
-    r m3 -310 -350 210 -342        ;# VDD bottom
-    r m3 200 -350 210 185          ;# VDD right
-    r m3 -310 -185 195 -175        ;# VSS
-    pin VDD m3 -310 175 -300 185
-    pin VSS m3 -310 -185 -300 -175
+    set xl0 [expr {-310-$gl}]; set xr0 [expr {200+$gr}]
+    set yt0 [expr {175+$gt}]; set yb0 [expr {$ybot-$gb}]; set ys0 [expr {-185-$gb}]
+    r m3 $xl0 $yt0 [expr {$xr0+10}] [expr {$yt0+10}]          ;# VDD top
+    r m3 $xl0 $yb0 [expr {$xr0+10}] [expr {$yb0+8}]           ;# VDD bottom
+    r m3 $xr0 $yb0 [expr {$xr0+10}] [expr {$yt0+10}]          ;# VDD right
+    r m3 $xl0 $ys0 [expr {$xr0-5}] [expr {$ys0+10}]           ;# VSS
+    pin VDD m3 $xl0 $yt0 [expr {$xl0+10}] [expr {$yt0+10}]
+    pin VSS m3 $xl0 $ys0 [expr {$xl0+10}] [expr {$ys0+10}]
+
+    # ---- left column (diodes, DNW pocket with the tank MIM, LNA device): one block
+    base [expr {-$gl}] 0
 
     # ---- Dp1: pd2nw, anode = PAD (met2 plate), cathode = n-well taps (VDD)
     set d [dict get $P dp1]
@@ -61,7 +79,7 @@ proc ::lab5::draw {} {
     # VDD: met1 stub up from the ring, stack to met3, met3 up to the rail
     r m1 -285 [expr {$e-0.6}] -270 [expr {$e+3}]
     stack 1 3 -285 [expr {$e+1}] -270 [expr {$e+2.8}]
-    r m3 -285 [expr {$e+1}] -270 185
+    r m3 -285 [expr {$e+1}] -270 [expr {185+$gt}]
 
     # ---- deep n-well pocket: Dn1 (pw2nd) and the tank MIM
     set d [dict get $P dn1]
@@ -90,7 +108,8 @@ proc ::lab5::draw {} {
     stack 1 3 [expr {$c+0.8}] -11.8 [expr {$c+2.3}] -8.2
     r m3 [expr {$c+0.8}] -12 [lindex $mbot 2] -8
     # nt on to the spiral's outer terminal p1 (met5), met3 bridge
-    set p1x [expr {-$term}]
+    # (the spiral's own coordinates, not the block's: + g)
+    set p1x [expr {-$term + $gl}]
     r m3 [lindex $mbot 2] -12 [expr {$p1x+$h-2}] 3
     stack 3 5 [expr {$p1x-$h+2}] -11 [expr {$p1x+$h-2}] 2
     pin NT m3 [expr {[lindex $mbot 2]+1}] -12 [expr {[lindex $mbot 2]+3}] 3
@@ -105,7 +124,7 @@ proc ::lab5::draw {} {
     lassign [dict get $pk tap] a b c e
     r m1 -303 -10 [expr {$a+0.6}] -6
     stack 1 3 -306 -10 -303 -6
-    r m3 -306 -10 -302 185
+    r m3 -306 -10 -302 [expr {185+$gt}]
     # MIM top (met4) -> VSS: met4 right to the VSS strap of the LNA ring
     r m4 [expr {[lindex $mtop 2]-1}] -15 -228 -5
 
@@ -125,41 +144,50 @@ proc ::lab5::draw {} {
         r m1 [expr {$c-0.6}] [expr {$b+0.8}] -228 [expr {$b+2.0}]
         stack 1 4 -231.5 [expr {$b+0.8}] -228.5 [expr {$b+2.0}]
     }
-    r m4 -232 -185 -228 [expr {$b+2.2}]
-    stack 3 4 -231.8 -184.8 -228.2 -175.2
+    r m4 -232 [expr {-185-$gb}] -228 [expr {$b+2.2}]
+    stack 3 4 -231.8 [expr {-184.8-$gb}] -228.2 [expr {-175.2-$gb}]
+    base 0 0
 
     # ---- spiral p2 (inner end, met5 at +term) and guard ring -> VSS
     set p2x $term
     stack 3 5 [expr {$p2x-$h+2}] -12 [expr {$p2x+$h-2}] 12
-    r m3 [expr {$p2x-$h+2}] -185 [expr {$p2x+$h-2}] 12
+    r m3 [expr {$p2x-$h+2}] $ys0 [expr {$p2x+$h-2}] 12
     stack 1 3 -10 [expr {-$rout+0.2}] 10 [expr {-$rin-0.2}]
-    r m3 -10 -185 10 [expr {-$rin-0.2}]
+    r m3 -10 $ys0 10 [expr {-$rin-0.2}]
 
-    # ---- RC clamp
-    set C [dict get $P clamp]
+    # ---- RC clamp: one block, moved down by gb; rows beyond 10 grow downwards
+    base 0 [expr {-$gb}]
     set B [dict get $C big]
     set bw [dict get $B w]; set bnf [dict get $B nf]
     set pitch 8.5
-    for {set i 0} {$i < [dict get $B rows]} {incr i} {
-        org -200 [expr {-300 + $i*$pitch}]
-        set bm [::silt::layout::mag::mos nfet $bw 0.15 $bnf bus_out 4 tie 1]
-        org 0 0
-        set oyr [expr {-300 + $i*$pitch}]
-        set xl [dict get $bm xl]
-        lassign [dict get $bm S] a b c e
-        stack 2 3 [expr {-200-5}] [expr {$oyr+$b}] [expr {-200-3.5}] [expr {$oyr+$e}]
-        lassign [dict get $bm D] a b c e
-        stack 2 3 [expr {-200+$xl+3.8}] [expr {$oyr+$b}] [expr {-200+$xl+5}] [expr {$oyr+$e}]
-        lassign [dict get $bm G] a b c e
-        stack 2 3 [expr {-200+$xl+1.8}] [expr {$oyr+$b}] [expr {-200+$xl+2.9}] [expr {$oyr+$e}]
+    # columns of rows: column 0 at x -200, the next ones 240 um to the right
+    # (clear of the inverter, the trigger R and the clamp MIM at x -150..-25)
+    set ncol [dict get [dict merge {cols 1} $B] cols]
+    set ytop [expr {-300 - $extra + ([dict get $B rows]-1)*$pitch + $bw + 2}]
+    set gcols {}
+    for {set k 0} {$k < $ncol} {incr k} {
+        set X0 [expr {-200 + 240*$k}]
+        for {set i 0} {$i < [dict get $B rows]} {incr i} {
+            org $X0 [expr {-300 - $extra + $i*$pitch}]
+            set bm [::silt::layout::mag::mos nfet $bw 0.15 $bnf bus_out 4 tie 1]
+            org 0 0
+            set oyr [expr {-300 - $extra + $i*$pitch}]
+            set xl [dict get $bm xl]
+            lassign [dict get $bm S] a b c e
+            stack 2 3 [expr {$X0-5}] [expr {$oyr+$b}] [expr {$X0-3.5}] [expr {$oyr+$e}]
+            lassign [dict get $bm D] a b c e
+            stack 2 3 [expr {$X0+$xl+3.8}] [expr {$oyr+$b}] [expr {$X0+$xl+5}] [expr {$oyr+$e}]
+            lassign [dict get $bm G] a b c e
+            stack 2 3 [expr {$X0+$xl+1.8}] [expr {$oyr+$b}] [expr {$X0+$xl+2.9}] [expr {$oyr+$e}]
+        }
+        # S (VSS) up to the rail; D (VDD) down to the bottom rail; G vertical
+        r m3 [expr {$X0-5}] [expr {-300-$extra}] [expr {$X0-3.5}] -175
+        r m3 [expr {$X0+$xl+3.8}] $ybot [expr {$X0+$xl+5}] [expr {$ytop}]
+        r m3 [expr {$X0+$xl+1.8}] [expr {-300-$extra}] [expr {$X0+$xl+2.9}] [expr {$ytop+3}]
+        stack 3 4 [expr {$X0+$xl+1.8}] [expr {$ytop+1}] [expr {$X0+$xl+2.9}] [expr {$ytop+2.8}]
+        lappend gcols [expr {$X0+$xl+1.8}] [expr {$X0+$xl+2.9}]
     }
-    set ytop [expr {-300 + ([dict get $B rows]-1)*$pitch + $bw + 2}]
-    # S (VSS) up to the rail; D (VDD) down to the bottom rail; G vertical
-    r m3 -205 -300 -203.5 -175
-    r m3 [expr {-200+$xl+3.8}] -350 [expr {-200+$xl+5}] [expr {$ytop}]
-    r m3 [expr {-200+$xl+1.8}] -300 [expr {-200+$xl+2.9}] [expr {$ytop+3}]
-    set gx1 [expr {-200+$xl+1.8}]; set gx2 [expr {-200+$xl+2.9}]
-    stack 3 4 $gx1 [expr {$ytop+1}] $gx2 [expr {$ytop+2.8}]
+    set gx1 [lindex $gcols 0]; set gx2 [lindex $gcols end]
     # inverter: pfet (VDD source, ring tied) over nfet (VSS source, ring tied)
     set ip [dict get $C inv_p]; set in [dict get $C inv_n]
     set ix -140
@@ -176,7 +204,7 @@ proc ::lab5::draw {} {
     }
     r m3 [expr {$ix-3}] -252 [expr {$ix-1.8}] [expr {$ytop+3}]
     stack 3 4 [expr {$ix-3}] [expr {$ytop+1}] [expr {$ix-1.8}] [expr {$ytop+2.8}]
-    r m4 $gx1 [expr {$ytop+0.8}] [expr {$ix-1.8}] [expr {$ytop+3}]
+    r m4 $gx1 [expr {$ytop+0.8}] [expr {max($gx2, $ix-1.8)}] [expr {$ytop+3}]
     # nfet source (left) up to VSS
     lassign [dict get $nm S] a b c e
     stack 2 3 [expr {$ix-5}] [expr {-250+$b}] [expr {$ix-3.5}] [expr {-250+$e}]
@@ -185,7 +213,7 @@ proc ::lab5::draw {} {
     set rx1 [expr {$ix+$pxl+3.5}]; set rx2 [expr {$ix+$pxl+5}]
     lassign [dict get $pm S] a b c e
     stack 2 3 $rx1 [expr {-230+$b}] $rx2 [expr {-230+$e}]
-    r m3 $rx1 -350 $rx2 [expr {-230+$e}]
+    r m3 $rx1 $ybot $rx2 [expr {-230+$e}]
     # rc: both gates (right) met3 down to the rc met4 line
     set cx1 [expr {$ix+$nxl+1.8}]; set cx2 [expr {$ix+$nxl+3}]
     foreach {m oyy} [list $pm -230 $nm -250] {
@@ -200,14 +228,14 @@ proc ::lab5::draw {} {
     set rx -100; set ry -262
     set rg [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 l $rl w 0.35 nx 1]
     magic::box 0 0 0 0
-    magic::getcell $rg child 0 0 parent ${rx}um ${ry}um
+    magic::getcell $rg child 0 0 parent ${rx}um [expr {$ry-$gb}]um
     magic::select clear
     set tt [expr {$ry + $rl/2.0 - 0.055}]; set tb [expr {$ry - $rl/2.0 + 0.055}]
     # top terminal -> VDD: met1 pad, stack, met3 down to the bottom rail
     r m1 [expr {$rx-0.125}] [expr {$tt+0.5}] [expr {$rx+0.125}] [expr {$tt+2.0}]
     r m1 [expr {$rx-0.125}] [expr {$tt+2.0}] [expr {$rx+6}] [expr {$tt+4.0}]
     stack 1 3 [expr {$rx+3}] [expr {$tt+2.2}] [expr {$rx+5.8}] [expr {$tt+3.8}]
-    r m3 [expr {$rx+3}] -350 [expr {$rx+5.8}] [expr {$tt+3.8}]
+    r m3 [expr {$rx+3}] $ybot [expr {$rx+5.8}] [expr {$tt+3.8}]
     # bottom terminal -> rc: met1 down, stack to met4, met4 line to the MIM top
     r m1 [expr {$rx-0.125}] [expr {$tb-4.0}] [expr {$rx+0.125}] [expr {$tb-0.5}]
     r m1 [expr {$rx-3}] [expr {$tb-6.0}] [expr {$rx+0.125}] [expr {$tb-4.0}]
@@ -223,5 +251,6 @@ proc ::lab5::draw {} {
     # MIM bottom (met3) -> VSS
     lassign [shift [dict get $cm bot] $cxo $cyo] a b c e
     r m3 [expr {$c-6}] $e [expr {$c}] -175
+    base 0 0
     return $top
 }

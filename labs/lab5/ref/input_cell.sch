@@ -19,11 +19,11 @@ C {lab_pin.sym} 0 -270 0 0 {name=l2 sig_type=std_logic lab=PAD}
 C {sky130_fd_pr/diode.sym} 200 -300 0 0 {name=D2 model=diode_pw2nd_05v5 area=285.6 perim=169.6 spiceprefix=X}
 C {lab_pin.sym} 200 -330 0 0 {name=l3 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 200 -270 0 0 {name=l4 sig_type=std_logic lab=NT}
-C {spiral.sym} 400 -300 0 0 {name=L1 model=spiral_n2p5_w30_s2_d300 spiceprefix=X}
+C {spiral.sym} 400 -300 0 0 {name=L1 model=spiral_n1p5_w60_s2_d450 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 0 {name=l5 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 400 -270 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 -300 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=C1 model=cap_mim_m3_1 W=18.6 L=18.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=C1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 600 -270 0 0 {name=l9 sig_type=std_logic lab=NT}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -300 0 0 {name=M1 model=nfet_01v8_lvt L=0.15 W=200 nf=40 mult=1 spiceprefix=X}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 1620 -330 0 0 {name=l23 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1620 -270 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 -300 0 0 {name=l25 sig_type=std_logic lab=rc}
 C {lab_pin.sym} 1620 -300 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=M4 model=nfet_01v8 L=0.15 W=4000 nf=800 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=M4 model=nfet_01v8 L=0.15 W=8000 nf=1600 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 -270 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 -300 0 0 {name=l29 sig_type=std_logic lab=g}

@@ -71,7 +71,7 @@ mos sky130_fd_pr/pfet_01v8.sym "name=M2 model=pfet_01v8 L=0.15 W=[fmt [expr {[di
 set in [dict get $C inv_n]
 mos sky130_fd_pr/nfet_01v8.sym "name=M3 model=nfet_01v8 L=0.15 W=[fmt [expr {[dict get $in w]*[dict get $in nf]}]] nf=[dict get $in nf] mult=1 spiceprefix=X" g rc VSS VSS
 set b [dict get $C big]
-set bnf [expr {[dict get $b nf]*[dict get $b rows]}]
+set bnf [expr {[dict get $b nf]*[dict get $b rows]*[dict get [dict merge {cols 1} $b] cols]}]
 mos sky130_fd_pr/nfet_01v8.sym "name=M4 model=nfet_01v8 L=0.15 W=[fmt [expr {[dict get $b w]*$bnf}]] nf=$bnf mult=1 spiceprefix=X" VDD g VSS VSS
 set h [open $out w]; puts $h [join $L \n]; close $h
 puts $out

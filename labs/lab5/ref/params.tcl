@@ -6,8 +6,8 @@
 # flow.tcl prints these sources and compares them with the lab schematics
 # it finds (::lab5::sync).
 cell   input_cell
-spiral spiral_n2p5_w30_s2_d300   ;# labs/lab4/ref/esd_tank.sch L1
-tank_mim {w 18.6 l 18.6}         ;# re-centred on the EXTRACTED f0 (issue 8: with the DNW junctions, tt 2.674 GHz); lab 4 C1 was 23.9
+spiral spiral_n1p5_w60_s2_d450   ;# labs/lab4/ref/esd_tank.sch L1 (lab 4's 1.5-turn 60 um spiral: 1.1 ohm R_dc keeps ND under 5 V)
+tank_mim {w 22.5 l 22.5}         ;# lab 4 C1 was 27.8; re-centred on the EXTRACTED f0 (handout: 22 gives 2.700 GHz but ff loss 0.87 dB)
 # pad diodes: striped, sized here for 300 fF at 0.6 V reverse (tt, kit
 # models: pd2nw 0.592 fF/um2 + 0.083 fF/um, pw2nd 1.037 fF/um2 + 0.036 fF/um,
 # measured in /tmp by an ngspice .ac; see handout) and so that the drawn
@@ -23,5 +23,5 @@ clamp {
     c_w 31.5                     ;# cap_mim_m3_1 31.5 x 31.5 um (C1)
     inv_p {w 5 nf 40}            ;# pfet_01v8 W = 200 um (M1: 40 um nf 8 x mult 5)
     inv_n {w 5 nf 8}             ;# nfet_01v8 W = 40 um (M2)
-    big {w 5 nf 80 rows 10}      ;# nfet_01v8 W = 4000 um (M3: 40 um nf 8 x mult 100)
+    big {w 5 nf 80 rows 10 cols 2} ;# nfet_01v8 W = 8000 um (lab 4 clamp.sch M3: 40 um nf 8 x mult 200)
 }
