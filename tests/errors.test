@@ -22,11 +22,11 @@ test err-1.2 {a folder without the lab's schematic} -constraints lab2 -body {
 } -result [list 2 {} "silt grade: missing [file join $::env(SILT_BUILD) tmp err12 lna.sch] (lab 2 needs: lna.sch)"]
 test err-1.3 {a schematic with ngspice control code is refused before anything runs} -constraints {lab2 xschem pdk} -body {
     file delete -force /tmp/silt_hostile_was_here
-    set r [silt grade 2 [file join $::cases hostile]]
+    set r [silt grade 2 [::silt::lab::case 2 [file join $::cases hostile]]]
     list [lindex $r 0] [lindex $r 2] [file exists /tmp/silt_hostile_was_here]
 } -result {1 {silt grade: netlist line 18: '.control' is not allowed in a cell netlist (benches own analyses and includes)} 0}
 test err-1.4 {a floating net is named instead of a singular-matrix timeout} -constraints {lab2 xschem pdk} -body {
-    silt grade 2 [file join $::cases floating]
+    silt grade 2 [::silt::lab::case 2 [file join $::cases floating]]
 } -result {1 {} {silt grade: floating net 'net1' in lna: only XLd connects to it (unconnected pin in the schematic?)}}
 test err-1.5 {a file that is not a schematic} -constraints {lab2 xschem pdk} -body {
     set d [tmpdir err15]
@@ -42,7 +42,7 @@ test err-1.6 {grading never changes the student's files} -constraints {lab2 xsch
     expr {[snapshot $d] eq $before}
 } -result 1
 test err-1.7 {a schematic whose pin is misnamed} -constraints {lab2 xschem pdk} -body {
-    silt grade 2 [file join $::cases pin_renamed]
+    silt grade 2 [::silt::lab::case 2 [file join $::cases pin_renamed]]
 } -result {1 {} {silt grade: lna.sch pins are {in rfout vdd vss}; the lab needs {in out vdd vss} (missing: out) (unknown: rfout)}}
 test err-1.8 {the input device renamed: the op bench could not find it} -constraints {lab2 xschem pdk} -body {
     set d [tmpdir err18]
@@ -50,6 +50,11 @@ test err-1.8 {the input device renamed: the op bench could not find it} -constra
     ::silt::util::writefile [file join $d lna.sch] [string map [list "name=M1\n" "name=MIN\n"] $sch]
     silt grade 2 $d
 } -result {1 {} {silt grade: lna.sch needs a device named M1 (nfet_01v8_lvt): the benches read its operating point by that name}}
+test bare-2.2 {pins on no device but a capacitor; the wrapper instance does not count} -body {
+    set f [file join [tmpdir bare22] n.spice]
+    ::silt::util::writefile $f ".subckt w PAD VSS NT\nXc VSS PAD NT top\n.ends w\n.subckt top VSS PAD NT\nC1 PAD VSS 1f\nXD1 VSS NT\n+ sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4\n.ends top\n"
+    list [::silt::lab::bare_pins $f {PAD VSS NT} top] [::silt::lab::bare_pins $f {PAD VSS NT}]
+} -result {PAD {}}
 test float-2.1 {floating-net finder: only single-pin non-port nets} -body {
     set f [file join [tmpdir fl21] n.spice]
     ::silt::util::writefile $f ".subckt top a b\nXM1 a g net1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1\nR1 g vss 1k\nXL1 net2 b vss spiral_n1p5_w10_s2_d100\n+ m=1\n.ends\n"

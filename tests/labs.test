@@ -4,11 +4,12 @@
 # every corner; FAIL: fails at one corner at least) or id/corner (that corner exactly).
 source [file join [file dirname [info script]] common.tcl]
 
-# a case folder is tests/cases/labN/CASE; `starter` may be the lab's own starter
+# a case folder is tests/cases/labN/CASE, either a whole submission or a
+# case.tcl (the reference with edits, ::silt::lab::case); `starter` may be the lab's own starter
 proc case_dir {n case} {
     set d [file join $::silt_root tests cases lab$n $case]
     if {![file isdirectory $d] && $case eq "starter"} { set d [file join $::silt_root labs lab$n starter] }
-    return $d
+    return [::silt::lab::case $n $d]
 }
 proc check_case {n case expect} {
     # a case whose every verdict names its corner is graded at those corners only

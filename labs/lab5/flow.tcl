@@ -460,7 +460,10 @@ proc ::lab5::run {args} {
     }
     writef [file join $dir checks.txt] [join $lines \n]\n
     dict set S checks_pass $allpass
-    if {[dict get $o -sim]} { dict set S png [png $dir $top] }
+    # the picture for the handout and the datasheet (KLayout -zz, a few seconds)
+    set t0 [clock milliseconds]
+    dict set S png [png $dir $top]
+    dict set S png_s [format %.3f [expr {([clock milliseconds]-$t0)/1000.0}]]
     set ok [expr {[dict exists $S drc_count] && [dict get $S drc_count] == 0 && [dict get $S drc_log_ok] &&
                   [dict exists $S lvs_verdict] && [dict get $S lvs_verdict] eq "match" && $allpass}]
     dict set S flow_pass $ok

@@ -84,6 +84,24 @@ proc ::silt::lab::check_devices {net cell want} {
     }
 }
 
+# bare_pins: the pins (names, any case) that no device other than a
+# capacitor touches anywhere in the netlist NET; instances of the cell SKIP
+# itself (a wrapper) do not count.
+proc ::silt::lab::bare_pins {net pins {skip {}}} {
+    set text [string map [list "\n+" " "] [::silt::util::readfile $net]]
+    set used {}
+    foreach line [split $text \n] {
+        set tok [regexp -all -inline {\S+} [string tolower $line]]
+        if {![llength $tok] || [string index [lindex $tok 0] 0] in {* . c}} continue
+        set model [lindex [lmap t $tok {expr {[string match *=* $t] ? [continue] : $t}}] end]
+        if {$model eq [string tolower $skip]} continue
+        foreach t [lrange $tok 1 end] { if {![string match *=* $t]} { dict set used $t 1 } }
+    }
+    set out {}
+    foreach p $pins { if {![dict exists $used [string tolower $p]]} { lappend out $p } }
+    return $out
+}
+
 # floating: nets of a subcircuit that touch one device pin only (and are not
 # its pins): xschem names them net1, net2... A floating node makes the
 # operating point singular; say so in one line instead of timing out.
@@ -150,6 +168,9 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
         # student's) turns the submission into an extracted netlist and measures
         set flowres [run_flow $desc $src [file join $base flow]]
         set net [dict get $flowres dut]
+        # a pin on no device (an empty or unwired layout): benches would
+        # measure a bare current source, so they are not run
+        set bare [bare_pins $net [dict get [dict merge {pins {}} $desc] pins] $cell]
     } else {
         set net [::silt::bench::dut_netlist $src $cell [file join $base netlist]]
         check_netlist $net
@@ -178,6 +199,7 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
             lappend jobs [dict create id $bname/$corner rundir $rundir]
         }
     }
+    if {[dict exists $desc flow] && [llength $bare]} { set jobs {} }
     set runs [::silt::bench::run $jobs]
     set checks [run_checks $desc $src]
     set out {}
@@ -195,6 +217,8 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
                 } else {
                     set note "the layout flow gave no [dict get $r meas] ([dict get $flowres log])"
                 }
+            } elseif {![dict exists $runs $id] && [dict exists $desc flow] && [llength $bare]} {
+                set note "benches not run: [join $bare {, }] on no device in the extracted cell"
             } elseif {![dict exists $runs $id]} {
                 set note "bench [dict get $r bench] not run at $corner"
             } else {
@@ -273,6 +297,38 @@ proc ::silt::lab::run_checks {desc src} {
     return $out
 }
 
+# patch: DEST = a copy of lab N's reference with EDITS applied; an edit is a
+# dict {file F map {from to ...}} and every `from' must occur exactly once in
+# F (so a stale edit stops loudly instead of testing the reference). WHO names
+# the caller in the error. Faults and test cases are made this way.
+proc ::silt::lab::patch {n edits dest who} {
+    set desc [load $n]
+    file delete -force $dest
+    file mkdir $dest
+    ::silt::util::copy_tree [file join [dict get $desc dir] ref] $dest
+    foreach e $edits {
+        set target [file join $dest [dict get $e file]]
+        if {![file exists $target]} { ::silt::util::fail "$who: the reference has no [dict get $e file]" 1 }
+        set text [::silt::util::readfile $target]
+        foreach {from to} [dict get $e map] {
+            set hits [regexp -all -- [string map {\\ \\\\ . \\. * \\* + \\+ ? \\? ( \\( ) \\) [ \\[ ] \\] \{ \\\{ \} \\\} ^ \\^ $ \\$ | \\|} $from] $text]
+            if {$hits != 1} { ::silt::util::fail "$who: '$from' occurs $hits times in [dict get $e file], expected once" 1 }
+        }
+        ::silt::util::writefile $target [string map [dict get $e map] $text]
+    }
+    return $dest
+}
+
+# case: a test case folder holding case.tcl (a dict: why TEXT, edits {EDIT ...})
+# is the reference with those edits, written under the build folder; any other
+# folder is used as it is.
+proc ::silt::lab::case {n dir} {
+    set cf [file join $dir case.tcl]
+    if {![file exists $cf]} { return $dir }
+    set c [::silt::util::read_dict $cf]
+    return [patch $n [dict get $c edits] [::silt::util::build_dir case lab$n-[file tail $dir]] "case [file tail $dir]"]
+}
+
 # fault: copy the reference, apply the fault's text map, grade, check expected FAILs.
 # Results: dict {grade G expected {rows} caught {rows} escaped {rows}}
 proc ::silt::lab::fault {n name} {
@@ -283,16 +339,7 @@ proc ::silt::lab::fault {n name} {
     }
     set f [dict get $desc faults $name]
     set copy [::silt::util::build_dir fault lab$n-$name]
-    file delete -force $copy
-    file mkdir $copy
-    ::silt::util::copy_tree [file join [dict get $desc dir] ref] $copy
-    set target [file join $copy [dict get $f file]]
-    set text [::silt::util::readfile $target]
-    foreach {from to} [dict get $f map] {
-        set hits [regexp -all -- [string map {\\ \\\\ . \\. * \\* + \\+ ? \\? ( \\( ) \\) [ \\[ ] \\] \{ \\\{ \} \\\} ^ \\^ $ \\$ | \\|} $from] $text]
-        if {$hits != 1} { ::silt::util::fail "fault $name: '$from' occurs $hits times in [dict get $f file], expected once" 1 }
-    }
-    ::silt::util::writefile $target [string map [dict get $f map] $text]
+    patch $n [list [dict create file [dict get $f file] map [dict get $f map]]] $copy "fault $name"
     set g [grade $n $copy fault-$name]
     set failed {}
     foreach r [dict get $g rows] {

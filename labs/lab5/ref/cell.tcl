@@ -24,7 +24,9 @@ proc ::lab5::draw {} {
     if {$fault eq "spiral_turn_less"} {
         # one turn fewer in the layout than in the schematic
         set g [::silt::spiral::parse $sp]
-        dict set g turns [expr {[dict get $g turns] - 1}]
+        # (a 1.5-turn spiral has no turn to lose: it gains one in the schematic's
+        # place instead; tests/cases/lab5/spiral_short does it the other way)
+        dict set g turns [expr {[dict get $g turns] >= 2 ? [dict get $g turns] - 1 : [dict get $g turns] + 1}]
         set sp [::silt::spiral::name $g]
     }
     # ---- the spiral (helper's generator, its own cell)
@@ -52,7 +54,7 @@ proc ::lab5::draw {} {
     set gt [expr {max(0.0, $rout + 14 - 175)}]
     set gb [expr {max(0.0, $rout + 14 - 175)}]
     set C [dict get $P clamp]
-    set extra [expr {([dict get $C big rows] - 10) * 8.5}]
+    set extra [expr {max(0, ([dict get $C big rows] - 10) * 8.5)}]
     set ybot [expr {-350 - $extra}]
 
     # ---- rails (met3)
@@ -130,16 +132,18 @@ proc ::lab5::draw {} {
 
     # ---- LNA input device: nfet_01v8_lvt, ring at ring_d from the outer sources
     set L [dict get $P lna]
-    org -255 100
+    # left of the VSS strap at x -232 whatever its finger count (pitch 0.29 + L, ring 1 um)
+    set lx [expr {min(-255.0, -234.0 - ([dict get $L nf]*(0.29+[dict get $L l]) + 0.29) - 1.0)}]
+    org $lx 100
     set ln [::silt::layout::mag::mos nfetlvt [dict get $L w] [dict get $L l] [dict get $L nf] \
         ring_d [dict get $L ring_d] ring [expr {$fault ne "guard_ring_removed"}]]
     org 0 0
     foreach {p n} {S LNA_S D LNA_D G LNA_G} {
-        lassign [shift [dict get $ln $p] -255 100] a b c e
+        lassign [shift [dict get $ln $p] $lx 100] a b c e
         pin $n m2 $a $b [expr {$a+0.5}] $e
     }
     # ring (VSS): stub right from the ring's right side -> met4 strap to the rail
-    lassign [shift [dict get $ln bbox] -255 100] a b c e
+    lassign [shift [dict get $ln bbox] $lx 100] a b c e
     if {$fault ne "guard_ring_removed"} {
         r m1 [expr {$c-0.6}] [expr {$b+0.8}] -228 [expr {$b+2.0}]
         stack 1 4 -231.5 [expr {$b+0.8}] -228.5 [expr {$b+2.0}]
@@ -202,7 +206,9 @@ proc ::lab5::draw {} {
         lassign [dict get $m D] a b c e
         stack 2 3 [expr {$ix-3}] [expr {$oyy+$b}] [expr {$ix-1.8}] [expr {$oyy+$e}]
     }
-    r m3 [expr {$ix-3}] -252 [expr {$ix-1.8}] [expr {$ytop+3}]
+    # from below the nfet's drain to above the pfet's and to the gate line, wherever ytop is
+    set pdt [expr {-230 + [lindex [dict get $pm D] 3]}]
+    r m3 [expr {$ix-3}] [expr {min(-252, $ytop+0.8)}] [expr {$ix-1.8}] [expr {max($pdt, $ytop+3)}]
     stack 3 4 [expr {$ix-3}] [expr {$ytop+1}] [expr {$ix-1.8}] [expr {$ytop+2.8}]
     r m4 $gx1 [expr {$ytop+0.8}] [expr {max($gx2, $ix-1.8)}] [expr {$ytop+3}]
     # nfet source (left) up to VSS
@@ -225,7 +231,8 @@ proc ::lab5::draw {} {
     stack 3 4 $cx1 -299.8 $cx2 -297.7
     # R: kit generator res_xhigh_po_0p35, centred at (rx, ry)
     set rl [dict get $C r_l]
-    set rx -100; set ry -262
+    # right of the inverter pfet's VDD strap (rx1..rx2), 2 um clear of the R's rc stack
+    set rx [expr {max(-100.0, $rx2 + 4.5)}]; set ry -262
     set rg [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 l $rl w 0.35 nx 1]
     magic::box 0 0 0 0
     magic::getcell $rg child 0 0 parent ${rx}um [expr {$ry-$gb}]um

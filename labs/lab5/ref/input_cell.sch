@@ -26,7 +26,7 @@ C {lab_pin.sym} 380 -300 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=C1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 600 -270 0 0 {name=l9 sig_type=std_logic lab=NT}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -300 0 0 {name=M1 model=nfet_01v8_lvt L=0.15 W=200 nf=40 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -300 0 0 {name=M1 model=nfet_01v8_lvt L=0.15 W=700 nf=70 mult=1 spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 0 {name=l10 sig_type=std_logic lab=LNA_D}
 C {lab_pin.sym} 820 -270 0 0 {name=l11 sig_type=std_logic lab=LNA_S}
 C {lab_pin.sym} 780 -300 0 0 {name=l12 sig_type=std_logic lab=LNA_G}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 980 -300 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -300 0 0 {name=C2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -330 0 0 {name=l17 sig_type=std_logic lab=rc}
 C {lab_pin.sym} 1200 -270 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M2 model=pfet_01v8 L=0.15 W=200 nf=40 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M2 model=pfet_01v8 L=0.15 W=400 nf=80 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1420 -330 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 -270 0 0 {name=l20 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1380 -300 0 0 {name=l21 sig_type=std_logic lab=rc}

@@ -1,8 +1,7 @@
 # Lab 5 reference input cell: the parameters the layout is built from.
 # A Tcl dict (data). Source of each value in the comment next to it.
-# lab 1 (labs/lab1/ref) did not exist when this was written: the clamp is
-# taken from labs/lab4/ref/clamp.sch, the tank from labs/lab4/ref/esd_tank.sch,
-# the LNA device from docs/milestone1.md section 1 (labs/lab2/ref was empty).
+# The clamp is labs/lab4/ref/clamp.sch, the tank labs/lab4/ref/esd_tank.sch
+# (MIM re-centred on the extracted cell), the LNA input device labs/lab2/ref/lna.sch M1.
 # flow.tcl prints these sources and compares them with the lab schematics
 # it finds (::lab5::sync).
 cell   input_cell
@@ -14,14 +13,11 @@ tank_mim {w 22.5 l 22.5}         ;# lab 4 C1 was 27.8; re-centred on the EXTRACT
 # perimeter keeps the 1.33 A pulse under 10 mA/um (layout check).
 dp1 {wf 6 lf 20 nfing 4}         ;# area 480 um2, perim 208 um: ~301 fF
 dn1 {wf 4.2 lf 17 nfing 4}       ;# area 285.6 um2, perim 169.6 um: ~302 fF
-lna {w 5 l 0.15 nf 40 ring_d 0.4} ;# PLACEHOLDER: milestone 1 section 1 (40 x 5 um); Kojima Fig. 1 D = 0.4 um.
-#   labs/lab2/ref/lna.sch now has M1 W=700 nf=70 (10 um fingers); tried here
-#   (issue 8): DRC 0 but LVS mismatch, the wider device runs into the VSS
-#   strap at x -232 in this floorplan; not adopted yet. Lab 1 (esd.sch) absent.
+lna {w 10 l 0.15 nf 70 ring_d 0.4} ;# labs/lab2/ref/lna.sch M1: W = 700 um, 70 x 10 um fingers; Kojima Fig. 1 D = 0.4 um
 clamp {
     r_l 70                       ;# res_xhigh_po_0p35 L = 70 um (lab4 clamp.sch R1)
     c_w 31.5                     ;# cap_mim_m3_1 31.5 x 31.5 um (C1)
-    inv_p {w 5 nf 40}            ;# pfet_01v8 W = 200 um (M1: 40 um nf 8 x mult 5)
+    inv_p {w 5 nf 80}            ;# pfet_01v8 W = 400 um (lab 4 clamp.sch M1: 40 um nf 8 x mult 10)
     inv_n {w 5 nf 8}             ;# nfet_01v8 W = 40 um (M2)
     big {w 5 nf 80 rows 10 cols 2} ;# nfet_01v8 W = 8000 um (lab 4 clamp.sch M3: 40 um nf 8 x mult 200)
 }

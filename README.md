@@ -10,6 +10,7 @@ make test                          # the whole test suite (tcltest); ends "N pas
 
 `bin/silt spec` prints the specification table; `bin/silt ref 1` and
 `bin/silt ref 4` grade the ESD network without and with the LC tank;
+`bin/silt ref 5` signs off the laid-out input cell;
 `make spiral` builds, checks and extracts the 4.5-turn tank spiral.
 
 ## What it is
@@ -31,11 +32,10 @@ Labs: 1 pad diodes + RC power clamp, four-mode pulse; 2 cascode LNA at 1.2 V;
 3 the cost of Z_ESD (compared, not graded); 4 the LC tank; 5 the input cell
 laid out (DRC, LVS, extraction); 6 corners and Monte Carlo.
 
-State of this release: labs 1 to 4 are graded (`silt ref N`, `silt grade N
-DIR`, `silt fault N NAME`); lab 5's layout flow, DRC, LVS and layout checks
-run (`tclsh labs/lab5/flow.tcl`, tests/lab5.test) but the lab is not
-released: its pulse benches on the extracted cell do not finish inside the
-grader's timeout yet (labs/lab5/lab.draft.tcl, labs/lab5/handout.md). Lab 6
+State of this release: labs 1 to 5 are graded (`silt ref N`, `silt grade N
+DIR`, `silt fault N NAME`). `bin/silt ref 5` lays the input cell out in Magic,
+runs full DRC, LVS, extraction and the benches on the extracted cell (about
+45 s on 8 cores); `tclsh labs/lab5/flow.tcl` runs the layout flow alone. Lab 6
 is not written.
 
 ## Layout

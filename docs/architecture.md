@@ -103,6 +103,14 @@ params  {}                       ;# extra {{NAME}} values
 faults  {
   lna_width_cut {file lna.sch map {{nf=8} {nf=4}} expect_fail {nf_esd s11}}
 }
+pins    {in out vdd vss}         ;# the cell's pins (order normalised, names checked)
+devices {M1 nfet_01v8_lvt}       ;# instances the benches read by name (op points)
 ```
+
+A fault and a test case are made the same way (`::silt::lab::patch`): a copy
+of the reference with text edits, each `from` found exactly once, so a stale
+edit stops loudly. A test case folder holding `case.tcl`
+(`edits {{file F map {from to ...}} ...}`, with a comment saying what it breaks)
+is built under `build/.../case/`; a folder without one is graded as it is.
 
 Spec rows (spec/spec.tsv) name the lab, bench and measure that grade them.

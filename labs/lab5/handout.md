@@ -80,38 +80,103 @@ The spiral keeps its guard ring on the p-substrate, outside the DNW pocket:
 Kojima's ring is "on pwell" (Fig. 7), and a DNW under it would float it
 from the substrate it is meant to hold.
 
-## Diode sizes (lab 5's own, to be reconciled with lab 1)
+## Diode sizes (lab 5's own)
 
 Capacitance at 0.6 V reverse bias, tt, from an ngspice `.ac` of the kit
 models with area-only and perimeter-only devices: pd2nw 0.592 fF/um2 +
 0.083 fF/um; pw2nd 1.037 fF/um2 + 0.036 fF/um. Four stripes each: Dp1
 4 x 6 x 20 um (480 um2, 208 um: ~301 fF), Dn1 4 x 4.2 x 17 um (285.6 um2,
-169.6 um: ~302 fF).
+169.6 um: ~302 fF). Lab 1's reference uses single diodes of the same
+capacitance (490 um2 / 88.5 um, 289 um2 / 68 um); the stripes here exist for the
+`diode_width` row (1.33 A over the drawn perimeter <= 10 mA/um), which lab 1
+does not grade.
+
+## The reference (what it is made of)
+
+| block | from | size |
+|---|---|---|
+| tank spiral | lab 4 `esd_tank.sch` L1 | spiral_n1p5_w60_s2_d450 (1.39 nH, R_dc 1.12 ohm, R_ac 1.53 ohm) |
+| tank MIM | lab 4 C1 27.8 um, re-centred here | 22.5 x 22.5 um (see below) |
+| clamp | lab 4 `clamp.sch` | R xhigh_po L 70, MIM 31.5 x 31.5, inverter p 400 / n 40 um, big nfet 8000 um (2 columns x 10 rows x 80 x 5 um) |
+| LNA input device | lab 2 `lna.sch` M1 | nfet_01v8_lvt 70 x 10 um, L 0.15, ground ring 0.4 um from the outer sources |
+| Dp1 / Dn1 | this lab | striped, ~300 fF each |
+
+The floorplan was first drawn around a 300 um spiral; the lab-4 spiral is
+450 um, so `cell.tcl` moves each region as one block (`::silt::layout::mag::base`)
+by what the spiral needs on that side: the left column 76 um, rails 75 um
+above and below, the right rail 105 um. The clamp's 8000 um device sits in two
+columns of 10 rows so the bottom band does not grow. Cell 706.9 x 685.4 um = 0.4846 mm2.
+
+Why the lab-4 spiral and not the first 300 um, 2.5-turn, 30 um one: on the
+extracted cell with that spiral ND peaked at 6.94 V (tt, FAIL): the negative
+pulse crosses the clamp and then the spiral's series R (R_ac 3.1 ohm in the
+model, x 1.33 A = 4.1 V). Lab 4 reached the same conclusion on the schematic.
 
 ## Issue 8 results (2026-12-16, measured)
 
-Tank re-centred on the EXTRACTED netlist (with the DNW junctions): tank
-MIM 23.9 -> 18.6 um. MIM sweep (extracted f0 tt/ss/ff GHz): 16: 2.877/2.809/2.951;
-18: 2.725/2.664/2.791 (ff S21 loss 0.92 dB, fails); 18.6: chosen; 19.2: 2.624/2.565/2.687.
+Tank MIM re-centred on the EXTRACTED netlist (with the DNW junctions; the
+extracted cell adds C that lab 4's schematic does not have: the pw2dn pocket
+junction is 1264 um2 here against 441 um2 in lab 4). Sweep (extracted, tt/ss/ff):
 
-`bin/silt ref 5` (load average 10-25 from other jobs on the machine):
+| MIM (um) | f0 (GHz) | S21 loss (dB) | NF added (dB) |
+|---|---|---|---|
+| 27.8 (lab 4) | 2.345 / 2.302 / 2.391 | 0.33 (tt) | 0.05 (tt) |
+| 23.5 | 2.601 / 2.552 / 2.652 | 0.433 / 0.435 / 0.462 | 0.216 / 0.177 / 0.281 |
+| 22.5 (chosen) | 2.666 / 2.617 / 2.719 | 0.538 / 0.492 / 0.672 | 0.347 / 0.263 / 0.502 |
+| 22 | 2.700 / 2.650 / 2.753 | 0.634 / 0.541 / 0.869 (ff FAIL) | 0.453 / 0.329 / 0.690 |
+| 21 | 2.769 / 2.718 / 2.823 | 1.029 / 0.760 / 1.461 | 0.772 / 0.525 / 1.098 |
 
-| row | tt | ss | ff | limit |
-|---|---|---|---|---|
-| tank_f0 (GHz) | 2.674 (-1.0 %) | 2.614 | 2.738 | 2.565..2.835 |
-| s21_loss_tank (dB) | 0.552 | 0.502 | 0.680 | <= 0.8 |
-| nf_added_tank (dB) | 0.373 | 0.291 | 0.521 | <= 0.8 |
-| pad_v_* | timed out (300 s) | timed out | timed out | <= 5 V |
+The loss at 2.7 GHz falls as f0 moves below 2.7 GHz: below its resonance the
+tank is inductive and cancels part of the diode capacitance. A tank tuned to
+exactly 2.70 GHz fails the ff loss row; 22.5 um sits 1.3 % low at tt (inside
+the +/-2 % target) and passes everything. f0 at ss is 3.1 % low (limit 5 %).
 
-Layout rows (flow, tt): drc_errors 0, lvs_fail 0, area 0.2809 mm2, ring_dist
-0.4 um, spiral_gap 9.7 um, spiral_cut 4 um, dnw_dn1 5.3 um, diode_density
-7.84 mA/um: all PASS. Flow (layout, DRC, LVS, extraction, junctions,
-checks): 8 s. Whole `silt ref 5`: 10 min 11 s wall, of which the pulse
-benches are the rest (they hit the 300 s bench timeout).
+`bin/silt ref 5`: 29 passed, 0 failed, 41-45 s wall on 8 cores.
 
-Pulse bench: it no longer stops ("Timestep too small" at the pulse's fall
-corner: the kit diodes have no effective series R, and a forward diode into
-an ideal 0 V source fails the same way in a 3-line deck; 1 mohm rails as in
-lab 4 fix it, see the bench header). It is slow: in the flat top ngspice
-holds ~3 ps steps (the tank rings at numerical-noise level), ~3 ms per
-point, so the four modes need more than 300 s per corner. Open.
+| row | tt | ss | ff | limit | worst margin |
+|---|---|---|---|---|---|
+| tank_f0 (GHz) | 2.666 (-1.3 %) | 2.617 | 2.719 | 2.565..2.835 | 0.052 GHz (ss) |
+| s21_loss_tank (dB) | 0.538 | 0.492 | 0.672 | <= 0.8 | 0.13 dB (ff) |
+| nf_added_tank (dB) | 0.347 | 0.263 | 0.502 | <= 0.8 | 0.30 dB (ff) |
+| pad_v_pd (V) | 1.06 | 1.06 | 1.06 | <= 5 | 3.94 V |
+| pad_v_ps (V) | 2.57 | 2.68 | 2.40 | <= 5 | 2.32 V (ss) |
+| pad_v_nd (V) | 4.36 | 4.49 | 4.40 | <= 5 | 0.51 V (ss) |
+| pad_v_ns (V) | 3.15 | 3.23 | 3.19 | <= 5 | 1.77 V (ss) |
+
+Layout rows (flow): drc_errors 0 (log: every subcell loaded), LVS match without
+property errors, area 0.4846 mm2, ring_dist 0.4 um, spiral_gap 9.7 um,
+spiral_cut 4 um, dnw_dn1 5.3 um, diode density 7.84 mA/um (Dn1; Dp1 6.39).
+Flow (layout, DRC, LVS, extraction, junctions, checks, PNG): 11.5 s.
+Faults: `guard_ring_removed` fails ring_dist (and DRC, LVS), `dnw_removed`
+fails lvs_fail and dnw_dn1; a schematic naming one turn more than the layout
+draws (test case `spiral_short`) fails LVS.
+
+Pulse bench: abstol 1 uA, vntol 10 uV (header of `bench/cell_pulse.spice`).
+With the defaults ngspice held ~3 ps steps through the flat top and one
+corner took more than 300 s; with abstol 100 uA the PD run with its VSS rail
+floating on 10 Mohm lost convergence at ss (the rail's current is below that
+tolerance). At 1e-6/1e-5 each corner takes 30-60 s. Numerical spread of the ND
+peak (the ringing edge): 4.51 V at abstol 1e-4, 4.44 V at 1e-6, and 4.36-4.56 V
+between runs at tt/ss; the 0.44 V margin covers it.
+
+The PNG (`build/lab5/ref/input_cell.png`, in every flow run) shows a large
+areaid.lowTapDensity (81/14) rectangle: Magic's GDS writer puts this
+chip-level marker on every top cell (kit tech file: `bbox top`, shrunk by
+250 um). It is not drawn by the project and plays no part in the Magic DRC
+used here; a KLayout DRC of this GDS as a block would need it removed.
+
+## Test cases (tests/cases/lab5, each the reference with edits in `case.tcl`)
+
+| case | edit | rows that FAIL (measured) |
+|---|---|---|
+| starter | `labs/lab5/starter` as given | layout checks, LVS; benches not run (PAD on no device) |
+| broken | ring gap 25 um, cut 1 um, 0.1 um met3 sliver, MIM 16 um | DRC 1, area 0.95 mm2, gap, cut, f0 3.12 GHz, loss 1.27 dB (tt), NF added 1.31 dB (ss) |
+| spiral_short | schematic names 2.5 turns, layout draws 1.5 | LVS |
+| clamp_small | big clamp nfet 400 um instead of 8000 um (layout and schematic) | PS 9.96 V, ND 12.2 V (tt) |
+| spiral_narrow | tank spiral 2.5 turns, 10 um track, 300 um | ND 12.6 V, NS 13.4 V, f0 1.74 GHz (tt) |
+
+An open Dp1 (the via stack from its plate to the PAD strap left out) was run
+by hand: PD 14.9 V and PS 15.8 V at ff, but the transient (pad in Dn1's
+reverse breakdown) runs past the 300 s bench timeout at tt and ss, so it is
+not a test case. With the kit diodes' rs ~ 0 and no series R in the extraction,
+PD is one forward drop (1.06 V) for any drawn Dp1.
