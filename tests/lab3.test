@@ -6,6 +6,11 @@ source [file join [file dirname [info script]] common.tcl]
 if {[info commands ::silt::compare::run] eq ""} { source [file join $::silt_root lib silt compare.tcl] }
 
 set ::cases [file join $::silt_root tests cases lab3]
+# a case name -> its folder: `ref` is the lab's reference, the others case.tcl folders
+proc casedir {name} {
+    if {$name eq "ref"} { return [file join $::silt_root labs lab3 ref] }
+    return [::silt::lab::case 3 [file join $::cases $name]]
+}
 testConstraint sim [expr {[testConstraint ngspice] && [testConstraint xschem] && [testConstraint pdk]}]
 testConstraint wired [string match *compare::run* [::silt::util::readfile [file join $::silt_root lib silt cli.tcl]]]
 
@@ -13,7 +18,7 @@ testConstraint wired [string match *compare::run* [::silt::util::readfile [file 
 proc cmp {name} {
     if {![info exists ::cmp($name)]} {
         set desc [::silt::lab::load 3]
-        set g [::silt::lab::grade 3 [file join $::cases $name] lab3-$name]
+        set g [::silt::lab::grade 3 [casedir $name] lab3-$name]
         set rc [catch {::silt::compare::table $desc [file join [dict get $g base] src] [dict get $g runs]} t opt]
         set ::cmp($name) [list [expr {$rc ? [lindex [dict get $opt -errorcode] 1] : 0}] $t]
     }
@@ -40,7 +45,7 @@ proc fake_desc {} {
         compare {script zesd.tcl bench zesd_sweep procs {gm_eq3 gt_eq4 nf_eq5 predict} time_s 1}
 }
 test lab3-1.1 {the reference derivation on fabricated numbers: matched LNA, eq. (3) loss 20 log10|1 + 50/(2 * -98.2j)| = 0.273 dB} -body {
-    set r [row [::silt::compare::table [fake_desc] [file join $::cases ref] [fake_runs]] tt 600]
+    set r [row [::silt::compare::table [fake_desc] [casedir ref] [fake_runs]] tt 600]
     format %.3f [dict get $r pred_loss]
 } -result 0.273
 test lab3-1.2 {the student's script cannot reach files (safe interpreter)} -setup {
@@ -86,15 +91,15 @@ test lab3-2.6 {paper_form (Zin,LNA = Rs): 600 fF flagged for the conjugate-match
 
 # --- the CLI, once wired ---------------------------------------------------------
 test lab3-3.1 {silt grade 3 ref: exit 0, the 600 fF tt row without a flag} -constraints {sim wired} -body {
-    lassign [silt grade 3 [file join $::cases ref]] rc out err
+    lassign [silt grade 3 [casedir ref]] rc out err
     list $rc [regexp -line {^tt +599 \|[^|]*\|[^|]*\| *$} $out]
 } -result {0 1}
 test lab3-3.2 {silt grade 3 sign_error: exit 0, flagged} -constraints {sim wired} -body {
-    lassign [silt grade 3 [file join $::cases sign_error]] rc out err
+    lassign [silt grade 3 [casedir sign_error]] rc out err
     list $rc [regexp -line {^tt +599 \|.*\| \*$} $out]
 } -result {0 1}
 test lab3-3.3 {silt grade 3 missing_fn: exit 1 with the one-line error} -constraints {sim wired} -body {
-    silt grade 3 [file join $::cases missing_fn]
+    silt grade 3 [casedir missing_fn]
 } -result {1 {} {silt grade: zesd.tcl has no proc 'nf_eq5' (lab needs: gm_eq3, gt_eq4, nf_eq5, predict)}}
 
 cleanupTests

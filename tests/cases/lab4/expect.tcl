@@ -1,7 +1,7 @@
 # Lab 4 cases: case -> {row verdict ...}; row = spec id/corner (table1 has no
 # corner: table1/-). The reference is graded whole at every corner (labs.test
 # lab4-ref-all) and tank_cap_small (MIM halved) is the fault; `starter` is
-# labs/lab4/starter, the others are folders here.
+# labs/lab4/starter, the others are case.tcl folders (the reference with edits).
 starter {
   tank_f0/tt FAIL pad_v_ns/tt FAIL pad_v_nd/tt FAIL table1/- FAIL
   s21_loss_tank/tt PASS pad_v_pd/tt PASS pad_v_ps/tt PASS
