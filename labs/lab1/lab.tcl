@@ -10,6 +10,6 @@ benches {
 }
 params  {}
 faults  {
-  clamp_r_open {file esd.sch map {{name=l_r1_top sig_type=std_logic lab=vdd} {name=l_r1_top sig_type=std_logic lab=rc}} expect_fail {clamp_leak clamp_ramp}}
-  clamp_c_open {file esd.sch map {{N 420 140 420 200 {lab=vss}} {N 420 140 420 0 {lab=rc}}} expect_fail {pad_v_ps pad_v_nd}}
+  clamp_r_open {file esd.sch map {{name=l_r1_top sig_type=std_logic lab=vdd} {name=l_r1_top sig_type=std_logic lab=rc}} expect_fail {clamp_leak clamp_ramp} corners {tt}}
+  clamp_c_open {file esd.sch map {{N 420 140 420 200 {lab=vss}} {N 420 140 420 0 {lab=rc}}} expect_fail {pad_v_ps pad_v_nd} corners {tt}}
 }

@@ -20,5 +20,5 @@ W=700
 nf=70} {name=M1
 L=0.15
 W=350
-nf=35}} expect_fail {nf_esd s11}}
+nf=35}} expect_fail {nf_esd s11} corners {tt}}
 }

@@ -8,7 +8,7 @@ benches {
 }
 params  {}
 faults  {
-  tank_cap_small {file esd_tank.sch map {{model=cap_mim_m3_1 W=27.8 L=27.8} {model=cap_mim_m3_1 W=13.9 L=27.8}} expect_fail {tank_f0 s21_loss_tank}}
+  tank_cap_small {file esd_tank.sch map {{model=cap_mim_m3_1 W=27.8 L=27.8} {model=cap_mim_m3_1 W=13.9 L=27.8}} expect_fail {tank_f0 s21_loss_tank} corners {ss}}
 }
 checks  {
   table1_err_pct {script table1.tcl call table1_f0 expect {3.0892 2.8498 2.6885 2.6038 2.5968}}

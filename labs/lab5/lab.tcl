@@ -10,6 +10,6 @@ benches {
 }
 params  {}
 faults  {
-  guard_ring_removed {file cell.tcl map {{ring [expr {$fault ne "guard_ring_removed"}]]} {ring 0]}} expect_fail {ring_dist}}
-  dnw_removed {file cell.tcl map {{$fault eq "dnw_removed"} {1}} expect_fail {lvs_fail dnw_dn1}}
+  guard_ring_removed {file cell.tcl map {{ring [expr {$fault ne "guard_ring_removed"}]]} {ring 0]}} expect_fail {ring_dist} corners {tt}}
+  dnw_removed {file cell.tcl map {{$fault eq "dnw_removed"} {1}} expect_fail {lvs_fail dnw_dn1} corners {tt}}
 }

@@ -144,7 +144,8 @@ proc ::silt::cli::verb_fault {n name} {
         puts "fault $name ESCAPED: rows [join [dict get $r escaped] {, }] did not fail (failed: [join [dict get $r failed] {, }])"
         return 1
     }
-    puts "fault $name caught: rows [join [dict get $r caught] {, }] failed as expected"
+    set at [expr {[llength [dict get $r corners]] ? " (graded at [join [dict get $r corners] {, }])" : ""}]
+    puts "fault $name caught: rows [join [dict get $r caught] {, }] failed as expected$at"
     return 0
 }
 

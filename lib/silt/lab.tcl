@@ -340,7 +340,9 @@ proc ::silt::lab::fault {n name} {
     set f [dict get $desc faults $name]
     set copy [::silt::util::build_dir fault lab$n-$name]
     patch $n [list [dict create file [dict get $f file] map [dict get $f map]]] $copy "fault $name"
-    set g [grade $n $copy fault-$name]
+    # a fault names the corners that show it (default: every corner)
+    set only [dict get [dict merge {corners {}} $f] corners]
+    set g [grade $n $copy fault-$name $only]
     set failed {}
     foreach r [dict get $g rows] {
         if {[dict get $r verdict] eq "FAIL"} { lappend failed [dict get $r id] }
@@ -350,5 +352,5 @@ proc ::silt::lab::fault {n name} {
     foreach e [dict get $f expect_fail] {
         if {$e in $failed} { lappend caught $e } else { lappend escaped $e }
     }
-    return [dict create grade $g expected [dict get $f expect_fail] caught $caught escaped $escaped failed $failed]
+    return [dict create grade $g expected [dict get $f expect_fail] caught $caught escaped $escaped failed $failed corners $only]
 }

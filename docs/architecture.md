@@ -101,7 +101,8 @@ benches {
 }
 params  {}                       ;# extra {{NAME}} values
 faults  {
-  lna_width_cut {file lna.sch map {{nf=8} {nf=4}} expect_fail {nf_esd s11}}
+  lna_width_cut {file lna.sch map {{nf=8} {nf=4}} expect_fail {nf_esd s11} corners {tt}}
+                                 ;# corners: where the fault shows (default: all)
 }
 pins    {in out vdd vss}         ;# the cell's pins (order normalised, names checked)
 devices {M1 nfet_01v8_lvt}       ;# instances the benches read by name (op points)
