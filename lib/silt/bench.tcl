@@ -23,7 +23,11 @@ proc ::silt::bench::fill {template values} {
 proc ::silt::bench::prepare {rundir deck} {
     file delete -force $rundir
     file mkdir $rundir
-    file copy [::silt::util::kitfile libs.tech/ngspice/spinit] [file join $rundir .spiceinit]
+    # the kit's spinit, plus one OpenMP thread: the runner already runs one
+    # ngspice per core, and ngspice's default of 2 threads each made two decks
+    # on a 2-core machine spin against each other (measured: 26 s -> > 300 s)
+    ::silt::util::writefile [file join $rundir .spiceinit] \
+        "[::silt::util::readfile [::silt::util::kitfile libs.tech/ngspice/spinit]]\nset num_threads=1\n"
     ::silt::util::writefile [file join $rundir deck.spice] $deck
 }
 
