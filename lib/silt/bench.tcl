@@ -28,7 +28,7 @@ proc ::silt::bench::prepare {rundir deck} {
     # on a 2-core machine spin against each other (measured: 26 s -> > 300 s)
     ::silt::util::writefile [file join $rundir .spiceinit] \
         "[::silt::util::readfile [::silt::util::kitfile libs.tech/ngspice/spinit]]\nset num_threads=1\n"
-    ::silt::util::writefile [file join $rundir deck.spice] $deck
+    ::silt::util::writefile [file join $rundir deck.spice] [::silt::kit::fix_text $deck]
 }
 
 # run: run jobs in parallel. Arguments: jobs = list of dicts {id rundir}

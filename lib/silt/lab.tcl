@@ -183,6 +183,8 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
         }
     }
 
+    # the kit's intended pad-diode rs (lib/silt/kit.tcl), in the DUT as in the benches
+    ::silt::kit::fix_file $net
     set rows [::silt::spec::for_lab [::silt::spec::load] $n]
     set jobs {}
     set lib [::silt::util::kitfile libs.tech/combined/sky130.lib.spice]

@@ -1,0 +1,60 @@
+# kit: corrections to the kit's models, applied to every deck and every
+# netlist the grader simulates (docs/kit_corrections.md holds the evidence).
+#
+# Pad-diode series resistance. models_diodes.spice sets, inside the subckts
+# sky130_fd_pr__diode_pd2nw_05v5 and sky130_fd_pr__diode_pw2nd_05v5,
+# `.param rs_int = {600*1e-12}` / `{981*1e-12}` and `rs = {rs_int}`: an
+# ohm*um^2 figure written in ohm*m^2. ngspice divides rs by the instance area,
+# which must be given in um^2 for the right capacitance, so the diodes run
+# with ~1e-12 ohm. The instance override `rs_int=600` (981) restores the
+# intended 600 (981) ohm*um^2: 1.22 ohm for a 490 um^2 Dp1, 3.39 ohm for a
+# 289 um^2 Dn1. SILT_KIT_AS_SHIPPED=1 turns the correction off, to show the
+# as-shipped figure beside the corrected one.
+namespace eval ::silt::kit {
+    variable diode_rs_int {
+        sky130_fd_pr__diode_pd2nw_05v5 600
+        sky130_fd_pr__diode_pw2nd_05v5 981
+    }
+}
+
+proc ::silt::kit::as_shipped {} {
+    expr {[info exists ::env(SILT_KIT_AS_SHIPPED)] && $::env(SILT_KIT_AS_SHIPPED) ni {"" 0}}
+}
+
+# fix_text: the netlist text with every pad-diode instance (an X line naming
+# one of the models above, continuation lines included) given rs_int, unless
+# it sets rs_int itself. Results: the text; unchanged when as_shipped.
+proc ::silt::kit::fix_text {text} {
+    variable diode_rs_int
+    if {[as_shipped]} { return $text }
+    set out {}
+    set lines [split $text \n]
+    set n [llength $lines]
+    for {set i 0} {$i < $n} {incr i} {
+        set line [lindex $lines $i]
+        # gather the instance with its '+' continuation lines
+        set j $i
+        while {$j + 1 < $n && [string index [string trimleft [lindex $lines [expr {$j + 1}]]] 0] eq "+"} { incr j }
+        set inst [join [lrange $lines $i $j] \n]
+        set first [string index [string trimleft $line] 0]
+        if {$first in {x X} && ![regexp -nocase {\mrs_int\s*=} $inst]} {
+            dict for {model rs} $diode_rs_int {
+                if {[regexp -nocase "(^|\\s)(sky130_fd_pr__)?[string range $model 14 end](\\s|\$)" $inst]} {
+                    append inst " rs_int=$rs"
+                    break
+                }
+            }
+        }
+        lappend out $inst
+        set i $j
+    }
+    return [join $out \n]
+}
+
+# fix_file: fix_text applied to a file in place (a netlist under build/).
+proc ::silt::kit::fix_file {f} {
+    set t [::silt::util::readfile $f]
+    set u [fix_text $t]
+    if {$u ne $t} { ::silt::util::writefile $f $u }
+    return $f
+}
