@@ -15,17 +15,29 @@ and the supply row made measurable as headroom).
 
 Bench: `docs/milestone1/nfet_wt.spice` on the cell `tests/cases/framework/nfet`
 (4 fingers x 2 um, L = 0.15 um), VDS = 0.6 V (the input device of a cascode at
-1.2 V sees about half the supply). fT = gm / (2 pi Cgg). Run by hand as
-docs/architecture.md section 2 shows (parameters VDS, VGS).
+1.2 V sees about half the supply). fT = gm / (2 pi Cgs): the wT = gm/Cgs that
+Ker eq. (1) uses to set the real part of the input impedance. The last column,
+gm / (2 pi Cgg), is printed by the bench alongside (`ft_cgg_ghz`) for
+comparison only; an earlier version of this table used it under the fT
+heading. Run by hand as docs/architecture.md section 2 shows (parameters VDS,
+VGS); every row below is that bench's output (ngspice 45, sky130A).
 
-| corner | VGS (V) | Id/W (uA/um) | gm/Id (1/V) | Cgs/W (fF/um) | fT (GHz) |
-|---|---|---|---|---|---|
-| tt | 0.60 | 2.1 | 20.7 | 0.47 | 11.2 |
-| tt | 0.65 | 5.5 | 18.3 | 0.51 | 24.9 |
-| tt | 0.70 | 12.4 | 15.0 | 0.54 | 44.4 |
-| tt | 0.80 | 38.3 | 8.9 | 0.58 | 77.3 |
-| ss | 0.70 | 5.5 | 18.1 | 0.50 | 24.5 |
-| ff | 0.70 | 27.5 | 11.2 | 0.58 | 70.9 |
+| corner | VGS (V) | Id/W (uA/um) | gm/Id (1/V) | Cgs/W (fF/um) | fT = gm/(2 pi Cgs) (GHz) | gm/(2 pi Cgg) (GHz) |
+|---|---|---|---|---|---|---|
+| tt | 0.60 | 2.1 | 20.7 | 0.47 | 14.6 | 11.2 |
+| tt | 0.65 | 5.5 | 18.3 | 0.51 | 31.7 | 24.9 |
+| tt | 0.70 | 12.4 | 15.0 | 0.54 | 55.3 | 44.4 |
+| tt | 0.80 | 38.3 | 8.9 | 0.58 | 93.5 | 77.3 |
+| ss | 0.70 | 5.5 | 18.1 | 0.50 | 31.6 | 24.5 |
+| ff | 0.70 | 27.5 | 11.2 | 0.58 | 84.0 | 70.9 |
+
+Both are intrinsic figures: BSIM4's op-point `cgs`/`cgg` leave out the
+overlap capacitances (`cgso = cgdo = 0.239 fF/um` in the kit's lvt model
+cards), which at this bias add almost half again to Cgs and, through the
+Miller effect on Cgd, more (labs/lab2/handout.md measures the difference on
+the LNA: 0.45 pF intrinsic against 0.95 pF at the gate). The fT of a drawn
+device is therefore well below both columns; the table ranks bias points, it
+does not predict the matched LNA's wT.
 
 Vth is 0.573 V (tt), 0.623 V (ss), 0.507 V (ff) at this size. The ss corner
 moves the device by about 50 mV of overdrive: a fixed VGS bias would lose more
@@ -33,7 +45,7 @@ than half its current at ss, so the LNA must be biased by a current mirror
 (its VGS follows Vth), not by a resistor divider.
 
 Choice for the course: about 12 uA/um at tt (VGS near 0.70 V, gm/Id = 15,
-fT = 44 GHz), i.e. moderate inversion, the usual optimum of NF per mA.
+intrinsic fT = gm/(2 pi Cgs) = 55 GHz), i.e. moderate inversion, the usual optimum of NF per mA.
 With the 3 mA budget less ~0.3 mA for the bias mirror, Id = 2.5 mA gives
 W = 2.5 mA / 12.4 uA/um = 200 um (fingers, e.g. 40 x 5 um), gm = 15 x 2.5 mA
 = 37 mS, Cgs = 0.54 fF/um x 200 um = 107 fF.
@@ -98,13 +110,22 @@ loss: **Q ~ 10-15**. The spiral issue computes this from the drawn geometry.
 
 ## 5. The tank (Ker Fig. 3, Table I)
 
-The tank sits between Dn1's anode and VSS, isolated in deep n-well. It must
-resonate at 2.7 GHz including the spiral's own capacitance and Dn1's 300 fF in
-series path. The Ker paper's choice for 2 kV HBM is 4.5 turns (5.88 nH,
-conclusion); with 5.9 nH, C = 1/(w0^2 L) = 589 fF total, of which the spiral's
-parasitics (~50-100 fF for a 200 um spiral) come first: MIM ~500 fF
-(cap_mim_m3_1 ~2 fF/um^2: about 16 x 16 um). The tank's DC resistance is in
-the ESD path of the NS and ND modes (section 7).
+The tank sits between Dn1's anode and VSS, isolated in deep n-well. Its
+parallel resonance is set by the capacitance from the tank node to AC ground
+alone: the MIM, the spiral's own capacitance and the isolated p-well / deep
+n-well junction. Dn1 is not part of it: Dn1's 300 fF sits in series between
+the pad and the tank, so it cannot change the frequency at which the tank's
+own susceptance is zero. What Dn1 does set is a second resonance, the series
+resonance of Dn1 with the tank, which falls below the tank's f0 where the
+tank is inductive; at that frequency the pad sees only the tank's and Dn1's
+series loss (lab 4, bench `tank_f0`, measure `fs_ghz`).
+
+The Ker paper's choice for 2 kV HBM is 4.5 turns (5.88 nH, Ker conclusion
+and Table II); with 5.9 nH, C = 1/(w0^2 L) = 589 fF in total at the tank
+node, of which the spiral's parasitics (~50-100 fF for a 200 um spiral) and
+the well junction come first: MIM ~450-500 fF (cap_mim_m3_1 ~2 fF/um^2: about
+16 x 16 um). The tank's DC resistance is in the ESD path of the NS and ND
+modes (section 7).
 
 ## 6. The RC-triggered clamp
 
@@ -130,9 +151,13 @@ grounded), NS (-, VSS grounded); the other rail is left floating (10 Mohm to
 ground in the bench), as in the four-mode test the paper cites.
 
 Limit: the LNA input is the gate of a nfet_01v8_lvt whose oxide is 4.148 nm
-(`toxe` in the kit's nfet_01v8_lvt model cards). Under ~100 ns pulses thin
-oxides break at roughly 12-15 MV/cm, i.e. 5.0-6.2 V; taking the lower end,
-**|V_pad| <= 5.0 V in every mode**. The diodes themselves (05v5 devices) do
+(`toxe` in the kit's nfet_01v8_lvt model cards). 12 MV/cm across 4.148 nm is
+4.98 V: **|V_pad| <= 5.0 V in every mode**. 12 MV/cm is a DC (long-time)
+breakdown field of thin oxide. Oxide breakdown is time-dependent: the shorter
+the stress, the higher the field the oxide withstands, so under a 100 ns
+pulse the oxide's breakdown voltage lies above 5.0 V. The limit is therefore
+conservative for this pulse, with an unstated margin (no pulsed-oxide data
+for sky130 is used here); it is kept as set. The diodes themselves (05v5 devices) do
 not limit below that in forward conduction. Current density width of the
 diodes (lab 5's layout check): 1.33 A through one 300 fF diode of ~24 um
 side = ~14 mA per um of perimeter edge; the lab-5 check holds it at the drawn
@@ -178,10 +203,18 @@ area. Added: mu (stability), cd_p, cd_n (300 fF +/-10 % at tt: the kit moves jun
 
 ## 10. What later work found against this analysis (no limit changed)
 
-- The kit's pad-diode models carry an effective series resistance of ~1e-12 ohm
-  (`rs = rs_int` scaled by area), not the ~1 ohm assumed in sections 3 and 7:
-  the diodes are lossless at 2.7 GHz in simulation and their forward drop at
-  1.33 A is only the ideal exponential (labs 3, 4, 5 show the consequences).
+- The kit's pad-diode models, as shipped, give an effective series resistance
+  of ~1e-12 ohm (`rs` scaled by an area typed in um^2), not the ~1 ohm assumed
+  in sections 3 and 7. The grader now gives every pad diode its intended
+  rs_int (600 ohm um^2 for pd2nw, 981 ohm um^2 for pw2nd; lib/silt/kit.tcl):
+  1.22 ohm for a 490 um^2 Dp1 and 3.39 ohm for a 289 um^2 Dn1, the order of
+  magnitude sections 3 and 7 assumed (`SILT_KIT_AS_SHIPPED=1` shows the
+  as-shipped figures).
+- Section 1's fT column was first computed with Cgg; it is now gm/(2 pi Cgs)
+  (55.3 GHz at tt, 0.70 V, against 44.4 GHz with Cgg). No limit depends on it:
+  sections 2 and 3 work from gm and Cgs directly. Section 5 no longer puts
+  Dn1 in the tank's resonance, and section 7 states that 12 MV/cm is a DC
+  field, which makes 5.0 V conservative for a 100 ns pulse. No limit changed.
 - Met5 spirals reach a series Q of ~13 at 2.7 GHz only with 30 um tracks
   (labs/lab2/handout.md, docs/spiral.md), so the Lg of section 2 was realised
   as a 3.5 nH spiral with the pad diodes taking part in the match; the lab-2
