@@ -1,143 +1,146 @@
 # Lab 4: the LC tank in deep n-well
 
-Ker et al. (refs/000, "Ker" below) put an LC tank between the n+ pad diode Dn1
-and VSS (Ker Fig. 3), isolated in deep n-well, so that at the operating
-frequency the pad sees through Dn1 the very high impedance of a parallel
-resonance. You build that network in SKY130, tune it to 2.7 GHz with the
-kit's parasitics, recompute Ker Table I, and check the paper's trends
-(Ker Figs. 5 and 7, Table II) against L with numbers.
+## Goal
 
-Start: `bin/silt start 4 DIR`. Grade: `bin/silt grade 4 DIR`.
+Ker et al. put a parallel LC tank in the ESD path of the RF pad, tuned to the
+operating frequency, so that the path's diode is hidden from the signal at
+that frequency. You build that network in SKY130 at 2.7 GHz, tune it with the
+kit's parasitics, and find out with numbers **when the tank helps and when it
+costs more than it saves**: against frequency, against the inductor's quality
+factor and against the pad voltage in the four ESD stress modes.
 
-## 1. The cell `esd_tank` (pins pad vdd vss)
+## Papers
 
-Draw, in `esd_tank.sch`:
+The course hands out its three papers in its `refs/` folder (ask your
+instructor where the course keeps it; the files are named by number):
+"Ker" is `refs/000_4d74b8b8fd5f03ee.txt`, "Kojima" `refs/001_6e2cd9c9cb89bf52.txt`.
+Cite them by equation, figure and table number. This lab uses Ker section
+III, eq. (8), Table I, Figs. 4-8, Table II and the conclusion.
 
-- Dp1 `sky130_fd_pr__diode_pd2nw_05v5`, anode pad, cathode vdd (as lab 1).
-- Dn1 `sky130_fd_pr__diode_pw2nd_05v5`, cathode (n+) = pad, anode (its isolated
-  p-well) = the tank's top node, **which must be named `nt`** (the tank_f0
-  bench probes it).
+## The topology used in this course
+
+The paper's text describes its Fig. 3 (the figure itself is not in the text
+you have): the tank is stacked with the n+ diode, and "the deep N-well is used
+to isolate the P substrate and the N+ diode" (Ker section III). The course
+therefore draws the tank **in Dn1's path only**:
+
+- Dp1 (`sky130_fd_pr__diode_pd2nw_05v5`): anode pad, cathode vdd, as in lab 1.
+- Dn1 (`sky130_fd_pr__diode_pw2nd_05v5`): cathode (n+) = pad, anode = its
+  isolated p-well, the tank's top node, **named `nt`** (the `tank_f0` bench
+  probes it).
 - The tank from `nt` to vss: a project spiral (`lib/xschem/spiral.sym`,
-  p1 = nt, p2 = vss, sub = vss) in parallel with `cap_mim_m3_1` (c0 = top
-  plate = nt, c1 = bottom met3 plate = vss).
-- The deep n-well, honestly: the isolated p-well to DNW junction
+  p1 = nt, p2 = vss, sub = vss) in parallel with a `cap_mim_m3_1`.
+- The deep n-well, drawn as what it is: the isolated p-well / DNW junction
   (`sky130_fd_pr__model__parasitic__diode_pw2dn`, anode nt, cathode DNW) and
-  DNW to substrate (`..._diode_ps2dn`, anode vss, cathode DNW), with the areas
-  and perimeters of the drawn wells. DNW goes to vdd (highest potential: both
-  junctions reverse-biased by 1.2 V; at RF vdd is AC ground, so the p-well
-  junction is part of the tank).
-- The RC power clamp `clamp.sch/clamp.sym` between vdd and vss
-  (docs/milestone1.md section 6).
+  the DNW / substrate junction (`..._diode_ps2dn`, anode vss, cathode DNW),
+  with the areas and perimeters of the wells you would draw. DNW goes to vdd.
+- The RC power clamp (`clamp.sch`, `clamp.sym`) between vdd and vss.
 
-Diode area and perimeter are in um^2 and um (docs: toolchain notes).
+Diode `area` is in um^2 and `perim` in um (ngspice's sky130 diodes). The
+grader gives every pad diode the series resistance the kit intends,
+rs = rs_int / area with rs_int = 600 ohm um^2 (pd2nw) and 981 ohm um^2
+(pw2nd): use it in your estimates.
 
-## 2. Tuning
+What this topology implies for Ker Table II: in PD and PS mode the current
+flows pad -> Dp1 -> vdd (-> clamp -> vss) and never crosses the tank, so in
+this topology the PD and PS pad voltages **cannot** depend on the number of
+turns. Only ND and NS cross the spiral. Ker Table II's PD and PS levels do
+fall with more turns; this lab does not reproduce that part of Table II, and
+your report must not claim it does (say what the topology predicts).
 
-The tank's total capacitance at `nt` is the MIM, the spiral's own capacitance
-from its model (`::silt::spiral::figures NAME`: c_sub_ff/2 on p1 plus
-c_turn_ff; p2 and sub are both on vss) and the p-well/DNW junction (about 130 fF
-for a 21 x 21 um p-well at 1.2 V reverse). Dn1's capacitance is in series
-with the tank and does not move the parallel resonance; it sets where the
-series resonance of Dn1 with the (inductive) tank falls, just below f0.
-MIM: C = 2 fF/um^2 x (W + 0.15 um)(L + 0.15 um) in the kit model.
+## What you derive (by hand, before simulating)
 
-**tank_f0 definition** (bench/tank_f0.spice): the frequency at which the
-susceptance of everything from nt to AC ground except Dn1 crosses zero,
-measured as Re(V(pad)/V(nt)) = 1 with the pad driven and vdd, vss AC ground.
+1. **Where the tank resonates.** Which capacitances set the tank's parallel
+   resonance f0, and which do not? (Hint: is Dn1 in parallel with the tank or
+   in series with it?) Show that Dn1 and the tank have a second, series
+   resonance, and on which side of f0 it falls.
+2. **Detuning.** For a tank tuned a little below 2.7 GHz, is the tank
+   inductive or capacitive *at 2.7 GHz*? Which way does that move the series
+   resonance of item 1, and what does it do to the loss at 2.7 GHz? Argue it
+   from the impedances, then check it with `tank_f0` (it prints `fs_ghz`) and
+   `tank_sp`.
+3. **The breakeven.** At resonance the tank is a resistance Rp = Q w L in
+   series with Dn1 (Q = w L / R of the spiral's series resistance). Model the
+   network as a shunt admittance across a 50-ohm line (S21 = 2/(2 + Z0 Y))
+   and derive, for Rp much larger than 1/(w Cd), the Rp above which the tank
+   network loses *less* than the diodes-only network of lab 1 (same diodes,
+   Cd each). Evaluate it for Cd = 300 fF at 2.7 GHz, then the Q a spiral of
+   given L needs to get there. Compare with Ker Figs. 6 and 8: when would the
+   paper's benefit appear in SKY130?
+4. **Table I.** Fill `table1.tcl` (the five L/C pairs of Ker Table I as
+   numbers, `f0_ghz`, `table1_f0` (graded), `c_needed_ff`). Compute each
+   pair's ideal f0 and the capacitance that would resonate its L at 2.7 GHz.
+   Check how each C of the table relates to its drawn MIM size. Then answer:
+   which columns could parasitic capacitance bring to 2.7 GHz, which could it
+   not, and what f0 error does that leave?
+5. **The pulse.** In NS and ND all of the 1.33 A pulse crosses the spiral.
+   Estimate V_pad from one diode drop, the diode's rs and the spiral's
+   resistance (the spiral's simulation model carries its 2.7 GHz resistance,
+   skin effect included, at every frequency). Which track width and turn
+   count keep |V_pad| under the limit? What does that do to L and Q, and so
+   (item 3) to the loss?
 
-## 3. ESD: why the spiral must be wide
+## What you build and hand in
 
-In NS and ND the whole 1.33 A flows through the spiral (docs/milestone1.md
-section 7): V_pad ~ V(Dn1) + 1.33 A x R_spiral (+ the clamp in ND). The
-spiral's simulation model carries its 2.7 GHz resistance (skin effect
-included) at every frequency, so the pulse sees R_ac, not R_dc. With a 10 um
-track, as in the paper's thick-metal process, R is 5-17 ohm and the pad goes
-far beyond 5 V. Hence the reference: 1.5 turns, 60 um track, 450 um outer.
+`silt start 4 DIR` copies the starter (`esd_tank.sch` with every device of
+the topology placed and wired at placeholder sizes, `clamp.sch`,
+`clamp.sym`, `table1.tcl`), the benches and this handout. Hand in the folder
+with:
 
-## 4. Table I exercise (table1.tcl)
+- `esd_tank.sch` sized (pins `pad vdd vss`, tank node `nt`), `clamp.sch`,
+  `clamp.sym`, `table1.tcl` filled;
+- a short report: items 1-5 above with your numbers, the S21 loss and NF
+  added of your network from 2.4 to 3.0 GHz (not only at 2.7 GHz: the rows
+  grade one frequency, a receiver uses a band), and a table setting your
+  network beside Ker's headline figures: S21 loss and NF added with the tank
+  (Ker conclusion: 4.5 turns, 5.88 nH) and diodes-only against the largest
+  tank (Ker Figs. 5 and 7, the 12.12 nH values in section IV).
 
-Fill `table1.tcl`: `table1_pairs` (the five L/C pairs of Ker Table I, as
-numbers), `f0_ghz`, `table1_f0` (graded: five f0 in GHz, column order) and
-`c_needed_ff`. Then answer: **why do these ideal f0 miss 2.7 GHz?**
+## How it is graded
 
-Reference answer (`tclsh labs/lab4/ref/table1.tcl`): the ideal f0 are 3.089,
-2.850, 2.688, 2.604 and 2.597 GHz. Resonating each L at 2.7 GHz needs 287, 402,
-591, 929 and 1601 fF, i.e. +68, +41, -5, -70, -130 fF against the drawn MIM.
-The large inductors need 40-70 fF of parasitic capacitance added to the
-MIM (spiral capacitance, MIM plate parasitics, the well junction), the
-small ones need an inductance higher than drawn or less capacitance: the
-paper's pairs already include its own process's parasitics, which are not
-in the LC product. In SKY130 the parasitic C is much larger: for the
-reference tank (spiral_n1p5_w60_s2_d450, L = 1.39 nH), the spiral model adds
-790 fF and the p-well/DNW junction ~130 fF, so the MIM is only 1.58 pF of the
-2.50 pF the tank needs. With the MIM bottom plate on vss its own plate
-parasitic is shorted; flipped (bottom plate on nt) the met3 plate would add its
-area capacitance to substrate to the tank as well.
+`silt grade 4 DIR` netlists `esd_tank.sch`, runs the three benches at tt, ss
+and ff and grades these rows of `spec/spec.tsv`:
 
-## 5. Figures per corner (reference, `bin/silt ref 4`)
+<!-- silt:rows -->
+| row | what is measured | limit | unit | corners | bench: measure |
+|---|---|---|---|---|---|
+| s21_loss_tank | S21 loss added by the ESD network with tank at 2.7 GHz (milestone-1 definition) | <= 0.8 | dB | tt ss ff | tank_sp: s21_loss_db |
+| nf_added_tank | NF added by the ESD network with tank at 2.7 GHz (milestone-1 definition) | <= 0.8 | dB | tt ss ff | tank_sp: nf_added_db |
+| tank_f0 | tank resonance (lab 4 schematic, lab 5 after extraction) | 2.565..2.835 | GHz | tt ss ff | tank_f0: tank_f0_ghz |
+| pad_v_pd | peak pad voltage, PD mode (positive pulse, VDD grounded), 1.33 A 100 ns pulse | <= 5.0 | V | tt ss ff | tank_pulse: pad_v_pd |
+| pad_v_ps | peak pad voltage, PS mode (positive pulse, VSS grounded), 1.33 A 100 ns pulse | <= 5.0 | V | tt ss ff | tank_pulse: pad_v_ps |
+| pad_v_nd | peak pad voltage magnitude, ND mode (negative pulse, VDD grounded), 1.33 A 100 ns pulse | <= 5.0 | V | tt ss ff | tank_pulse: pad_v_nd |
+| pad_v_ns | peak pad voltage magnitude, NS mode (negative pulse, VSS grounded), 1.33 A 100 ns pulse | <= 5.0 | V | tt ss ff | tank_pulse: pad_v_ns |
+| table1 | the student's ideal f0 of the five L/C pairs of Ker Table I (Tcl), largest relative error against the grader's own computation | <= 0.5 | % | (no corner) | check (Tcl, no bench): table1_err_pct |
+<!-- /silt:rows -->
 
-Dp1 is 490 um^2 / 88.5 um (299 fF at tt, as lab 2's fixture; the first
-draft used 20 x 20 um = 243 fF), NF added is the IEEE figure at T0 = 290 K.
-The trend table below was run with the first draft (Dp1 20 x 20 um, NF at
-27 C); its loss figures are ~0.03 dB lower than they would be now.
+S21 loss and NF added are those of the ESD network alone as a two-port
+between two 50-ohm ports at the pad (Ker Fig. 4 set-up; docs/milestone1.md
+section 8); NF is the IEEE figure with the source at 290 K.
+`tank_f0` is the frequency at which the susceptance of everything from `nt`
+to AC ground except Dn1 crosses zero (header of `bench/tank_f0.spice`).
 
-| corner | f0 (GHz) | S21 loss (dB) | NF added (dB) | PD (V) | PS (V) | ND (V) | NS (V) |
-|---|---|---|---|---|---|---|---|
-| tt | 2.700 | 0.553 | 0.457 | 1.09 | 2.62 | 4.36 | 3.18 |
-| ss | 2.684 | 0.534 | 0.424 | 1.09 | 2.75 | 4.42 | 3.19 |
-| ff | 2.716 | 0.577 | 0.493 | 1.09 | 2.47 | 4.25 | 3.19 |
+## Running a bench by hand
 
-Limits: f0 2.565-2.835 GHz, loss and NF <= 0.8 dB, |V_pad| <= 5.0 V. The
-worst margin is ND at ss (0.58 V). Diodes only (Ker Fig. 1, same diodes),
-from the same bench: loss 0.234 / 0.285 / 0.184 dB (tt/ss/ff), NF added 0.008 dB.
+```
+silt deck 4 DIR tank_sp tt       # also tank_f0, tank_pulse; corners tt ss ff
+```
 
-## 6. Trend against L
+writes the deck the grader would run on your cell and prints the command that
+runs it (`ngspice -b deck.spice` in that folder). Change the `.control`
+section of that copy to sweep what you need (e.g. the S21 loss over the band).
 
-`tclsh labs/lab4/ref/trend.tcl tt 10` (narrow, paper-like 10 um track) and
-`tclsh labs/lab4/ref/trend.tcl tt 30` write build/lab4/trend-*.md and .svg.
-See section 7 for the numbers and the comparison with the paper.
+## Notes on the models
 
-## 7. Trend table (tt, 10 um track; run of 2026-12-16 on a loaded machine)
-
-| turns | spiral | L (nH) | R_dc (ohm) | R_ac (ohm) | Q (model) | MIM (um) | f0 (GHz) | S21 loss (dB) | NF added (dB) | PD (V) | PS (V) | ND (V) | NS (V) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ref | spiral_n1p5_w60_s2_d450 | 1.39 | 1.12 | 1.53 | 10.5 | 27.8 | 2.700 | 0.53 | 0.44 | 1.09 | 2.63 | 4.37 | 3.17 |
-| 2.5 | spiral_n2p5_w10_s2_d198 | 2.17 | 5.14 | 7.05 | 4.9 | 25.28 | 2.699 | 0.65 | 0.52 | nan | nan | nan | nan |
-| 3.5 | spiral_n3p5_w10_s2_d212 | 3.76 | 7.22 | 9.90 | 5.5 | 17.53 | 2.700 | 0.48 | 0.41 | 1.09 | 2.63 | 12.63 | 13.35 |
-| 4.5 | spiral_n4p5_w10_s2_d232 | 5.91 | 9.65 | 13.25 | 5.3 | 11.38 | 2.700 | 0.32 | 0.26 | 1.09 | 2.61 | 12.65 | 13.45 |
-| 5.5 | spiral_n5p5_w10_s2_d254 | 8.67 | 12.40 | 17.03 | 4.0 | 4.61 | 2.700 | 0.22 | 0.16 | 1.09 | 2.58 | 12.66 | 13.48 |
-| 6.5 | spiral_n6p5_w10_s2_d238 | 8.72 | 12.51 | 17.18 | 3.9 | 4.35 | 2.700 | 0.22 | 0.16 | 1.09 | 2.61 | 12.66 | 13.48 |
-
-Diodes only (Ker Fig. 1, same diodes, no tank): S21 loss 0.23 dB, NF added 0.008 dB.
-
-(The 2.5-turn pulse bench timed out at 900 s in that run while the machine was
-heavily loaded; rerun it. The 6.5-turn tank cannot reach Table I's 12.12 nH in
-SKY130: above ~8.7 nH the spiral's own capacitance leaves no room for a MIM of
-50 fF or more, so the script keeps the largest one that still tunes.)
-
-Against the paper:
-
-- **Loss and NF fall as L grows** (Ker Figs. 5, 7): reproduced, 0.65 dB at
-  2.2 nH down to 0.22 dB at 8.7 nH (NF added 0.52 down to 0.16 dB). A larger L
-  at the same Q gives a larger parallel resistance Q w L behind Dn1.
-- **The tank beats the diodes-only network**: *not* reproduced for L below
-  ~8 nH. The paper measured 1.05 dB without the tank (Ker Fig. 5); the kit's
-  diodes in this bench lose only 0.23 dB (NF added 0.008 dB): with area given
-  in um^2 (the convention that gives the right capacitance) the model's series
-  resistance (rs = rs_int / area) comes out ~1e-12 ohm, so the diodes are
-  almost pure capacitances. The tank then adds the loss of a met5 spiral of
-  Q 4-10; the paper's diodes, pads and probes had real loss to cancel.
-- **Pad voltage rises with more turns** (Ker Table II: lower HBM level with more
-  turns): reproduced qualitatively. NS and ND go from the reference's 3.2/4.4 V
-  (R_ac 1.5 ohm) to 12.6-13.5 V with 10 um tracks (R_ac 10-17 ohm). Above ~12 V
-  the value stops rising, most likely because Dp1 reaches its breakdown (kit bv ~11.7 V;
-  inferred from the voltage, device currents not yet checked)
-  and the current finds a path through it (and the DNW-substrate junction):
-  the very breakdown operation Ker's clamp is meant to avoid.
-- What meets 5.0 V: R_ac under ~2 ohm, e.g. a 60-80 um track with 1.5-2.5
-  turns (the reference), or a lower-resistance stack; PD and PS do not depend on
-  the spiral (1.09 V and 2.6 V).
-
-The tuning insight: minimum S21 loss at 2.7 GHz sits slightly *below* tank f0
-(a little inductive tank cancels Dp1's capacitance): the reference with
-f0 = 2.682 GHz had 0.466 dB at tt, retuned to 2.700 GHz 0.527 dB.
+- The spiral's model (`::silt::spiral::figures NAME` in tclsh with the
+  package loaded) gives L, R_dc, R_ac at 2.7 GHz, the capacitance of the track
+  to substrate and across the turns, and a one-port Q. That one-port Q
+  includes the spiral's own capacitance; the Q that sets the tank's Rp is the
+  series Q = w L / R_ac. Report both, named.
+- The spiral model has no guard ring. Kojima Table 1 shows what a ring does
+  to a spiral's L; lab 5 draws one.
+- MIM: C = 2 fF/um^2 x (W + 0.15 um)(L + 0.15 um) in the kit model (plus the
+  perimeter term; check with a bench).
+- No diode or transistor model here snaps back, heats or breaks down its
+  oxide: the pulse bench gives the network's I-V, not a pass/fail of ESD
+  robustness.
