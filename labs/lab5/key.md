@@ -1,0 +1,120 @@
+# Lab 5: instructor's key (not for students; `silt start` does not copy it)
+
+Papers: hand the students `/work/shared/refs` (or the course's copy) as
+`refs/`; the handout names the files by number. Reference figures: commit
+6ac3d29 (main), kit pad-diode rs on (lib/silt/kit.tcl), `bin/silt ref 5`
+with SILT_JOBS=2 on a shared machine; re-run before quoting, the lab-5
+figures move with the diode and wiring work in progress.
+
+## Files of the reference
+
+| file | what |
+|---|---|
+| `ref/params.tcl` | sizes (a Tcl dict); each value says where it comes from |
+| `ref/cell.tcl` | Magic script: `::lab5::draw` builds the cell from the params |
+| `ref/input_cell.sch` | the LVS schematic, written by `ref/mksch.tcl` from the same params |
+| `lvs_setup.tcl` | netgen setup: kit setup, spiral res_generic at 1 %, other metal resistors at 1 %, xhigh_po width property removed |
+| `flow.tcl` | grader code: layout, DRC, LVS, extraction + DNW junctions, checks (`tclsh labs/lab5/flow.tcl -layout DIR`, `-fault NAME`, `-pex 1`, `-sim 1`) |
+
+`labs/lab5/starter/input_cell.sch` is drawn by hand (wired topology, same
+pins and devices as `mksch.tcl` writes from the starter's params); keep the
+two in step when the starter's params change.
+
+## Answers
+
+1. **Diodes.** 0.6 V reverse, tt: pd2nw 0.592 fF/um^2 + 0.083 fF/um, pw2nd
+   1.037 fF/um^2 + 0.036 fF/um. Reference: Dp1 4 stripes 6 x 20 um (480 um^2,
+   208 um, ~301 fF), Dn1 4 stripes 4.2 x 17 um (285.6 um^2, 169.6 um,
+   ~302 fF). Stripes add perimeter at the same capacitance (the current leaves
+   a forward junction at its edge), at the price of more sidewall C per area.
+   Lab 1's single squares (490 um^2 / 88.5 um, 289 / 68) would put 15-20 mA/um
+   on the edge.
+2. **Ground ring (Kojima).** h21 and fT are the same for all three layouts
+   (Kojima Figs. 2, 3); U is 5 dB higher and fmax 20 GHz higher for types A
+   and C than B (Figs. 4, 5), NFmin 0.5 dB lower and Ga 1 dB higher for A
+   (Fig. 6). Mechanism: the substrate resistance between the body under the
+   outermost source and the nearest ground is in the device's output and
+   input networks (a lossy path from drain/source junctions to ground); a
+   ring 0.4 um away shorts most of it. fT is the current gain with the output
+   AC-shorted, which the substrate network does not enter; U and fmax need
+   the output port's loss, NFmin the thermal noise of that resistance.
+3. **Inductor ring (Kojima Table 1).** L: none 1.7 nH, closed 1.4, cut at
+   20 um 1.5, cut at 2 um 1.5; Q 3.7, 2.3, 3.3, 3.4. A closed ring carries an
+   induced current opposite to the spiral's (lower L, the ring's loss lowers
+   Q); the cut stops the loop current. Even with a cut any ring lowered L by
+   12 % (1.7 -> 1.5 nH), which in a tank tuned with the ring-less L moves f0
+   by sqrt(1.7/1.5) - 1 = +6.5 %: outside the +/-5 % `tank_f0` band. The
+   course's spiral model (lib/silt/spiral.tcl) has no ring: the extracted f0
+   here does not include that shift, which would come on top of the figures
+   below. Kojima's spiral (145 um, 3.75 turns, 15 um track) is not ours: the
+   -12 % is an order of magnitude to check against, not a correction.
+4. **The gap.** 2 and 20 um are the two gaps Kojima measured (Table 1 types
+   D and C); between them L and Q did not change. The paper supports
+   "between the two measured points the gap does not matter", not a band
+   with 20 um as a physical limit: nothing was measured above 20 um, and
+   Kojima's conclusion "2 um - 20 um ... is necessary" states the tested range
+   as a requirement. A reason for the upper limit that stands on its own:
+   the measured range bounds the claim (no data above 20 um), and a larger
+   gap costs cell area (`area` row). The row's name and limit stay; its
+   reason in spec/spec.tsv can say this.
+5. **Re-tuning.** The extracted cell adds C at NT that lab 4's schematic
+   does not have (the pw2dn pocket junction is larger in the drawn pocket
+   than lab 4's 21 x 21 um estimate, plus wiring). f0 falls; the MIM shrinks.
+   Below 2.7 GHz the parallel tank is **capacitive** at 2.7 GHz; the
+   Dn1-tank series resonance (below f0) moves further from 2.7 GHz, so the
+   loss at 2.7 GHz falls, and rises just below 2.7 GHz (lab 4 key, section
+   1). Choosing f0 low buys the graded point and costs the lower band edge.
+6. **Pulse.** ND/NS cross Dn1 (rs = 981/area), the spiral (R_ac in its
+   model), the clamp (ND) and the metal between them; the extraction here is
+   C only, so wire resistance is not in the extracted pulse figures.
+
+## MIM re-centring of the reference (as first measured, diodes as shipped)
+
+Extracted cell with the DNW junctions, diodes as shipped (rs ~ 0); the
+figures recorded in the lab-5 handout at commit f41e8f8, not re-run here:
+
+| MIM (um) | f0 tt / ss / ff (GHz) | S21 loss tt / ss / ff (dB) | NF added tt / ss / ff (dB) |
+|---|---|---|---|
+| 23.5 | 2.601 / 2.552 / 2.652 | 0.433 / 0.435 / 0.462 | 0.216 / 0.177 / 0.281 |
+| 22.5 (chosen) | 2.666 / 2.617 / 2.719 | 0.538 / 0.492 / 0.672 | 0.347 / 0.263 / 0.502 |
+| 22 | 2.700 / 2.650 / 2.753 | 0.634 / 0.541 / 0.869 | 0.453 / 0.329 / 0.690 |
+| 21 | 2.769 / 2.718 / 2.823 | 1.029 / 0.760 / 1.461 | 0.772 / 0.525 / 1.098 |
+
+The loss at 2.7 GHz falls as f0 moves below 2.7 GHz for the reason of
+answer 5 (the tank is capacitive there), not because the tank is inductive.
+
+## Reference figures (commit 6ac3d29, kit rs on)
+
+`bin/silt ref 5`, SILT_JOBS=2, 47.7 s wall on a shared machine: 23 passed,
+6 failed.
+
+| corner | f0 (GHz) | S21 loss (dB) | NF added (dB) | PD (V) | PS (V) | ND (V) | NS (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.665 | 0.489 | 0.364 | 2.72 | 3.90 | 8.91 FAIL | 7.73 FAIL |
+| ss | 2.615 | 0.451 | 0.278 | 2.72 | 3.96 | 8.96 FAIL | 7.75 FAIL |
+| ff | 2.718 | 0.620 | 0.538 | 2.72 | 3.79 | 8.79 FAIL | 7.73 FAIL |
+
+Layout rows: area 0.4846 mm2, DRC 0, LVS match, ring_dist 0.4 um,
+spiral_gap 9.7 um, spiral_cut 4 um, dnw_dn1 5.3 um, diode density 7.84 mA/um.
+NF added here is the sp figure as the lab-5 bench prints it (its 290 K
+conversion is being added to the bench separately).
+
+## Test cases (tests/cases/lab5; the reference with edits)
+
+| case | edit | rows that FAIL |
+|---|---|---|
+| starter | `labs/lab5/starter` as given | layout checks, LVS; benches not run (PAD on no device) |
+| broken | ring gap 25 um, cut 1 um, met3 sliver, MIM 16 um | DRC, area, gap, cut, f0, loss (tt), NF added (ss) |
+| spiral_short | schematic names 2.5 turns, layout draws 1.5 | LVS |
+| clamp_small | big clamp nfet 400 um instead of 8000 um | PS, ND |
+| spiral_narrow | tank spiral 2.5 turns, 10 um track, 300 um | ND, NS, f0 |
+
+## Known limits of the flow
+
+- klayout-pex on the full cell exited 1 after 513 s (its own LVS reported
+  "Netlists don't match", then its 2.5D engine spent over 5 min on the
+  clamp's contacts); it runs on the spiral subcell only (`-pex 1`).
+- `extresist` crashes in this Magic build: no series R from extraction.
+- Pulse bench tolerances (abstol 1 uA, vntol 10 uV) are in the header of
+  `bench/cell_pulse.spice`; the ND peak sits on a ringing edge and moved by
+  ~0.2 V between runs and tolerances.
