@@ -10,8 +10,10 @@
 * Diodes: Dp pad->vdd, Dn vss->pad, both scaled by cnom/600 from the lab-2 sizes
 *   (params DP_AREA DP_PERIM DN_AREA DN_PERIM = ~300 fF each at 0.6 V reverse),
 *   on the lab-2 fixture: AC-coupled by an ideal {cdkv} (1 nF) and held at the
-*   0.6 V pad level by an ideal 1 mH choke (the kit's rs ~ 1e-9 ohm makes a lone
-*   diode's DC KCL ill-conditioned, see labs/lab2/bench/lna_sp.spice).
+*   0.6 V pad level by an ideal 1 mH choke, as lab 2's fixture (labs/lab2/bench/
+*   lna_sp.spice: with the kit's rs as shipped, ~1e-9 ohm, a lone diode's DC KCL
+*   is ill-conditioned). The grader gives the diodes rs = rs_int/area
+*   (lib/silt/kit.tcl), so R_ESD is that series resistance seen at the pad.
 *   No-diode reference: the same deck with cdkv = 1e-24 F (5.9e13 ohm at 2.7 GHz).
 * Copies: A two-port sp (S21, sp NF: ngspice 45 NF vector is already in dB);
 *   B 50 ohm source + noiseless 50 ohm load, .noise F (cross-check of sp NF);
