@@ -96,8 +96,8 @@ answer 5 (the tank is capacitive there), not because the tank is inductive.
 
 Layout rows: area 0.4846 mm2, DRC 0, LVS match, ring_dist 0.4 um,
 spiral_gap 9.7 um, spiral_cut 4 um, dnw_dn1 5.3 um, diode density 7.84 mA/um.
-NF added here is the sp figure as the lab-5 bench prints it (its 290 K
-conversion is being added to the bench separately).
+NF added is the figure `bench/cell_sp.spice` prints at this commit (ngspice's
+sp NF, source at the circuit temperature; lab 4's bench converts to 290 K).
 
 ## Test cases (tests/cases/lab5; the reference with edits)
 
