@@ -44,7 +44,8 @@ figures: re-run before quoting.
 | ff | 2.70 | 4.67 | 7.45 FAIL | 5.48 FAIL | (279.4) | (251.9) | 0.069 | 0.0014 |
 
 (cd rows graded at tt; ss/ff in brackets are reported, not graded.) With the
-diodes' intended rs, a single 300 fF Dn1 (3.4 ohm) cannot keep NS and ND
-under 5.0 V; PS keeps 0.03-0.33 V of margin. The sizes that meet 5.0 V are a
-design question for the students (more diode perimeter or parallel stripes
-at the same capacitance cost; a larger clamp for ND), not answered here.
+diodes' intended rs, a 300 fF Dn1 (3.4 ohm) cannot keep NS under 5.0 V:
+rs = rs_int / area falls only with area, i.e. with capacitance (stripes add
+perimeter, not area), so the NS drop is set by the capacitance target. PS
+keeps 0.03-0.33 V of margin. How the course resolves this (diode type,
+capacitance target, an unmet row) is outside this key.
