@@ -1,95 +1,114 @@
 # Lab 2: inductively degenerated cascode LNA, 2.7 GHz, VDD 1.2 V (SKY130)
 
-Spec rows (spec/spec.tsv, fixed): vdd_headroom, idd, s11, s21_tt, s21_ss, nf_esd, mu.
-Benches: `bench/lna_op.spice`, `bench/lna_sp.spice`, `bench/lna_stab.spice` (graded);
-`bench/nfet_op.spice` (op point per width for sizing), `bench/lna_noise.spice` (noise budget, not graded).
-Grade with `bin/silt grade 2 DIR`; the reference with `bin/silt ref 2`.
+## Goal
 
-## Design steps
-1. Op point: run `nfet_op.spice` for the input device at the chosen current density;
-   read gm, Cgg, wT, Vgs, Vdsat (`size.tcl` takes these numbers).
-2. Width and fingers: 10 um fingers (W/nf = 10), W1 = 700 um at ~2.3 mA.
-3. Ls from wT Ls = Rs (Ker, refs/000, eq. 1); Lg from the input resonance at 2.7 GHz.
-4. Pick spirals from their model (`::silt::spiral::figures`): best series Q for Lg
-   (it carries the signal), small Ls; Ld sized so that it resonates the drain node.
-5. Bias: mirror MB (one 10 um finger) : M1 = 1:70, Rref from (VDD - Vgs)/Iref; Rb isolates the gate.
-6. Output: Co (MIM) between the tank and the 50 ohm load sets S22 and S21.
-7. Name the input device M1 and the cascode M2: `lna_op` reads their Vds and Vdsat by
-   these names (the grader stops with a one-line message otherwise).
-8. Check headroom (lna_op), S/NF (lna_sp), mu (lna_stab) at tt/ss/ff.
+Design the LNA whose input the course protects: an inductively degenerated
+cascode at 2.7 GHz from a 1.2 V supply and at most 3 mA, matched to 50 ohm
+**with the pad diodes of lab 1 in place**, unconditionally stable, and with
+its noise figure inside the budget at every corner.
 
-## Reference (labs/lab2/ref/lna.sch) and figures per corner (bin/silt ref 2)
-M1 nfet_01v8_lvt W=700 nf=70 L=0.15; M2 (cascode, gate to vdd) W=560 nf=56;
-Lg spiral_n2p5_w30_s2_d400 (3.53 nH), Ls spiral_n1p5_w30_s3_d200 (0.55 nH),
-Ld spiral_n2p5_w30_s2_d350 (2.77 nH, no tank MIM), Co 16x16 MIM, Rref xhigh_po_0p35 L=2.1,
-MB W=10 nf=1, Rb L=10.
+## Papers
 
-| row | tt | ss | ff | limit | worst margin |
+The course hands out its papers in its `refs/` folder (ask your instructor
+where it is kept): "Ker" is `refs/000_4d74b8b8fd5f03ee.txt`. This lab uses
+Ker eq. (1) (the input impedance of the inductively degenerated stage) and
+Fig. 2 (the LNA with Z_ESD at its input).
+
+## What you derive
+
+1. **Operating point.** Run `nfet_op` for the input device at the current
+   density you choose and read gm, Cgs, Cgg, Id, Vgs and Vdsat (`size.tcl`
+   takes these numbers). BSIM4's op-point `cgs` and `cgg` in ngspice are the
+   intrinsic charges only: find the overlap capacitances `cgso`, `cgdo` in the
+   kit's model card (`sky130_fd_pr__nfet_01v8_lvt__tt.pm3.spice`) and add
+   W x cgso to Cgs, and W x cgdo to Cgd, Miller-multiplied by the cascode's
+   gain from gate to the cascode node. How large is the difference?
+2. **Width and fingers** for that density within the current budget.
+3. **Ls** from wT Ls = Rs (Ker eq. (1)), with wT = gm / Cgs including the
+   overlap.
+4. **Lg** from the input resonance at 2.7 GHz. The input is not a series RLC:
+   the pad diodes (2 x ~300 fF) and the spiral's own capacitances make it a
+   pi network. Compute the gate impedance and transform it through Lg and the
+   shunt capacitances with complex arithmetic (`size.tcl` step 2) until the
+   pad sees 50 ohm. Why does a spiral act larger than its L near its
+   self-resonance?
+5. **Spirals.** Pick them from the project's spiral model
+   (`::silt::spiral::figures NAME` gives L, R_dc, R_ac, Q and the
+   capacitances): best series Q for Lg (it carries the signal and its R adds
+   noise directly), small Ls, Ld sized to resonate the drain node.
+6. **Bias.** A current mirror (why not a resistor divider? compare Vth at
+   ss and ff), the mirror ratio, Rref from (VDD - Vgs)/Iref, Rb to isolate
+   the gate.
+7. **Output**: Co (MIM) between the drain tank and the 50-ohm load sets S22
+   and S21.
+8. **Headroom** at 1.2 V: both devices saturated, how much Vds - Vdsat is
+   left?
+9. **Noise budget** (`lna_noise`): which devices contribute what share of
+   the output noise, and how close to the limit is the worst corner?
+
+## What you build and hand in
+
+`silt start 2 DIR` copies `lna.sch` (the topology, placeholder sizes),
+`size.tcl` (the hand sizing, procs to fill), the benches and this handout.
+Name the input device M1 and the cascode M2: `lna_op` reads their Vds and
+Vdsat by these names (the grader stops with a one-line message otherwise).
+Keep the pins `in out vdd vss`.
+
+Hand in `lna.sch`, `size.tcl` filled, the output of `silt grade 2 DIR` and a
+short report: items 1-9 with a table "hand value / drawn or simulated /
+difference" for Cin, wT, Ls, Lg, the gate impedance and Rref (tolerance 20 %
+on element values; explain larger differences), and the noise budget.
+
+## How it is graded
+
+`silt grade 2 DIR` runs `lna_op`, `lna_sp` and `lna_stab` at tt, ss and ff
+with lab 1's pad diodes in front of the LNA, and grades these rows of
+`spec/spec.tsv`:
+
+<!-- silt:rows -->
+| row | what is measured | limit | unit | corners | bench: measure |
 |---|---|---|---|---|---|
-| vds_margin_v (V) | 0.455 | 0.413 | 0.502 | >= 0.05 | 0.36 |
-| idd_ma | 2.310 | 2.069 | 2.885 | <= 3.0 | 0.115 mA (ff) |
-| s11_worst_db | -10.60 | -10.81 | -10.33 | <= -10 | 0.33 dB (ff) |
-| s21_db | 12.42 | 11.96 | 13.03 | >= 12 tt/ff, >= 8 ss | 0.42 dB (tt) |
-| nf_db (with ESD, source at T0 = 290 K) | 3.278 | 3.485 | 2.976 | <= 3.5 | 0.015 dB (ss) |
-| mu_min | 1.00004 | 1.00004 | 1.00004 | >= 1 | 4e-5 (at 0.1 GHz) |
-| k_min | 6.0 | 8.1 | 4.1 | - | - |
+| vdd_headroom | supply 1.2 V: smallest Vds-Vdsat of the LNA stack (input device, cascode) at VDD = 1.2 V | >= 0.05 | V | tt ss ff | lna_op: vds_margin_v |
+| idd | LNA supply current at VDD = 1.2 V | <= 3.0 | mA | tt ss ff | lna_op: idd_ma |
+| s11 | worst S11 over 2.6-2.8 GHz, LNA with pad diodes | <= -10 | dB | tt ss ff | lna_sp: s11_worst_db |
+| s21_tt | S21 at 2.7 GHz, LNA with pad diodes, tt and ff | >= 12 | dB | tt ff | lna_sp: s21_db |
+| s21_ss | S21 at 2.7 GHz, LNA with pad diodes, ss | >= 8 | dB | ss | lna_sp: s21_db |
+| nf_esd | noise figure at 2.7 GHz of the LNA with its ESD network | <= 3.5 | dB | tt ss ff | lna_sp: nf_db |
+| mu | stability: smallest mu (Edwards-Sinsky) from 0.1 to 20 GHz | >= 1.0 | - | tt ss ff | lna_stab: mu_min |
+<!-- /silt:rows -->
 
-mu: the minimum sits at the lowest frequency (0.1 GHz), where |S22| ~ 0.9999 (the
-output MIM is an open at DC) and |S11| ~ 0.998; mu then tends to 1 from above for any passive-like port.
-It is stable (K >= 4), but the row has only a 4e-5 margin and no case makes it FAIL.
+NF is the IEEE noise figure with the source at 290 K (ngspice's `.sp` NF
+takes the source at the circuit temperature, 27 C, and is already in dB; the
+bench converts). mu is the Edwards-Sinsky stability factor from 0.1 to
+20 GHz: mu > 1 at every frequency is unconditional stability.
 
-## Hand analysis vs simulation (tolerance: 20 % on element values)
-`ref/size.tcl` (tt op point, W=700, 2.31 mA), run with `tclsh labs/lab2/ref/size.tcl`:
+## Running a bench by hand
 
-| element | hand | drawn / simulated | difference |
-|---|---|---|---|
-| Cin at the gate | Cgg 0.454 pF + W(cgso + 2 cgdo) = 0.956 pF | 0.95 pF (ac, Ls shorted, 0.1-1 GHz) | 1 % |
-| wT = gm/(Cgs + W cgso) | 8.77e10 rad/s (fT 14.0 GHz) | - | - |
-| Ls = Rs/wT (Ker eq. 1, refs/000) | 0.570 nH | 0.548 nH (spiral_n1p5_w30_s3_d200) | -4 % |
-| Lg = 1/(w0^2 Cin) - Ls | 3.06 nH | 3.53 nH (spiral_n2p5_w30_s2_d400) | +15 % |
-| gate Z (Lg removed) | 26.6 - 52.3j ohm | 22.9 - 60.4j ohm | |
-| Zin at the pad, with diodes and the spiral's C | 52.6 + 20.1j ohm, S11 -14.2 dB | 41.3 + 21.2j ohm, S11 -12.2 dB | |
-| Rref = (VDD - Vgs)/Iref | 17.8 kohm | ~14.5 kohm (xhigh_po L=2.1) | -20 % |
+```
+silt deck 2 DIR lna_sp tt      # also lna_op, lna_stab; corners tt ss ff
+```
 
-Why the first version of this table was wrong by 2x (Lg 7.2 nH): ngspice's op-point
-`cgg`/`cgs` of BSIM4 are the intrinsic charges only. The overlap capacitances of the kit
-model (`cgso = cgdo = 2.39e-10 F/m` in `sky130_fd_pr__nfet_01v8_lvt__tt.pm3.spice`) add
-W*cgso = 0.17 pF to Cgs and, Miller-doubled by the cascode, 0.33 pF through Cgd: the gate
-shows 0.95 pF, not 0.45 pF. Read the capacitances from an ac bench or add the overlaps.
-The remaining +15 % on Lg is the input being a pi network, not a series RLC: the spiral's
-139 fF across its turns makes 3.53 nH act as 4.10 nH at 2.7 GHz (its SRF is 3.7 GHz), and
-the 2 x 300 fF pad diodes plus the spiral's 380 fF to substrate on each side transform the
-gate impedance (step 2 of `size.tcl`, complex arithmetic by hand). The simulated gate
-impedance was measured by cutting the Lg-g connection in a copy of the netlist and driving
-g with a 1 A ac current source (the bias still arrives through Rb).
+writes the deck the grader would run on your `lna.sch` and prints the
+command that runs it. `nfet_op` and `lna_noise` are not graded: they are your
+sizing and noise-budget tools. Run them by filling their placeholders by hand
+(`nfet_op` needs only the kit library and a corner; set WTOT, NF, JD in its
+`.param` line):
 
-## Noise budget
-See `noise_budget.md` (bench `bench/lna_noise.spice`). For the final reference at tt:
-source 47.9 %, M1 28.4 %, M2 10.9 % (ss 13.2 %), Lg 9.8 %, Ld 1.8 %, Ls 1.2 %,
-bias and diodes < 0.01 %. .noise NF = sp NF (3.199 / 3.403 / 2.902 dB, both with the source at 27 C).
+```
+cd DIR/lab2 && mkdir -p run && cd run
+sed -e "s#{{LIB}}#$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice#" \
+    -e "s#{{CORNER}}#tt#" ../bench/nfet_op.spice > deck.spice
+cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit .spiceinit && ngspice -b deck.spice
+```
 
-## Cascode comparison (lvt vs native 3.3 V nvt cascode)
-`ref_nvt/lna.sch`: M2 = nfet_03v3_nvt L=0.5 (its minimum) W=400 nf=40. A native device
-conducts at Vgs ~ 0 (-0.05 V here), so with its gate at VDD the d1 node would sit at
-~1.2 V and M2 would have no Vds (first try: margin -0.06 V, FAIL). The variant biases the
-gate at 0.48 V from a divider (Rc1 L=24, Rc2 L=16, xhigh_po, ~6 uA) bypassed by a 4 x 30x30 um
-MIM (7.2 pF); Ld is retuned to spiral_n2p5_w30_s2_d375 for the native's drain capacitance.
-Same Co, same input. Graded with `bin/silt grade 2 labs/lab2/ref_nvt` (also test case `nvt`):
+For `lna_noise` also replace `{{DUT}}` by the netlist `silt deck 2 DIR lna_sp
+tt` wrote beside its deck, and the diode sizes `{{DP_AREA}}` 490,
+`{{DP_PERIM}}` 88.5, `{{DN_AREA}}` 289, `{{DN_PERIM}}` 68 (lab 1's 300 fF).
 
-| row | lvt tt/ss/ff | native tt/ss/ff | limit |
-|---|---|---|---|
-| vds margin (V) | 0.455/0.413/0.502 | 0.446/0.413/0.472 | >= 0.05 |
-| idd (mA) | 2.31/2.07/2.89 | 2.28/2.07/2.72 | <= 3.0 |
-| S21 (dB) | 12.42/11.96/13.03 | 11.53/11.17/12.02 | >= 12 tt/ff, >= 8 ss |
-| S12 (dB) | -34.9/-37.0/-32.0 | -30.9/-31.4/-30.4 | - |
-| NF with ESD (dB, 290 K) | 3.28/3.49/2.98 | 3.09/3.23/2.91 | <= 3.5 |
-| S11 worst (dB) | -10.60/-10.81/-10.33 | -12.91/-13.60/-11.90 | <= -10 |
+## Optional: a native cascode
 
-The native variant passes every row but S21 at tt (11.53 dB: FAIL by 0.47 dB; ff passes by 0.02 dB) and
-isolates 4 dB worse. Where the dB go (tt, bypass varied, nothing else changed): 2/4/8/100 x
-30x30 MIM give S21 11.25/11.53/11.68/11.82 dB: even an ideal gate ground leaves the native
-0.6 dB below the lvt cascode, whose gate sits on the bench's ideal VDD. At the same 2.3 mA the
-native has gm 29.6 mS against the lvt's 46.4 mS (L = 0.5 vs 0.15 um), with Cgs 0.25 vs 0.29 pF.
-The headroom argument for a native cascode does not apply at 1.2 V here: the lvt cascode with
-its gate at VDD already leaves 0.56 V across M2. A native cascode earns its place when the
-cascode gate must sit low (a stacked mixer, a lower VDD), not in this LNA.
+Replace M2 by a native `nfet_03v3_nvt` (L = 0.5 um, its minimum). A native
+device conducts at Vgs ~ 0: where must its gate sit for M1 to keep its Vds,
+and what does that cost (a divider, its bypass)? Compare S21, S12, NF and
+S11 with the lvt cascode at the same current and say when a native cascode
+earns its place.
