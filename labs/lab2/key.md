@@ -47,8 +47,8 @@ Cgd: the gate shows 0.95 pF, not the intrinsic 0.45 pF. The +15 % on Lg: the
 spiral's 139 fF across its turns makes 3.53 nH act as 4.10 nH at 2.7 GHz (its
 SRF is 3.7 GHz), and the 2 x 300 fF pad diodes plus the spiral's 380 fF to
 substrate on each side transform the gate impedance (size.tcl step 2).
-Bias by a mirror: Vth moves 50 mV each way between ss and ff
-(docs/milestone1.md section 1); a fixed Vgs would lose half the current at ss.
+Bias by a mirror: Vth is +50 mV at ss and -66 mV at ff against tt
+(docs/milestone1.md section 1); a fixed Vgs of 0.70 V carries 12.4 uA/um at tt but 5.5 at ss.
 
 ## Native cascode (optional item)
 
