@@ -18,7 +18,12 @@ figures move with the diode and wiring work in progress.
 
 `labs/lab5/starter/input_cell.sch` is drawn by hand (wired topology, same
 pins and devices as `mksch.tcl` writes from the starter's params); keep the
-two in step when the starter's params change.
+two in step when the starter's params change. One difference: the starter
+ties the spiral's `sub` pin to VSS (as lab 4). `mksch.tcl` puts a side label
+at x-20 while the spiral symbol's `sub` pin is at x+20, so in
+`ref/input_cell.sch` the spiral's sub is a floating net (`net1` in the
+netlist). LVS does not see it (the spiral's LVS view is one resistor p1-p2),
+but the schematic is wrong there.
 
 ## Answers
 
