@@ -3,8 +3,9 @@
 ## Goal
 
 Ker et al. put a parallel LC tank in the ESD path of the RF pad, tuned to the
-operating frequency, so that the path's diode is hidden from the signal at
-that frequency. You build that network in SKY130 at 2.7 GHz, tune it with the
+operating frequency, so that at that frequency the pad sees the diode in
+series with the tank's resonant impedance instead of the diode alone to
+ground. You build that network in SKY130 at 2.7 GHz, tune it with the
 kit's parasitics, and find out with numbers **when the tank helps and when it
 costs more than it saves**: against frequency, against the inductor's quality
 factor and against the pad voltage in the four ESD stress modes.
@@ -28,8 +29,9 @@ therefore draws the tank **in Dn1's path only**:
 - Dn1 (`sky130_fd_pr__diode_pw2nd_05v5`): cathode (n+) = pad, anode = its
   isolated p-well, the tank's top node, **named `nt`** (the `tank_f0` bench
   probes it).
-- The tank from `nt` to vss: a project spiral (`lib/xschem/spiral.sym`,
-  p1 = nt, p2 = vss, sub = vss) in parallel with a `cap_mim_m3_1`.
+- The tank from `nt` to vss: a project spiral (symbol `spiral.sym`, on
+  xschem's path when `silt start` opens the schematic; p1 = nt, p2 = vss,
+  sub = vss) in parallel with a `cap_mim_m3_1`.
 - The deep n-well, drawn as what it is: the isolated p-well / DNW junction
   (`sky130_fd_pr__model__parasitic__diode_pw2dn`, anode nt, cathode DNW) and
   the DNW / substrate junction (`..._diode_ps2dn`, anode vss, cathode DNW),
@@ -115,8 +117,8 @@ and ff and grades these rows of `spec/spec.tsv`:
 <!-- /silt:rows -->
 
 S21 loss and NF added are those of the ESD network alone as a two-port
-between two 50-ohm ports at the pad (Ker Fig. 4 set-up; docs/milestone1.md
-section 8); NF is the IEEE figure with the source at 290 K.
+between two 50-ohm ports at the pad, vdd and vss AC ground (Ker Fig. 4
+set-up); NF is the IEEE figure with the source at 290 K.
 `tank_f0` is the frequency at which the susceptance of everything from `nt`
 to AC ground except Dn1 crosses zero (header of `bench/tank_f0.spice`).
 
