@@ -31,7 +31,8 @@ proc cabs {a}   { error "TODO: cabs (magnitude)" }
 # (or "inf": no ESD device), zlna: the LNA's input impedance ({re im}).
 proc gm_eq3 {w0 wT rs zesd zlna} { error "TODO: gm_eq3 (eq. (3))" }
 
-# eq. (4): transducer gain G_T (power ratio) from Gm.
+# eq. (4): transducer gain G_T (power ratio) from Gm. Derive it from the
+# middle form: the last form as printed has lost a square (handout.md).
 proc gt_eq4 {gm rs ro rl} { error "TODO: gt_eq4 (eq. (4))" }
 
 # eq. (5) with (6) and (7): noise factor F (a ratio, not dB). p: the bench dict.
