@@ -19,6 +19,7 @@ proc ::silt::lab::load {n} {
     foreach k {title cell benches} {
         if {![dict exists $desc $k]} { ::silt::util::fail "labs/lab$n/lab.tcl has no '$k'" 1 }
     }
+    if {[dict get $desc cell] eq "" && ![dict exists $desc parts]} { ::silt::util::fail "labs/lab$n/lab.tcl has no cell and no parts" 1 }
     dict set desc n $n
     dict set desc dir $d
     return $desc
@@ -28,9 +29,11 @@ proc ::silt::lab::load {n} {
 proc ::silt::lab::check_submission {desc sub} {
     if {![file isdirectory $sub]} { ::silt::util::fail "no such folder: $sub" }
     if {![file readable $sub] || ![file executable $sub]} { ::silt::util::fail "cannot read folder: $sub" }
-    foreach f [concat [list [dict get $desc cell].sch] [dict get $desc files]] {
+    set need [dict get $desc files]
+    if {[dict get $desc cell] ne ""} { set need [concat [list [dict get $desc cell].sch] $need] }
+    foreach f $need {
         if {![file readable [file join $sub $f]]} {
-            ::silt::util::fail "missing [file join $sub $f] (lab [dict get $desc n] needs: [join [lsort -unique [concat [list [dict get $desc cell].sch] [dict get $desc files]]] {, }])"
+            ::silt::util::fail "missing [file join $sub $f] (lab [dict get $desc n] needs: [join [lsort -unique $need] {, }])"
         }
     }
 }
@@ -171,21 +174,18 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
         # a pin on no device (an empty or unwired layout): benches would
         # measure a bare current source, so they are not run
         set bare [bare_pins $net [dict get [dict merge {pins {}} $desc] pins] $cell]
-    } else {
-        set net [::silt::bench::dut_netlist $src $cell [file join $base netlist]]
-        check_netlist $net
-        if {[dict exists $desc pins]} { check_pins $net $cell [dict get $desc pins] }
-        if {[dict exists $desc devices]} { check_devices $net $cell [dict get $desc devices] }
-        set fl [floating $net]
-        if {[llength $fl]} {
-            lassign [lindex $fl 0] s n e
-            ::silt::util::fail "floating net '$n' in $s: only $e connects to it (unconnected pin in the schematic?)" 1
-        }
+    } elseif {$cell ne ""} {
+        set net [cell_netlist $desc $src $cell [file join $base netlist]]
+    }
+    if {[dict exists $desc parts]} {
+        # cells of other labs the benches instantiate beside (or instead of) this lab's cell
+        set net [parts_netlist $desc $src $base [expr {[info exists net] ? $net : ""}]]
     }
 
     # the kit's intended pad-diode rs (lib/silt/kit.tcl), in the DUT as in the benches
     ::silt::kit::fix_file $net
     set rows [::silt::spec::for_lab [::silt::spec::load] $n]
+    set params [dict merge [dict get $desc params] [inputs $desc $src]]
     set jobs {}
     set lib [::silt::util::kitfile libs.tech/combined/sky130.lib.spice]
     dict for {bname b} [dict get $desc benches] {
@@ -196,7 +196,7 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
         if {[llength $only]} { set corners [lmap c $corners {expr {$c in $only ? $c : [continue]}}] }
         foreach corner $corners {
             set rundir [file join $base run $bname-$corner]
-            set vals [dict merge [dict get $desc params] [dict create LIB $lib CORNER $corner DUT $net RUNDIR $rundir]]
+            set vals [dict merge $params [dict create LIB $lib CORNER $corner DUT $net RUNDIR $rundir]]
             ::silt::bench::prepare $rundir [::silt::bench::fill $tpl $vals]
             lappend jobs [dict create id $bname/$corner rundir $rundir]
         }
@@ -204,6 +204,7 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
     if {[dict exists $desc flow] && [llength $bare]} { set jobs {} }
     set runs [::silt::bench::run $jobs]
     set checks [run_checks $desc $src]
+    set an [run_analysis $desc $src $runs $params [file join $base analysis]]
     set out {}
     foreach r $rows {
         foreach corner [dict get $r corners] {
@@ -213,6 +214,15 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
             set note ""
             if {[dict get $r bench] eq "check"} {
                 lassign [dict get $checks [dict get $r meas]] value note
+            } elseif {[dict exists $an $id]} {
+                if {[dict exists $an $id measures [dict get $r meas]]} {
+                    set value [dict get $an $id measures [dict get $r meas]]
+                }
+                if {[dict exists $an $id notes [dict get $r meas]]} {
+                    set note [dict get $an $id notes [dict get $r meas]]
+                } elseif {$value eq "missing"} {
+                    set note "the analysis gave no [dict get $r meas]"
+                }
             } elseif {[dict exists $desc flow] && [dict get $r bench] eq [dict get $desc flow bench]} {
                 if {[dict exists $flowres measures [dict get $r meas]]} {
                     set value [dict get $flowres measures [dict get $r meas]]
@@ -246,6 +256,111 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
         }
     }
     return [dict create lab $n rows $out runs $runs dut $net title [dict get $desc title] base $base]
+}
+
+# cell_netlist: netlist CELL of the folder SRC (a copy) into OUT and check it
+# against the lab's pins and devices. Results: the netlist's path.
+proc ::silt::lab::cell_netlist {desc src cell out} {
+    set net [::silt::bench::dut_netlist $src $cell $out]
+    check_netlist $net
+    if {[dict exists $desc pins]} { check_pins $net $cell [dict get $desc pins] }
+    if {[dict exists $desc devices]} { check_devices $net $cell [dict get $desc devices] }
+    set fl [floating $net]
+    if {[llength $fl]} {
+        lassign [lindex $fl 0] s n e
+        ::silt::util::fail "floating net '$n' in $s: only $e connects to it (unconnected pin in the schematic?)" 1
+    }
+    return $net
+}
+
+# parts_netlist: lab.tcl `parts {CELL LAB ...}`: each CELL is netlisted from
+# the submission when it holds CELL.sch (the student's own design), else from
+# lab LAB's reference, as it stands (labs/labLAB/ref: it follows the reference
+# when that changes), and checked as lab LAB checks it. The netlists (and NET,
+# this lab's own cell, if any) are joined into one DUT file; a .subckt defined
+# twice (a spiral used by two parts) is kept once if identical.
+# Results: path of the joined netlist.
+proc ::silt::lab::parts_netlist {desc src base net} {
+    set text [expr {$net ne "" ? [::silt::util::readfile $net] : ""}]
+    set where {}
+    foreach {cell lab} [dict get $desc parts] {
+        set pd [load $lab]
+        if {[file exists [file join $src $cell.sch]]} {
+            set from $src
+        } else {
+            set from [file join $base part-lab$lab]
+            file delete -force $from
+            ::silt::util::copy_tree [file join [dict get $pd dir] ref] $from
+        }
+        lappend where "$cell from [expr {$from eq $src ? "the submission" : "lab $lab's reference"}]"
+        set pn [cell_netlist $pd $from $cell [file join $base netlist-$cell]]
+        append text \n [::silt::util::readfile $pn]
+    }
+    set out [file join $base netlist parts.spice]
+    ::silt::util::writefile $out "* [join $where {; }]\n[dedup_subckts $text]"
+    return $out
+}
+
+# dedup_subckts: TEXT with every repeated .subckt block dropped when it is
+# identical to the first; a different block under the same name is an error.
+proc ::silt::lab::dedup_subckts {text} {
+    set out {}; set seen {}; set name ""; set block {}
+    foreach line [split $text \n] {
+        if {$name eq "" && [regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} { set name [string tolower $name]; set block [list $line]; continue }
+        if {$name eq ""} { lappend out $line; continue }
+        lappend block $line
+        if {[regexp -nocase {^\.ends\M} $line]} {
+            set b [join $block \n]
+            if {![dict exists $seen $name]} {
+                dict set seen $name $b
+                lappend out $b
+            } elseif {[dict get $seen $name] ne $b} {
+                ::silt::util::fail "two parts define subcircuit $name differently" 1
+            }
+            set name ""
+        }
+    }
+    return [join $out \n]
+}
+
+# inputs: lab.tcl `inputs {file F names {NAME {lo hi} ...}}`: bench
+# parameters the student chooses (lab 6: the monitor bias), read from the
+# submission's F (a Tcl dict, data only) and checked to be numbers in range.
+# Results: dict NAME value (empty when the lab has no inputs).
+proc ::silt::lab::inputs {desc src} {
+    if {![dict exists $desc inputs]} { return {} }
+    set f [dict get $desc inputs file]
+    set path [file join $src $f]
+    if {![file readable $path]} { ::silt::util::fail "missing $f in the submission" 1 }
+    set d [::silt::util::read_dict $path]
+    if {[catch {dict size $d}]} { ::silt::util::fail "$f is not a Tcl dict (NAME value ...)" 1 }
+    set out {}
+    dict for {name range} [dict get $desc inputs names] {
+        lassign $range lo hi
+        if {![dict exists $d $name]} { ::silt::util::fail "$f has no $name" 1 }
+        set v [dict get $d $name]
+        if {![string is double -strict $v] || $v < $lo || $v > $hi} {
+            ::silt::util::fail "$f: $name = '$v' is not a number from $lo to $hi" 1
+        }
+        dict set out $name $v
+    }
+    return $out
+}
+
+# run_analysis: lab.tcl `analysis {script F proc P}`: the lab's own Tcl
+# (grader code) turns the bench results into measures, e.g. lab 6's fit of
+# the student's Monte Carlo analysis against the grader's. P is called as
+# `P -runs RUNS -src SRC -params PARAMS -out DIR` and returns a dict
+# bench/corner -> {measures {name value ...} notes {name text ...}}; rows
+# whose bench/corner it names are read from it.
+proc ::silt::lab::run_analysis {desc src runs params out} {
+    if {![dict exists $desc analysis]} { return {} }
+    set a [dict get $desc analysis]
+    set script [file join [dict get $desc dir] [dict get $a script]]
+    if {![file readable $script]} { ::silt::util::fail "lab [dict get $desc n] analysis script missing: $script" 1 }
+    namespace eval :: [list source $script]
+    file mkdir $out
+    return [[dict get $a proc] -runs $runs -src $src -params $params -out $out]
 }
 
 # run_flow: the lab's layout sign-off. lab.tcl: flow {script F proc P bench B}.
@@ -303,11 +418,14 @@ proc ::silt::lab::run_checks {desc src} {
 # dict {file F map {from to ...}} and every `from' must occur exactly once in
 # F (so a stale edit stops loudly instead of testing the reference). WHO names
 # the caller in the error. Faults and test cases are made this way.
-proc ::silt::lab::patch {n edits dest who} {
+proc ::silt::lab::patch {n edits dest who {with {}}} {
     set desc [load $n]
     file delete -force $dest
     file mkdir $dest
     ::silt::util::copy_tree [file join [dict get $desc dir] ref] $dest
+    # WITH: labs whose reference is copied in too (a submission that brings
+    # its own part, lab.tcl `parts`), so that an edit can break that part
+    foreach m $with { ::silt::util::copy_tree [file join [dict get [load $m] dir] ref] $dest }
     foreach e $edits {
         set target [file join $dest [dict get $e file]]
         if {![file exists $target]} { ::silt::util::fail "$who: the reference has no [dict get $e file]" 1 }
@@ -321,14 +439,14 @@ proc ::silt::lab::patch {n edits dest who} {
     return $dest
 }
 
-# case: a test case folder holding case.tcl (a dict: why TEXT, edits {EDIT ...})
-# is the reference with those edits, written under the build folder; any other
-# folder is used as it is.
+# case: a test case folder holding case.tcl (a dict: why TEXT, edits {EDIT ...},
+# ?with {LAB ...}?) is the reference with those edits, written under the build
+# folder; any other folder is used as it is.
 proc ::silt::lab::case {n dir} {
     set cf [file join $dir case.tcl]
     if {![file exists $cf]} { return $dir }
-    set c [::silt::util::read_dict $cf]
-    return [patch $n [dict get $c edits] [::silt::util::build_dir case lab$n-[file tail $dir]] "case [file tail $dir]"]
+    set c [dict merge {with {}} [::silt::util::read_dict $cf]]
+    return [patch $n [dict get $c edits] [::silt::util::build_dir case lab$n-[file tail $dir]] "case [file tail $dir]" [dict get $c with]]
 }
 
 # fault: copy the reference, apply the fault's text map, grade, check expected FAILs.
