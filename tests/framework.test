@@ -169,10 +169,18 @@ test cli-6.7 {silt spec prints every row with limit and brief} -body {
     set out [lindex [silt spec] 1]
     list [regexp {idd\s+mA\s+<= 3.0\s+<= 3 mA} $out] [regexp {pad_v_ps\s+V\s+<= 5.0} $out] [regexp {area\s+mm2\s+<= 0.5} $out]
 } -result {1 1 1}
-test cli-6.8 {a lab not yet in this release says so} -body {
-    set r [silt ref 6]
-    list [lindex $r 0] [lindex $r 2]
-} -result {3 {silt ref: lab 6 is not available yet in this release}}
+# every lab of 1..6 is released: the "not yet" path is shown on a project
+# root whose labs/lab6 holds no lab.tcl
+test cli-6.8 {a lab not yet in this release says so} -setup {
+    set saved $::silt::root
+    set ::silt::root [tmpdir cli-68]
+    file mkdir [file join $::silt::root labs lab6]
+} -body {
+    catch {::silt::lab::dir 6} msg opt
+    list [lindex [dict get $opt -errorcode] 1] $msg
+} -cleanup {
+    set ::silt::root $saved
+} -result {3 {lab 6 is not available yet in this release}}
 testConstraint anylab [llength [glob -nocomplain -directory [file join $::silt_root labs] lab*/lab.tcl]]
 test cli-6.9 {unknown fault of an existing lab} -constraints {pdk anylab} -body {
     set lab [file tail [file dirname [lindex [lsort [glob -directory [file join $::silt_root labs] lab*/lab.tcl]] 0]]]

@@ -54,6 +54,9 @@ test lab6-1.4 {the fit on the separate device: r near 0, flagged in the note} -b
     lassign [::lab6::compare [::lab6::reference $d] $got $d] m n
     list [within $m fit_r -0.5 0.5] [string match "*separate device*" [dict get $n fit_gm_err_pct]]
 } -result {ok 1}
+test lab6-1.7 {the starter's fit.tcl stops at its first TODO} -body {
+    ::lab6::student [file join $::silt_root labs lab6 starter] [fake]
+} -result {error {fit.tcl: TODO: analyse}}
 test lab6-1.5 {fit.tcl runs in a safe interpreter: no files} -setup {
     set dir [tmpdir lab6-15]
     ::silt::util::writefile [file join $dir fit.tcl] "proc analyse {d} { open /etc/passwd }\n"

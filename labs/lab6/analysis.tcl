@@ -303,7 +303,7 @@ proc ::lab6::analyse {args} {
             set key pvt/$corner
             if {$broken ne ""} { dict set res $key notes pvt_pass $broken; continue }
             set n 0; set bad {}
-            set lines {}
+            set lines [list [format "%-3s %6s %5s %8s %8s %8s %8s  %s" corner temp_c vdd_v s21_db s11_db nf_db idd_ma verdict]]
             for {set p 1} {$p <= 9} {incr p} {
                 set why [pvt_point $m $p $corner $lim]
                 if {![llength $why]} { incr n } else {

@@ -115,3 +115,22 @@ edit stops loudly. A test case folder holding `case.tcl`
 is built under `build/.../case/`; a folder without one is graded as it is.
 
 Spec rows (spec/spec.tsv) name the lab, bench and measure that grade them.
+
+Keys a lab may add (lab 6 uses them):
+
+```
+cell     {}                            ;# no schematic of its own ...
+parts    {lna 2 esd_tank 4}            ;# ... but other labs' cells: each netlisted from the
+                                       ;# submission if it holds CELL.sch, else from labs/labN/ref
+                                       ;# (as it stands), checked as lab N checks it, joined into one DUT
+inputs   {file monitor.tcl names {MON_VDS_V {0.05 1.8}}}
+                                       ;# bench parameters the student chooses: a data dict in the
+                                       ;# submission, each a number in its range
+analysis {script analysis.tcl proc ::lab6::analyse}
+                                       ;# grader Tcl of the lab: bench results -> measures of
+                                       ;# rows whose bench is not a template (lab:mc_fit:yield_pct)
+```
+
+A test case's case.tcl may add `with {2}`: lab 2's reference files are copied
+into the case folder too, so an edit can break a part (a student's own lna.sch).
+
