@@ -57,6 +57,11 @@ test lab6-1.4 {the fit on the separate device: r near 0, flagged in the note} -b
 test lab6-1.7 {the starter's fit.tcl stops at its first TODO} -body {
     ::lab6::student [file join $::silt_root labs lab6 starter] [fake]
 } -result {error {fit.tcl: TODO: analyse}}
+test lab6-1.8 {a design whose M1 the probe cannot reach (no net d1): the analysis says so} -body {
+    set m {mc_runs 1 trend_runs 0 mon_id_ma 2.5 id_nom_ma 2.27 id_d_ma_1 1e-9 id_m_ma_1 1e-9}
+    catch {::lab6::data $m mc 12} err
+    set err
+} -result {the probe did not hold M1 at its bias in run 1 (design: Id 1e-9 mA, wanted 2.27 mA): name M1's gate, drain and source nets g, d1 and s in lna.sch}
 test lab6-1.5 {fit.tcl runs in a safe interpreter: no files} -setup {
     set dir [tmpdir lab6-15]
     ::silt::util::writefile [file join $dir fit.tcl] "proc analyse {d} { open /etc/passwd }\n"

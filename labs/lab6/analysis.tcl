@@ -46,6 +46,16 @@ proc ::lab6::data {m section s21_min} {
     foreach k {mc_runs trend_runs} {
         if {![dict exists $m $k]} { error "the bench gave no $k" }
     }
+    # the probe reaches M1 through the nets g, d1, s: a design without them
+    # leaves M1 unbiased (the probe forces nodes of its own)
+    set idn [expr {[dict exists $m id_nom_ma] ? [dict get $m id_nom_ma] : 0}]
+    for {set k 1} {$k <= int([dict get $m mc_runs])} {incr k} {
+        foreach {q want} [list id_d_ma $idn id_m_ma [dict get $m mon_id_ma]] {
+            if {![dict exists $m ${q}_$k] || $want <= 0 || abs([dict get $m ${q}_$k] - $want) > 1e-3*$want} {
+                error "the probe did not hold M1 at its bias in run $k ([string map {id_d_ma design id_m_ma monitor} $q]: Id [expr {[dict exists $m ${q}_$k] ? [dict get $m ${q}_$k] : "missing"}] mA, wanted $want mA): name M1's gate, drain and source nets g, d1 and s in lna.sch"
+            }
+        }
+    }
     set runs {}
     for {set k 1} {$k <= int([dict get $m mc_runs])} {incr k} {
         set r {}
@@ -77,6 +87,9 @@ proc ::lab6::data {m section s21_min} {
             if {![dict exists $m $name]} { error "the bench gave no $name" }
             dict set sens $side $q [dict get $m $name]
         }
+    }
+    if {abs([dict get $sens hi id_ma] - [dict get $sens lo id_ma]) < 1e-3*[dict get $nominal id_ma]} {
+        error "forcing M1's gate (net g) moved no current: name M1's gate net g in lna.sch"
     }
     dict create section $section runs $runs trend $trend nominal $nominal sens $sens s21_min_db $s21_min
 }

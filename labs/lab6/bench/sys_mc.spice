@@ -19,16 +19,18 @@
 * device order of deck and netlist is part of the draw: fixed for grading.
 *
 * Probe (a probe station's DC bias on M1, in the circuit): M1's gate, drain
-* (d1) and source (s) are reached by their flattened names (xlna.g, ...)
+* and source, nets g, d1 and s of the LNA (as lab 2's starter names them),
+* are reached by their flattened names (xlna.g, ...)
 * through switch resistors, 1 mohm = on, 1 Tohm (noiseless) = off. On, VDD is
 * 0 (the cascode M2 is off, so M1's drain current is the probe's), the source
 * is at 0 V, a current source feeds the drain with Id and an ideal amplifier
 * (gain 1e4) drives the gate until the drain sits at Vds: fixed Vds and Id,
 * as King's bias conditions. One op per bias, no iteration.
 *
-* Output, per run k = 1..MC_RUNS: gm_d_ms_k cgs_d_ff_k (design bias: M1's own
-* nominal Vds and Id in the system at 27 C, 1.2 V), gm_m_ms_k cgs_m_ff_k
-* (monitor bias MON_VDS_V, MON_ID_MA), gm_sep_ms_k cgs_sep_ff_k (the copy's M1
+* Output, per run k = 1..MC_RUNS: gm_d_ms_k cgs_d_ff_k id_d_ma_k (design
+* bias: M1's own nominal Vds = V(d1) - V(s) and Id in the system at 27 C,
+* 1.2 V; id_d shows the probe reached M1), gm_m_ms_k cgs_m_ff_k
+* id_m_ma_k (monitor bias MON_VDS_V, MON_ID_MA), gm_sep_ms_k cgs_sep_ff_k (the copy's M1
 * at the monitor bias), then the system released: id1_ma_k gm1_ms_k (M1 in the
 * circuit), idd_ma_k, s21_db_k, nf_db_k at 2.7 GHz (NF IEEE, T0 = 290 K, as
 * lab 2). Trend, j = 1..TREND_RUNS (further draws, monitor bias only: the
@@ -86,12 +88,12 @@ Ecg cg 0 cd cref 1e4
   * design bias: M1's own Vds and Id in the system (6 digits: the definition)
   let tmp = @m.xlna.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
   set idn = "$&tmp"
-  let tmp = @m.xlna.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let tmp = v(xlna.d1) - v(xlna.s)
   set vdsn = "$&tmp"
   let tmp = v(xlna.g)
   set vgn = "$&tmp"
   let id_nom_ma = @m.xlna.xm1.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
-  let vds_nom_v = @m.xlna.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vds_nom_v = v(xlna.d1) - v(xlna.s)
   let vgs_nom_v = v(xlna.g) - v(xlna.s)
   let gm_nom_ms = @m.xlna.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]*1e3
   let cgs_nom_ff = -@m.xlna.xm1.msky130_fd_pr__nfet_01v8_lvt[cgs]*1e15

@@ -21,7 +21,10 @@ your lab-6 folder if it holds `lna.sch` or `esd_tank.sch` (with the files
 they need: `clamp.sch`, `clamp.sym` for the tank), otherwise from the course
 references as they stand (`labs/lab2/ref`, `labs/lab4/ref`): copy your own
 lab-2 or lab-4 design in to grade the system you built. The input device
-must be named M1 (as lab 2 requires): the Monte Carlo bench probes it.
+must be named M1 (as lab 2 requires) and its gate, drain and source nets
+`g`, `d1` and `s` (as lab 2's starter names them): the Monte Carlo bench
+probes M1 through those nets, and the grader stops with a note if the probe
+did not hold M1 at its bias.
 
 You hand in two files:
 

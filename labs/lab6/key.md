@@ -46,11 +46,11 @@ its start-up, or a bandgap-derived current) is issue 13's redesign.
 
 | | mc (process) | tt_mm (mismatch) |
 |---|---|---|
-| gm fit a, b (mS), r | 0.36397, 27.626, 0.9475 | 0.75515, 8.1083, 1.0000 |
-| Cgs fit a, b (fF), r | 0.93207, 24.49, 0.9999 | 0.95759, 15.223, 1.0000 |
+| gm fit a, b (mS), r | 0.36518, 27.567, 0.9480 | 0.75524, 8.1041, 1.0000 |
+| Cgs fit a, b (fF), r | 0.93223, 24.427, 0.9999 | 0.95772, 15.17, 1.0000 |
 | separate device: r(gm), r(Cgs) | -0.078, -0.028 | -0.258, -0.259 |
-| Table 3 gm mean, sd (mS): predicted / simulated | 45.793, 0.0612 / 45.801, 0.0673 | 45.809, 0.00060 / 45.809, 0.00078 |
-| Table 3 Cgs mean, sd (fF): predicted / simulated | 362.62, 2.86 / 362.99, 3.03 | 362.17, 0.0086 / 362.17, 0.0112 |
+| Table 3 gm mean, sd (mS): predicted / simulated | 45.794, 0.0613 / 45.801, 0.0675 | 45.809, 0.00060 / 45.810, 0.00078 |
+| Table 3 Cgs mean, sd (fF): predicted / simulated | 362.61, 2.86 / 362.99, 3.03 | 362.17, 0.0086 / 362.16, 0.0112 |
 | sigma Id of M1 in the circuit | 0.263 mA (11.6 %) | 0.193 mA (8.4 %) |
 | S21 mean, sigma, min (dB) | 11.696, 0.638, 10.18 | 11.760, 0.471, 10.74 |
 | predicted sigma S21: King term, bias term, total (dB) | 0.0086, 0.665, 0.665 | 0.0001, 0.488, 0.488 |
@@ -63,7 +63,7 @@ dgm/dId = 17.96 mS/mA (so dS21/dId = 2.52 dB/mA; the runs' own S21-on-Id
 slope is 2.39 dB/mA, r = 0.988).
 
 Monitor choice (mc, 30 runs; r of gm(design) on gm(monitor)): 0.948 at
-2.27 mA / 1.0 V, 0.948 at 2.5 mA / 0.9 V (the reference), 0.876 at 5 mA,
+2.27 mA / 1.0 V, 0.948 at 2.5 mA / 0.9 V (the reference; the design bias's Vds taken at M1's terminals), 0.876 at 5 mA,
 0.819 at 10 mA / 1.0 V, 0.823 at 10 mA / 1.2 V (the starter: `mc_fit_r`
 fails), 0.464 at 2.27 mA / 0.3 V. In `tt_mm` the mismatch moves M1 as one
 parameter, so any monitor gives r = 1.0000: the residual is zero there and
