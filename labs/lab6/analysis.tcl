@@ -239,6 +239,9 @@ proc ::lab6::mc_report {section ref got d} {
     lassign [dict get $ref s21_sim] mu s mn
     lappend L "" [format "S21: simulated mean %.3f dB, sigma %.4f dB, min %.3f dB; predicted sigma %.4f dB (King term %.4f, bias-current term %.4f; sigma Id %.4f mA)" \
         $mu $s $mn [dict get $ref sigma_s21_db] [dict get $ref s21_king_db] [dict get $ref s21_bias_db] [dict get $ref sigma_id_ma]]
+    set nf [col $runs nf_db]; set idd [col $runs idd_ma]
+    lappend L [format "NF: mean %.3f dB, sigma %.4f dB, max %.3f dB; Idd: mean %.4f mA, sigma %.4f mA, max %.4f mA" \
+        [mean $nf] [sd $nf] [tcl::mathfunc::max {*}$nf] [mean $idd] [sd $idd] [tcl::mathfunc::max {*}$idd]]
     lappend L [format "dS21/dgm %.4f dB/mS, dgm/dId %.3f mS/mA, d ln|S21| / d ln gm = %.3f (1 for a distributed amplifier)" \
         [dict get $ref ds21_dgm] [dict get $ref dgm_did] [dict get $ref elasticity]]
     lappend L [format "Cpk against S21 >= %g dB: %.3f; yield %.1f %%%s" [dict get $d s21_min_db] [dict get $ref cpk] [dict get $ref yield_pct] \

@@ -53,6 +53,8 @@ its start-up, or a bandgap-derived current) is issue 13's redesign.
 | Table 3 Cgs mean, sd (fF): predicted / simulated | 362.61, 2.86 / 362.99, 3.03 | 362.17, 0.0086 / 362.16, 0.0112 |
 | sigma Id of M1 in the circuit | 0.263 mA (11.6 %) | 0.193 mA (8.4 %) |
 | S21 mean, sigma, min (dB) | 11.696, 0.638, 10.18 | 11.760, 0.471, 10.74 |
+| NF mean, sigma, max (dB) | 3.825, 0.204, 4.32 | 3.803, 0.141, 4.12 |
+| Idd mean, sigma, max (mA) | 2.310, 0.263, 2.84 | 2.323, 0.194, 2.93 |
 | predicted sigma S21: King term, bias term, total (dB) | 0.0086, 0.665, 0.665 | 0.0001, 0.488, 0.488 |
 | predicted / simulated | 1.042 | 1.036 |
 | Cpk (S21 >= 12 dB) | -0.159 | -0.170 |
