@@ -144,6 +144,7 @@ The grader writes its own tables (both fits, the separate-device fit,
 Table 3 predicted and simulated, the S21 terms) to
 `build/grade/lab6/<folder>/analysis/mc-<section>.txt`.
 
-Runtime (the reference, 8 shared cores under load ~16): one Monte Carlo run
-alone 5.2 s of CPU (the model library loads in ~3.6 s), 30 runs in the same
-process 7.0 s, with the 60-draw monitor record 9.9 s; a corner bench 5.3 s.
+Runtime (the reference; CPU seconds, best of three on 8 cores shared by
+seven sessions, load 10-12): one Monte Carlo run alone 3.9 s (the model
+library loads in ~3.6 s), 30 runs in the same process 5.6 s, with the
+60-draw monitor record (as graded) 8.0 s; one corner bench (9 points) 3.1 s.

@@ -86,12 +86,12 @@ or, at device level, the mirror's current at the design Vgs: the ratio of
 the mirror device MB to M1 is what the process and the mismatch move, and
 it is set by one 10 um finger.
 
-## Runtimes (measured on the 8-core machine shared by seven sessions, load 16)
+## Runtimes (CPU seconds, best of three; 8 cores shared by seven sessions, load 10-12)
 
 | | CPU (s) |
 |---|---|
-| sys_mc, 1 run (model load + nominal + sensitivity + 1 run) | 5.2 |
-| sys_mc, 30 runs in one process | 7.0 (1.35 x one run; 30 processes would take ~156) |
-| sys_mc, 30 runs + 60 monitor draws (as graded) | 9.9 |
-| sys_pvt, one corner, 9 points | 5.3 |
-| `silt ref 6` (5 corner benches + 2 sections), SILT_JOBS=2 | ~45 CPU, ~30 s wall with 3 jobs |
+| sys_mc, 1 run (model load + nominal + sensitivity + 1 run) | 3.9 |
+| sys_mc, 30 runs in one process | 5.6 (1.4 x one run; 30 processes would take ~117) |
+| sys_mc, 30 runs + 60 monitor draws (as graded) | 8.0 |
+| sys_pvt, one corner, 9 points | 3.1 |
+| `silt ref 6` (5 corner benches + 2 sections) | ~45 CPU, ~30 s wall with 3 jobs |
