@@ -7,7 +7,7 @@ namespace eval ::silt::cli {
         grade {{N DIR}               "grade the submission in DIR against lab N's rows at every corner"}
         ref   {{N}                   "grade lab N's reference solution"}
         fault {{N NAME}              "break a copy of lab N's reference with fault NAME; exit 0 only if the grader catches it"}
-        sheet {{}                    "grade every reference and print the datasheet (min/typ/max over corners)"}
+        sheet {{?--no-plots?}         "grade every reference; write docs/datasheet.md and its plots docs/img/*.png"}
     }
 }
 
@@ -149,18 +149,45 @@ proc ::silt::cli::verb_fault {n name} {
     return 0
 }
 
-proc ::silt::cli::verb_sheet {} {
-    set spec [::silt::spec::load]
+# verb_sheet: grade every reference, write docs/datasheet.md and its plots
+# (docs/img/*.png), progress on stderr. PVT/Monte Carlo columns come from
+# ::silt::pvt::sheet_stats when that proc exists (dict keyed "row:lab" or
+# "row", see ::silt::report::stat). Exit 0 when the sheet is written and every
+# failing row is listed in spec/unmet.tsv.
+proc ::silt::cli::verb_sheet {args} {
+    set plots 1
+    foreach a $args {
+        if {$a eq "--no-plots"} { set plots 0 } else { ::silt::util::fail "unknown option '$a' ([usage sheet])" }
+    }
+    set t0 [clock milliseconds]
     set graded {}
-    foreach d [lsort [glob -nocomplain -directory [file join $::silt::root labs] lab*]] {
-        set n [string range [file tail $d] 3 end]
-        if {![file exists [file join $d lab.tcl]] || ![llength [::silt::spec::for_lab $spec $n]]} continue
-        lappend graded [::silt::lab::grade $n [file join $d ref] ref]
+    foreach n [::silt::report::labs] {
+        ::silt::report::progress "grading lab $n reference"
+        set t1 [clock milliseconds]
+        lappend graded [::silt::lab::grade $n [file join $::silt::root labs lab$n ref] ref]
+        ::silt::report::progress "lab $n graded in [format %.1f [expr {([clock milliseconds] - $t1)/1000.0}]] s"
     }
     if {![llength $graded]} { ::silt::util::fail "no lab is available to grade yet" 3 }
-    set text [::silt::report::sheet $graded]
-    puts $text
-    ::silt::util::writefile [file join [::silt::util::build_dir] sheet.md] $text\n
-    foreach g $graded { foreach r [dict get $g rows] { if {[dict get $r verdict] ne "PASS"} { return 1 } } }
-    return 0
+    set stats {}
+    if {[info commands ::silt::pvt::sheet_stats] ne ""} {
+        ::silt::report::progress "PVT and Monte Carlo results"
+        set stats [::silt::pvt::sheet_stats]
+    }
+    set unmet [::silt::report::load_unmet]
+    set docs [file join $::silt::root docs]
+    set pl {}
+    if {$plots} { set pl [::silt::report::plots $graded [file join $docs img]] }
+    set md [file join $docs datasheet.md]
+    ::silt::util::writefile $md [::silt::report::datasheet $graded $stats $unmet $pl [::silt::report::provenance $stats]]\n
+    set T [::silt::report::table $graded $stats $unmet]
+    set unlisted 0
+    foreach f [dict get $T failing] {
+        lassign $f id lab bad
+        set in 0
+        foreach u $unmet { if {[dict get $u id] eq $id && [dict get $u lab] eq $lab} { set in 1 } }
+        puts "[expr {$in ? "not met (spec/unmet.tsv)" : "FAIL, not in spec/unmet.tsv"}]: $id lab $lab at [join $bad {, }]"
+        if {!$in} { incr unlisted }
+    }
+    puts "sheet: wrote $md and [llength $pl] plots in [format %.0f [expr {([clock milliseconds] - $t0)/1000.0}]] s; [llength [dict get $T failing]] rows fail, $unlisted of them not in spec/unmet.tsv"
+    return [expr {$unlisted ? 1 : 0}]
 }
