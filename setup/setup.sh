@@ -5,6 +5,7 @@ missing=0
 need_apt=()
 command -v xvfb-run >/dev/null || need_apt+=(xvfb xauth)
 command -v tclsh >/dev/null || need_apt+=(tcl)
+command -v gnuplot >/dev/null || need_apt+=(gnuplot-nox=6.0.2+dfsg1-1)  # silt sheet plots (docs/plots/*.gp), Debian 13 version pinned
 if [ ${#need_apt[@]} -gt 0 ]; then
     echo "setup: installing from Debian: ${need_apt[*]}"
     if [ "$(id -u)" -eq 0 ]; then

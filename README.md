@@ -12,6 +12,8 @@ make test                          # the whole test suite (tcltest); ends "N pas
 `bin/silt ref 4` grade the ESD network without and with the LC tank;
 `bin/silt ref 5` signs off the laid-out input cell;
 `make spiral` builds, checks and extracts the 4.5-turn tank spiral.
+The reference figures, corner by corner, with plots and provenance:
+[docs/datasheet.md](docs/datasheet.md) (`bin/silt sheet` writes it).
 
 ## What it is
 
@@ -25,7 +27,7 @@ Students work from the shell:
 | `silt grade N DIR` | netlists the student's schematic with xschem, runs the lab's ngspice benches at every corner in parallel, prints one row per (spec row, corner) and `grade lab N: P passed, F failed`; exit 0 only if all pass |
 | `silt ref N` | the same on the reference solution |
 | `silt fault N NAME` | breaks a copy of the reference in a named way; exit 0 only if the grader catches it |
-| `silt sheet` | grades every reference and prints a datasheet (min / typ / max over corners, limit, failing corners) |
+| `silt sheet [--no-plots]` | grades every reference and writes the datasheet [docs/datasheet.md](docs/datasheet.md) (brief figure, limit, min / typ / max over tt/ss/ff, worst corner, schematic against extracted, rows not met, provenance) and its plots docs/img/*.png (S21/S11/NF, tank impedance, pulse waveforms, spiral L and Q, the cell's layout); progress on stderr |
 | `silt spec` | the specification table: limit in force, the brief's figure, the reason |
 
 Labs: 1 pad diodes + RC power clamp, four-mode pulse; 2 cascode LNA at 1.2 V;
@@ -46,7 +48,8 @@ lib/silt/           the Tcl package: spec, bench (templates, parallel runner), m
 lib/xschem/         the project's own xschem symbols
 spec/spec.tsv       the specification table (data), fixed at milestone 1: docs/milestone1.md
 labs/labN/          lab.tcl (what the grader needs), starter/, ref/, bench/, handout.md
-docs/               architecture.md (the contracts), milestone1.md (hand analysis)
+docs/               datasheet.md (the reference figures and plots, `silt sheet`), architecture.md (the contracts),
+                    milestone1.md (hand analysis), plots/ (the datasheet's plot benches and gnuplot scripts)
 tests/              tcltest files; tests/cases/ (our inputs), tests/fixtures/ (from elsewhere)
 build/              everything generated (git-ignored)
 ```

@@ -16,6 +16,7 @@ labs/labN/ref/           reference solution (graded by `silt ref N`)
 labs/labN/bench/         ngspice bench templates (see 2.)
 labs/labN/handout.md
 tests/*.test             tcltest files; tests/cases/ (our own inputs), tests/fixtures/ (from elsewhere)
+docs/datasheet.md        the reference figures (`silt sheet`); docs/plots/ its plot benches (not graded)
 build/                   everything generated (git-ignored)
 ```
 
