@@ -42,7 +42,7 @@ test sheet-1.4 {PVT and Monte Carlo columns: filled from the stats dict, '-' wit
 test sheet-1.5 {schematic against extracted: per corner, with the difference} {
     set T [::silt::report::table [list [fake tank_f0 4 {tt 2.70 ss 2.68 ff 2.72}] [fake tank_f0 5 {tt 2.66 ss 2.62 ff 2.72}]]]
     lsearch -inline [split [dict get $T compare] \n] "| tank_f0 | GHz | ss |*"
-} {| tank_f0 | GHz | ss | 2.68 | 2.62 | -0.06 | 2.565..2.835 |}
+} {| tank_f0 | GHz | ss | 2.68 | 2.62 | -0.06 | 2.565..2.835 |  |}
 test sheet-1.6 {a missing value is the worst corner and FAILs} {
     set T [::silt::report::table [list [fake idd 2 {tt 2.31 ss missing ff 2.885}]]]
     lrange [line [dict get $T figures] idd "2 sch"] 8 10
@@ -59,11 +59,17 @@ test sheet-1.9 {no Dn1 on the pad: the tank-impedance plot refuses} -body {
 } -returnCodes error -result {no pw2nd diode on the pad (Dn1) found to sense}
 
 # --- the committed sheet against a fresh table -------------------------------
-# Tolerance, |committed - fresh| <= abs + rel * |committed|, per view:
-#  rel 1e-3: one unit of the sheet's 4 significant digits (values near a
-#  rounding edge); labs 1, 2 and 4 gave identical numbers in two runs.
-#  Lab 5 (extraction): SEE SPREAD below, measured over repeated runs.
-set ::sheet_tol {default {0 1e-3}}
+# Tolerance: |committed - fresh| <= 1e-3 * |reference|, the reference being
+# the value itself, or for a margin or a difference the value it is taken
+# from. 1e-3 is one unit of the sheet's 4 significant digits (a value on a
+# rounding edge may print either way). Measured run-to-run spread: none.
+# Three `silt sheet` runs (2026-12-16, load 5-10 on 8 cores) and the
+# references graded by this test gave identical values to ngspice's 7
+# printed digits for every row of labs 1, 2, 4 and 5; lab 5's extracted
+# netlist numbered and ordered its capacitors differently between runs (the
+# same 25 capacitors and values), which changes no figure. A spread larger
+# than this tolerance is a defect this test is meant to show.
+set ::sheet_rel 1e-3
 # columns compared: what the graded runs measure (PVT/MC come from other runs)
 set ::sheet_cols {min {typ (tt)} max margin {lab 4 schematic} {lab 5 extracted} {extracted - schematic}}
 
@@ -93,11 +99,16 @@ proc sheet_graded {} {
     }
     return $out
 }
-proc tol {key} {
+# tol: the allowed difference of a number of the committed sheet (dict c)
+proc tol {c key} {
     lassign [split $key |] row view col
-    set k [expr {$view eq "5 ext" || $col in {{lab 5 extracted} {extracted - schematic}} ? "lab5" : "default"}]
-    if {![dict exists $::sheet_tol $k]} { set k default }
-    return [dict get $::sheet_tol $k]
+    set ref [dict get $c $key]
+    if {$col eq "margin"} {
+        foreach k {{typ (tt)} max} { if {[dict exists $c "$row|$view|$k"]} { set ref [dict get $c "$row|$view|$k"]; break } }
+    } elseif {$col eq "extracted - schematic"} {
+        set ref [dict get $c "$row|$view|lab 4 schematic"]
+    }
+    return [expr {$::sheet_rel*abs($ref)}]
 }
 test sheet-2.1 {docs/datasheet.md gives the numbers of a fresh table of the references} -constraints {ngspice xschem magic netgen pdk} -body {
     set committed [::silt::report::numbers [::silt::util::readfile [file join $::silt_root docs datasheet.md]]]
@@ -111,9 +122,9 @@ test sheet-2.1 {docs/datasheet.md gives the numbers of a fresh table of the refe
     dict for {k v} $committed {
         if {[lindex [split $k |] 2] ni $::sheet_cols || ![dict exists $now $k]} continue
         incr n
-        lassign [tol $k] abs rel
         set w [dict get $now $k]
-        if {abs($w - $v) > $abs + $rel*abs($v)} { lappend bad "$k: committed $v, fresh $w (tolerance $abs + $rel*|v|)" }
+        set t [tol $committed $k]
+        if {abs($w - $v) > $t} { lappend bad "$k: committed $v, fresh $w (tolerance [format %.3g $t])" }
     }
     if {$n < 100} { lappend bad "only $n numbers compared" }
     join $bad \n

@@ -198,8 +198,8 @@ proc ::silt::report::table {graded {stats {}} {unmet {}}} {
     }
     # schematic (lab 4) against extracted (lab 5), corner by corner
     set X {}
-    lappend X "| row | unit | corner | lab 4 schematic | lab 5 extracted | extracted - schematic | limit |"
-    lappend X "|---|---|---|--:|--:|--:|---|"
+    lappend X "| row | unit | corner | lab 4 schematic | lab 5 extracted | extracted - schematic | limit | note |"
+    lappend X "|---|---|---|--:|--:|--:|---|---|"
     foreach s $spec {
         set id [dict get $s id]
         if {![dict exists $by $id:4] || ![dict exists $by $id:5]} continue
@@ -209,7 +209,11 @@ proc ::silt::report::table {graded {stats {}} {unmet {}}} {
             if {![dict exists $b $c]} continue
             set va [dict get $a $c]; set vb [dict get $b $c]
             set d [expr {[isnum $va] && [isnum $vb] ? [sfmt [expr {$vb - $va}]] : "-"}]
-            lappend X "| $id | [dict get $s unit] | $c | [sfmt $va] | [sfmt $vb] | $d | [::silt::spec::limit_text $s] |"
+            set note {}
+            foreach lab {4 5} {
+                if {[info exists logbad] && [dict exists $logbad $id:$lab] && $c in [dict get $logbad $id:$lab]} { lappend note "lab $lab bench log error" }
+            }
+            lappend X "| $id | [dict get $s unit] | $c | [sfmt $va] | [sfmt $vb] | $d | [::silt::spec::limit_text $s] | [join $note {, }] |"
         }
     }
     # not met: spec/unmet.tsv, then any failing row it does not list
@@ -420,7 +424,7 @@ proc ::silt::report::gnuplot {script vars} {
 
 # plots: run the plot benches (docs/plots/plot_*.spice) on the graded
 # netlists and draw docs/img/*.png. Arguments: graded, imgdir.
-# Results: list of {png caption} (png relative to docs/).
+# Results: list of {png title caption} (png relative to docs/).
 proc ::silt::report::plots {graded imgdir} {
     if {[auto_execok gnuplot] eq ""} { ::silt::util::fail "gnuplot is not installed (make setup installs it)" 1 }
     set dut {}
@@ -494,27 +498,38 @@ proc ::silt::report::plots {graded imgdir} {
         gnuplot lna_sp.gp [list tt [file join $work sp-$k-tt sp.dat] ss [file join $work sp-$k-ss sp.dat] ff [file join $work sp-$k-ff sp.dat] \
             out $png ttl "[lindex $v 0]: 50 ohm ports, VDD 1.2 V, 27 C, tt/ss/ff"]
         set m [lmap c {tt ss ff} {format "%s %.2f/%.2f" $c [dict get $runs sp-$k-$c measures s21_27_db] [dict get $runs sp-$k-$c measures nf_27_db]}]
-        lappend out [list img/lna_sp_$k.png "S21, S11 and NF: [lindex $v 0] (docs/plots/plot_lna_sp.spice). At 2.7 GHz, S21/NF (dB): [join $m {, }]."]
+        lappend out [list img/lna_sp_$k.png "S21, S11 and NF: [lindex $v 0]" "Bench docs/plots/plot_lna_sp.spice. At 2.7 GHz, S21/NF (dB): [join $m {, }]."]
     }
     set png [file join $imgdir tank_z.png]
     gnuplot tank_z.gp [list s_tt [file join $work z-tank-tt z.dat] s_ss [file join $work z-tank-ss z.dat] s_ff [file join $work z-tank-ff z.dat] \
         e_tt [file join $work z-cell-tt z.dat] e_ss [file join $work z-cell-ss z.dat] e_ff [file join $work z-cell-ff z.dat] out $png]
     set m {}
     foreach k {tank cell} { foreach c {tt ss ff} { lappend m "$c [format %.3f [dict get $runs z-$k-$c measures f0_ghz]] GHz, [format %.0f [dict get $runs z-$k-$c measures zmax_ohm]] ohm" } }
-    lappend out [list img/tank_z.png "Tank impedance V(nt)/I(Dn1) (docs/plots/plot_tank_z.spice). Phase zero (resonance) and peak |Z|, lab 4 schematic then lab 5 extracted: [join $m {; }]. The graded tank_f0 is the same definition."]
+    lappend out [list img/tank_z.png "Tank impedance against frequency" "Z_tank = V(nt)/I(Dn1), bench docs/plots/plot_tank_z.spice. Phase zero (resonance) and peak |Z|, lab 4 schematic then lab 5 extracted: [join $m {; }]. The graded tank_f0 is the same definition."]
     set png [file join $imgdir pulse.png]
     gnuplot pulse.gp [list d1 [file join $work pulse-1-tt] d4 [file join $work pulse-4-tt] d5 [file join $work pulse-5-tt] out $png]
-    set m {}
+    set m {}; set differ {}
     foreach k {1 4 5} {
         lappend m "lab $k [join [lmap x {pd ps nd ns} {format "%s %.3f" [string toupper $x] [dict get $runs pulse-$k-tt measures pad_v_$x]}] { }]"
+        # the plot bench against the graded peak: a difference means one of them is wrong
+        foreach g $graded {
+            if {[dict get $g lab] != $k} continue
+            foreach r [dict get $g rows] {
+                if {[dict get $r corner] ne "tt" || ![regexp {^pad_v_(pd|ps|nd|ns)$} [dict get $r id] -> x]} continue
+                set p [dict get $runs pulse-$k-tt measures pad_v_$x]
+                set v [dict get $r value]
+                if {![isnum $v] || abs($p - $v) > 0.01*abs($p)} { lappend differ "lab $k [string toupper $x]: graded [sfmt $v] V, plot bench [sfmt $p] V" }
+            }
+        }
     }
-    lappend out [list img/pulse.png "Pad voltage in the four stress modes at tt (docs/plots/plot_pulse.spice, abstol 1 uA, vntol 10 uV as labs/lab5/bench/cell_pulse.spice). Peak |V(pad)| (V): [join $m {; }]."]
+    if {[llength $differ]} { lappend m "DIFFERENT FROM THE GRADED PEAKS (more than 1 %): [join $differ {, }]; see the bench-log errors under Not met" }
+    lappend out [list img/pulse.png "Pad voltage in the four ESD-stress modes" "At tt; bench docs/plots/plot_pulse.spice (abstol 1 uA, vntol 10 uV as labs/lab5/bench/cell_pulse.spice). Peak |V(pad)| (V): [join $m {; }]."]
     # the tank spiral (lab 4's schematic names it)
     if {[regexp {spiral_n[0-9p]+_w[0-9p]+_s[0-9p]+_d[0-9p]+} [::silt::util::readfile [dict get $dut 4]] sp]} {
         spiral_data $sp [file join $work spiral.dat]
         set fg [::silt::spiral::figures $sp 2.7e9]
         gnuplot spiral.gp [list dat [file join $work spiral.dat] out [file join $imgdir spiral.png] ttl "tank spiral $sp (model, lib/silt/spiral.tcl), p2 and substrate grounded"]
-        lappend out [list img/spiral.png "Tank spiral $sp, model of lib/silt/spiral.tcl (skin effect per frequency): at 2.7 GHz L = [format %.3f [dict get $fg l_nh]] nH, R_ac = [format %.3f [dict get $fg r_ac_ohm]] ohm, Q = [format %.1f [dict get $fg q]]; self-resonance [format %.1f [dict get $fg fsr_ghz]] GHz."]
+        lappend out [list img/spiral.png "Tank spiral: L and Q against frequency" "$sp, model of lib/silt/spiral.tcl (skin effect per frequency): at 2.7 GHz L = [format %.3f [dict get $fg l_nh]] nH, R_ac = [format %.3f [dict get $fg r_ac_ohm]] ohm, Q = [format %.1f [dict get $fg q]]; self-resonance [format %.1f [dict get $fg fsr_ghz]] GHz."]
     }
     # the input cell's layout picture from lab 5's flow, scaled to commit
     set src [file join [file dirname [dict get $dut 5]] input_cell.png]
@@ -525,13 +540,13 @@ proc ::silt::report::plots {graded imgdir} {
         } else {
             file copy -force $src $png
         }
-        lappend out [list img/input_cell.png "The input cell laid out (lab 5 flow, KLayout render of the Magic GDS, all layers)."]
+        lappend out [list img/input_cell.png "The input cell laid out" "Lab 5 flow: KLayout render of the Magic GDS, all layers."]
     }
     return $out
 }
 
 # datasheet: the text of docs/datasheet.md. Arguments: graded, stats (see
-# stat), unmet (load_unmet), plots (list of {png caption}), prov (provenance).
+# stat), unmet (load_unmet), plots (list of {png title caption}), prov (provenance).
 proc ::silt::report::datasheet {graded stats unmet plots prov} {
     variable view_text
     set T [table $graded $stats $unmet]
@@ -555,8 +570,8 @@ proc ::silt::report::datasheet {graded stats unmet plots prov} {
     lappend L "## Plots" ""
     if {![llength $plots]} { lappend L "No plots in this run (\`bin/silt sheet --no-plots\`)." "" }
     foreach p $plots {
-        lassign $p png cap
-        lappend L "![$cap]($png)" "" "*$cap*" ""
+        lassign $p png title cap
+        lappend L "### $title" "" "!\[$title\]($png)" "" $cap ""
     }
     lappend L "## Provenance" "" {*}$prov ""
     return [join $L \n]
