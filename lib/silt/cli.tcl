@@ -176,7 +176,13 @@ proc ::silt::cli::verb_sheet {args} {
     set unmet [::silt::report::load_unmet]
     set docs [file join $::silt::root docs]
     set pl {}
-    if {$plots} { set pl [::silt::report::plots $graded [file join $docs img]] }
+    set plot_err ""
+    # a plot that cannot be drawn leaves the tables written and the exit code 1
+    if {$plots && [catch {::silt::report::plots $graded [file join $docs img]} pl]} {
+        set plot_err $pl
+        set pl {}
+        ::silt::report::progress "plots FAILED: $plot_err"
+    }
     set md [file join $docs datasheet.md]
     ::silt::util::writefile $md [::silt::report::datasheet $graded $stats $unmet $pl [::silt::report::provenance $stats]]\n
     set T [::silt::report::table $graded $stats $unmet]
@@ -189,5 +195,6 @@ proc ::silt::cli::verb_sheet {args} {
         if {!$in} { incr unlisted }
     }
     puts "sheet: wrote $md and [llength $pl] plots in [format %.0f [expr {([clock milliseconds] - $t0)/1000.0}]] s; [llength [dict get $T failing]] rows fail, $unlisted of them not in spec/unmet.tsv"
-    return [expr {$unlisted ? 1 : 0}]
+    if {$plot_err ne ""} { puts "sheet: plots failed: $plot_err" }
+    return [expr {$unlisted || $plot_err ne "" ? 1 : 0}]
 }

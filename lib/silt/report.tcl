@@ -568,7 +568,7 @@ proc ::silt::report::datasheet {graded stats unmet plots prov} {
     lappend L "" "## Schematic against extracted (lab 4 against lab 5)" "" [dict get $T compare] ""
     lappend L "## Not met" "" "From \`spec/unmet.tsv\` (the reference's figures that fail a row, with why and the fix)." "" [dict get $T unmet] ""
     lappend L "## Plots" ""
-    if {![llength $plots]} { lappend L "No plots in this run (\`bin/silt sheet --no-plots\`)." "" }
+    if {![llength $plots]} { lappend L "No plots in this run (\`--no-plots\`, or they failed: see the output of \`bin/silt sheet\`)." "" }
     foreach p $plots {
         lassign $p png title cap
         lappend L "### $title" "" "!\[$title\]($png)" "" $cap ""
