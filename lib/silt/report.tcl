@@ -419,7 +419,7 @@ proc ::silt::report::gnuplot {script vars} {
     }
     # a palette PNG: a third of the size of gnuplot's truecolor one (commit < 100 kB)
     set out [dict get $vars out]
-    if {[auto_execok convert] ne ""} { exec convert $out -colors 96 PNG8:$out }
+    if {[auto_execok convert] ne ""} { exec convert $out -strip -define png:exclude-chunks=date,time -colors 96 PNG8:$out }
 }
 
 # plots: run the plot benches (docs/plots/plot_*.spice) on the graded
@@ -536,7 +536,7 @@ proc ::silt::report::plots {graded imgdir} {
     if {[file readable $src]} {
         set png [file join $imgdir input_cell.png]
         if {[auto_execok convert] ne ""} {
-            exec convert $src -resize 700x700 -colors 64 $png
+            exec convert $src -strip -define png:exclude-chunks=date,time -resize 700x700 -colors 64 $png
         } else {
             file copy -force $src $png
         }
