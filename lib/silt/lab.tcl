@@ -3,9 +3,9 @@ namespace eval ::silt::lab {}
 
 # dir: the folder of lab n. Results: path, or an error for an unknown lab.
 proc ::silt::lab::dir {n} {
-    if {![string is integer -strict $n] || $n < 1} { ::silt::util::fail "lab number must be a whole number from 1 to 6, not '$n'" }
+    if {![string is integer -strict $n] || $n < 1} { ::silt::util::fail "lab number must be a whole number from 1 to 7, not '$n'" }
     set d [file join $::silt::root labs lab$n]
-    if {$n > 6} { ::silt::util::fail "there is no lab $n: the course has labs 1 to 6" }
+    if {$n > 7} { ::silt::util::fail "there is no lab $n: the course has labs 1 to 7" }
     if {![file exists [file join $d lab.tcl]]} { ::silt::util::fail "lab $n is not available yet in this release" 3 }
     return $d
 }
