@@ -21,4 +21,11 @@ params  {
   DN_AREA 289 DN_PERIM 68
 }
 faults  {
+  lo_switch_small {file params.tcl map {{msw    {w 4 l 0.15 nf 10}} {msw    {w 4 l 0.15 nf 2}}} expect_fail {mix_lvs mix_cg} corners {tt}}
+  tail_open {file cell.tcl map {{M1  [dict get $P m1]  14 1 {S vss L2 D t R2 G g L1}} {M1  [dict get $P m1]  14 0 {D t R2 G g L1}}} expect_fail {mix_lvs mix_cg casc_cg} corners {tt}}
+  if_load_shorted {file cell.tcl map {{    r m1 -5 -3 66 -2
+} {    r m1 -5 -3 66 -2
+    riser ifp 68 68.8 25
+    stack 3 4 68.2 24.2 68.6 24.8
+}} expect_fail {mix_lvs mix_cg casc_cg} corners {tt}}
 }
