@@ -16,6 +16,10 @@
 *   (a reference current from the chip's bias block).
 .lib {{LIB}} {{CORNER}}
 .include {{DUT}}
+* 1 Tohm from every node to ground: an extracted sliver of metal on no device
+* (a floating node) made the op singular and the transient wrong (measured:
+* cascade gain 12 dB instead of 21 on a DRC-only defect)
+.options rshunt=1e12
 Vdd vdd 0 dc 1.2
 Ib vdd ib dc {{IB}}
 Vlop lop 0 dc {{LO_CM}} sin({{LO_CM}} {{LO_AMP}} 2.6e9)
