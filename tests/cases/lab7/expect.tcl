@@ -24,3 +24,9 @@ drc_sliver {
   mix_drc/tt FAIL
   mix_lvs/tt PASS mix_cg/tt PASS mix_nf/tt PASS casc_cg/tt PASS casc_iip3/tt PASS casc_nf/tt PASS
 }
+# mirror device halved in both views (measured: 2.87 mA, LO at the IF 115 mV;
+# NF improves to 9.9 dB: the current the reference does not spend)
+bias_high {
+  mix_idd/tt FAIL mix_lo_if/tt FAIL
+  mix_cg/tt PASS mix_nf/tt PASS casc_nf/tt PASS mix_drc/tt PASS mix_lvs/tt PASS
+}
