@@ -108,7 +108,9 @@ M1, gamma pi^2 / (4 gm a^2 Rs) = 18.6 for gamma = 1.3; loads,
 pi^2/(2 gm^2 RL a^2 Rs) = 4.2; switches (during crossings) ~2.
 F ~ 1 + 1 + 1.8 + 18.6 + 4.2 + 2 = 28.6: **14.6 dB**. Measured 14.3 dB
 (schematic, tt). M1 dominates because the termination halves and Cin
-divides the signal: a larger Cin or more M1 current buys NF back. Row
+divides the signal: a larger Cin or more M1 current buys NF back (the
+bias_high test case, M1/Mb = 40: 2.87 mA, mixer NF 9.9 dB, cascade 4.2 dB,
+but it breaks the 2 mA row and puts 115 mV of LO on the IF). Row
 `mix_nf` <= 16 dB: with the LNA's 12 dB, Friis gives the cascade limit of
 section 7.
 
@@ -206,6 +208,11 @@ Measured 2026-12-16 by `tclsh labs/lab7/flow.tcl -sim 1` (extracted) and
 | casc_iip3 (dBm) | >= -18 | -11.52 / -11.36 | -11.55 / -11.24 | -12.19 / -12.16 |
 | casc_nf (dB) | <= 6.5 | 5.61 / 5.75 | 6.00 / 6.18 | 5.12 / 5.23 |
 | mix_drc, mix_lvs | 0, 0 | 0, 0 | | |
+
+The benches carry `.options rshunt=1e12` since these runs (a floating
+extracted metal sliver made the cascade's op singular); re-run on the same
+extracted reference it changes no figure beyond the 5th digit
+(casc_cg 21.0583 -> 21.0582 dB, the others identical).
 
 Two-tone slopes (extraction, tt): mixer IM3 2.74, fundamental 0.99;
 cascade IM3 3.28. Bench times (s, under load): mix_conv 21-28, mix_ip3

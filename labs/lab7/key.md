@@ -42,5 +42,6 @@ Common student errors the grader catches (tests/cases/lab7, faults):
 | switches too small (8 um; `switch_small`, LVS-consistent) | mix_cg, mix_p1db, mix_iip3, mix_nf, casc_cg (measured 1.3 dB, -15.2 dBm, -6.4 dBm, 18.7 dB, 12.5 dB in fault lo_switch_small) |
 | IF cap too small (`cl_small`) | mix_lo_if |
 | a DRC slip (`drc_sliver`) | mix_drc only |
-| layout and schematic disagree (faults lo_switch_small, tail_open, if_load_shorted) | mix_lvs and the performance rows the fault breaks |
+| mirror halved (`bias_high`) | mix_idd (2.87 mA), mix_lo_if (115 mV); NF improves to 9.9 dB: the trade the 2 mA row forbids |
+| layout and schematic disagree (faults lo_switch_small, tail_open, if_load_shorted) | mix_lvs and the performance rows the fault breaks; if_load_shorted merges ifp and ifn into one extracted pin, so no bench runs and every bench row FAILs as missing |
 | the starter as given (pins only) | mix_lvs and every bench row (benches not run: pins on no device) |
