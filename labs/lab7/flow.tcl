@@ -119,6 +119,17 @@ proc ::lab7::run {args} {
     lassign [layout $ldir $dir] top txt
     dict set S layout_s [expr {([clock milliseconds]-$t0)/1000.0}]
     if {[regexp {SILT-ERROR ([^\n]*)} $txt -> e]} { dict set S layout_error $e }
+    # wiring R by square counting (extresist segfaults in this Magic build):
+    # each net's met4 track, 1 um wide, from the cell's SILT-TRACK lines;
+    # met4 sheet resistance 0.047 ohm/sq (sky130, typical). Reported, not
+    # put into the extracted netlist (docs/milestone7.md section 8).
+    set wr {}
+    foreach {- n a b} [regexp -all -inline -line {^SILT-TRACK (\S+) (\S+) (\S+)$} $txt] {
+        set sq [expr {$b - $a}]
+        lappend wr [format "%-4s track %6.1f um = %6.1f squares: %5.2f ohm end to end" $n $sq $sq [expr {0.047*$sq}]]
+    }
+    ::lab5::writef [file join $dir wire_r.txt] "[join $wr \n]\n"
+    dict set S wire_r [file join $dir wire_r.txt]
     set t0 [clock milliseconds]
     set S [dict merge $S [::lab5::drc $dir $top]]
     dict set S drc_s [expr {([clock milliseconds]-$t0)/1000.0}]

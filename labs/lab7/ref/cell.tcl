@@ -140,6 +140,8 @@ proc ::lab7::draw {} {
         if {![dict exists $tx $n]} continue
         lassign [dict get $tx $n] a b
         r m4 [expr {$a-4}] $y $b [expr {$y+1}]
+        # for the flow's square count (met4, 1 um wide): net, x from, x to
+        puts "SILT-TRACK $n [expr {$a-4}] $b"
     }
     foreach n {rf lop lon ifp ifn ib vdd vss} {
         lassign [dict get $tx $n] a b

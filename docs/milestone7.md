@@ -182,13 +182,15 @@ compared); area 0.0121 mm2.
 
 Extraction: Magic coupling C (cthresh 0): 54 capacitors. Series R: Magic's
 extresist segfaults in this build (toolchain notes) and klayout-pex was not
-run on this cell, so the wiring R is estimated by square counting (met3/met4
-~0.047 ohm/sq, 1 um wide): the rf track from the pin to the termination
-~100 squares, 4.7 ohm in series with the 55 ohm termination (its input
-match moves from 55 to ~60 ohm); vdd to the loads ~80 squares, 3.8 ohm
-against 315 ohm (1.2 % of the gain's RL); vss ~100 squares, 4.7 ohm x
-1.43 mA = 7 mV of ground lift. None of these moves a row past its limit;
-they are not in the extracted netlist.
+run on this cell, so the wiring R is counted in squares by the flow
+(build/.../wire_r.txt, each net's 1 um met4 track at 0.047 ohm/sq) and is
+not in the extracted netlist. End to end: g 6.9 ohm (146 um: Cin sits at
+the far right, M1 at the left; in series with a gate whose reactance is
+~1 kohm at 2.7 GHz, but its thermal noise adds to M1's), ifp 5.5 / ifn
+5.8 ohm in series with the 315 ohm loads (~0.15 dB of gain), vss 5.6 ohm
+(the 1.43 mA flows over ~23 um of it: ~1.5 mV), rf 1.7 ohm in series with
+the termination, vdd 0.7 ohm, t 1.3 ohm. The next floorplan should put Cin
+beside M1; none of these moves a row past its limit.
 
 ## 9. Results (bench figures, schematic / extracted layout)
 
