@@ -137,11 +137,13 @@ section 7); `mix_p1db` >= -15 dBm (the LNA's own output compresses first).
   signal of ~300 mV at P1dB).
 - **LO at the RF pin**: a balanced LO cancels at the tail node (the bench
   measured -189 dBm, meaningless), so the bench gives the LO a 10 % amplitude
-  imbalance: a 30 mV common-mode LO at the switch gates follows to the tail
-  node and couples through M1's Cgd (~40 fF) and Cin into Rs || Rt (26 ohm):
-  0.03 x 2 pi 2.6 GHz x 40 fF x 26 ohm ~ 0.5 mV, -66 dBm. Measured -67.0 dBm.
-  Row `mix_lo_rf` <= -50 dBm: the LNA's reverse isolation (|S12| > 20 dB)
-  keeps the LO at the pad below -70 dBm.
+  imbalance (1.05 x and 0.95 x 0.3 V): a 15 mV common-mode LO at the switch
+  gates, which the tail node follows (gm_sw against the tail capacitance:
+  0.96); M1's Cgd (~45 fF) injects 2 pi 2.6 GHz x 45 fF x 14.4 mV = 10.6 uA
+  into the gate node, 0.8 of it through Cin into Rs || Rt (26 ohm): 0.22 mV,
+  **-63 dBm** into 50 ohm. Measured -67.0 dBm. Row `mix_lo_rf` <= -50 dBm:
+  the LNA's reverse isolation (|S12| 32 to 37 dB at 2.7 GHz, measured on the
+  lab-2 reference) keeps the LO at the pad below -80 dBm.
 
 ## 7. The cascade: protected LNA + mixer
 
