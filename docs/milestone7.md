@@ -117,8 +117,9 @@ section 7.
 ## 5. Linearity: IIP3 and input P1dB
 
 M1 is the first nonlinearity (the switches see a current). With mobility
-degradation theta (~1.5 /V for short nfet_01v8_lvt) and Vov ~0.17 V, the
-gate-referred A_IIP3 ~ sqrt((8/3) Vov / theta) = 0.55 V; referred to the
+degradation theta (an assumed effective 1.5 /V lumping mobility degradation
+and velocity saturation at L = 0.15 um: BSIM4 has no single theta to read)
+and Vov ~0.17 V, the gate-referred A_IIP3 ~ sqrt((8/3) Vov / theta) = 0.55 V; referred to the
 emf through a = 0.40: 1.37 V, **+6.7 dBm** available. Measured +0.8 dBm
 (schematic, tt): 6 dB below the hand figure, because the tail node (the
 switches' 1/gm against the tail capacitance) and the output swing add their
