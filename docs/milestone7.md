@@ -32,9 +32,13 @@ benches are in section 9; textbook references by chapter at the end
   vs^2/(8 x 50). The mixer input is terminated on chip (2 x res_high_po_5p73
   in parallel, ~55 ohm): the lab-2 LNA was designed and specified into 50
   ohm (its S21, NF and S22 rows), so a terminated interface keeps its
-  figures and makes Friis exact (section 7). Without it the LNA's output
-  network sees ~0.2 pF and detunes (measured: an LNA driving the bare gate
-  gave 12 dB cascade gain instead of 21). IF: differential, high impedance
+  figures and makes Friis exact (section 7). Measured without it (the two
+  Rt removed from the extracted reference, bench casc_ip3, tt): cascade gain
+  24.2 dB (the LNA's voltage gain into ~0.2 pF) but cascade IIP3 -16.4 dBm
+  instead of -11.4, and the LNA's NF and gain rows no longer describe what
+  the mixer sees. The termination trades 3 dB of cascade gain and the
+  mixer's NF (section 4) for a defined interface and 5 dB of IIP3.
+  IF: differential, high impedance
   (the next stage's input). LO: an ideal differential sine from the bench
   (1.0 V common mode, 0.3 V peak per side: the LO buffer is not this lab's).
 
@@ -222,6 +226,10 @@ extracted reference it changes no figure beyond the 5th digit
 Two-tone slopes (extraction, tt): mixer IM3 2.74, fundamental 0.99;
 cascade IM3 3.28. Bench times (s, under load): mix_conv 21-28, mix_ip3
 17-24, mix_nf 8-20, casc_ip3 16-32 per corner; the layout flow 5 s.
+`bin/silt ref 7` (layout flow + 12 bench runs, SILT_JOBS=2, load average
+6 to 8 from the other helpers): 78 s wall, 135 s CPU. tests/labs.test for
+lab 7 (reference at three corners, three faults and five cases at tt):
+365 s wall, ~450 s CPU; tests/lab7.test < 1 s.
 
 ## References (by chapter; not retyped)
 

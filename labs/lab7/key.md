@@ -28,8 +28,10 @@ Answers to the "why" questions:
 - What reduces the NF: the termination (2 Rs/Rt = 1.8) and the Cin divider
   (a = 0.40 overall) cost most; a larger Cin (0.8 -> 2 pF takes a_in from
   0.76 to ~0.9) or more M1 current (gm) reduce M1's dominant term
-  gamma pi^2/(4 gm a^2 Rs). Removing the termination helps the mixer alone
-  but detunes the LNA's output network (measured cascade gain 12 dB, not 21).
+  gamma pi^2/(4 gm a^2 Rs). Removing the termination helps the mixer's NF
+  and raises the cascade gain (24.2 dB measured) but costs 5 dB of cascade
+  IIP3 (-16.4 dBm) and leaves the LNA's 50 ohm figures (and Friis) without
+  meaning.
 - Why the LO at the RF pin needs the imbalance: a perfectly balanced
   differential LO cancels at the tail node (the bench measured -189 dBm);
   only the common-mode part (imbalance, mismatch, layout asymmetry)
