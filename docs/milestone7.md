@@ -165,11 +165,12 @@ follow the merged LNA.
   The bench computes it from the same deck's `sp` of the LNA (with the pad
   diodes) and the mixer's NF. Row `casc_nf` <= 6.5 dB: the brief's LNA
   limit of 3.5 dB plus 3 dB for everything behind it.
-- **IIP3**: 1/IIP3 = 1/IIP3_LNA + G_LNA/IIP3_mix; the LNA's IM3 at -35 dBm
-  per tone stayed below the simulator's floor (its IIP3 is well above the
-  mixer's input-referred figure), so IIP3 ~ 0.8 - 12.4 = -11.6 dBm.
+- **IIP3**: 1/IIP3 = 1/IIP3_LNA + G_LNA/IIP3_mix (powers). The LNA alone
+  into 50 ohm (casc_ip3's deck with a 50 ohm load in place of the mixer,
+  tt, two tones at -20 dBm): IIP3_LNA = -0.1 dBm. With G_LNA = 17.5 and the
+  extracted mixer's +0.26 dBm: 1/(1/0.98 + 17.5/1.06) mW = -12.4 dBm.
   Measured directly (bench casc_ip3: the LNA driving the mixer, two tones)
-  -11.5 dBm. Row `casc_iip3` >= -18 dBm.
+  -11.4 dBm. Row `casc_iip3` >= -18 dBm.
 - **Gain**: 12.4 + 9.06 = 21.5 dB; measured 21.47 dB (row `casc_cg` >= 16 dB).
 - Simulator note (bench casc_ip3 header): at ngspice's default reltol the
   LNA's ~1 V bias nodes leave ~1 mV of error: an IM3 slope of 0.9 and a

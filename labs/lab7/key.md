@@ -15,7 +15,7 @@ numbers a student's note should land near:
 | 6. LO at IF | (4/pi) I_tail / (omega CL) ~ 100 mV | 64.6 mV | 62.3 mV |
 | 6. LO at RF | balanced: 0; 10 % imbalance: ~ -63 dBm | -67.0 dBm | -66.2 dBm |
 | 7. cascade NF | 2.14 + 26.0/17.3 = 3.64: 5.61 dB | 5.61 dB | 5.75 dB |
-| 7. cascade IIP3 | 0.8 - 12.4 = -11.6 dBm | -11.52 dBm | -11.36 dBm |
+| 7. cascade IIP3 | 1/(1/IIP3_LNA + G/IIP3_mix), LNA -0.1 dBm: -12.4 dBm | -11.52 dBm | -11.36 dBm |
 | 7. cascade gain | 12.4 + 9.1 = 21.5 dB | 21.47 dB | 21.06 dB |
 
 (LNA: lab-2 reference at commit 6ac3d29, S21 12.39 dB, NF 3.303 dB at tt.)
