@@ -157,8 +157,8 @@ test check-7.5 {the starter's TODO error is reported} -body {
 # --- CLI errors ----------------------------------------------------------------------
 test cli-6.1 {no verb: usage, exit 2} -body { lindex [silt] 0 } -result 2
 test cli-6.2 {unknown verb} -body { silt frobnicate } -result {2 {} {silt: unknown verb 'frobnicate' (try: silt help)}}
-test cli-6.3 {lab that does not exist} -body { silt grade 9 . } -result {2 {} {silt grade: there is no lab 9: the course has labs 1 to 6}}
-test cli-6.4 {lab number that is not a number} -body { silt ref two } -result {2 {} {silt ref: lab number must be a whole number from 1 to 6, not 'two'}}
+test cli-6.3 {lab that does not exist} -body { silt grade 9 . } -result {2 {} {silt grade: there is no lab 9: the course has labs 1 to 7}}
+test cli-6.4 {lab number that is not a number} -body { silt ref two } -result {2 {} {silt ref: lab number must be a whole number from 1 to 7, not 'two'}}
 test cli-6.5 {wrong number of arguments: the verb's usage} -body { silt grade 2 } -result {2 {} {usage: silt grade N DIR
   grade the submission in DIR against lab N's rows at every corner}}
 test cli-6.6 {help names every verb} -body {
