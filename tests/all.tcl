@@ -22,5 +22,8 @@ foreach f $files {
     puts "== [file tail $f]: [expr {[clock seconds] - $t0}] s"
 }
 if {[llength $broken]} { puts "test files without a summary (crashed): [join $broken {, }]" }
-puts "$passed passed, $failed failed, $skipped skipped"
+# nothing may be skipped: a skipped test counts as a failure
+if {$skipped} { puts "$skipped tests skipped: counted as failures" }
+incr failed $skipped
+puts "$passed passed, $failed failed"
 exit [expr {$failed > 0 || $passed == 0}]

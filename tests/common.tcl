@@ -7,12 +7,19 @@ package require silt
 set ::silt_bin [file join $::silt_root bin silt]
 # tests build into their own folder so a grading test never meets a stale run
 set ::env(SILT_BUILD) [file join $::silt_root build test]
+# Nothing is skipped: a test that needs a tool runs (and fails) without it,
+# and each missing tool is one failing test with a one-line reason. The
+# constraints stay as labels of what a test needs; they are always on.
+proc require_tool {name present why} {
+    testConstraint $name 1
+    test tool-$name "$name is available ($why)" [list return $present] 1
+}
 foreach tool {ngspice xschem magic netgen} {
-    testConstraint $tool [expr {[auto_execok $tool] ne ""}]
+    require_tool $tool [expr {[auto_execok $tool] ne ""}] "$tool on PATH"
 }
 # a constraint with a '-' in its name would be read as an expression
-testConstraint xvfb [expr {[auto_execok xvfb-run] ne ""}]
-testConstraint pdk [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory $::env(PDK_ROOT)/sky130A]}]
+require_tool xvfb [expr {[auto_execok xvfb-run] ne ""}] "xvfb-run on PATH"
+require_tool pdk [expr {[info exists ::env(PDK_ROOT)] && [file isdirectory $::env(PDK_ROOT)/sky130A]}] "sky130A under \$PDK_ROOT"
 
 # silt: run bin/silt; Results: {exit-code stdout stderr}
 proc silt {args} {

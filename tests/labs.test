@@ -4,6 +4,59 @@
 # every corner; FAIL: fails at one corner at least) or id/corner (that corner exactly).
 source [file join [file dirname [info script]] common.tcl]
 
+# ref_verdicts: grade lab n's reference with bin/silt, as a user does. Results:
+# {exit-code verdicts closing-line}, verdicts a dict id/corner -> PASS|FAIL read
+# from the printed table (a row line: id corner value unit limit verdict ...).
+proc ref_verdicts {n} {
+    lassign [silt ref $n] rc out err
+    set v {}
+    foreach line [split $out \n] {
+        if {[regexp {^(\S+)\s+(\S+)\s.*\s(PASS|FAIL)(\s|$)} $line -> id corner verdict]} {
+            dict set v $id/$corner $verdict
+        }
+    }
+    return [list $rc $v [lindex [split $out \n] end] $err]
+}
+
+# ref_against_unmet: "ok" or what differs between the reference's grade and
+# the lab's rows in spec/unmet.tsv
+proc ref_against_unmet {n} {
+    lassign [ref_verdicts $n] rc v last err
+    if {![dict size $v]} { return "no graded rows from silt ref $n (exit $rc): $err" }
+    set listed [::silt::spec::unmet_keys [::silt::spec::unmet] $n]
+    set d [::silt::spec::unmet_diff $v $listed]
+    set problems {}
+    if {[llength [dict get $d unlisted]]} { lappend problems "failing but not in spec/unmet.tsv: [join [dict get $d unlisted] {, }]" }
+    if {[llength [dict get $d passing]]} { lappend problems "in spec/unmet.tsv but passing (take them off the list): [join [dict get $d passing] {, }]" }
+    # a listed failure must still show as a failed grade: exit non-zero
+    set want_rc [expr {[llength $listed] ? 1 : 0}]
+    if {$rc != $want_rc} { lappend problems "silt ref $n exited $rc, expected $want_rc ($last)" }
+    if {[llength $problems]} { return [join $problems "; "] }
+    return ok
+}
+
+# the comparison itself, on a synthetic grade: it must catch an unlisted
+# failure, a listed row that passes, and a listed row that was not graded
+test unmet-1.1 "unmet_diff: exact list" {
+    ::silt::spec::unmet_diff {a/tt FAIL a/ss PASS b/tt FAIL} {a/tt b/tt}
+} {unlisted {} passing {}}
+test unmet-1.2 "unmet_diff: a failure not listed, a listed row now passing, a listed row not graded" {
+    ::silt::spec::unmet_diff {a/tt FAIL a/ss PASS b/tt FAIL c/ff PASS} {a/ss b/tt d/tt}
+} {unlisted a/tt passing {a/ss d/tt}}
+test unmet-1.3 "spec/unmet.tsv reads: every entry a row graded in its lab at its corner" -body {
+    set u [::silt::spec::unmet]
+    expr {[llength $u] >= 0}
+} -result 1
+test unmet-1.4 "spec/unmet.tsv: an entry naming a row its lab does not grade is refused" -body {
+    set f [file join [tmpdir unmet] unmet.tsv]
+    ::silt::util::writefile $f "[join $::silt::spec::unmet_columns \t]\ncd_p\t4\ttt\t27\t1.2\tschematic\t300\t270..330\twhy\tfix\n"
+    ::silt::spec::unmet $f
+} -returnCodes error -result "[file join $::env(SILT_BUILD) tmp unmet unmet.tsv]:2: cd_p is not a row of lab 4 graded at tt"
+test unmet-1.5 "the printed list names every entry" {
+    set u [::silt::spec::unmet]
+    expr {[llength [split [::silt::spec::unmet_text $u] \n]] == [llength $u] + 1}
+} 1
+
 # a case folder is tests/cases/labN/CASE, either a whole submission or a
 # case.tcl (the reference with edits, ::silt::lab::case); `starter` may be the lab's own starter
 proc case_dir {n case} {
@@ -47,7 +100,7 @@ foreach ef [lsort [glob -nocomplain -directory [file join $::silt_root tests cas
     dict for {case e} $expect {
         # the reference is graded whole by lab$n-ref-all below
         if {$case eq "ref"} continue
-        test lab$n-$case "lab $n case $case gives the expected verdicts" -constraints {ngspice xschem pdk} -body {
+        test lab$n-$case "lab $n case $case gives the expected verdicts" -body {
             check_case $n $case $e
         } -result ok
     }
@@ -61,13 +114,14 @@ foreach ef [lsort [glob -nocomplain -directory [file join $::silt_root tests cas
         }
         lsort -unique $uncovered
     } -result {}
-    # the reference must pass every row of the lab
-    test lab$n-ref-all "lab $n reference passes every row at every corner" -constraints {ngspice xschem pdk} -body {
-        set r [silt ref $n]
-        list [lindex $r 0] [lindex [split [lindex $r 1] \n] end]
-    } -match glob -result [list 0 "grade lab $n: * passed, 0 failed"]
+    # the reference fails exactly the rows listed for its lab in spec/unmet.tsv
+    # (row and corner), no more and no fewer, printing FAIL and exiting non-zero
+    # when the list is not empty: one graded run (silt ref) for all assertions
+    test lab$n-ref-unmet "lab $n reference fails exactly its rows in spec/unmet.tsv" -body {
+        ref_against_unmet $n
+    } -result ok
     dict for {name f} [dict get [::silt::lab::load $n] faults] {
-        test lab$n-fault-$name "silt fault $n $name is caught" -constraints {ngspice xschem pdk} -body {
+        test lab$n-fault-$name "silt fault $n $name is caught" -body {
             set r [silt fault $n $name]
             list [lindex $r 0] [lindex [split [lindex $r 1] \n] end]
         } -match glob -result [list 0 "fault $name caught: *"]

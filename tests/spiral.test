@@ -7,11 +7,12 @@ source $::silt_root/lib/silt/spiral.tcl
 source $::silt_root/layout/spiral_flow.tcl
 
 proc have {exe} { expr {[auto_execok $exe] ne ""} }
-testConstraint magic   [have magic]
-testConstraint netgen  [have netgen]
-testConstraint ngspice [have ngspice]
-testConstraint xschem  [have xschem]
-testConstraint kpex    [file executable [file join $::silt_root build venv-pex bin kpex]]
+# nothing is skipped: every test runs; a missing tool is a failing test of its own
+foreach {tool present} [list magic [have magic] netgen [have netgen] ngspice [have ngspice] xschem [have xschem] \
+        kpex [file executable [file join $::silt_root build venv-pex bin kpex]]] {
+    testConstraint $tool 1
+    test tool-$tool "$tool is available (make setup installs kpex)" [list return $present] 1
+}
 
 proc near {a b tol} { expr {abs($a - $b) <= $tol*abs($b)} }
 proc tdir {n} {
