@@ -144,12 +144,41 @@ proc ::silt::spiral::kit {} {
     # model: dw = -sw_m5_dw/2 - m5_dw/2 ; ngspice weff = w - 2*dw
     dict set k sim_dw_m5_um [expr {-$swdw*1e6/2.0 - $m5dw/2.0}]
     dict set k sim_files [list $pf $mf]
+    # substrate: tau = Rsub*Cox of the kit's own spiral models (docs/spiral.md)
+    dict set k sub_tau_s [_sub_tau $pdk]
     foreach need {rsh_m5 rsh_m4 r_via4 ca_m5 cp_m5 ca_m4 cp_m4 co_m5m4 csw_m5
                   met5_thick_um met4_thick_um via4_size_um} {
         if {![dict exists $k $need]} { error "spiral: $need not found in $techf" }
     }
     set kitcache $k
     return $k
+}
+
+# _sub_tau -- substrate time constant Rsub*Cox (s) fitted to the kit.
+#   The kit has no substrate resistivity; its three spiral models
+#   (libs.ref/sky130_fd_pr/spice/sky130_fd_pr__ind_*.model.spice) each put a
+#   shunt C from the winding in series with an R to `sub`. In the Yue-Wong
+#   model both scale with the area under the winding (Cox ~ A, Rsub ~ 1/A),
+#   so their product is a constant of the process: ind_05_125 gives 1.31 ns,
+#   ind_05_220 1.20 ns, ind_03_90 1.16 ps (1000x off the other two). The
+#   median of the three is taken, so one outlier cannot set it.
+#   Results: tau in s (error if fewer than one model is found)
+proc ::silt::spiral::_sub_tau {pdk} {
+    set taus {}
+    foreach f [lsort [glob -nocomplain [file join $pdk libs.ref sky130_fd_pr spice sky130_fd_pr__ind_*.model.spice]]] {
+        set fh [open $f]; set t [read $fh]; close $fh
+        set r {}; set c {}
+        foreach ln [split $t \n] {
+            if {[regexp {^R\S+\s+sub\s+(\S+)\s+r='([-0-9.eE+]+)'} $ln -> n v]} { dict set r $n $v }
+            if {[regexp {^C\S+\s+(\S+)\s+(\S+)\s+c='([-0-9.eE+]+)'} $ln -> a b v]} { dict set c $a $v; dict set c $b $v }
+        }
+        dict for {n rv} $r {
+            if {[dict exists $c $n]} { lappend taus [expr {$rv*[dict get $c $n]}]; break }
+        }
+    }
+    if {![llength $taus]} { error "spiral: no substrate R-C pair found in the kit's inductor models under $pdk/libs.ref" }
+    set taus [lsort -real $taus]
+    return [lindex $taus [expr {[llength $taus]/2}]]
 }
 
 # ---------------------------------------------------------------- geometry
@@ -327,14 +356,25 @@ proc ::silt::spiral::figures {nm {f 2.7e9}} {
     set csw [expr {[dict get $kv csw_m5]*$lpar/($s + [dict get $kv csw_m5_off])*1e-3}]
     set cturn [expr {$cov + $csw/($turns*$turns)}]
     # one-port (p2 and sub grounded) admittance: Q and self-resonance
-    set q [_q $L $rac [expr {$csub/2.0}] $cturn $f]
-    set Lh [expr {$L*1e-9}]; set Ct [expr {($csub/2.0 + $cturn)*1e-15}]
-    set w2 [expr {1.0/($Lh*$Ct) - ($rdc*$rdc)/($Lh*$Lh)}]
-    set fsr [expr {$w2 > 0 ? sqrt($w2)/(2*acos(-1))/1e9 : 0.0}]
+    set tau [dict get $kv sub_tau_s]
+    set q [_q $L $rac [expr {$csub/2.0}] $cturn $f $tau]
+    #  (the substrate-side C seen through Rsub shrinks by 1/(1+(w tau)^2):
+    #  a fixed-point iteration on w)
+    set Lh [expr {$L*1e-9}]
+    set wsr [expr {1.0/sqrt($Lh*($csub/2.0 + $cturn)*1e-15)}]
+    for {set it 0} {$it < 50} {incr it} {
+        set Ct [expr {($cturn + $csub/2.0/(1.0 + pow($wsr*$tau, 2)))*1e-15}]
+        set w2 [expr {1.0/($Lh*$Ct) - ($rdc*$rdc)/($Lh*$Lh)}]
+        if {$w2 <= 0} break
+        set wsr [expr {sqrt($w2)}]
+    }
+    set fsr [expr {$w2 > 0 ? $wsr/(2*acos(-1))/1e9 : 0.0}]
     return [dict create name $nm f_hz $f \
         l_nh $L l_wheeler_nh [l_wheeler $turns $dout $din] \
         l_monomial_nh [l_monomial $turns $dout $din $w $s] \
-        r_dc_ohm $rdc r_ac_ohm $rac q $q c_sub_ff $csub c_turn_ff $cturn \
+        r_dc_ohm $rdc r_ac_ohm $rac q $q q_wl_r [expr {2*acos(-1)*$f*$L*1e-9/$rac}] \
+        c_sub_ff $csub c_turn_ff $cturn \
+        r_sub_ohm [expr {$tau/($csub/2.0*1e-15)}] sub_tau_s $tau \
         fsr_ghz $fsr length_um $len_path l_res_um $l_res din_um $din \
         r_m5_dc_ohm $r5 r_m4_dc_ohm $r4 r_via_dc_ohm $rv \
         c_overlap_ff $cov c_sidewall_total_ff $csw \
@@ -342,13 +382,18 @@ proc ::silt::spiral::figures {nm {f 2.7e9}} {
         skin_depth_m5_um [expr {$f > 0 ? [skin_depth_um [dict get $kv rsh_m5] [dict get $kv met5_thick_um] $f] : "inf"}]]
 }
 
-# Q = -Im(Y11)/Re(Y11) with Y11 = jw(C1+Ct) + 1/(R + jwL); L nH, C fF
-proc ::silt::spiral::_q {L R C1 Ct f} {
+# Q = -Im(Y11)/Re(Y11) with Y11 = jwCt + jwC1/(1 + jwC1 Rsub) + 1/(R + jwL),
+# Rsub = tau/C1 (tau 0: C1 straight to ground); L nH, C fF, tau s
+proc ::silt::spiral::_q {L R C1 Ct f {tau 0}} {
     set w [expr {2*acos(-1)*$f}]
     set Lh [expr {$L*1e-9}]
     set den [expr {$R*$R + $w*$w*$Lh*$Lh}]
     set re [expr {$R/$den}]
-    set im [expr {-$w*$Lh/$den + $w*($C1 + $Ct)*1e-15}]
+    set im [expr {-$w*$Lh/$den + $w*$Ct*1e-15}]
+    # series C1-Rsub: x = w C1 Rsub = w tau
+    set c1 [expr {$C1*1e-15}]; set x [expr {$w*$tau}]
+    set re [expr {$re + $w*$c1*$x/(1.0 + $x*$x)}]
+    set im [expr {$im + $w*$c1/(1.0 + $x*$x)}]
     return [expr {-$im/$re}]
 }
 
@@ -388,11 +433,14 @@ proc ::silt::spiral::subckt {nm args} {
     return [join [list \
         "* $nm: SILT spiral sim view, lib/silt/spiral.tcl (f=[format %.4g $f] Hz)" \
         "* L=[format %.4f [dict get $fg l_nh]] nH (current sheet), R_dc=[format %.4f [dict get $fg r_dc_ohm]] R_ac=[format %.4f [dict get $fg r_ac_ohm]] ohm, drawn rm5 l=$lres um" \
+        "* substrate: each half of C_sub in series with Rsub = tau/C, tau = [format %.4g [dict get $fg sub_tau_s]] s (the kit's spiral models, docs/spiral.md)" \
         ".subckt $nm p1 p2 sub" \
         "L1 p1 m [format %.6g [dict get $fg l_nh]]n" \
         "R1 m p2 sky130_fd_pr__res_generic_m5 w=[_num $w] l=[format %.6g $leff]" \
-        "C1 p1 sub [format %.6g $ch]f" \
-        "C2 p2 sub [format %.6g $ch]f" \
+        "C1 p1 s1 [format %.6g $ch]f" \
+        "R2 s1 sub [format %.6g [dict get $fg r_sub_ohm]]" \
+        "C2 p2 s2 [format %.6g $ch]f" \
+        "R3 s2 sub [format %.6g [dict get $fg r_sub_ohm]]" \
         "C3 p1 p2 [format %.6g [dict get $fg c_turn_ff]]f" \
         ".ends $nm"] \n]\n
 }
