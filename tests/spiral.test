@@ -64,10 +64,14 @@ test spiral-3.1 {LVS view is the res_generic_m5 alone} {
 R1 p1 p2 sky130_fd_pr__res_generic_m5 w=10 l=3194.2
 .ends spiral_n4p5_w10_s2_d232
 }
-test spiral-3.2 {sim view: one L, one res_generic_m5, three C} {
+test spiral-3.2 {sim view: L + skin section (R||L), one res_generic_m5, three C, two Rsub} {
     set t [::silt::spiral::subckt spiral_n4p5_w10_s2_d232]
-    list [regexp -all -line {^L} $t] [regexp -all -line {^R\S+ \S+ \S+ sky130_fd_pr__res_generic_m5 } $t] [regexp -all -line {^C} $t]
-} {1 1 3}
+    list [regexp -all -line {^L} $t] [regexp -all -line {^R\S+ \S+ \S+ sky130_fd_pr__res_generic_m5 } $t] [regexp -all -line {^C} $t] \
+        [regexp -all -line {^R\S+ s[12] sub } $t]
+} {2 1 3 2}
+test spiral-3.2.1 {substrate time constant read from the kit's spiral models (median)} {
+    format %.4g [dict get [::silt::spiral::kit] sub_tau_s]
+} 1.199e-09
 test spiral-3.3 {ngspice bench reproduces the model's Q and f_SR} -constraints ngspice -body {
     set nm spiral_n4p5_w10_s2_d232
     set b [flow::bench $nm [tdir bench]]

@@ -6,9 +6,13 @@ benches {
   tank_sp    {template bench/tank_sp.spice    corners {tt ss ff}}
   tank_pulse {template bench/tank_pulse.spice corners {tt ss ff}}
 }
-params  {}
+# the diodes-only comparison in tank_sp uses the reference cell's own Dp1/Dn1
+params  {
+  DP1_ONLY "sky130_fd_pr__diode_pd2nw_05v5 area=490 perim=88.5"
+  DN1_ONLY "sky130_fd_pr__diode_pw2nd_11v0 area=1100 perim=132.66"
+}
 faults  {
-  tank_cap_small {file esd_tank.sch map {{model=cap_mim_m3_1 W=27.8 L=27.8} {model=cap_mim_m3_1 W=13.9 L=27.8}} expect_fail {tank_f0 s21_loss_tank} corners {ss}}
+  tank_cap_small {file esd_tank.sch map {{model=cap_mim_m3_1 W=30.6 L=30.6} {model=cap_mim_m3_1 W=15.3 L=30.6}} expect_fail {tank_f0 s21_loss_tank} corners {ss}}
 }
 checks  {
   table1_err_pct {script table1.tcl call table1_f0 expect {3.0892 2.8498 2.6885 2.6038 2.5968}}

@@ -11,9 +11,13 @@
 # 289 um^2 Dn1. SILT_KIT_AS_SHIPPED=1 turns the correction off, to show the
 # as-shipped figure beside the corrected one.
 namespace eval ::silt::kit {
+    # the 11v0 junctions carry the same .param rs_int lines (models_diodes.spice
+    # sky130_fd_pr__diode_pw2nd_11v0, sky130_fd_pr__diode_pd2nw_11v0)
     variable diode_rs_int {
         sky130_fd_pr__diode_pd2nw_05v5 600
         sky130_fd_pr__diode_pw2nd_05v5 981
+        sky130_fd_pr__diode_pd2nw_11v0 600
+        sky130_fd_pr__diode_pw2nd_11v0 981
     }
 }
 

@@ -401,8 +401,9 @@ proc ::silt::spiral::_q {L R C1 Ct f {tau 0}} {
 #   Arguments: name ?-lvs? ?-f hz?
 #   Results:   ".subckt NAME p1 p2 sub ... .ends". Sim view: L (the only
 #     ideal element) in series with sky130_fd_pr__res_generic_m5 sized to the
-#     model's R at f (default 2.7 GHz: track, underpass, vias, skin effect),
-#     plus the parasitic capacitances. LVS view: the res_generic_m5 with the
+#     model's DC R (track, underpass, vias) and a skin-effect section that
+#     brings the R to the model's R at f (default 2.7 GHz), plus the
+#     parasitic capacitances, each to the substrate through Rsub. LVS view: the res_generic_m5 with the
 #     drawn rm5 W and L alone (L shorted, caps opened), as Magic extracts it.
 proc ::silt::spiral::subckt {nm args} {
     set lvs 0; set f 2.7e9
@@ -427,16 +428,27 @@ proc ::silt::spiral::subckt {nm args} {
     set fg [figures $nm $f]
     set kv [kit]
     # simulated R = sim_rsh * l / (w - 2 dw)  ->  l giving the model's R_ac
+    # simulated R = sim_rsh * l / (w - 2 dw)  ->  l giving the model's R_dc.
+    # Skin effect: Rx || Lx in series, wLx = 2 Rx at f, gives Z = 0.8 Rx +
+    # j0.4 Rx at f and 0 at DC; Rx = (R_ac - R_dc)/0.8 and L1 = L - 0.4 Rx/w,
+    # so Z(f) = R_ac + jwL exactly while a 100 ns ESD pulse sees R_dc
+    # (Lx/Rx = 2/w = 118 ps at 2.7 GHz).
     set weff [expr {$w - 2.0*[dict get $kv sim_dw_m5_um]}]
-    set leff [expr {[dict get $fg r_ac_ohm]*$weff/[dict get $kv sim_rsh_m5]}]
+    set leff [expr {[dict get $fg r_dc_ohm]*$weff/[dict get $kv sim_rsh_m5]}]
+    set om [expr {2*acos(-1)*$f}]
+    set rx [expr {([dict get $fg r_ac_ohm] - [dict get $fg r_dc_ohm])/0.8}]
+    set lx [expr {2.0*$rx/$om}]
+    set l1 [expr {[dict get $fg l_nh]*1e-9 - 0.4*$rx/$om}]
     set ch [expr {[dict get $fg c_sub_ff]/2.0}]
     return [join [list \
         "* $nm: SILT spiral sim view, lib/silt/spiral.tcl (f=[format %.4g $f] Hz)" \
         "* L=[format %.4f [dict get $fg l_nh]] nH (current sheet), R_dc=[format %.4f [dict get $fg r_dc_ohm]] R_ac=[format %.4f [dict get $fg r_ac_ohm]] ohm, drawn rm5 l=$lres um" \
         "* substrate: each half of C_sub in series with Rsub = tau/C, tau = [format %.4g [dict get $fg sub_tau_s]] s (the kit's spiral models, docs/spiral.md)" \
         ".subckt $nm p1 p2 sub" \
-        "L1 p1 m [format %.6g [dict get $fg l_nh]]n" \
-        "R1 m p2 sky130_fd_pr__res_generic_m5 w=[_num $w] l=[format %.6g $leff]" \
+        "L1 p1 m [format %.6g [expr {$l1*1e9}]]n" \
+        "R1 m k sky130_fd_pr__res_generic_m5 w=[_num $w] l=[format %.6g $leff]" \
+        "R4 k p2 [format %.6g $rx]" \
+        "L2 k p2 [format %.6g [expr {$lx*1e9}]]n" \
         "C1 p1 s1 [format %.6g $ch]f" \
         "R2 s1 sub [format %.6g [dict get $fg r_sub_ohm]]" \
         "C2 p2 s2 [format %.6g $ch]f" \

@@ -3,11 +3,8 @@
 * by 10 MOhm to ground; uic: every node starts at 0 V, no operating point. iramp_ma = peak current drawn from the VDD supply (mA)
 * during 0..20 us: an upper bound of the clamp NMOS current (it also holds the
 * displacement current of the rail capacitance, ~pF x 0.12 V/us = sub-uA).
-* abstol: see esd_pulse.spice (kit diode rs ~1e-12 Ohm in ngspice); 10 uA is
-* 1% of the 1 mA limit.
 .lib {{LIB}} {{CORNER}}
 .include {{DUT}}
-.option abstol=1e-5 vntol=1e-5
 X1 pad vdd 0 esd
 Rpad pad 0 10Meg
 Vdd vdd 0 PWL(0 0 10u 1.2 20u 1.2)

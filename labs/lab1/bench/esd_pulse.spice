@@ -16,20 +16,16 @@
 *
 * Validity: the kit diode models have no snapback, no self-heating and no
 * breakdown beyond bv (pd2nw 12.69 V, pw2nd 11.7 V at tt); the MOS models are
-* not characterised above 1.8 V. Loaded in ngspice 45 with area/perim in um^2/um,
-* the kit's diode series resistance rs becomes ~1e-12 Ohm (see handout.md), so
-* the forward diode drop here is the junction only.
+* not characterised above 1.8 V. The diodes carry the kit's intended series
+* resistance (rs_int, docs/kit_corrections.md), applied by the grader.
 *
-* Numerics: that ~1e-12 Ohm rs makes the diode's internal-node current noisy at
-* the 1e-4 A level (floating-point round-off through 1e12 S). With the default
-* abstol = 1 pA ngspice rejects step after step and never finishes (measured:
-* >15 min for 130 ns). abstol = 100 uA is far below the 1.33 A pulse and the
-* mA-level clamp currents of interest. tmax = 10 ps on the rising edge
-* resolves the sub-ns overshoot while the clamp turns on (tmax 20 ps vs 5 ps
-* changed PS by 60 mV); the whole pulse then runs with tmax = 1 ns.
+* Numerics: default tolerances. (With the as-shipped ~1e-12 ohm diode rs this
+* bench needed abstol = 100 uA and still took ~80 s per corner; with the
+* intended rs it runs in ~1 s after the 4 s model load.) One transient, tmax
+* 50 ps: tmax 5 ps / 20 ps / 50 ps / 200 ps gave the four pad voltages within
+* 1 mV of each other on the reference.
 .lib {{LIB}} {{CORNER}}
 .include {{DUT}}
-.option abstol=1e-4 vntol=1e-4
 
 .param ipk=1.33
 
@@ -52,41 +48,17 @@ Rns vdd_ns 0 10Meg
 Ins 0 pad_ns PULSE(0 {-ipk} 1n 10n 10n 100n 1)
 
 .control
-  * run 1: the rising edge with fine steps (the clamp turns on within ~1 ns)
-  tran 0.1n 16n 0 10p
-  let e_pd = vecmax(abs(v(pad_pd)))
-  let e_ps = vecmax(abs(v(pad_ps)))
-  let e_nd = vecmax(abs(v(pad_nd)))
-  let e_ns = vecmax(abs(v(pad_ns)))
-  let e_ips = vecmax(abs(i(vps_vss)))
-  * run 2: the whole pulse (flat top, fall) with steps set by the tolerances
-  tran 0.1n 130n 0 1n
+  tran 0.1n 130n 0 50p
   let pad_v_pd = vecmax(abs(v(pad_pd)))
-  if tran1.e_pd > pad_v_pd
-    let pad_v_pd = tran1.e_pd
-  end
   let pad_v_ps = vecmax(abs(v(pad_ps)))
-  if tran1.e_ps > pad_v_ps
-    let pad_v_ps = tran1.e_ps
-  end
   let pad_v_nd = vecmax(abs(v(pad_nd)))
-  if tran1.e_nd > pad_v_nd
-    let pad_v_nd = tran1.e_nd
-  end
   let pad_v_ns = vecmax(abs(v(pad_ns)))
-  if tran1.e_ns > pad_v_ns
-    let pad_v_ns = tran1.e_ns
-  end
   let clamp_i_ps_a = vecmax(abs(i(vps_vss)))
-  if tran1.e_ips > clamp_i_ps_a
-    let clamp_i_ps_a = tran1.e_ips
-  end
   let clamp_vg_ps_v = vecmax(v(xps.gate))
   * an aborted transient (timestep too small) leaves partial waveforms: nan then
-  let tend1 = tran1.time[length(tran1.time)-1]
-  let tend2 = time[length(time)-1]
+  let tend = time[length(time)-1]
   echo SILT-BEGIN
-  if tend1 > 15.9e-9 & tend2 > 129.9e-9
+  if tend > 129.9e-9
     print pad_v_pd pad_v_ps pad_v_nd pad_v_ns
     print clamp_i_ps_a clamp_vg_ps_v
   else

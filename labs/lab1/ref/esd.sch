@@ -15,7 +15,7 @@ N -200 220 0 220 {lab=vss}
 C {sky130_fd_pr/diode.sym} 0 -100 0 0 {name=Dp1 model=diode_pd2nw_05v5 area=495 perim=89 spiceprefix=X}
 N 0 -70 0 0 {lab=pad}
 N 0 -130 0 -220 {lab=vdd}
-C {sky130_fd_pr/diode.sym} 0 100 0 0 {name=Dn1 model=diode_pw2nd_05v5 area=288 perim=68 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 0 100 0 0 {name=Dn1 model=diode_pw2nd_11v0 area=432 perim=83.14 spiceprefix=X}
 N 0 70 0 0 {lab=pad}
 N 0 130 0 220 {lab=vss}
 T {Dp1: anode pad, cathode vdd} 90 -110 0 0 0.2 0.2 {}
@@ -37,8 +37,8 @@ N 420 140 420 200 {lab=vss}
 N 420 -80 420 0 {lab=rc}
 N 420 0 420 80 {lab=rc}
 C {lab_pin.sym} 420 0 0 1 {name=l6 sig_type=std_logic lab=rc}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -90 0 0 {name=MP1 L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 620 90 0 0 {name=MN1 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -90 0 0 {name=MP1 L=0.15 W=2 nf=1 mult=4 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 90 0 0 {name=MN1 L=0.15 W=1 nf=1 mult=4 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 640 -120 640 -200 {lab=vdd}
 C {lab_pin.sym} 640 -90 0 0 {name=l7 sig_type=std_logic lab=vdd}
 N 640 120 640 200 {lab=vss}
@@ -49,8 +49,8 @@ N 420 0 600 0 {lab=rc}
 N 640 -60 640 0 {lab=inv1}
 N 640 0 640 60 {lab=inv1}
 C {lab_pin.sym} 640 0 0 0 {name=l9 sig_type=std_logic lab=inv1}
-C {sky130_fd_pr/pfet_01v8.sym} 840 -90 0 0 {name=MP2 L=0.15 W=10 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 840 90 0 0 {name=MN2 L=0.15 W=5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 -90 0 0 {name=MP2 L=0.15 W=10 nf=2 mult=6 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 90 0 0 {name=MN2 L=0.15 W=5 nf=1 mult=12 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 860 -120 860 -200 {lab=vdd}
 C {lab_pin.sym} 860 -90 0 0 {name=l10 sig_type=std_logic lab=vdd}
 N 860 120 860 200 {lab=vss}
@@ -61,8 +61,8 @@ N 640 0 820 0 {lab=inv1}
 N 860 -60 860 0 {lab=inv2}
 N 860 0 860 60 {lab=inv2}
 C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=inv2}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 -90 0 0 {name=MP3 L=0.15 W=50 nf=10 mult=4 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 90 0 0 {name=MN3 L=0.15 W=20 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 -90 0 0 {name=MP3 L=0.15 W=50 nf=10 mult=24 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 90 0 0 {name=MN3 L=0.15 W=20 nf=4 mult=6 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1080 -120 1080 -200 {lab=vdd}
 C {lab_pin.sym} 1080 -90 0 0 {name=l13 sig_type=std_logic lab=vdd}
 N 1080 120 1080 200 {lab=vss}
@@ -73,7 +73,7 @@ N 860 0 1040 0 {lab=inv2}
 N 1080 -60 1080 0 {lab=gate}
 N 1080 0 1080 60 {lab=gate}
 C {lab_pin.sym} 1080 0 0 0 {name=l15 sig_type=std_logic lab=gate}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 0 0 0 {name=Mc L=0.15 W=100 nf=20 mult=20 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 0 0 0 {name=Mc L=0.15 W=100 nf=20 mult=200 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 1080 0 1340 0 {lab=gate}
 N 1380 -30 1380 -200 {lab=vdd}
 N 1380 30 1380 200 {lab=vss}

@@ -10,6 +10,7 @@ os.makedirs(out, exist_ok=True)
 PINS = {
     'sky130_fd_pr/nfet_01v8.sym': {'D': (20, -30), 'G': (-20, 0), 'S': (20, 30), 'B': (20, 0)},
     'sky130_fd_pr/pfet_01v8.sym': {'D': (20, 30), 'G': (-20, 0), 'S': (20, -30), 'B': (20, 0)},
+    'sky130_fd_pr/nfet_01v8_lvt.sym': {'D': (20, -30), 'G': (-20, 0), 'S': (20, 30), 'B': (20, 0)},
     'sky130_fd_pr/res_xhigh_po.sym': {'P': (0, -30), 'M': (0, 30), 'B': (-20, 0)},
     'sky130_fd_pr/cap_mim_m3_1.sym': {'c0': (0, -30), 'c1': (0, 30)},
     'sky130_fd_pr/diode.sym': {'d1': (0, -30), 'd0': (0, 30)},
@@ -50,16 +51,26 @@ ref = variant == 'ref'
 # ----- sizes: the starter leaves them as obvious placeholders -------------
 if ref:
     dp = 'area=495 perim=89'      # 22.25 x 22.25 um  -> ~300 fF at 0.6 V reverse (tt)
-    dn = 'area=288 perim=68'      # 16.97 x 16.97 um  -> ~300 fF at 0.6 V reverse (tt)
+    # Dn1 carries NS and ND alone: the 11v0 junction has 0.85 fF/um^2 at 0 V
+    # (pw2nd_05v5 1.35), so 300 fF buys 1.5x the area and 1/1.5 the series R
+    # (rs = 981 ohm*um^2 / area, docs/kit_corrections.md): NS 5.48 -> 3.86 V
+    dnm = 'diode_pw2nd_11v0'
+    dn = 'area=432 perim=83.14'   # 20.78 x 20.78 um -> 314.5 fF at 0.6 V reverse (tt)
+    # ND = NS + clamp drop: the clamp must hold 1.33 A at < 1 V, where its gate
+    # (driven from the same collapsed rail) is < 1 V too: 20000 um of lvt NMOS,
+    # and a driver chain tapered to charge its gate within the 10 ns rise
     rtrig = 'W=0.35 L=80'
     ctrig = 'W=32 L=32'
-    inv = [('W=2 nf=1 mult=1', 'W=1 nf=1 mult=1'),
-           ('W=10 nf=2 mult=1', 'W=5 nf=1 mult=1'),
-           ('W=50 nf=10 mult=4', 'W=20 nf=4 mult=1')]
-    big = 'W=100 nf=20 mult=20'
+    inv = [('W=2 nf=1 mult=4', 'W=1 nf=1 mult=4'),
+           ('W=10 nf=2 mult=6', 'W=5 nf=1 mult=12'),
+           ('W=50 nf=10 mult=24', 'W=20 nf=4 mult=6')]
+    big = 'W=100 nf=20 mult=200'
+    mcm = 'nfet_01v8_lvt'
 else:
     dp = 'area=1 perim=4'
     dn = 'area=1 perim=4'
+    dnm = 'diode_pw2nd_05v5'
+    mcm = 'nfet_01v8'
     rtrig = 'W=0.35 L=1'
     ctrig = 'W=2 L=2'
     inv = [('W=1 nf=1 mult=1', 'W=1 nf=1 mult=1')] * 3
@@ -79,7 +90,7 @@ p = s.comp('sky130_fd_pr/diode.sym', 0, -100,
            'name=Dp1 model=diode_pd2nw_05v5 %s spiceprefix=X' % dp)
 s.wire(p['d0'], (0, 0), 'pad'); s.wire(p['d1'], (0, -220), 'vdd')
 p = s.comp('sky130_fd_pr/diode.sym', 0, 100,
-           'name=Dn1 model=diode_pw2nd_05v5 %s spiceprefix=X' % dn)
+           'name=Dn1 model=%s %s spiceprefix=X' % (dnm, dn))
 s.wire(p['d1'], (0, 0), 'pad'); s.wire(p['d0'], (0, 220), 'vss')
 s.text(90, -110, 'Dp1: anode pad, cathode vdd', 0.2)
 s.text(90, 90, 'Dn1: anode vss, cathode pad', 0.2)
@@ -117,8 +128,8 @@ for k, (wp, wn) in enumerate(inv):
     c.wire(pp['D'], (pp['D'][0], 0), outnet); c.wire((pp['D'][0], 0), pn['D'], outnet)
     c.lab((pp['D'][0], 0), outnet)
     innet, x0 = outnet, pp['D'][0]
-pm = c.comp('sky130_fd_pr/nfet_01v8.sym', 940, 0,
-            'name=Mc L=0.15 %s %s model=nfet_01v8 spiceprefix=X' % (big, FET_EXTRA))
+pm = c.comp('sky130_fd_pr/%s.sym' % mcm, 940, 0,
+            'name=Mc L=0.15 %s %s model=%s spiceprefix=X' % (big, FET_EXTRA, mcm))
 c.wire((x0, 0), pm['G'], 'gate')
 c.wire(pm['D'], (pm['D'][0], -200), 'vdd'); c.wire(pm['S'], (pm['S'][0], 200), 'vss')
 c.lab(pm['B'], 'vss')

@@ -7,7 +7,11 @@
 * The kit models have no snapback and no thermal failure: the numbers are the
 * voltages the LNA gate would see if every device survived.
 * pad_v_xx: peak |V(pad)| (V); pad_v_xx_flat: |V(pad)| at t = 100 ns (the
-* flat top, where the spiral is a resistor).
+* flat top, where the spiral is its DC resistance). A run that aborts
+* (timestep too small) gives nan for its mode, never the peak of the part
+* that ran (an aborted NS run once reported 6.14 V where the whole pulse
+* gives 7.5 V). Default tolerances; with the kit's intended diode rs each
+* 130 ns run takes well under a second after the model load.
 .lib {{LIB}} {{CORNER}}
 .include {{DUT}}
 Ipad 0 pad PULSE(0 1.33 0 10n 10n 100n 1)
@@ -19,39 +23,99 @@ Xdut pad vdd vss esd_tank
   alter Rdd 1m
   alter Rss 10Meg
   alter @ipad[pulse] = [ 0 1.33 0 10n 10n 100n 1 ]
-  tran 0.05n 130n
+  tran 0.1n 130n 0 50p
   let pad_v_pd = vecmax(abs(v(pad)))
   meas tran t_pd find v(pad) at=100n
   let pad_v_pd_flat = abs(t_pd)
+  * aborted before the end of the pulse: flagged -1, printed as nan
+  if time[length(time)-1] < 129.9e-9
+    let pad_v_pd = -1
+    let pad_v_pd_flat = -1
+  end
   * PS: +, VSS grounded, VDD floating
   alter Rdd 10Meg
   alter Rss 1m
-  tran 0.05n 130n
+  tran 0.1n 130n 0 50p
   let pad_v_ps = vecmax(abs(v(pad)))
   meas tran t_ps find v(pad) at=100n
   let pad_v_ps_flat = abs(t_ps)
+  * aborted before the end of the pulse: flagged -1, printed as nan
+  if time[length(time)-1] < 129.9e-9
+    let pad_v_ps = -1
+    let pad_v_ps_flat = -1
+  end
   * NS: -, VSS grounded, VDD floating
   alter @ipad[pulse] = [ 0 -1.33 0 10n 10n 100n 1 ]
-  tran 0.05n 130n
+  tran 0.1n 130n 0 50p
   let pad_v_ns = vecmax(abs(v(pad)))
   meas tran t_ns find v(pad) at=100n
   let pad_v_ns_flat = abs(t_ns)
+  * aborted before the end of the pulse: flagged -1, printed as nan
+  if time[length(time)-1] < 129.9e-9
+    let pad_v_ns = -1
+    let pad_v_ns_flat = -1
+  end
   * ND: -, VDD grounded, VSS floating
   alter Rdd 1m
   alter Rss 10Meg
-  tran 0.05n 130n
+  tran 0.1n 130n 0 50p
   let pad_v_nd = vecmax(abs(v(pad)))
   meas tran t_nd find v(pad) at=100n
   let pad_v_nd_flat = abs(t_nd)
-  let pad_v_pd = tran1.pad_v_pd
-  let pad_v_ps = tran2.pad_v_ps
-  let pad_v_ns = tran3.pad_v_ns
-  let pad_v_pd_flat = tran1.pad_v_pd_flat
-  let pad_v_ps_flat = tran2.pad_v_ps_flat
-  let pad_v_ns_flat = tran3.pad_v_ns_flat
+  * aborted before the end of the pulse: flagged -1, printed as nan
+  if time[length(time)-1] < 129.9e-9
+    let pad_v_nd = -1
+    let pad_v_nd_flat = -1
+  end
   echo SILT-BEGIN
-  print pad_v_pd pad_v_ps pad_v_nd pad_v_ns
-  print pad_v_pd_flat pad_v_ps_flat pad_v_nd_flat pad_v_ns_flat
+  let r = tran1.pad_v_pd
+  if r < 0
+    echo "pad_v_pd = nan"
+  else
+    echo "pad_v_pd = $&r"
+  end
+  let r = tran1.pad_v_pd_flat
+  if r < 0
+    echo "pad_v_pd_flat = nan"
+  else
+    echo "pad_v_pd_flat = $&r"
+  end
+  let r = tran2.pad_v_ps
+  if r < 0
+    echo "pad_v_ps = nan"
+  else
+    echo "pad_v_ps = $&r"
+  end
+  let r = tran2.pad_v_ps_flat
+  if r < 0
+    echo "pad_v_ps_flat = nan"
+  else
+    echo "pad_v_ps_flat = $&r"
+  end
+  let r = tran3.pad_v_ns
+  if r < 0
+    echo "pad_v_ns = nan"
+  else
+    echo "pad_v_ns = $&r"
+  end
+  let r = tran3.pad_v_ns_flat
+  if r < 0
+    echo "pad_v_ns_flat = nan"
+  else
+    echo "pad_v_ns_flat = $&r"
+  end
+  let r = tran4.pad_v_nd
+  if r < 0
+    echo "pad_v_nd = nan"
+  else
+    echo "pad_v_nd = $&r"
+  end
+  let r = tran4.pad_v_nd_flat
+  if r < 0
+    echo "pad_v_nd_flat = nan"
+  else
+    echo "pad_v_nd_flat = $&r"
+  end
   echo SILT-END
 .endc
 .end

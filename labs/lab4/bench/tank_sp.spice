@@ -3,10 +3,11 @@
 * 50-ohm ports at the pad (port 2 continues the pad towards the LNA through
 * a zero-length through); VDD (1.2 V) and VSS are AC ground; pad at
 * 0.6 V DC (the LNA gate bias level of the cd rows).
-* For comparison, the diodes-only network of Ker Fig. 1 (lab 1: Dp1 pd2nw
-* 20x20 um pad->vdd, Dn1 pw2nd 17x17 um vss->pad) between a 50-ohm source and a
-* 50-ohm load, by an .ac run: S21 = 2 V(padb)/V(src); a shunt network at one
-* node has S22 = S21 - 1.
+* For comparison, the diodes-only network of Ker Fig. 1 with the SAME diodes
+* as the reference tank cell (lab.tcl params DP1_ONLY, DN1_ONLY: Dp1 pad->vdd,
+* Dn1 vss->pad, the tank removed) between a 50-ohm source and a 50-ohm load,
+* by an .ac run: S21 = 2 V(padb)/V(src); a shunt network at one node has
+* S22 = S21 - 1.
 * nf_added_db: ngspice .sp noise (port 1 -> port 2). nf_ga_db: the same from
 * the available gain, 10log((1-|S22|^2)/|S21|^2) (passive network at 290 K),
 * printed as a check; the diodes-only NF is given by that formula.
@@ -24,8 +25,8 @@ Vb src 0 dc 0.6 ac 1
 Rb1 src padb 50
 Rb2 padb bl 50
 Vbl bl 0 dc 0.6
-XDPB padb vdd sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=80
-XDNB vss padb sky130_fd_pr__diode_pw2nd_05v5 area=289 perim=68
+XDPB padb vdd {{DP1_ONLY}}
+XDNB vss padb {{DN1_ONLY}}
 .control
   ac lin 11 2.2e9 3.2e9
   let s21b = 2*v(padb)/v(src)
