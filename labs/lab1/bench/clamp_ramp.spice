@@ -1,12 +1,14 @@
 * SILT lab 1: normal power-up must not fire the clamp.
 * VDD ramps 0 -> 1.2 V in 10 us and stays (unpowered start), VSS 0 V, pad held
-* by 10 MOhm to ground; uic: every node starts at 0 V, no operating point. iramp_ma = peak current drawn from the VDD supply (mA)
+* by 100 kOhm to ground (a bias resistor: a pad held only by reverse-biased
+* junctions and 10 MOhm stalled the step control, 'timestep too small' at node
+* pad with Dn1 reversed, even at abstol 10 uA); uic: every node starts at 0 V, no operating point. iramp_ma = peak current drawn from the VDD supply (mA)
 * during 0..20 us: an upper bound of the clamp NMOS current (it also holds the
 * displacement current of the rail capacitance, ~pF x 0.12 V/us = sub-uA).
 .lib {{LIB}} {{CORNER}}
 .include {{DUT}}
 X1 pad vdd 0 esd
-Rpad pad 0 10Meg
+Rpad pad 0 100k
 Vdd vdd 0 PWL(0 0 10u 1.2 20u 1.2)
 .control
   tran 10n 20u 0 50n uic

@@ -12,6 +12,9 @@
 * that ran (an aborted NS run once reported 6.14 V where the whole pulse
 * gives 7.5 V). Default tolerances; with the kit's intended diode rs each
 * 130 ns run takes well under a second after the model load.
+* Runs stop when |V(pad)| passes 15 V (3x the limit): a pad that high has
+* failed, and a junction pushed into breakdown made the step control crawl
+* (a cell without Dp1: > 5 min for one mode); the peak so far is printed.
 .lib {{LIB}} {{CORNER}}
 .include {{DUT}}
 Ipad 0 pad PULSE(0 1.33 0 10n 10n 100n 1)
@@ -23,48 +26,64 @@ Xdut pad vdd vss esd_tank
   alter Rdd 1m
   alter Rss 10Meg
   alter @ipad[pulse] = [ 0 1.33 0 10n 10n 100n 1 ]
+  stop when v(pad) > 15
   tran 0.1n 130n 0 50p
+  delete all
   let pad_v_pd = vecmax(abs(v(pad)))
   meas tran t_pd find v(pad) at=100n
   let pad_v_pd_flat = abs(t_pd)
-  * aborted before the end of the pulse: flagged -1, printed as nan
   if time[length(time)-1] < 129.9e-9
-    let pad_v_pd = -1
+    * stopped at 15 V: the peak stands (a FAIL); else aborted: -1, printed nan
+    if pad_v_pd < 15
+      let pad_v_pd = -1
+    end
     let pad_v_pd_flat = -1
   end
   * PS: +, VSS grounded, VDD floating
   alter Rdd 10Meg
   alter Rss 1m
+  stop when v(pad) > 15
   tran 0.1n 130n 0 50p
+  delete all
   let pad_v_ps = vecmax(abs(v(pad)))
   meas tran t_ps find v(pad) at=100n
   let pad_v_ps_flat = abs(t_ps)
-  * aborted before the end of the pulse: flagged -1, printed as nan
   if time[length(time)-1] < 129.9e-9
-    let pad_v_ps = -1
+    * stopped at 15 V: the peak stands (a FAIL); else aborted: -1, printed nan
+    if pad_v_ps < 15
+      let pad_v_ps = -1
+    end
     let pad_v_ps_flat = -1
   end
   * NS: -, VSS grounded, VDD floating
   alter @ipad[pulse] = [ 0 -1.33 0 10n 10n 100n 1 ]
+  stop when v(pad) < -15
   tran 0.1n 130n 0 50p
+  delete all
   let pad_v_ns = vecmax(abs(v(pad)))
   meas tran t_ns find v(pad) at=100n
   let pad_v_ns_flat = abs(t_ns)
-  * aborted before the end of the pulse: flagged -1, printed as nan
   if time[length(time)-1] < 129.9e-9
-    let pad_v_ns = -1
+    * stopped at 15 V: the peak stands (a FAIL); else aborted: -1, printed nan
+    if pad_v_ns < 15
+      let pad_v_ns = -1
+    end
     let pad_v_ns_flat = -1
   end
   * ND: -, VDD grounded, VSS floating
   alter Rdd 1m
   alter Rss 10Meg
+  stop when v(pad) < -15
   tran 0.1n 130n 0 50p
+  delete all
   let pad_v_nd = vecmax(abs(v(pad)))
   meas tran t_nd find v(pad) at=100n
   let pad_v_nd_flat = abs(t_nd)
-  * aborted before the end of the pulse: flagged -1, printed as nan
   if time[length(time)-1] < 129.9e-9
-    let pad_v_nd = -1
+    * stopped at 15 V: the peak stands (a FAIL); else aborted: -1, printed nan
+    if pad_v_nd < 15
+      let pad_v_nd = -1
+    end
     let pad_v_nd_flat = -1
   end
   echo SILT-BEGIN

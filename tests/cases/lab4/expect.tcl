@@ -1,13 +1,18 @@
 # Lab 4 cases: case -> {row verdict ...}; row = spec id/corner (table1 has no
 # corner: table1/-). The reference is graded whole at every corner (labs.test
-# lab4-ref-all) and tank_cap_small (MIM halved) is the fault; `starter` is
+# lab4-ref-unmet) and tank_cap_small (MIM halved) is the fault; `starter` is
 # labs/lab4/starter, the others are case.tcl folders (the reference with edits).
+# starter: with the spiral's substrate R its tank sits at 3.34 GHz and the
+# loss is 1.43 dB; NS/ND 14.0/13.3 V (the diodes' intended rs)
 starter {
   tank_f0/tt FAIL pad_v_ns/tt FAIL pad_v_nd/tt FAIL table1/- FAIL
-  s21_loss_tank/tt PASS pad_v_pd/tt PASS pad_v_ps/tt PASS
+  s21_loss_tank/tt FAIL pad_v_pd/tt PASS pad_v_ps/tt PASS
 }
+# no_dnw: the reference's 1100 um^2 Dn1 straight to vss, no tank: the ESD
+# voltages drop (no spiral R in the path) but its ~770 fF loads the pad:
+# 0.88 dB of S21 (NF 0.04 dB: the loss is reflection, not dissipation)
 no_dnw {
-  tank_f0/tt FAIL s21_loss_tank/tt PASS nf_added_tank/tt PASS
+  tank_f0/tt FAIL s21_loss_tank/tt FAIL nf_added_tank/tt PASS
   pad_v_pd/tt PASS pad_v_ps/tt PASS pad_v_nd/tt PASS pad_v_ns/tt PASS
 }
 table1_wrong {
@@ -16,7 +21,7 @@ table1_wrong {
 no_dp1 {
   pad_v_pd/tt FAIL pad_v_ps/tt FAIL pad_v_nd/tt PASS pad_v_ns/tt PASS tank_f0/tt PASS
 }
-# series_tuned: MIM 27.8 x 20 um: the tank is inductive at 2.7 GHz and
+# series_tuned: MIM 30.6 x 22 um: the tank is inductive at 2.7 GHz and
 # series-resonates with Dn1's 300 fF (a student who tunes the Dn1 + tank
 # branch instead of the tank): the pad sees the spiral's R, a dissipative shunt
 series_tuned {
