@@ -42,20 +42,80 @@ a second via4 landing). Track width and space >= 1.6 um (met5.1/met5.2).
 * Port-to-port C: underpass overlap (`defaultoverlap allm5 .. allm4` 68.33 aF/um2, each
   crossing at full voltage) plus the turn-to-turn sidewall C (`defaultsidewall allm5
   155 0.5`, C = c len/(s+0.5)) divided by turns^2 (adjacent turns differ by ~V/turns).
-* Sim-view subckt: `L1` (the only ideal element), `R1 ... sky130_fd_pr__res_generic_m5
-  w=W l=Leff` with Leff chosen so that the kit's simulated model (rsh 0.0275, dw from
-  `libs.tech/combined/continuous/parameters_res_nom.spice`, `models_resistors.spice`)
-  gives the model's R_ac at f (default 2.7 GHz; so DC sees R_ac, conservative for the
-  ESD pulse), and three C (parasitics, opened in the LVS view).
+* Sim-view subckt: `L1` (the only ideal element besides the skin section's `L2`),
+  `R1 ... sky130_fd_pr__res_generic_m5 w=W l=Leff` with Leff chosen so that the kit's
+  simulated model (rsh 0.0275, dw from `libs.tech/combined/continuous/parameters_res_nom.spice`,
+  `models_resistors.spice`) gives the model's **R_dc**, then a skin-effect section
+  `R4 || L2` with wL2 = 2 R4 at f: Z = 0.8 R4 + j0.4 R4 at f, 0 at DC. R4 =
+  (R_ac - R_dc)/0.8 and L1 = L - 0.4 R4/w, so Z(f) = R_ac + jwL exactly while a
+  100 ns ESD pulse (L2/R4 = 118 ps) sees R_dc. (Before, R_ac was used at DC: the
+  tank spiral of lab 4 showed 1.53 ohm to the pulse instead of 1.12, +0.55 V on NS/ND.)
+* Substrate: each half of C_sub goes to `sub` through Rsub = tau/C (`C1 p1 s1`,
+  `R2 s1 sub`; `C2 p2 s2`, `R3 s2 sub`), see "Substrate loss" below.
 * LVS view: `R1 p1 p2 sky130_fd_pr__res_generic_m5 w=W l=<drawn rm5 length>`.
 * Q = -Im(Y11)/Re(Y11) and f_SR from Im(Y11) = 0, p2 and sub grounded; the ngspice bench
   (`flow::bench`) reproduces both (test 3.3).
+
+## Substrate loss
+
+The kit publishes no substrate resistivity (none in `libs.tech`, the Magic or KLayout
+tech files). It does publish three spiral models,
+`libs.ref/sky130_fd_pr/spice/sky130_fd_pr__ind_{03_90,05_125,05_220}.model.spice`, each
+with a shunt C from the winding in series with an R to `sub` (Yue and Wong, IEEE JSSC
+33(5), 1998: Cox in series with Rsi). Both scale with the area under the winding
+(Cox ~ A, Rsi ~ 1/A), so their product tau = Rsi*Cox is a constant of the process,
+independent of the drawn geometry. `::silt::spiral::kit` reads the three pairs:
+
+| kit model | C (fF) | R to sub (ohm) | tau |
+|---|---|---|---|
+| ind_05_125 | 357 | 3670 | 1.31 ns |
+| ind_05_220 | 223.7 | 5358 | 1.20 ns |
+| ind_03_90 | 53.8 | 21.56 | 1.16 ps |
+
+and takes the median, **tau = 1.20 ns** (ind_03_90 is 1000x off the other two, most
+likely a unit slip in that card; the median keeps one outlier from setting it). Our
+model then gives Rsub = tau / (C_sub/2) per port from the drawn geometry's own C_sub:
+2258 ohm for the lab-4 tank spiral (530.8 fF a side), 8.7 kohm for the 4.5-turn
+`spiral_n4p5_w10_s2_d232` (138 fF a side). At 2.7 GHz w*tau = 20: the substrate branch is mostly a
+conductance C/tau (0.44 mS a side for the tank spiral) and only 1/(1+(w tau)^2) = 1/410
+of C_sub is still seen as capacitance. The one-port Q of the tank spiral goes from
+10.49 (C straight to ground) to 11.85; the 4.5-turn spiral from 5.31 to 6.53, f_SR
+4.98 -> 11.2 GHz (its 277 fF of C_sub no longer loads it). Q = wL/R_ac (the Q that
+sets a tank's Rp) is unchanged: 15.35 and 7.57.
+
+The worst case for a series R-C shunt is R = 1/(wC), where the branch conductance
+peaks at wC/2 (the issue's 20 ohm example sits below it). For the tank spiral that is
+R = 111 ohm (tau = 59 ps).
+
+Effect on lab 4 (tt, `bin/silt ref 4` benches on the reference netlist with only
+the spiral's Rsub changed):
+
+| spiral substrate | tank_f0 (GHz) | s21_loss_tank (dB) | nf_added_tank (dB) |
+|---|---|---|---|
+| C straight to ground (tau = 0), new reference | 2.423 | 0.506 | 0.209 |
+| **kit fit, tau = 1.20 ns (in force)** | **2.665** | **0.668** | **0.556** |
+| worst case, tau = 59 ps (R = 1/wC) | 2.526 | 0.911 | 0.669 |
+| old lab-4 reference (MIM 27.8 um, Dn1 289 um^2), tau = 0 | 2.699 | 0.552 | 0.459 |
+| old lab-4 reference, tau = 1.20 ns | 3.042 | 1.173 | 0.736 |
+
+The substrate R does two things to the tank: it removes most of the spiral's
+530 fF from the tank capacitance (f0 +12.7 % on the old reference, which is why the
+reference MIM was re-sized), and it adds a shunt conductance of ~0.44 mS at the tank
+node, which takes the tank's Rp = (wL)^2/R_ac = 361 ohm down to 312 ohm. The
+old reference, left untuned, would fail tank_f0, loss and NF.
+
+Lab 2's LNA spirals get the same model: Lg's 761 fF, Ld's 650 fF and Ls's 268 fF of
+C_sub are now mostly a conductance (Rsub 3.2, 3.7, 8.9 kohm a side); lab 2's reference measured S11 -9.91/-9.46 dB (tt/ss) and S21 9.63 dB
+(tt) with it, against -10.60 / 12.39 dB with C_sub to ground (commit 6ac3d29; NF at ss
+3.517 -> 3.188 dB): its match must be redone with the
+substrate model (issue 13, point 2).
 
 ## Measured (this machine, `tclsh layout/spiral_flow.tcl`, `tests/spiral.test`)
 
 Tank spiral `spiral_n4p5_w10_s2_d232` (4.5 turns, refs/000 Table I 5.88 nH row):
 L 5.911 nH (Wheeler +1.1%, monomial -1.1%), R_dc 9.653 ohm, R_ac 13.25 ohm,
-Q(2.7 GHz) 5.31 (ngspice 5.31), f_SR 4.98 GHz (ngspice 4.97), DRC 0, LVS match
+Q(2.7 GHz) 6.53 (ngspice 6.53) with the substrate R (5.31 with C_sub to ground),
+f_SR 11.16 GHz (ngspice 11.25; 4.98 with C_sub to ground), DRC 0, LVS match
 (w=10, l=3194.2), kpex R 9.842 ohm (+2.0%).
 
 Model vs klayout-pex 2.5D RC (kpex 0.6.12 from `setup/pex.sh`; run on a copy of the GDS
