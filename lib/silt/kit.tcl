@@ -19,16 +19,17 @@ namespace eval ::silt::kit {
         sky130_fd_pr__diode_pd2nw_11v0 600
         sky130_fd_pr__diode_pw2nd_11v0 981
     }
+    variable as_shipped_tag "* SILT_KIT_AS_SHIPPED: tolerances for the ~1e-12 ohm diode rs"
 }
 
-variable ::silt::kit::as_shipped_tag "* SILT_KIT_AS_SHIPPED: tolerances for the ~1e-12 ohm diode rs"
 proc ::silt::kit::as_shipped {} {
     expr {[info exists ::env(SILT_KIT_AS_SHIPPED)] && $::env(SILT_KIT_AS_SHIPPED) ni {"" 0}}
 }
 
 # fix_text: the netlist text with every pad-diode instance (an X line naming
 # one of the models above, continuation lines included) given rs_int, unless
-# it sets rs_int itself. Results: the text; unchanged when as_shipped.
+# it sets rs_int itself. Results: the text; when as_shipped, the diodes as
+# shipped and a deck (a .lib line) given the tolerances they need.
 proc ::silt::kit::fix_text {text} {
     variable diode_rs_int
     variable as_shipped_tag
