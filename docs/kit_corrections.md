@@ -102,10 +102,10 @@ reactance, a loss of order (R/X)^2.
 
 | lab | row | as shipped tt / ss / ff | corrected tt / ss / ff | margin (worst) |
 |---|---|---|---|---|
-| 1 | pad_v_pd (V) | 1.088 / 1.088 / 1.088 | 2.700 / 2.700 / 2.700 | 46 % |
-| 1 | pad_v_ps (V) | 2.849 / 2.993 / 2.653 | 3.560 / 3.609 / 3.510 | 28 % |
-| 1 | pad_v_nd (V) | 2.625 / 2.768 / 2.424 | 4.718 / 4.766 / 4.667 | 4.7 % |
-| 1 | pad_v_ns (V) | 0.837 / 0.837 / 0.837 | 3.857 / 3.857 / 3.857 | 23 % |
+| 1 | pad_v_pd (V) | 1.088 / 1.088 / 1.088 | 2.701 / 2.701 / 2.701 | 46 % |
+| 1 | pad_v_ps (V) | 2.849 / 2.993 / 2.653 | 3.562 / 3.610 / 3.511 | 28 % |
+| 1 | pad_v_nd (V) | 2.625 / 2.768 / 2.424 | 4.719 / 4.768 / 4.668 | 4.6 % |
+| 1 | pad_v_ns (V) | 0.837 / 0.837 / 0.837 | 3.859 / 3.859 / 3.859 | 23 % |
 | 1 | cd_p / cd_n (fF, tt) | 300.4 / 314.6 | 300.4 / 314.5 | band 270..330 |
 | 4 | pad_v_pd (V) | 1.089 / 1.089 / 1.089 | 2.718 / 2.718 / 2.718 | 46 % |
 | 4 | pad_v_ps (V) | 2.545 / 2.682 / 2.423 | 3.717 / 3.780 / 3.647 | 24 % |
@@ -145,4 +145,4 @@ With an honest rs the ESD voltages are set by resistances, not junctions:
   is retuned (30.6 x 30.6 um) for f0 2.62-2.71 GHz over ss-ff.
 - Starter and handout figures (as shipped -> corrected), reference sizes:
   Dp1 495 um^2 1.22 ohm; Dn1 (05v5, 288 um^2) 3.41 ohm -> NS 5.48 V;
-  Dn1 (11v0, 432 um^2) 2.27 ohm -> NS 3.86 V.
+  Dn1 (11v0, 432 um^2) 2.27 ohm -> NS 3.86 V, ND 4.72 V (tt).
