@@ -43,9 +43,9 @@ test unmet-1.1 "unmet_diff: exact list" {
 test unmet-1.2 "unmet_diff: a failure not listed, a listed row now passing, a listed row not graded" {
     ::silt::spec::unmet_diff {a/tt FAIL a/ss PASS b/tt FAIL c/ff PASS} {a/ss b/tt d/tt}
 } {unlisted a/tt passing {a/ss d/tt}}
-test unmet-1.3 "spec/unmet.tsv reads: every entry a row graded in its lab at its corner" -body {
-    set u [::silt::spec::unmet]
-    expr {[llength $u] >= 0}
+test unmet-1.3 "spec/unmet.tsv reads whole: every data line an entry (each a row graded in its lab at its corner)" -body {
+    set lines [lsearch -all -inline -not -regexp [split [::silt::util::readfile [file join $::silt_root spec unmet.tsv]] \n] {^(#|$|id\t)}]
+    expr {[llength [::silt::spec::unmet]] == [llength $lines]}
 } -result 1
 test unmet-1.4 "spec/unmet.tsv: an entry naming a row its lab does not grade is refused" -body {
     set f [file join [tmpdir unmet] unmet.tsv]
