@@ -136,7 +136,12 @@ With an honest rs the ESD voltages are set by resistances, not junctions:
   0.067 / 0.109). The 2000 um nfet_01v8 clamp dropped 2.17 V; 20000 um of lvt
   drops 0.86 V, with the inverter chain scaled so the rail never stalls
   below the lvt threshold (last stage 1200 um pfet). Leakage at ff 0.60 uA
-  (row 10 uA), power-up ramp 8.3 uA (row 1 mA).
+  (row 10 uA, graded at 27 C), power-up ramp 8.3 uA (row 1 mA). Not graded
+  but measured: at 125 C the leakage is 11.5 uA (tt) and 50 uA (ff), of which
+  ~30 uA is the 1200 um driver pfet and ~13 uA the lvt clamp (the old 2000 um
+  clamp: 6.6 uA at ff 125 C). A 32000 um regular-Vt clamp with a 600 um driver
+  halves it (24.8 uA) for +0.04 V on ND (4.805 V at ss): the trade a PVT row
+  on clamp_leak would have to settle.
 - **Lab 4**: NS and ND also carry the spiral: 1.12 ohm DC (the sim view now
   uses R_dc for the pulse and R_ac at 2.7 GHz, docs/spiral.md) = 1.49 V at
   1.33 A. Dn1 is not graded by a capacitance row there (it hides behind the
