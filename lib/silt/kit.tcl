@@ -11,10 +11,15 @@
 # 289 um^2 Dn1. SILT_KIT_AS_SHIPPED=1 turns the correction off, to show the
 # as-shipped figure beside the corrected one.
 namespace eval ::silt::kit {
+    # the 11v0 junctions carry the same .param rs_int lines (models_diodes.spice
+    # sky130_fd_pr__diode_pw2nd_11v0, sky130_fd_pr__diode_pd2nw_11v0)
     variable diode_rs_int {
         sky130_fd_pr__diode_pd2nw_05v5 600
         sky130_fd_pr__diode_pw2nd_05v5 981
+        sky130_fd_pr__diode_pd2nw_11v0 600
+        sky130_fd_pr__diode_pw2nd_11v0 981
     }
+    variable as_shipped_tag "* SILT_KIT_AS_SHIPPED: tolerances for the ~1e-12 ohm diode rs"
 }
 
 proc ::silt::kit::as_shipped {} {
@@ -23,10 +28,18 @@ proc ::silt::kit::as_shipped {} {
 
 # fix_text: the netlist text with every pad-diode instance (an X line naming
 # one of the models above, continuation lines included) given rs_int, unless
-# it sets rs_int itself. Results: the text; unchanged when as_shipped.
+# it sets rs_int itself. Results: the text; when as_shipped, the diodes as
+# shipped and a deck (a .lib line) given the tolerances they need.
 proc ::silt::kit::fix_text {text} {
     variable diode_rs_int
-    if {[as_shipped]} { return $text }
+    variable as_shipped_tag
+    if {[as_shipped]} {
+        # the as-shipped ~1e-12 ohm diode rs makes the matrix ill-conditioned:
+        # with default abstol a 130 ns pulse crawls (> 5 min, the bench timeout);
+        # abstol/vntol 100 uV/uA (far below 1.33 A and volt-level pad voltages)
+        # let a deck finish. Only decks (with a .lib line) get it.
+        return [regsub -line {^(\.lib\s.*)$} $text "\\1\n$as_shipped_tag\n.option abstol=1e-4 vntol=1e-4"]
+    }
     set out {}
     set lines [split $text \n]
     set n [llength $lines]
