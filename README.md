@@ -30,15 +30,31 @@ Students work from the shell:
 | `silt sheet [--no-plots]` | grades every reference and writes the datasheet [docs/datasheet.md](docs/datasheet.md) (brief figure, limit, min / typ / max over tt/ss/ff, worst corner, schematic against extracted, rows not met, provenance) and its plots docs/img/*.png (S21/S11/NF, tank impedance, pulse waveforms, spiral L and Q, the cell's layout); progress on stderr |
 | `silt spec` | the specification table: limit in force, the brief's figure, the reason |
 
-Labs: 1 pad diodes + RC power clamp, four-mode pulse; 2 cascode LNA at 1.2 V;
-3 the cost of Z_ESD (compared, not graded); 4 the LC tank; 5 the input cell
-laid out (DRC, LVS, extraction); 6 corners and Monte Carlo.
+Labs:
 
-State of this release: labs 1 to 5 are graded (`silt ref N`, `silt grade N
-DIR`, `silt fault N NAME`). `bin/silt ref 5` lays the input cell out in Magic,
-runs full DRC, LVS, extraction and the benches on the extracted cell (about
-45 s on 8 cores); `tclsh labs/lab5/flow.tcl` runs the layout flow alone. Lab 6
-is not written.
+- 1 pad diodes + RC power clamp, four-mode pulse
+- 2 cascode LNA at 1.2 V
+- 3 the cost of Z_ESD (compared, not graded)
+- 4 the LC tank
+- 5 the input cell laid out (DRC, LVS, extraction)
+- 6 the protected LNA (lab 2 + lab 4) over process, temperature and supply, and a fixed-seed Monte Carlo read with King et al.'s monitor regression (`monitor.tcl`, `fit.tcl`; no schematic)
+- 7 a single-balanced downconversion mixer (2.7 GHz to 100 MHz) behind the protected LNA, laid out and signed off on its extracted layout, with the LNA + mixer cascade
+
+State of this release: labs 1, 2, 4, 5, 6 and 7 are graded (`silt ref N`,
+`silt grade N DIR`; `silt fault N NAME` where lab.tcl names faults); lab 3 is
+compared. `bin/silt ref 5`
+lays the input cell out in Magic, runs full DRC, LVS, extraction and the
+benches on the extracted cell; `tclsh labs/lab5/flow.tcl` runs the layout flow
+alone.
+Lab 6 grades the system at five process corners x three temperatures x three
+supplies and the student's Monte Carlo analysis (`fit.tcl`) against the
+grader's own, per section (`mc`, `tt_mm`).
+Lab 7 grades the mixer on its extracted layout (`labs/lab7/flow.tcl`: DRC,
+LVS, extraction) and the cascade with the lab-2 LNA; its noise method is
+validated on an ideal commutator (`labs/lab7/bench/nf_validate.spice`).
+The rows a reference does not meet, with their measured values and causes,
+are listed in `spec/unmet.tsv`; the figures are in
+[docs/datasheet.md](docs/datasheet.md).
 
 ## Layout
 

@@ -29,7 +29,7 @@ Limits: S21 >= 12 dB (>= 8 at ss, sf, fs), S11 <= -10 dB, NF <= 3.5 dB, Idd <= 3
 | fs | 27 | 1.08 / 1.2 / 1.32 | 8.24 / 10.65 / 12.44 | -7.59 / -8.08 / -8.53 | 5.01 / 4.12 / 3.57 | 1.40 / 1.97 / 2.65 |
 | fs | 125 | 1.08 / 1.2 / 1.32 | 6.80 / 8.83 / 10.40 | -8.79 / -9.17 / -9.49 | 6.67 / 5.80 / 5.21 | 1.82 / 2.41 / 3.08 |
 
-pvt_pass = 0 of 9 at every corner. Question 1: S11 fails nearly everywhere
+pvt_pass = 0 of 9 at every corner. Handout item 1 (corners): S11 fails nearly everywhere
 (the LNA was matched on lab 2's 600 fF diode fixture; with lab 4's network
 Dn1 sits behind the tank, so the pad sees ~300 fF less); it improves with
 temperature and supply as Id, gm and the gate's real part rise. NF fails
@@ -69,9 +69,19 @@ Monitor choice (mc, 30 runs; r of gm(design) on gm(monitor)): 0.948 at
 0.819 at 10 mA / 1.0 V, 0.823 at 10 mA / 1.2 V (the starter: `mc_fit_r`
 fails), 0.464 at 2.27 mA / 0.3 V. In `tt_mm` the mismatch moves M1 as one
 parameter, so any monitor gives r = 1.0000: the residual is zero there and
-a residual left out shows only in `mc`.
+a residual left out shows only in `mc` (handout item 3).
 
-Question 2 (King's caveat), the reference answer:
+Handout item 2, the separate device: M1 of a second LNA copy at the same
+monitor bias has r = -0.08 (gm) in `mc` and -0.26 in `tt_mm`: the draws are
+per instance, so a monitor that is another device does not track M1.
+
+Handout item 4, the residual: sigma_res is the part of the design-bias
+spread the monitor does not see; leave it out and the predicted sigma is
+too narrow by about a factor r (sigma_d^2 (1 - r^2) is dropped). In `mc`
+the reference's Table 3 (residual included) gives sigma gm 0.0613 mS
+against 0.0675 mS in the 30 simulated runs.
+
+Handout item 7 (King's caveat), the reference answer:
 (a) d ln|S21| / d ln gm = (0.1405 dB/mS / 8.686 dB) x 45.83 mS = 0.74, not 1:
 the input match (Ls, Lg, Cgs) and the output tank take part of any gm
 change. (b) King's term explains 0.0086 dB of 0.638 dB in `mc` (0.02 % of the

@@ -20,6 +20,24 @@ numbers a student's note should land near:
 
 (LNA: lab-2 reference at commit 6ac3d29, S21 12.39 dB, NF 3.303 dB at tt.)
 
+Item 8, the noise method (handout; docs/milestone7.md section 4 in full):
+`ngspice -b bench/nf_validate.spice` prints nf_a_db = 6.925 (known
+pi^2/2 = 6.933 dB: 50 ohm load, the commutator halves the signal and both
+resistors are noisy) and nf_b_db = 3.915 (pi^2/4 = 3.922 dB: open load, the
+textbook ideal hard-switching commutator), gc_a = 0.3176 (1/pi = 0.3183).
+Case A exercises the |Z(IF)/Z(RF)|^2 correction (its IF pole sits at
+1.3 GHz: uncorrected, the 2.7 GHz `.noise` reads 8 dB low). What the
+frozen-LO method leaves out: noise folded from LO harmonics is transferred
+through the input network at 2.7 GHz instead of at 3 x 2.6 GHz +/- IF
+(where the tail capacitance filters more: the estimate is on the high
+side), and flicker noise upconverted by the switches (negligible at a
+100 MHz IF for these sizes). A student who validates on case B only has not
+checked the IF-impedance scaling.
+
+Sizes: the reference keeps one source of sizes with a script
+(labs/lab7/ref/mksch.tcl writes mixer7.sch from params.tcl); a student may
+draw the schematic by hand from params.tcl.
+
 Answers to the "why" questions:
 
 - Why the simulated IIP3 is 6 dB below the hand figure: the hand model has
