@@ -31,28 +31,38 @@ proc ::silt::bench::prepare {rundir deck} {
     ::silt::util::writefile [file join $rundir deck.spice] [::silt::kit::fix_text $deck]
 }
 
-# run: run jobs in parallel. Arguments: jobs = list of dicts {id rundir}
-# (deck.spice already prepared in rundir), ?-timeout s? ?-jobs n?
-# Results: dict id -> {rc code log text seconds s timeout 0|1 measures {} errors {} complete 0|1}
+# run: run jobs in parallel, each ngspice in the sandbox (::silt::util::sandbox):
+# it writes only its run folder and sees the grade's own folder read-only.
+# Arguments: jobs = list of dicts {id rundir ?timeout s? ?see dir?} (deck.spice
+# already prepared in rundir; see = the folder the deck reads, e.g. the
+# grade's base), ?-timeout s? (default per job) ?-jobs n? ?-progress cmd?
+# (called with id seconds finished total status).
+# Results: dict id -> {rc code log path seconds s timeout 0|1 limit_s s measures {} errors {} complete 0|1}
 proc ::silt::bench::run {jobs args} {
     variable timeout_s
-    set opts [dict merge [dict create -timeout $timeout_s -jobs [::silt::util::nproc]] $args]
-    set tmo [dict get $opts -timeout]
+    set opts [dict merge [dict create -timeout $timeout_s -jobs [::silt::util::nproc] -progress {}] $args]
     set pending $jobs
     set running {}
     set results {}
+    set total [llength $jobs]
     variable done
+    variable out
     while {[llength $pending] || [dict size $running]} {
         while {[llength $pending] && [dict size $running] < [dict get $opts -jobs]} {
             set job [lindex $pending 0]
             set pending [lrange $pending 1 end]
             set id [dict get $job id]
             set dir [dict get $job rundir]
-            # coreutils timeout kills ngspice itself; the shell only redirects
-            set cmd [list sh -c "cd '$dir' && exec timeout -k 5 $tmo ngspice -b deck.spice > ngspice.log 2>&1"]
-            set chan [open |[concat $cmd [list 2>@1]] r]
+            set tmo [expr {[dict exists $job timeout] ? [dict get $job timeout] : [dict get $opts -timeout]}]
+            set see [expr {[dict exists $job see] ? [list [dict get $job see]] : {}}]
+            # no shell: the command is a list, paths stay data; the sandbox's
+            # timeout kills ngspice and everything it started
+            set cmd [concat [::silt::util::sandbox -rw [list $dir] -ro $see -time $tmo -cpu [expr {$tmo + 10}]] \
+                [list ngspice -b deck.spice 2>@1]]
+            set chan [open |$cmd r]
             fconfigure $chan -blocking 0
-            dict set running $id [dict create chan $chan dir $dir t0 [clock milliseconds]]
+            set out($id) ""
+            dict set running $id [dict create chan $chan dir $dir t0 [clock milliseconds] limit $tmo]
             fileevent $chan readable [list ::silt::bench::_ready $id $chan]
         }
         vwait ::silt::bench::done
@@ -61,25 +71,33 @@ proc ::silt::bench::run {jobs args} {
         set chan [dict get $r chan]
         fconfigure $chan -blocking 1
         set rc 0
-        if {[catch {close $chan} msg opt]} {
-            set ec [dict get $opt -errorcode]
-            set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
-        }
+        if {[catch {close $chan} msg opt]} { set rc [::silt::util::exit_status $opt] }
         set logf [file join [dict get $r dir] ngspice.log]
-        set log [expr {[file exists $logf] ? [::silt::util::readfile $logf] : ""}]
+        set log $out($id)
+        unset out($id)
+        ::silt::util::writefile $logf $log
         set res [::silt::measure::parse $log]
         dict set res rc $rc
-        dict set res timeout [expr {$rc == 124 || $rc == 137}]
+        # 124: wall time (timeout), 137: killed after it, 152: CPU time (SIGXCPU)
+        dict set res timeout [expr {$rc in {124 137 152}}]
+        dict set res limit_s [dict get $r limit]
         dict set res seconds [expr {([clock milliseconds] - [dict get $r t0]) / 1000.0}]
         dict set res log $logf
         dict set results $id $res
         dict unset running $id
+        if {[dict get $opts -progress] ne ""} {
+            set st [expr {[dict get $res timeout] ? "TIMED OUT" : ([dict get $res complete] ? "done" : "incomplete")}]
+            {*}[dict get $opts -progress] $id [dict get $res seconds] [dict size $results] $total $st
+        }
     }
     return $results
 }
 
+# _ready: collect a run's output (capped: a runaway print loop cannot fill memory)
 proc ::silt::bench::_ready {id chan} {
-    read $chan
+    variable out
+    set chunk [read $chan]
+    if {[string length $out($id)] < 16000000} { append out($id) $chunk }
     if {[eof $chan]} {
         fileevent $chan readable {}
         set ::silt::bench::done $id
@@ -88,34 +106,66 @@ proc ::silt::bench::_ready {id chan} {
 
 # dut_netlist: netlist a submission's top schematic with xschem into outdir.
 # Arguments: srcdir (a copy of the submission), cell. Results: path of the netlist.
-# The spiral subcircuits named in it are appended (docs/architecture.md, 3).
+# xschem runs in the sandbox (it evaluates tcleval() in attributes: a
+# schematic is code), seeing srcdir read-only and writing only outdir. The
+# netlist is then checked line by line (::silt::lab::check_netlist, a
+# whitelist) before the grader's own spiral subcircuits are appended
+# (docs/architecture.md, 3).
 proc ::silt::bench::dut_netlist {srcdir cell outdir} {
     set sch [file join $srcdir $cell.sch]
     if {![file readable $sch]} { ::silt::util::fail "missing $cell.sch in the submission" }
+    is_schematic $sch $cell.sch
     set rc [::silt::util::kitfile libs.tech/xschem/xschemrc]
+    file delete -force $outdir
     file mkdir $outdir
     set net [file join $outdir $cell.spice]
-    file delete -force $net
     set libs [list [file normalize $srcdir] [file join $::silt::root lib xschem]]
     # the kit's rc makes xschem listen on TCP port 2022: parallel gradings then
-    # collide and one writes no netlist; port 0 lets the system pick a free one
+    # collide and one writes no netlist; port 0 lets the system pick a free one.
+    # Every path is a list element: nothing built from a path is evaluated.
     set myrc [file join $outdir xschemrc]
-    ::silt::util::writefile $myrc "source {$rc}\nset bespice_listen_port 0\nset top_is_subckt 1\nappend XSCHEM_LIBRARY_PATH :[join $libs :]\n"
-    # xschem can exit non-zero on a good netlist: the guard is the file, below
-    catch {exec xschem -n -s -q -x -r --rcfile $myrc -o $outdir -N $cell.spice $sch 2>@1} xout
+    ::silt::util::writefile $myrc [join [list [list source $rc] {set bespice_listen_port 0} {set top_is_subckt 1} \
+        [list append XSCHEM_LIBRARY_PATH :[join $libs :]]] \n]\n
     set xlog [file join $outdir xschem.log]
-    ::silt::util::writefile $xlog $xout
-    if {![file exists $net]} { ::silt::util::fail "xschem wrote no netlist for $cell.sch (see $xlog)" 1 }
+    # xschem can exit non-zero on a good netlist: the guard is the file, below
+    set st [::silt::util::run_sandboxed [list xschem -n -s -q -x -r --rcfile $myrc -o $outdir -N $cell.spice $sch] $xlog \
+        -rw [list $outdir] -ro [list [file normalize $srcdir]] -time 120 -cpu 120 -mem 2048 -fsize 64]
+    set xout [::silt::util::readfile $xlog]
+    if {$st in {124 137 152}} { ::silt::util::fail "xschem did not finish netlisting $cell.sch in 120 s (code in an attribute?): see $xlog" 2 }
+    if {![file exists $net]} { ::silt::util::fail "xschem wrote no netlist for $cell.sch (see $xlog)" 2 }
     set text [::silt::util::readfile $net]
     if {![regexp -line "^\\.subckt\\s+$cell\\M" $text]} {
-        ::silt::util::fail "netlist of $cell.sch has no .subckt $cell: give the schematic ipin/opin/iopin pins" 1
+        ::silt::util::fail "netlist of $cell.sch has no .subckt $cell: give the schematic ipin/opin/iopin pins" 2
     }
     foreach sym [regexp -all -inline {symbol\s+\S+\s+not found|Symbol not found[^\n]*} $xout] {
-        ::silt::util::fail "xschem: $sym in $cell.sch" 1
+        ::silt::util::fail "xschem: $sym in $cell.sch" 2
     }
+    ::silt::lab::check_netlist $net [own_subckts $srcdir]
     set extra [spiral_models $text]
     if {$extra ne ""} { ::silt::util::writefile $net "$text\n$extra" }
     return $net
+}
+
+# is_schematic: an xschem schematic starts with its version line; anything
+# else is refused before a tool reads it. Arguments: file, name to print.
+proc ::silt::bench::is_schematic {f name} {
+    set h [open $f r]
+    fconfigure $h -translation binary
+    set head [read $h 64]
+    close $h
+    if {![string match "v \{xschem version=*" $head]} {
+        ::silt::util::fail "$name is not an xschem schematic (its first line must be 'v {xschem version=...}'): save it from xschem" 2
+    }
+}
+
+# own_subckts: the subcircuit names a submission may define: one per
+# schematic it holds (xschem names a subcircuit after its symbol/schematic).
+proc ::silt::bench::own_subckts {srcdir} {
+    set out {}
+    foreach f [::silt::util::files_below $srcdir] {
+        if {[file extension $f] eq ".sch"} { lappend out [string tolower [file rootname [file tail $f]]] }
+    }
+    return $out
 }
 
 # spiral_models: the .subckt text of every spiral model the netlist names.
@@ -123,7 +173,7 @@ proc ::silt::bench::spiral_models {text} {
     set out ""
     set names [lsort -unique [regexp -all -inline {\mspiral_n[0-9p]+_w[0-9p]+_s[0-9p]+_d[0-9p]+\M} $text]]
     foreach n $names {
-        if {[regexp -line "^\\.subckt\\s+$n\\M" $text]} continue
+        # always the grader's model: check_netlist refused any .subckt spiral_*
         append out [::silt::spiral::subckt $n] \n
     }
     return $out

@@ -2,7 +2,8 @@
 # Ker eqs. (3)-(5) for the cost of Z_ESD). Not a grade: every row is printed
 # with its difference, and rows that disagree by more than the lab's tolerance
 # carry a flag naming the likely cause. The student's script runs in a Tcl safe
-# interpreter with a time limit (as ::silt::lab::run_checks does).
+# interpreter inside its own sandboxed tclsh with time, memory and result-size
+# limits (::silt::util::tcl_calls, as ::silt::lab::run_checks does).
 #
 # lab.tcl key (labs/lab3/lab.tcl):
 #   compare {
@@ -34,24 +35,21 @@ proc ::silt::compare::cfg {desc} {
     dict merge {call predict procs {predict} tol_s21_db 0.2 tol_nf_db 0.2 time_s 10} [dict get $desc compare]
 }
 
-# sandbox: a safe interpreter holding the student's script, procs checked.
-proc ::silt::compare::sandbox {c sub} {
+# student: run the student's script on CALLS in its own sandboxed tclsh
+# (::silt::util::tcl_calls: a safe interpreter in a process with CPU, memory
+# and result-size limits). Results: the list of {code value}, one per call;
+# a script that does not load, lacks a proc or is stopped is an error (one line).
+proc ::silt::compare::student {c sub calls} {
     set script [dict get $c script]
     set f [file join $sub $script]
     if {![file readable $f]} { ::silt::util::fail "missing $script in [file normalize $sub]" 1 }
-    set i [interp create -safe]
-    interp limit $i time -seconds [expr {[clock seconds] + [dict get $c time_s]}]
-    if {[catch {interp eval $i [::silt::util::readfile $f]} err]} {
-        interp delete $i
-        ::silt::util::fail "$script does not load: [lindex [split $err \n] 0]" 1
+    set r [::silt::util::tcl_calls $f $calls -procs [dict get $c procs] -time [dict get $c time_s]]
+    lassign [dict get $r load] code msg
+    if {$code} { ::silt::util::fail "$script does not load: $msg" 1 }
+    if {[dict get $r missing] ne ""} {
+        ::silt::util::fail "$script has no proc '[dict get $r missing]' (lab needs: [join [dict get $c procs] {, }])" 1
     }
-    foreach p [dict get $c procs] {
-        if {[interp eval $i [list info procs $p]] eq ""} {
-            interp delete $i
-            ::silt::util::fail "$script has no proc '$p' (lab needs: [join [dict get $c procs] {, }])" 1
-        }
-    }
-    return $i
+    return [dict get $r results]
 }
 
 # points_of: the bench's numbers of one sweep point (globals + stripped suffix).
@@ -89,24 +87,25 @@ proc ::silt::compare::table {desc sub runs} {
         foreach k {s21_nodiode_db nf_nodiode_db rs_ohm zin_lna_re_ohm zin_lna_im_ohm} {
             if {![dict exists $m $k] || [dict get $m $k] eq "nan"} { ::silt::util::fail "bench $id gave no $k (see [dict get $res log])" 1 }
         }
-        # one interpreter per corner: the time limit is per corner
-        set i [sandbox $c $sub]
-        set rows {}
+        # one process per corner: the time limit is per corner
+        set pts {}
         foreach pt $points {
             set p [point_params $m $points $pt]
             foreach k {s21_db nf_db c_total_ff r_esd_ohm x_esd_ohm} {
                 if {![dict exists $p $k] || [dict get $p $k] eq "nan"} {
-                    interp delete $i
                     ::silt::util::fail "bench $id gave no ${k}_$pt (see [dict get $res log])" 1
                 }
             }
-            if {[catch {interp eval $i [list [dict get $c call] $p]} got]} {
-                interp delete $i
-                ::silt::util::fail "$script: [dict get $c call] failed at C_total [format %.0f [dict get $p c_total_ff]] fF ($corner): [lindex [split $got \n] 0]" 1
+            lappend pts $pt $p
+        }
+        set got_all [student $c $sub [lmap {pt p} $pts {list [dict get $c call] $p}]]
+        set rows {}
+        foreach {pt p} $pts {code got} [concat {*}$got_all] {
+            if {$code} {
+                ::silt::util::fail "$script: [dict get $c call] failed at C_total [format %.0f [dict get $p c_total_ff]] fF ($corner): $got" 1
             }
             foreach k {s21_loss_db nf_added_db} {
                 if {[catch {dict get $got $k} v] || ![string is double -strict $v] || [string match -nocase *nan* $v]} {
-                    interp delete $i
                     ::silt::util::fail "$script: [dict get $c call] returned no number for $k at C_total [format %.0f [dict get $p c_total_ff]] fF ($corner)" 1
                 }
             }
@@ -123,7 +122,6 @@ proc ::silt::compare::table {desc sub runs} {
             dict set row causes $why
             lappend rows $row
         }
-        interp delete $i
         dict set out $corner [dict create lna $m rows $rows]
     }
     return $out

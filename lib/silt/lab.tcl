@@ -28,6 +28,12 @@ proc ::silt::lab::load {n} {
 proc ::silt::lab::check_submission {desc sub} {
     if {![file isdirectory $sub]} { ::silt::util::fail "no such folder: $sub" }
     if {![file readable $sub] || ![file executable $sub]} { ::silt::util::fail "cannot read folder: $sub" }
+    # a link is refused before anything reads through it (util::copy_submission)
+    foreach f [concat [list [dict get $desc cell].sch] [dict get $desc files]] {
+        if {![catch {file type [file join $sub $f]} ty] && $ty eq "link"} {
+            ::silt::util::fail "refusing the symbolic link [file join $sub $f] (-> [file readlink [file join $sub $f]]): links are not followed out of a submission; copy the file in instead"
+        }
+    }
     foreach f [concat [list [dict get $desc cell].sch] [dict get $desc files]] {
         if {![file readable [file join $sub $f]]} {
             ::silt::util::fail "missing [file join $sub $f] (lab [dict get $desc n] needs: [join [lsort -unique [concat [list [dict get $desc cell].sch] [dict get $desc files]]] {, }])"
@@ -35,17 +41,70 @@ proc ::silt::lab::check_submission {desc sub} {
     }
 }
 
-# hostile: refuse a netlist that could act beyond describing a circuit.
-# A student netlist is included into our decks; ngspice would run its control code.
-proc ::silt::lab::check_netlist {net} {
+# check_netlist: a student netlist is included into our decks, so it may only
+# describe a circuit. A whitelist, not a list of bad things: outside a
+# subcircuit only comments; .subckt NAME (NAME one of the submission's own
+# schematics, OWN, or any name when OWN is not given, but never a grader- or
+# kit-owned name: spiral_*, sky130_*), .ends, .param, and element lines of
+# the kinds R C L K M X D Q J V I E F G H B whose tokens use the characters of
+# names, numbers and expressions. Anything else (.include, .lib, .control,
+# .model, .func, XSPICE 'a' devices that read files, quoted strings)
+# brought in through attributes, format strings or code blocks is refused
+# with its line (exit 2).
+proc ::silt::lab::check_netlist {net {own {}}} {
     set n 0
-    foreach line [split [::silt::util::readfile $net] \n] {
-        incr n
-        set t [string tolower [string trim $line]]
-        if {[regexp {^\.(control|endc|include|inc|lib|exec|shell|option|options|temp|save|print|probe|tran|ac|dc|op|noise|sp|meas|measure)\M} $t kw]} {
-            ::silt::util::fail "netlist line $n: '$kw' is not allowed in a cell netlist (benches own analyses and includes)" 1
+    set sub ""
+    set lines [split [::silt::util::readfile $net] \n]
+    set why "benches own analyses and includes"
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set n [expr {$i + 1}]
+        set t [string trim [lindex $lines $i]]
+        # continuation lines belong to the element above them
+        while {$i + 1 < [llength $lines] && [string index [string trimleft [lindex $lines $i+1]] 0] eq "+"} {
+            incr i
+            append t " " [string range [string trimleft [lindex $lines $i]] 1 end]
+        }
+        if {$t eq "" || [string index $t 0] eq "*"} continue
+        set lt [string tolower $t]
+        set kw [lindex [regexp -inline {^\S+} $lt] 0]
+        if {[string index $kw 0] eq "."} {
+            switch -- $kw {
+                .subckt {
+                    if {$sub ne ""} { ::silt::util::fail "netlist line $n: a .subckt inside .subckt $sub is not allowed" 2 }
+                    set sub [lindex [regexp -all -inline {\S+} $lt] 1]
+                    if {[regexp {^(spiral_|sky130_)} $sub]} {
+                        ::silt::util::fail "netlist line $n: .subckt $sub would replace a model the grader or the kit owns: rename the schematic" 2
+                    }
+                    if {[llength $own] && $sub ni $own} {
+                        ::silt::util::fail "netlist line $n: .subckt $sub is not one of the submission's schematics ([join $own {, }]): a subcircuit comes from a schematic, not from an attribute" 2
+                    }
+                    if {![regexp {^\.subckt\s+[a-z0-9_]+(\s+[a-z0-9_\[\]<>:.#-]+)*(\s+[a-z0-9_]+\s*=\s*[-+0-9.e]+)*$} $lt]} {
+                        ::silt::util::fail "netlist line $n: this .subckt line is not of the allowed form (name, pins, numeric defaults)" 2
+                    }
+                }
+                .ends {
+                    if {$sub eq ""} { ::silt::util::fail "netlist line $n: .ends without .subckt" 2 }
+                    set sub ""
+                }
+                .param {
+                    if {$sub eq ""} { ::silt::util::fail "netlist line $n: '.param' outside the cell's subcircuit is not allowed ($why)" 2 }
+                    if {![regexp {^\.param(\s+[a-z_][a-z0-9_]*\s*=\s*[-+0-9.e]+)+$} $lt]} {
+                        ::silt::util::fail "netlist line $n: a .param may only set names to numbers here" 2
+                    }
+                }
+                default { ::silt::util::fail "netlist line $n: '$kw' is not allowed in a cell netlist ($why)" 2 }
+            }
+            continue
+        }
+        if {$sub eq ""} { ::silt::util::fail "netlist line $n: '[string range $t 0 39]' outside the cell's subcircuit is not allowed ($why)" 2 }
+        if {[string index $lt 0] ni {r c l k m x d q j v i e f g h b}} {
+            ::silt::util::fail "netlist line $n: element '[lindex $t 0]' is not of an allowed kind (R C L K M X D Q J V I E F G H B)" 2
+        }
+        if {![regexp {^[A-Za-z0-9_.,=+*/(){}'<>!&|:?#%@\[\] \t-]+$} $t]} {
+            ::silt::util::fail "netlist line $n: element [lindex $t 0] holds characters a circuit element does not need (quotes, \$, ;, \\ or control characters)" 2
         }
     }
+    if {$sub ne ""} { ::silt::util::fail "netlist: .subckt $sub has no .ends" 2 }
 }
 
 # check_pins: the cell has exactly the lab's pins. The benches connect by
@@ -54,7 +113,7 @@ proc ::silt::lab::check_netlist {net} {
 proc ::silt::lab::check_pins {net cell want} {
     set text [::silt::util::readfile $net]
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\M(\[^\n\]*)$" $text -> rest]} {
-        ::silt::util::fail "netlist has no .subckt $cell" 1
+        ::silt::util::fail "netlist has no .subckt $cell" 2
     }
     set have {}
     foreach p $rest { if {![string match *=* $p]} { lappend have [string tolower $p] } }
@@ -62,7 +121,7 @@ proc ::silt::lab::check_pins {net cell want} {
     foreach p $want { if {$p ni $have} { lappend missing $p } }
     foreach p $have { if {$p ni $want} { lappend extra $p } }
     if {[llength $missing] || [llength $extra]} {
-        ::silt::util::fail "$cell.sch pins are {$have}; the lab needs {$want}[expr {[llength $missing] ? " (missing: [join $missing {, }])" : ""}][expr {[llength $extra] ? " (unknown: [join $extra {, }])" : ""}]" 1
+        ::silt::util::fail "$cell.sch pins are {$have}; the lab needs {$want}[expr {[llength $missing] ? " (missing: [join $missing {, }])" : ""}][expr {[llength $extra] ? " (unknown: [join $extra {, }])" : ""}]" 2
     }
     if {$have ne $want} {
         # pins are names inside the subcircuit: listing them in the lab's order changes nothing else
@@ -79,7 +138,7 @@ proc ::silt::lab::check_devices {net cell want} {
     if {![regexp -nocase $head $text -> body]} { return }
     foreach {name model} $want {
         if {![regexp -line -nocase [format {^x?%s\s.*\m(sky130_fd_pr__)?%s\M} $name $model] $body]} {
-            ::silt::util::fail "$cell.sch needs a device named $name ($model): the benches read its operating point by that name" 1
+            ::silt::util::fail "$cell.sch needs a device named $name ($model): the benches read its operating point by that name" 2
         }
     }
 }
@@ -154,32 +213,43 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
     set desc [load $n]
     check_submission $desc $sub
     set sub [file normalize $sub]
-    if {$tag eq ""} { set tag [file tail $sub] }
+    # the run folder: a plain name with a hash of the absolute path (two
+    # students' lab1 folders never share one; the path itself never reaches
+    # a deck, a script or a shell), one grade of it at a time
+    set tag [expr {$tag eq "" ? [::silt::util::path_key $sub] : [::silt::util::plain $tag]}]
     set base [::silt::util::build_dir grade lab$n $tag]
-    # work on a copy: the student's folder is never written
+    ::silt::util::with_lock $base [list ::silt::lab::grade_in $desc $sub $base $only]
+}
+
+# grade_in: grade (above) inside its run folder BASE, lock held.
+proc ::silt::lab::grade_in {desc sub base only} {
+    set n [dict get $desc n]
+    set t0 [clock milliseconds]
+    # work on a copy: the student's folder is never written, and every tool
+    # reads the copy (links refused, only regular files)
     set src [file join $base src]
     file delete -force $src
-    file mkdir $src
-    ::silt::util::copy_tree $sub $src
+    ::silt::util::copy_submission $sub $src
     set cell [dict get $desc cell]
     set flowres {}
     if {[dict exists $desc flow]} {
         # a layout lab: the lab's own sign-off flow (grader code, not the
         # student's) turns the submission into an extracted netlist and measures
+        ::silt::util::progress "lab $n: layout flow (Magic, DRC, LVS, extraction)"
         set flowres [run_flow $desc $src [file join $base flow]]
         set net [dict get $flowres dut]
         # a pin on no device (an empty or unwired layout): benches would
         # measure a bare current source, so they are not run
         set bare [bare_pins $net [dict get [dict merge {pins {}} $desc] pins] $cell]
     } else {
+        ::silt::util::progress "lab $n: netlisting $cell.sch"
         set net [::silt::bench::dut_netlist $src $cell [file join $base netlist]]
-        check_netlist $net
         if {[dict exists $desc pins]} { check_pins $net $cell [dict get $desc pins] }
         if {[dict exists $desc devices]} { check_devices $net $cell [dict get $desc devices] }
         set fl [floating $net]
         if {[llength $fl]} {
             lassign [lindex $fl 0] s n e
-            ::silt::util::fail "floating net '$n' in $s: only $e connects to it (unconnected pin in the schematic?)" 1
+            ::silt::util::fail "floating net '$n' in $s: only $e connects to it (unconnected pin in the schematic?)" 2
         }
     }
 
@@ -198,11 +268,11 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
             set rundir [file join $base run $bname-$corner]
             set vals [dict merge [dict get $desc params] [dict create LIB $lib CORNER $corner DUT $net RUNDIR $rundir]]
             ::silt::bench::prepare $rundir [::silt::bench::fill $tpl $vals]
-            lappend jobs [dict create id $bname/$corner rundir $rundir]
+            lappend jobs [dict create id $bname/$corner rundir $rundir see $base timeout [bench_limit $desc $bname]]
         }
     }
     if {[dict exists $desc flow] && [llength $bare]} { set jobs {} }
-    set runs [::silt::bench::run $jobs]
+    set runs [::silt::bench::run $jobs -progress [list ::silt::lab::progress $n $t0]]
     set checks [run_checks $desc $src]
     set out {}
     foreach r $rows {
@@ -226,7 +296,7 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
             } else {
                 set res [dict get $runs $id]
                 if {[dict get $res timeout]} {
-                    set note "timed out: [dict get $res log]"
+                    set note [timeout_note $desc [dict get $r bench] $corner $res]
                 } elseif {[dict exists $res measures [dict get $r meas]]} {
                     set value [dict get $res measures [dict get $r meas]]
                     if {$value eq "nan"} { set note "ngspice gave nan: [dict get $res log]" }
@@ -248,41 +318,123 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
     return [dict create lab $n rows $out runs $runs dut $net title [dict get $desc title] base $base]
 }
 
+# progress: one stderr line per finished bench run (bench, corner, elapsed).
+proc ::silt::lab::progress {n t0 id seconds k total status} {
+    lassign [split $id /] bench corner
+    ::silt::util::progress [format "lab %s: %-12s %-3s %-9s %6.1f s  (%d/%d, %.0f s since start)" \
+        $n $bench $corner $status $seconds $k $total [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+
+# ref_seconds: the reference's own run time of a bench at one corner, in s:
+# lab.tcl's bench entry `ref_s`, else lib/silt/ref_seconds.tsv (lab bench
+# seconds), else "" (unknown).
+proc ::silt::lab::ref_seconds {desc bench} {
+    if {[dict exists $desc benches $bench ref_s]} { return [dict get $desc benches $bench ref_s] }
+    variable ref_table
+    if {![info exists ref_table]} {
+        set ref_table {}
+        set f [file join $::silt::libdir ref_seconds.tsv]
+        if {[file exists $f]} {
+            foreach l [split [::silt::util::readfile $f] \n] {
+                if {[regexp {^\s*(#|$)} $l]} continue
+                lassign [split $l \t] lab b sec
+                dict set ref_table $lab/$b $sec
+            }
+        }
+    }
+    if {[dict exists $ref_table [dict get $desc n]/$bench]} { return [dict get $ref_table [dict get $desc n]/$bench] }
+    return ""
+}
+
+# bench_limit: the wall-time limit of one bench run: 5x the reference's own
+# time, at least 30 s (a loaded 2-core CI machine runs 2-3x slower than the
+# machine that measured it); 300 s when the reference time is unknown.
+proc ::silt::lab::bench_limit {desc bench} {
+    set r [ref_seconds $desc $bench]
+    if {$r eq ""} { return $::silt::bench::timeout_s }
+    expr {max(30, int(ceil(5 * $r)))}
+}
+
+# timeout_note: the FAIL note of a bench stopped at its limit: which bench,
+# which corner, and the likely cause read from its log.
+proc ::silt::lab::timeout_note {desc bench corner res} {
+    set r [ref_seconds $desc $bench]
+    set lim [dict get $res limit_s]
+    set why [expr {$r ne "" ? "${lim} s, 5x the reference's $r s" : "${lim} s"}]
+    set errs [join [dict get $res errors] \n]
+    if {[regexp -nocase {timestep too small} $errs]} {
+        set cause "the transient cannot converge (timestep too small): a node with no DC path, or an element value far off its range"
+    } elseif {[regexp -nocase {gmin stepping|source stepping|singular} $errs]} {
+        set cause "no operating point: a floating node, a loop of ideal sources, or a device connected the wrong way"
+    } else {
+        set cause "the circuit simulates far slower than the reference: an element value orders of magnitude off (W, L, nf, m, C) or an oscillating loop"
+    }
+    return "bench $bench at $corner stopped at its time limit ($why); likely cause: $cause; run it by hand: silt deck [dict get $desc n] DIR $bench $corner ([dict get $res log])"
+}
+
 # run_flow: the lab's layout sign-off. lab.tcl: flow {script F proc P bench B}.
 # P is called as `P -layout SRC -out DIR` and returns a dict with at least
 # dut (extracted netlist, .subckt of the cell), measures {name value ...}, log.
+# It runs in its own tclsh inside the sandbox (lib/silt/flowrun.tcl): the
+# student's cell.tcl and params.tcl are code run by Magic. SRC is seen
+# read-only, only OUT is writable; 600 s wall time.
 # A flow that stops before it has a netlist FAILs every row through a missing dut.
 proc ::silt::lab::run_flow {desc src out} {
     set f [dict get $desc flow]
     set script [file join [dict get $desc dir] [dict get $f script]]
     if {![file readable $script]} { ::silt::util::fail "lab [dict get $desc n] flow script missing: $script" 1 }
-    namespace eval :: [list source $script]
+    file delete -force $out
     file mkdir $out
-    set res [[dict get $f proc] -layout $src -out $out]
+    set resf [file join $out flow_result.tcl]
+    set log [file join $out flow_stdout.log]
+    set st [::silt::util::run_sandboxed [list [info nameofexecutable] [file join $::silt::libdir flowrun.tcl] \
+        $script [dict get $f proc] $src $out $resf] $log -rw [list $out] -ro [list $src] -time 600 -cpu 1200 -mem 4096 -fsize 512]
+    if {$st in {124 137 152}} { ::silt::util::fail "layout flow stopped at its 600 s limit (see $log): a cell.tcl that loops or draws far too much" 1 }
+    if {![file exists $resf] || [catch {dict size [set res [::silt::util::readfile $resf]]}]} {
+        ::silt::util::fail "layout flow stopped (exit $st) before its result: [lindex [split [string trim [::silt::util::readfile $log]] \n] end] (see $log)" 1
+    }
     foreach k {dut measures log} {
         if {![dict exists $res $k]} { ::silt::util::fail "layout flow returned no '$k'" 1 }
     }
     if {![file readable [dict get $res dut]]} {
         ::silt::util::fail "layout flow produced no extracted netlist (see [dict get $res log])" 1
     }
+    # Magic writes the extracted elements in a different order from run to
+    # run: sorted, the same layout gives the same deck and the same table
+    sort_netlist [dict get $res dut]
     return $res
 }
 
+# sort_netlist: the element lines of every .subckt of file F in sorted order
+# (each with its + continuation lines); everything else stays in place.
+proc ::silt::lab::sort_netlist {f} {
+    set out {}; set body {}; set in 0
+    set lines [split [::silt::util::readfile $f] \n]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set l [lindex $lines $i]
+        while {$i + 1 < [llength $lines] && [string index [lindex $lines $i+1] 0] eq "+"} { incr i; append l \n [lindex $lines $i] }
+        set kw [string tolower [lindex [regexp -inline {^\S*} $l] 0]]
+        if {$kw eq ".subckt"} { lappend out $l; set in 1; set body {}; continue }
+        if {$in && $kw eq ".ends"} { lappend out {*}[lsort $body] $l; set in 0; continue }
+        if {$in && $kw ne "" && [string index $kw 0] ni {* .}} { lappend body $l } else { lappend out $l }
+    }
+    if {$in} { lappend out {*}[lsort $body] }
+    ::silt::util::writefile $f [join $out \n]
+}
+
 # run_checks: the lab's Tcl answers (e.g. lab 4's Table I), each run in a safe
-# interpreter with a time limit: a student's script can compute, not act.
+# interpreter inside its own sandboxed tclsh (::silt::util::tcl_calls: 10 s,
+# 256 MB, 4096 characters of result): a student's script can compute, not act,
+# and a runaway one stops in one line.
 # Results: dict measure -> {value note}; value = largest relative error in %.
 proc ::silt::lab::run_checks {desc src} {
     set out {}
     dict for {meas c} [dict get [dict merge {checks {}} $desc] checks] {
         set f [file join $src [dict get $c script]]
         if {![file readable $f]} { dict set out $meas [list missing "missing [dict get $c script]"]; continue }
-        set i [interp create -safe]
-        interp limit $i time -seconds [expr {[clock seconds] + 10}]
-        set rc [catch {
-            interp eval $i [::silt::util::readfile $f]
-            interp eval $i [dict get $c call]
-        } got]
-        interp delete $i
+        set r [::silt::util::tcl_calls $f [list [dict get $c call]]]
+        lassign [dict get $r load] rc got
+        if {!$rc} { lassign [lindex [dict get $r results] 0] rc got }
         if {$rc} { dict set out $meas [list missing "[dict get $c script]: [lindex [split $got \n] 0]"]; continue }
         set exp [dict get $c expect]
         if {[llength $got] != [llength $exp]} {

@@ -29,13 +29,10 @@ proc ::silt::util::kitfile {rel} {
 }
 
 # build_dir: build/ under the project root, or $SILT_BUILD. Arguments: sub-path parts.
+# SILT_BUILD moves the whole tree (tests use build/test); it must be a plain
+# path: see build_root.
 proc ::silt::util::build_dir {args} {
-    if {[info exists ::env(SILT_BUILD)] && $::env(SILT_BUILD) ne ""} {
-        set b $::env(SILT_BUILD)
-    } else {
-        set b [file join $::silt::root build]
-    }
-    set d [file join $b {*}$args]
+    set d [file join [build_root] {*}$args]
     file mkdir $d
     return [file normalize $d]
 }
@@ -93,4 +90,212 @@ proc ::silt::util::writefile {f text} {
 # read_dict: a data file holding a Tcl dict; whole lines starting with # are comments.
 proc ::silt::util::read_dict {f} {
     join [lsearch -all -inline -not -regexp [split [readfile $f] \n] {^\s*#}] \n
+}
+
+# ---------------------------------------------------------------- the sandbox
+# Every tool that reads student input (xschem netlisting, ngspice, Magic,
+# netgen, the student's Tcl) runs under bubblewrap: a read-only view of the
+# system and the kit, the build tree hidden except this grade's own folder
+# (read-only) and the one step folder it may write, no network, its own PID
+# namespace (a process left in the background dies with the step), and
+# prlimit caps on CPU time, address space and file size; coreutils `timeout`
+# bounds the wall time. xschem evaluates tcleval(...) in attributes while
+# netlisting, and lab 5's cell.tcl runs inside Magic: a submission is code,
+# and this is what contains it (docs/architecture.md, 6).
+namespace eval ::silt::util {
+    # defaults per step; -time is wall seconds, -cpu CPU seconds, -mem and
+    # -fsize MB (address space: ngspice with the combined library peaks near
+    # 0.5 GB, Magic on the lab-5 cell near 0.3 GB)
+    variable sandbox_defaults {-time 300 -cpu 600 -mem 4096 -fsize 512 -ro {} -rw {} -chdir {}}
+}
+
+# bwrap: the path of bubblewrap, or a one-line error (it is installed by make setup).
+proc ::silt::util::bwrap {} {
+    set b [auto_execok bwrap]
+    if {$b eq ""} { fail "bubblewrap (bwrap) is not installed: run make setup (the grader never runs a submission without its sandbox)" 1 }
+    return [lindex $b 0]
+}
+
+# sandbox: the command prefix that runs a program in the sandbox.
+# Arguments: options -rw {dirs writable} -ro {dirs visible read-only from the
+# hidden build tree} -chdir dir (also HOME) -time s -cpu s -mem MB -fsize MB.
+# Results: a list; append the program and its arguments (never a shell string).
+proc ::silt::util::sandbox {args} {
+    variable sandbox_defaults
+    set o [dict merge $sandbox_defaults $args]
+    set cpu [expr {int(ceil([dict get $o -cpu]))}]
+    set cmd [list timeout -k 5 [expr {int(ceil([dict get $o -time]))}] \
+        prlimit --cpu=$cpu --as=[expr {[dict get $o -mem] * 1048576}] \
+        --fsize=[expr {[dict get $o -fsize] * 1048576}] --core=0 -- \
+        [bwrap] --ro-bind / / --dev /dev --proc /proc --tmpfs /tmp --tmpfs /dev/shm]
+    # the other grades (other students' copies and results) are not visible
+    set b [build_root]
+    file mkdir $b
+    lappend cmd --tmpfs $b
+    foreach d [dict get $o -ro] { lappend cmd --ro-bind $d $d }
+    foreach d [dict get $o -rw] { lappend cmd --bind $d $d }
+    set wd [dict get $o -chdir]
+    if {$wd eq ""} { set wd [lindex [dict get $o -rw] 0] }
+    lappend cmd --unshare-all --die-with-parent --new-session \
+        --setenv HOME $wd --setenv TMPDIR /tmp --setenv OMP_NUM_THREADS 1 --chdir $wd --
+    return $cmd
+}
+
+# exit_status: the exit code of a finished child, from exec's error options.
+# Results: the code; a child killed by a signal gives 128+signal, as a shell would.
+proc ::silt::util::exit_status {opt} {
+    set ec [dict get $opt -errorcode]
+    switch -- [lindex $ec 0] {
+        CHILDSTATUS { return [lindex $ec 2] }
+        CHILDKILLED { return [expr {128 + [dict get {SIGHUP 1 SIGINT 2 SIGQUIT 3 SIGABRT 6 SIGKILL 9 SIGSEGV 11 SIGTERM 15 SIGXCPU 24 SIGXFSZ 25} [lindex $ec 2]]}] }
+        NONE { return 0 }
+    }
+    return 1
+}
+
+# run_sandboxed: run CMD (a list) in the sandbox, stdin empty, stdout and
+# stderr into LOG. Arguments: cmd, log, sandbox options. Results: exit code
+# (124 = wall time out, 152 = CPU time out, 153 = file size, 134 = memory in Tcl).
+proc ::silt::util::run_sandboxed {cmd log args} {
+    if {[catch {exec {*}[sandbox {*}$args] {*}$cmd < /dev/null > $log 2>@1} msg opt]} {
+        return [exit_status $opt]
+    }
+    return 0
+}
+
+# build_root: the top of the build tree (build/ or $SILT_BUILD), checked: the
+# grader writes it into decks and scripts, so it must be a plain path.
+proc ::silt::util::build_root {} {
+    if {[info exists ::env(SILT_BUILD)] && $::env(SILT_BUILD) ne ""} {
+        set b [file normalize $::env(SILT_BUILD)]
+    } else {
+        set b [file normalize [file join $::silt::root build]]
+    }
+    if {![regexp {^[A-Za-z0-9_./+-]+$} $b]} {
+        fail "the build folder '$b' must be a plain path (letters, digits, _ . / + -): decks and tool scripts name files in it (set SILT_BUILD)"
+    }
+    return $b
+}
+
+# path_key: a folder name for a submission: its base name made plain, and a
+# hash of its absolute path (two students' lab1 folders get two run folders).
+proc ::silt::util::path_key {path} {
+    set path [file normalize $path]
+    set h [lindex [exec sha256sum << $path] 0]
+    set tail [regsub -all {[^A-Za-z0-9_.-]+} [file tail $path] _]
+    return "[string range $tail 0 39]-[string range $h 0 11]"
+}
+
+# plain: a name made safe as one path component (tags, case names).
+proc ::silt::util::plain {name} {
+    regsub -all {[^A-Za-z0-9_.-]+} $name _
+}
+
+# with_lock: run SCRIPT in the caller while holding the lock DIR.lock (one
+# grade of a submission at a time; a second one waits). A lock left by a
+# process that no longer runs is taken over. Results: the script's result.
+proc ::silt::util::with_lock {dir script} {
+    set lock $dir.lock
+    file mkdir [file dirname $lock]
+    set said 0
+    while {[catch {file mkdir $lock}] || ![_take $lock]} {
+        set pidf [file join $lock pid]
+        set pid [expr {[file exists $pidf] ? [string trim [readfile $pidf]] : ""}]
+        if {$pid ne "" && ![file exists /proc/$pid]} { file delete -force $lock; continue }
+        if {!$said} { progress "waiting for another grade of the same submission (lock $lock, pid $pid)"; set said 1 }
+        after 500
+    }
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        file delete -force $lock
+    }
+}
+# _take: make DIR/pid exclusively; 0 if another process holds the lock
+proc ::silt::util::_take {lock} {
+    if {[catch {open [file join $lock pid] {WRONLY CREAT EXCL}} h]} { return 0 }
+    puts $h [pid]; close $h
+    return 1
+}
+
+# copy_submission: copy a student's folder (regular files and folders only)
+# into dst. A symbolic link is never followed (it could reach any file of the
+# grading machine): the grade is refused naming it; so are devices, pipes,
+# more than 2000 files or 64 MB. Results: the relative paths copied.
+proc ::silt::util::copy_submission {src dst} {
+    set files {}
+    set total 0
+    _walk $src {} files total
+    file mkdir $dst
+    foreach f $files {
+        set to [file join $dst $f]
+        file mkdir [file dirname $to]
+        file copy -- [file join $src $f] $to
+    }
+    return $files
+}
+proc ::silt::util::_walk {dir rel filesVar totalVar} {
+    upvar 1 $filesVar files $totalVar total
+    foreach p [lsort [glob -nocomplain -directory $dir -tails * .*]] {
+        if {$p in {. ..}} continue
+        set full [file join $dir $p]
+        set r [expr {$rel eq "" ? $p : [file join $rel $p]}]
+        file lstat $full st
+        switch -- $st(type) {
+            link {
+                fail "refusing the symbolic link [file join $dir $p] (-> [file readlink $full]): links are not followed out of a submission; copy the file in instead"
+            }
+            directory { _walk $full $r files total }
+            file {
+                lappend files $r
+                incr total $st(size)
+                if {[llength $files] > 2000 || $total > 64 * 1048576} {
+                    fail "submission $dir is too large (more than 2000 files or 64 MB): hand in the lab's files only"
+                }
+            }
+            default { fail "refusing [file join $dir $p]: a $st(type) is not a file a submission can hold" }
+        }
+    }
+}
+
+# progress: one line on stderr while a grade runs (SILT_QUIET=1 silences it).
+proc ::silt::util::progress {msg} {
+    if {[info exists ::env(SILT_QUIET)] && $::env(SILT_QUIET) ni {"" 0}} return
+    puts stderr "silt: $msg"
+    flush stderr
+}
+
+# tcl_calls: run a student's Tcl SCRIPT (a file) in its own sandboxed tclsh
+# (lib/silt/tclrun.tcl) and make CALLS in it. Options: -procs {names it must
+# define} -time s (default 10) -mem MB (256) -max_chars N (4096 per result).
+# Results: dict {load {code msg} missing proc results {{code value} ...}}; a
+# process stopped by a limit gives load {1 "time limit exceeded"} (or memory,
+# or result size), one line each.
+proc ::silt::util::tcl_calls {script calls args} {
+    set o [dict merge {-procs {} -time 10 -mem 256 -max_chars 4096} $args]
+    set dir [build_dir tclrun [pid]-[clock clicks]]
+    file copy -force -- $script [file join $dir student.tcl]
+    set req [dict create script [file join $dir student.tcl] procs [dict get $o -procs] calls $calls \
+        time_s [dict get $o -time] max_chars [dict get $o -max_chars]]
+    writefile [file join $dir req.tcl] $req
+    set outf [file join $dir out.tcl]
+    set log [file join $dir tclsh.log]
+    set t [dict get $o -time]
+    set st [run_sandboxed [list [info nameofexecutable] [file join $::silt::libdir tclrun.tcl] [file join $dir req.tcl] $outf] \
+        $log -rw [list $dir] -time [expr {$t + 5}] -cpu [expr {$t + 1}] -mem [dict get $o -mem] -fsize 1]
+    set text [readfile $log]
+    set out ""
+    if {$st == 0 && [file exists $outf] && [file size $outf] < 1048576} { set out [readfile $outf] }
+    file delete -force $dir
+    if {$st == 0 && ![catch {dict size $out}] && [dict exists $out results]} { return $out }
+    if {$st in {124 137 152}} {
+        set msg "time limit exceeded ([dict get $o -time] s)"
+    } elseif {[string match "*unable to*alloc*" $text] || $st == 134} {
+        set msg "memory limit exceeded ([dict get $o -mem] MB)"
+    } elseif {$st == 153} {
+        set msg "result size limit exceeded"
+    } else {
+        set msg "stopped (exit $st): [lindex [split [string trim $text] \n] 0]"
+    }
+    return [dict create load [list 1 $msg] missing {} results {}]
 }
