@@ -19,9 +19,10 @@ proc ::silt::bench::fill {template values} {
     return $deck
 }
 
-# prepare: write deck and .spiceinit into rundir (emptied first so no stale log is read).
-proc ::silt::bench::prepare {rundir deck} {
-    file delete -force $rundir
+# prepare: write deck and .spiceinit into rundir (emptied first so no stale
+# log is read, unless fresh is 0).
+proc ::silt::bench::prepare {rundir deck {fresh 1}} {
+    if {$fresh} { file delete -force $rundir }
     file mkdir $rundir
     # the kit's spinit, plus one OpenMP thread: the runner already runs one
     # ngspice per core, and ngspice's default of 2 threads each made two decks

@@ -4,9 +4,11 @@ namespace eval ::silt::cli {
         help  {{?VERB?}              "this help, or one verb's usage"}
         spec  {{}                    "print the specification table (limits in force, brief figures, reasons)"}
         start {{N DIR ?--no-open?}   "copy lab N's starter into DIR/labN (never overwrites) and open it in xschem"}
-        grade {{N DIR}               "grade the submission in DIR against lab N's rows at every corner"}
+        grade {{N DIR... ?--json FILE? ?--csv FILE?} "grade the submission in DIR against lab N's rows at every corner; several DIRs (a class) grade one after another, one progress line each, then a summary; --json/--csv write the rows for staff. Exit: 0 all PASS, 1 a graded FAIL, 2 refused (unusable input); for several DIRs the largest"}
         ref   {{N}                   "grade lab N's reference solution"}
         fault {{N NAME}              "break a copy of lab N's reference with fault NAME; exit 0 only if the grader catches it"}
+        faults {{N}                  "list lab N's faults (name, file, rows expected to FAIL)"}
+        deck  {{N DIR BENCH CORNER}  "write the ngspice deck the grader would run for BENCH at CORNER on the submission in DIR, and print the command that runs it"}
         sheet {{}                    "grade every reference and print the datasheet (min/typ/max over corners)"}
     }
 }
@@ -18,7 +20,7 @@ proc ::silt::cli::usage {{verb {}}} {
         return "usage: silt $verb[expr {$args ne "" ? " $args" : ""}]\n  $text"
     }
     set lines {"usage: silt VERB ARGS" "verbs:"}
-    dict for {v d} $verbs { lappend lines [format "  %-6s %-22s %s" $v [lindex $d 0] [lindex $d 1]] }
+    dict for {v d} $verbs { lappend lines [format "  %-6s %-22s %s" $v [lindex $d 0] [lindex [split [lindex $d 1] \;] 0]] }
     return [join $lines \n]
 }
 
@@ -34,6 +36,11 @@ proc ::silt::cli::main {argv} {
         return 2
     }
     set ::silt::cli::cur $verb
+    # every verb answers --help with its usage, exit 0
+    if {[lsearch -exact $args --help] >= 0 || [lsearch -exact $args -h] >= 0} {
+        puts [usage $verb]
+        return 0
+    }
     if {[catch {verb_$verb {*}$args} rc opt]} {
         set ec [dict get $opt -errorcode]
         if {[lindex $ec 0] eq "SILT"} {
@@ -111,20 +118,194 @@ proc ::silt::cli::open_xschem {sch} {
     return 0
 }
 
+# print_grade: the grade table, a hint under every FAIL line. Results: exit code.
 proc ::silt::cli::print_grade {g} {
     lassign [::silt::report::grade $g] text p f
-    puts $text
+    set fails [lmap r [dict get $g rows] {expr {[dict get $r verdict] eq "PASS" ? [continue] : $r}}]
+    set out {}
+    foreach line [split $text \n] {
+        lappend out $line
+        if {[string match "    FAIL at corner *" $line]} {
+            set r [lindex $fails 0]
+            set fails [lrange $fails 1 end]
+            set h [hint [dict get $g lab] [dict get $r id]]
+            if {$h ne ""} { lappend out "    hint: $h" }
+        }
+    }
+    puts [join $out \n]
     return [expr {$f == 0 && $p > 0 ? 0 : 1}]
 }
 
-proc ::silt::cli::verb_grade {n dir} {
-    set desc [::silt::lab::load $n]
-    return [print_result $desc [::silt::lab::grade $n $dir]]
+# hint: what a student can do about a FAILed row: lab.tcl `hints {ID TEXT}`
+# first, else lib/silt/hints.tsv (data). Results: text, or "".
+proc ::silt::cli::hint {n id} {
+    variable hints
+    if {![catch {::silt::lab::load $n} desc] && [dict exists $desc hints $id]} { return [dict get $desc hints $id] }
+    if {![info exists hints]} {
+        set hints {}
+        foreach l [split [::silt::util::readfile [file join $::silt::libdir hints.tsv]] \n] {
+            if {[regexp {^\s*(#|$)} $l]} continue
+            lassign [split $l \t] k v
+            dict set hints $k $v
+        }
+    }
+    expr {[dict exists $hints $id] ? [dict get $hints $id] : ""}
 }
 
-proc ::silt::cli::verb_ref {n} {
+# verb_grade: one submission prints its table; several (a class) print one
+# progress line each on stderr and a summary. --json FILE / --csv FILE write
+# the rows (corner, value, limit, verdict, hint) with tool versions and seed.
+proc ::silt::cli::verb_grade {n args} {
+    set json ""; set csv ""; set dirs {}
+    for {set i 0} {$i < [llength $args]} {incr i} {
+        set a [lindex $args $i]
+        switch -- $a {
+            --json { set json [lindex $args [incr i]]; if {$json eq ""} { ::silt::util::fail "--json needs a FILE" } }
+            --csv  { set csv [lindex $args [incr i]]; if {$csv eq ""} { ::silt::util::fail "--csv needs a FILE" } }
+            default {
+                if {[string match --* $a]} { ::silt::util::fail "unknown option '$a' ([usage grade])" }
+                lappend dirs $a
+            }
+        }
+    }
+    if {![llength $dirs]} { return -code error "wrong # args: should be \"verb_grade n dir\"" }
     set desc [::silt::lab::load $n]
-    return [print_result $desc [::silt::lab::grade $n [file join [dict get $desc dir] ref] ref]]
+    if {[llength $dirs] == 1 && $csv eq ""} {
+        set dir [lindex $dirs 0]
+        if {[catch {::silt::lab::grade $n $dir} g opt]} {
+            if {$json ne ""} { write_json $json $n [list [refused $dir $opt $g]] }
+            return -options $opt $g
+        }
+        set rc [print_result $desc $g]
+        if {$json ne ""} { write_json $json $n [list [dict create dir $dir exit $rc grade $g]] }
+        return $rc
+    }
+    return [batch $n $desc $dirs $json $csv]
+}
+
+# refused: the record of a submission the grader refused (or could not grade).
+proc ::silt::cli::refused {dir opt msg} {
+    set ec [dict get $opt -errorcode]
+    set code [expr {[lindex $ec 0] eq "SILT" ? [lindex $ec 1] : 1}]
+    dict create dir $dir exit $code error $msg
+}
+
+# batch: grade DIRS one after another. Results: the largest exit code.
+proc ::silt::cli::batch {n desc dirs json csv} {
+    set t0 [clock milliseconds]
+    set recs {}
+    set k 0
+    set worst 0
+    set counts [dict create 0 0 1 0 2 0]
+    set quiet [expr {[info exists ::env(SILT_QUIET)] ? $::env(SILT_QUIET) : ""}]
+    foreach dir $dirs {
+        incr k
+        set t1 [clock milliseconds]
+        set ::env(SILT_QUIET) 1
+        set rc [catch {::silt::lab::grade $n $dir} g opt]
+        if {$quiet eq ""} { unset ::env(SILT_QUIET) } else { set ::env(SILT_QUIET) $quiet }
+        if {$rc} {
+            set r [refused $dir $opt $g]
+            set what "refused: $g"
+        } else {
+            set p 0; set f 0
+            foreach row [dict get $g rows] { if {[dict get $row verdict] eq "PASS"} { incr p } else { incr f } }
+            set r [dict create dir $dir exit [expr {$f == 0 && $p > 0 ? 0 : 1}] grade $g]
+            set what "$p passed, $f failed"
+        }
+        set e [dict get $r exit]
+        dict incr counts [expr {$e > 2 ? 2 : $e}]
+        if {$e > $worst} { set worst $e }
+        lappend recs $r
+        ::silt::util::progress [format "\[%d/%d\] %s: %s (exit %d, %.1f s)" $k [llength $dirs] $dir $what $e [expr {([clock milliseconds] - $t1) / 1000.0}]]
+    }
+    if {$json ne ""} { write_json $json $n $recs }
+    if {$csv ne ""} { write_csv $csv $n $recs }
+    puts [format "grade lab %s: %d submissions: %d all PASS, %d with a FAIL, %d refused (%.0f s)" $n [llength $dirs] \
+        [dict get $counts 0] [dict get $counts 1] [dict get $counts 2] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return $worst
+}
+
+# versions: the tools and kit a grade ran with (for --json), measured once.
+proc ::silt::cli::versions {} {
+    variable versions
+    if {[info exists versions]} { return $versions }
+    set versions {}
+    foreach {k cmd re} {
+        ngspice {ngspice -v} {ngspice-\S+|ngspice\s+\S+.*}
+        xschem {xschem -v} {XSCHEM V\S+}
+        magic {magic -dnull -noconsole --version} {\S+}
+        bwrap {bwrap --version} {bubblewrap \S+}
+    } {
+        set v unknown
+        if {![catch {exec {*}$cmd < /dev/null 2>@1} o] || $o ne ""} { regexp $re $o v }
+        dict set versions $k [string trim $v]
+    }
+    set c unknown
+    catch {set c [exec git -C $::silt::root rev-parse --short HEAD 2>/dev/null]}
+    dict set versions silt $c
+    dict set versions kit [expr {[info exists ::env(PDK_ROOT)] ? [file join $::env(PDK_ROOT) sky130A] : ""}]
+    dict set versions kit_corrected [expr {![::silt::kit::as_shipped]}]
+    return $versions
+}
+
+proc ::silt::cli::json_str {s} {
+    set m {\\ \\\\ \" \\\" \n \\n \r \\r \t \\t}
+    for {set c 0} {$c < 32} {incr c} {
+        set ch [format %c $c]
+        if {$ch ni {\n \r \t}} { lappend m $ch [format \\u%04x $c] }
+    }
+    return "\"[string map $m $s]\""
+}
+proc ::silt::cli::json_val {v} {
+    if {[string is double -strict $v] && ![regexp -nocase {nan|inf} $v]} { return $v }
+    json_str $v
+}
+
+# write_json: {lab, versions, seed, submissions: [{dir, exit, error | rows}]}
+proc ::silt::cli::write_json {file n recs} {
+    set seed [expr {[info exists ::env(SILT_SEED)] ? [json_val $::env(SILT_SEED)] : "null"}]
+    set vs {}
+    dict for {k v} [versions] { lappend vs "[json_str $k]: [json_val $v]" }
+    set subs {}
+    foreach r $recs {
+        set f [list "\"dir\": [json_str [file normalize [dict get $r dir]]]" "\"exit\": [dict get $r exit]"]
+        if {[dict exists $r error]} {
+            lappend f "\"verdict\": \"REFUSED\"" "\"error\": [json_str [dict get $r error]]" "\"rows\": \[\]"
+        } else {
+            lappend f "\"verdict\": [json_str [expr {[dict get $r exit] == 0 ? "PASS" : "FAIL"}]]"
+            set rows {}
+            foreach row [dict get $r grade rows] {
+                set h [expr {[dict get $row verdict] eq "PASS" ? "" : [hint $n [dict get $row id]]}]
+                lappend rows "{\"row\": [json_str [dict get $row id]], \"corner\": [json_str [dict get $row corner]], \"value\": [json_val [dict get $row value]], \"unit\": [json_str [dict get $row unit]], \"limit\": [json_str [::silt::spec::limit_text $row]], \"verdict\": [json_str [dict get $row verdict]], \"note\": [json_str [dict get $row note]], \"hint\": [json_str $h]}"
+            }
+            lappend f "\"rows\": \[\n    [join $rows ",\n    "]\n  \]"
+        }
+        lappend subs "  {[join $f {, }]}"
+    }
+    ::silt::util::writefile $file "{\"lab\": $n, \"seed\": $seed, \"versions\": {[join $vs {, }]},\n\"submissions\": \[\n[join $subs ",\n"]\n\]}\n"
+}
+
+# write_csv: one line per (submission, row, corner); a refused submission is one line.
+proc ::silt::cli::write_csv {file n recs} {
+    set L [list [join {submission exit row corner value unit limit verdict hint note} ,]]
+    foreach r $recs {
+        set d [file normalize [dict get $r dir]]
+        if {[dict exists $r error]} {
+            lappend L [join [lmap x [list $d [dict get $r exit] - - - - - REFUSED "" [dict get $r error]] {csv_cell $x}] ,]
+            continue
+        }
+        foreach row [dict get $r grade rows] {
+            set h [expr {[dict get $row verdict] eq "PASS" ? "" : [hint $n [dict get $row id]]}]
+            lappend L [join [lmap x [list $d [dict get $r exit] [dict get $row id] [dict get $row corner] [dict get $row value] \
+                [dict get $row unit] [::silt::spec::limit_text $row] [dict get $row verdict] $h [dict get $row note]] {csv_cell $x}] ,]
+        }
+    }
+    ::silt::util::writefile $file [join $L \n]\n
+}
+proc ::silt::cli::csv_cell {s} {
+    if {[regexp {[",\n]} $s]} { return "\"[string map {\" \"\"} $s]\"" }
+    return $s
 }
 
 # print_result: a graded lab prints its verdicts; an ungraded lab with a
@@ -147,6 +328,31 @@ proc ::silt::cli::verb_fault {n name} {
     set at [expr {[llength [dict get $r corners]] ? " (graded at [join [dict get $r corners] {, }])" : ""}]
     puts "fault $name caught: rows [join [dict get $r caught] {, }] failed as expected$at"
     return 0
+}
+
+proc ::silt::cli::verb_faults {n} {
+    set desc [::silt::lab::load $n]
+    set f [dict get $desc faults]
+    if {![dict size $f]} { puts "lab $n has no faults"; return 0 }
+    dict for {name d} $f {
+        set at [dict get [dict merge {corners {}} $d] corners]
+        puts [format "%-20s %-14s expect FAIL: %s%s" $name [dict get $d file] [join [dict get $d expect_fail] {, }] \
+            [expr {[llength $at] ? " (graded at [join $at {, }])" : ""}]]
+    }
+    return 0
+}
+
+proc ::silt::cli::verb_deck {n dir bench corner} {
+    set out [::silt::lab::deck $n $dir $bench $corner]
+    puts "deck: [file join $out deck.spice]"
+    puts "run it: cd [shq $out] && ngspice -b deck.spice"
+    return 0
+}
+
+# shq: a word quoted for a POSIX shell (printed commands a student pastes).
+proc ::silt::cli::shq {s} {
+    if {[regexp {^[A-Za-z0-9_./+-]+$} $s]} { return $s }
+    return "'[string map [list ' '\\''] $s]'"
 }
 
 proc ::silt::cli::verb_sheet {} {

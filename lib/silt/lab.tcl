@@ -205,26 +205,11 @@ proc ::silt::lab::floating {net} {
     return $out
 }
 
-# grade: run the lab's benches on a submission folder and judge the spec rows.
-# Arguments: n, sub (folder), ?tag? (build sub-folder name), ?only? (grade only
-# these corners: the tests use it for cases whose verdicts are stated at tt).
-# Results: dict {rows {row dicts with corner value verdict} runs {id result} lab n dut path}
-proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
-    set desc [load $n]
-    check_submission $desc $sub
-    set sub [file normalize $sub]
-    # the run folder: a plain name with a hash of the absolute path (two
-    # students' lab1 folders never share one; the path itself never reaches
-    # a deck, a script or a shell), one grade of it at a time
-    set tag [expr {$tag eq "" ? [::silt::util::path_key $sub] : [::silt::util::plain $tag]}]
-    set base [::silt::util::build_dir grade lab$n $tag]
-    ::silt::util::with_lock $base [list ::silt::lab::grade_in $desc $sub $base $only]
-}
-
-# grade_in: grade (above) inside its run folder BASE, lock held.
-proc ::silt::lab::grade_in {desc sub base only} {
+# prepare: the submission SUB copied into BASE/src and turned into the DUT
+# netlist the benches include (xschem, or the lab's layout flow), checked.
+# Results: dict {src net flowres bare}.
+proc ::silt::lab::prepare {desc sub base} {
     set n [dict get $desc n]
-    set t0 [clock milliseconds]
     # work on a copy: the student's folder is never written, and every tool
     # reads the copy (links refused, only regular files)
     set src [file join $base src]
@@ -232,6 +217,7 @@ proc ::silt::lab::grade_in {desc sub base only} {
     ::silt::util::copy_submission $sub $src
     set cell [dict get $desc cell]
     set flowres {}
+    set bare {}
     if {[dict exists $desc flow]} {
         # a layout lab: the lab's own sign-off flow (grader code, not the
         # student's) turns the submission into an extracted netlist and measures
@@ -252,9 +238,60 @@ proc ::silt::lab::grade_in {desc sub base only} {
             ::silt::util::fail "floating net '$n' in $s: only $e connects to it (unconnected pin in the schematic?)" 2
         }
     }
-
     # the kit's intended pad-diode rs (lib/silt/kit.tcl), in the DUT as in the benches
     ::silt::kit::fix_file $net
+    return [dict create src $src net $net flowres $flowres bare $bare]
+}
+
+# deck: the deck the grader runs for BENCH at CORNER on submission SUB, in
+# its own folder (with .spiceinit and a copy of the DUT netlist) to run by
+# hand. Results: the folder.
+proc ::silt::lab::deck {n sub bench corner} {
+    set desc [load $n]
+    if {![dict exists $desc benches $bench]} { ::silt::util::fail "lab $n has no bench '$bench' (benches: [join [dict keys [dict get $desc benches]] {, }])" }
+    set corners [dict get $desc benches $bench corners]
+    if {$corner ni $corners} { ::silt::util::fail "bench $bench runs at [join $corners {, }], not '$corner'" }
+    check_submission $desc $sub
+    set sub [file normalize $sub]
+    set key [::silt::util::path_key $sub]
+    set base [::silt::util::build_dir grade lab$n $key]
+    set out [::silt::util::build_dir deck lab$n $key $bench-$corner]
+    ::silt::util::with_lock $base {
+        set dut [prepare $desc $sub $base]
+        file delete -force $out
+        file mkdir $out
+        set net [file join $out [file tail [dict get $dut net]]]
+        file copy -force [dict get $dut net] $net
+    }
+    set tf [file join [dict get $desc dir] [dict get $desc benches $bench template]]
+    set vals [dict merge [dict get $desc params] [dict create LIB [::silt::util::kitfile libs.tech/combined/sky130.lib.spice] \
+        CORNER $corner DUT $net RUNDIR $out]]
+    ::silt::bench::prepare $out [::silt::bench::fill [::silt::util::readfile $tf] $vals] 0
+    return $out
+}
+
+# grade: run the lab's benches on a submission folder and judge the spec rows.
+# Arguments: n, sub (folder), ?tag? (build sub-folder name), ?only? (grade only
+# these corners: the tests use it for cases whose verdicts are stated at tt).
+# Results: dict {rows {row dicts with corner value verdict} runs {id result} lab n dut path}
+proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
+    set desc [load $n]
+    check_submission $desc $sub
+    set sub [file normalize $sub]
+    # the run folder: a plain name with a hash of the absolute path (two
+    # students' lab1 folders never share one; the path itself never reaches
+    # a deck, a script or a shell), one grade of it at a time
+    set tag [expr {$tag eq "" ? [::silt::util::path_key $sub] : [::silt::util::plain $tag]}]
+    set base [::silt::util::build_dir grade lab$n $tag]
+    ::silt::util::with_lock $base [list ::silt::lab::grade_in $desc $sub $base $only]
+}
+
+# grade_in: grade (above) inside its run folder BASE, lock held.
+proc ::silt::lab::grade_in {desc sub base only} {
+    set n [dict get $desc n]
+    set t0 [clock milliseconds]
+    set dut [prepare $desc $sub $base]
+    dict with dut {}
     set rows [::silt::spec::for_lab [::silt::spec::load] $n]
     set jobs {}
     set lib [::silt::util::kitfile libs.tech/combined/sky130.lib.spice]
