@@ -5,6 +5,10 @@ missing=0
 need_apt=()
 command -v xvfb-run >/dev/null || need_apt+=(xvfb xauth)
 command -v tclsh >/dev/null || need_apt+=(tcl)
+# the grader's sandbox (lib/silt/util.tcl): bubblewrap, pinned to the Debian 13 build it was tested with;
+# prlimit and timeout come with util-linux and coreutils
+BWRAP_VERSION=0.12.0-1~deb13u1
+[ "$(dpkg-query -W -f='${Version}' bubblewrap 2>/dev/null)" = "$BWRAP_VERSION" ] || need_apt+=("bubblewrap=$BWRAP_VERSION")
 if [ ${#need_apt[@]} -gt 0 ]; then
     echo "setup: installing from Debian: ${need_apt[*]}"
     if [ "$(id -u)" -eq 0 ]; then
@@ -15,7 +19,7 @@ if [ ${#need_apt[@]} -gt 0 ]; then
     fi
 fi
 # the EDA tools come with the machine image; say exactly what is missing
-for t in ngspice xschem magic netgen klayout tclsh xvfb-run; do
+for t in ngspice xschem magic netgen klayout tclsh xvfb-run bwrap prlimit timeout sha256sum; do
     if command -v "$t" >/dev/null; then echo "setup: $t: $(command -v "$t")"; else echo "setup: MISSING $t"; missing=1; fi
 done
 if [ -z "${PDK_ROOT:-}" ]; then
@@ -27,6 +31,14 @@ else
         [ -e "$PDK_ROOT/$f" ] || { echo "setup: MISSING \$PDK_ROOT/$f"; missing=1; }
     done
     echo "setup: kit: $PDK_ROOT/sky130A"
+fi
+# the sandbox must work here (user and PID namespaces): one trial run
+if command -v bwrap >/dev/null; then
+    if bwrap --ro-bind / / --dev /dev --proc /proc --unshare-all --die-with-parent true 2>/dev/null; then
+        echo "setup: sandbox: $(bwrap --version)"
+    else
+        echo "setup: MISSING a working sandbox: 'bwrap --unshare-all' fails here (user namespaces disabled?)"; missing=1
+    fi
 fi
 # klayout-pex for RC extraction (spiral, lab 5), in a venv under build/
 if [ -x setup/pex.sh ] || [ -f setup/pex.sh ]; then

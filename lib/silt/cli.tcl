@@ -82,38 +82,64 @@ proc ::silt::cli::verb_start {n dir args} {
     set dst [file join $dir lab$n]
     set ld [dict get $desc dir]
     # stage the starter, bench and handout, then copy without overwriting anything
-    set stage [::silt::util::build_dir start lab$n]
+    set stage [::silt::util::build_dir start lab$n-[pid]]
     file delete -force $stage
     file mkdir $stage
     ::silt::util::copy_tree [file join $ld starter] $stage
     if {[file isdirectory [file join $ld bench]]} { ::silt::util::copy_tree [file join $ld bench] [file join $stage bench] }
     if {[file exists [file join $ld handout.md]]} { file copy [file join $ld handout.md] $stage }
+    # an xschemrc beside the schematic: `xschem lna.sch` in that folder finds the kit and our symbols
+    ::silt::util::writefile [file join $stage xschemrc] [xschemrc_text]
     file mkdir $dst
-    set files [::silt::util::copy_tree $stage $dst]
+    try {
+        set files [::silt::util::copy_tree $stage $dst]
+    } finally {
+        file delete -force $stage
+    }
     puts "lab $n: [llength $files] files copied into $dst"
     set sch [file join $dst [dict get $desc cell].sch]
-    if {!$open} { return 0 }
+    if {!$open} {
+        puts "open it: cd [shq [file normalize $dst]] && xschem [dict get $desc cell].sch"
+        return 0
+    }
     return [open_xschem $sch]
 }
 
-# open_xschem: open the schematic with the kit's xschemrc and our symbols.
+# xschemrc_text: the lab folder's xschemrc: the kit's rc (PDK_ROOT from the
+# environment, else the one this copy was started with) and the project's
+# symbols, then the folder itself. Paths are Tcl list words (any characters).
+proc ::silt::cli::xschemrc_text {} {
+    set pdk [::silt::util::pdk_root]
+    set L [list "# written by silt start: the sky130 kit's xschem setup and the SILT symbols" \
+        "if {!\[info exists ::env(PDK_ROOT)\] || \$::env(PDK_ROOT) eq {}} { set ::env(PDK_ROOT) [list $pdk] }" \
+        {source [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]} \
+        [list append XSCHEM_LIBRARY_PATH :[file join $::silt::root lib xschem]] \
+        {append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]} \
+        "# the kit's rc listens on TCP port 2022; 0 lets two xschem windows run side by side" \
+        {set bespice_listen_port 0}]
+    return [join $L \n]\n
+}
+
+# open_xschem: open the schematic as a student would: `xschem CELL.sch` in
+# the lab folder, which reads the xschemrc that start wrote there.
 # SILT_XSCHEM_COMMAND (tests) runs Tcl in xschem after loading and waits for it.
 proc ::silt::cli::open_xschem {sch} {
-    set rc [::silt::util::kitfile libs.tech/xschem/xschemrc]
-    set tcl "append XSCHEM_LIBRARY_PATH :[file dirname [file normalize $sch]]:[file join $::silt::root lib xschem]"
-    set cmd [list xschem --rcfile $rc --tcl $tcl]
+    set dir [file dirname [file normalize $sch]]
+    set cmd [list xschem]
     if {[info exists ::env(SILT_XSCHEM_COMMAND)]} {
-        lappend cmd -r --command $::env(SILT_XSCHEM_COMMAND) $sch
+        lappend cmd -r --command $::env(SILT_XSCHEM_COMMAND) [file tail $sch]
+        cd $dir
         if {[catch {exec {*}$cmd < /dev/null >@ stdout 2>@ stderr} err]} {
             # xschem exits non-zero after a scripted exit; the test checks what the command wrote
         }
         return 0
     }
     if {![info exists ::env(DISPLAY)] || $::env(DISPLAY) eq ""} {
-        puts "no display: open it with: xschem --rcfile $rc $sch"
+        puts "no display: open it with: cd [shq $dir] && xschem [shq [file tail $sch]]"
         return 0
     }
-    exec {*}$cmd -b $sch < /dev/null > /dev/null 2> /dev/null &
+    cd $dir
+    exec {*}$cmd -b [file tail $sch] < /dev/null > /dev/null 2> /dev/null &
     puts "xschem opened $sch"
     return 0
 }
