@@ -7,6 +7,8 @@ package require silt
 set ::silt_bin [file join $::silt_root bin silt]
 # tests build into their own folder so a grading test never meets a stale run
 set ::env(SILT_BUILD) [file join $::silt_root build test]
+# progress lines (stderr) are tested where they are the subject; elsewhere they would mix with the one-line errors
+set ::env(SILT_QUIET) 1
 foreach tool {ngspice xschem magic netgen} {
     testConstraint $tool [expr {[auto_execok $tool] ne ""}]
 }

@@ -24,16 +24,16 @@ test err-1.3 {a schematic with ngspice control code is refused before anything r
     file delete -force /tmp/silt_hostile_was_here
     set r [silt grade 2 [::silt::lab::case 2 [file join $::cases hostile]]]
     list [lindex $r 0] [lindex $r 2] [file exists /tmp/silt_hostile_was_here]
-} -result {1 {silt grade: netlist line 18: '.control' is not allowed in a cell netlist (benches own analyses and includes)} 0}
+} -result {2 {silt grade: netlist line 18: '.control' is not allowed in a cell netlist (benches own analyses and includes)} 0}
 test err-1.4 {a floating net is named instead of a singular-matrix timeout} -constraints {lab2 xschem pdk} -body {
     silt grade 2 [::silt::lab::case 2 [file join $::cases floating]]
-} -result {1 {} {silt grade: floating net 'net1' in lna: only XLd connects to it (unconnected pin in the schematic?)}}
+} -result {2 {} {silt grade: floating net 'net1' in lna: only XLd connects to it (unconnected pin in the schematic?)}}
 test err-1.5 {a file that is not a schematic} -constraints {lab2 xschem pdk} -body {
     set d [tmpdir err15]
     ::silt::util::writefile [file join $d lna.sch] "this is not xschem\n"
     set r [silt grade 2 $d]
     list [lindex $r 0] [llength [split [lindex $r 2] \n]] [string match "silt grade: *lna*" [lindex $r 2]]
-} -result {1 1 1}
+} -result {2 1 1}
 test err-1.6 {grading never changes the student's files} -constraints {lab2 xschem pdk ngspice} -body {
     set d [tmpdir err16]
     file copy [file join $::silt_root labs lab2 starter lna.sch] $d
@@ -43,13 +43,13 @@ test err-1.6 {grading never changes the student's files} -constraints {lab2 xsch
 } -result 1
 test err-1.7 {a schematic whose pin is misnamed} -constraints {lab2 xschem pdk} -body {
     silt grade 2 [::silt::lab::case 2 [file join $::cases pin_renamed]]
-} -result {1 {} {silt grade: lna.sch pins are {in rfout vdd vss}; the lab needs {in out vdd vss} (missing: out) (unknown: rfout)}}
+} -result {2 {} {silt grade: lna.sch pins are {in rfout vdd vss}; the lab needs {in out vdd vss} (missing: out) (unknown: rfout)}}
 test err-1.8 {the input device renamed: the op bench could not find it} -constraints {lab2 xschem pdk} -body {
     set d [tmpdir err18]
     set sch [::silt::util::readfile [file join $::silt_root labs lab2 ref lna.sch]]
     ::silt::util::writefile [file join $d lna.sch] [string map [list "name=M1\n" "name=MIN\n"] $sch]
     silt grade 2 $d
-} -result {1 {} {silt grade: lna.sch needs a device named M1 (nfet_01v8_lvt): the benches read its operating point by that name}}
+} -result {2 {} {silt grade: lna.sch needs a device named M1 (nfet_01v8_lvt): the benches read its operating point by that name}}
 test bare-2.2 {pins on no device but a capacitor; the wrapper instance does not count} -body {
     set f [file join [tmpdir bare22] n.spice]
     ::silt::util::writefile $f ".subckt w PAD VSS NT\nXc VSS PAD NT top\n.ends w\n.subckt top VSS PAD NT\nC1 PAD VSS 1f\nXD1 VSS NT\n+ sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4\n.ends top\n"

@@ -75,7 +75,8 @@ proc nfet_jobs {tag corners vgs} {
     foreach c $corners {
         set rd [file join $::env(SILT_BUILD) $tag $c]
         ::silt::bench::prepare $rd [::silt::bench::fill $tpl [dict create LIB [::silt::util::kitfile libs.tech/combined/sky130.lib.spice] CORNER $c DUT $net RUNDIR $rd VDS 0.6 VGS $vgs]]
-        lappend jobs [dict create id $c rundir $rd]
+        # the sandbox shows the deck only its own run folder and `see` (read-only)
+        lappend jobs [dict create id $c rundir $rd see [file join $::env(SILT_BUILD) $tag]]
     }
     return $jobs
 }
@@ -159,8 +160,7 @@ test cli-6.1 {no verb: usage, exit 2} -body { lindex [silt] 0 } -result 2
 test cli-6.2 {unknown verb} -body { silt frobnicate } -result {2 {} {silt: unknown verb 'frobnicate' (try: silt help)}}
 test cli-6.3 {lab that does not exist} -body { silt grade 9 . } -result {2 {} {silt grade: there is no lab 9: the course has labs 1 to 6}}
 test cli-6.4 {lab number that is not a number} -body { silt ref two } -result {2 {} {silt ref: lab number must be a whole number from 1 to 6, not 'two'}}
-test cli-6.5 {wrong number of arguments: the verb's usage} -body { silt grade 2 } -result {2 {} {usage: silt grade N DIR
-  grade the submission in DIR against lab N's rows at every corner}}
+test cli-6.5 {wrong number of arguments: the verb's usage} -body { silt grade 2 } -result [list 2 {} [::silt::cli::usage grade]]
 test cli-6.6 {help names every verb} -body {
     set out [lindex [silt help] 1]
     lmap v {start grade ref fault sheet spec} { regexp "\n  $v " $out }

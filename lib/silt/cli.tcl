@@ -334,6 +334,11 @@ proc ::silt::cli::csv_cell {s} {
     return $s
 }
 
+proc ::silt::cli::verb_ref {n} {
+    set desc [::silt::lab::load $n]
+    return [print_result $desc [::silt::lab::grade $n [file join [dict get $desc dir] ref] ref]]
+}
+
 # print_result: a graded lab prints its verdicts; an ungraded lab with a
 # `compare` key (lab 3) prints the comparison and exits 0 when it ran.
 proc ::silt::cli::print_result {desc g} {
