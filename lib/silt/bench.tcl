@@ -130,9 +130,9 @@ proc ::silt::bench::dut_netlist {srcdir cell outdir} {
     set xlog [file join $outdir xschem.log]
     # xschem can exit non-zero on a good netlist: the guard is the file, below
     set st [::silt::util::run_sandboxed [list xschem -n -s -q -x -r --rcfile $myrc -o $outdir -N $cell.spice $sch] $xlog \
-        -rw [list $outdir] -ro [list [file normalize $srcdir]] -time 120 -cpu 120 -mem 2048 -fsize 64]
+        -rw [list $outdir] -ro [list [file normalize $srcdir]] -time 30 -cpu 30 -mem 2048 -fsize 64]
     set xout [::silt::util::readfile $xlog]
-    if {$st in {124 137 152}} { ::silt::util::fail "xschem did not finish netlisting $cell.sch in 120 s (code in an attribute?): see $xlog" 2 }
+    if {$st in {124 137 152}} { ::silt::util::fail "xschem did not finish netlisting $cell.sch in 30 s (code in an attribute?): see $xlog" 2 }
     if {![file exists $net]} { ::silt::util::fail "xschem wrote no netlist for $cell.sch (see $xlog)" 2 }
     set text [::silt::util::readfile $net]
     if {![regexp -line "^\\.subckt\\s+$cell\\M" $text]} {
