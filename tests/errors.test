@@ -61,4 +61,118 @@ test float-2.1 {floating-net finder: only single-pin non-port nets} -body {
     ::silt::lab::floating $f
 } -result {{top net1 XM1} {top net2 XL1}}
 
+# --- hostile and unusual submissions (tests/cases/hostile) -------------------------
+# Each case is a dict: lab N, edits to that lab's reference (as case.tcl), and
+# files {NAME TEXT} to add. Every test checks the exit code, the verdict line,
+# and that nothing outside the run folder changed: a marker file the case
+# tries to create (SILT_HOSTILE_MARK), the student's folder (SILT_HOSTILE_DIR,
+# byte for byte), and no process the case left behind ("sleep 317").
+set ::hostile [file join $::silt_root tests cases hostile]
+proc hostile {name} {
+    set c [::silt::util::read_dict [file join $::hostile $name case.tcl]]
+    set n [dict get $c lab]
+    set d [file join $::env(SILT_BUILD) tmp hostile $name]
+    if {[dict exists $c edits]} {
+        ::silt::lab::patch $n [dict get $c edits] $d "hostile $name"
+    } else {
+        file delete -force $d; file mkdir $d
+    }
+    foreach {f text} [dict get [dict merge {files {}} $c] files] { ::silt::util::writefile [file join $d $f] $text }
+    return $d
+}
+# lingering: pids of processes whose command line is `sleep 317`
+proc lingering {} {
+    set out {}
+    foreach p [glob -nocomplain -directory /proc -tails {[0-9]*}] {
+        if {[catch {::silt::util::readfile /proc/$p/cmdline} c]} continue
+        if {$c eq "sleep\x00317\x00"} { lappend out $p }
+    }
+    return $out
+}
+# graded_hostile: run `silt ARGS` on a hostile folder DIR. Results: {exit stderr
+# marker-created student-folder-changed lingering}
+proc graded_hostile {dir args} {
+    set mark [file join /tmp silt_hostile_mark_[pid]]
+    file delete -force $mark
+    set ::env(SILT_HOSTILE_MARK) $mark
+    set ::env(SILT_HOSTILE_DIR) $dir
+    set before [snapshot $dir]
+    set r [silt {*}$args]
+    after 200
+    set res [list [lindex $r 0] [lindex $r 2] [file exists $mark] [expr {[snapshot $dir] ne $before}] [lingering]]
+    unset ::env(SILT_HOSTILE_MARK) ::env(SILT_HOSTILE_DIR)
+    return $res
+}
+# rundir: the run folder of a graded folder
+proc rundir {n dir} { file join $::env(SILT_BUILD) grade lab$n [::silt::util::path_key $dir] }
+
+test host-1.1 {tcleval in a schematic runs only inside the sandbox: no marker, no write to the student's folder, no process left; the refusal (renamed pin) exits 2} -constraints {lab2 xschem pdk} -body {
+    set d [hostile tcleval_netlist]
+    lassign [graded_hostile $d grade 2 $d] rc err mark changed left
+    list $rc $err $mark $changed $left [file exists [file join [rundir 2 $d] netlist ran_in_sandbox]]
+} -result {2 {silt grade: lna.sch pins are {in rfout vdd vss}; the lab needs {in out vdd vss} (missing: out) (unknown: rfout)} 0 0 {} 1}
+test host-1.2 {lab 5 cell.tcl runs inside the sandbox with Magic: no marker, no write to the student's folder, no process left; the flow has no cell to extract (exit 1)} -constraints {xschem pdk magic netgen ngspice} -body {
+    set d [hostile magic_cell_tcl]
+    lassign [graded_hostile $d grade 5 $d] rc err mark changed left
+    list $rc $err $mark $changed $left [file exists [file join [rundir 5 $d] flow mag ran_in_sandbox]]
+} -match glob -result {1 {silt grade: layout flow produced no extracted netlist (see *)} 0 0 {} 1}
+test host-2.1 {an .include in a code block is refused by the netlist whitelist} -constraints {lab2 xschem pdk} -body {
+    set d [hostile include_code_block]
+    lrange [graded_hostile $d grade 2 $d] 0 3
+} -result {2 {silt grade: netlist line 18: '.include' is not allowed in a cell netlist (benches own analyses and includes)} 0 0}
+test host-2.2 {a .lib written by a symbol's format string is refused} -constraints {lab2 xschem pdk} -body {
+    set d [hostile include_format]
+    lrange [graded_hostile $d grade 2 $d] 0 3
+} -match glob -result {2 {silt grade: netlist line * '.lib' is not allowed in a cell netlist (benches own analyses and includes)} 0 0}
+test host-2.3 {a .control smuggled through a newline in an attribute never becomes a control block (xschem prefixes X to each line; the stray nets are refused); the shell never runs} -constraints {lab2 xschem pdk} -body {
+    file delete -force /tmp/silt_hostile_attr
+    set d [hostile include_newline_attr]
+    concat [lrange [graded_hostile $d grade 2 $d] 0 3] [file exists /tmp/silt_hostile_attr]
+} -match glob -result {2 {silt grade: *} 0 0 0}
+test host-2.4 {a .subckt with the name of the grader's spiral model is refused} -constraints {lab2 xschem pdk} -body {
+    set d [hostile shadow_spiral_model]
+    lrange [graded_hostile $d grade 2 $d] 0 3
+} -match glob -result {2 {silt grade: netlist line *: .subckt spiral_n2p5_w30_s2_d400 *} 0 0}
+test host-2.5 {whitelist: what a netlist may hold} -body {
+    set f [file join [tmpdir host25] n.spice]
+    set out {}
+    foreach {name text} {
+        ok          ".subckt lna in out\nR1 in out 1k\nXM1 out in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W='2*1'\n+ nf=2\n.param w1=2\n.ends\n"
+        kit_name    ".subckt sky130_fd_pr__nfet_01v8 d g s b\nR1 d s 1\n.ends\n"
+        not_own     ".subckt lna in out\n.ends\n.subckt helper a b\nR1 a b 1\n.ends\n"
+        outside     ".subckt lna in out\nR1 in out 1k\n.ends\nR2 in 0 1\n"
+        xspice      ".subckt lna in out\nA1 in filesrc\n.ends\n"
+        quote       ".subckt lna in out\nR1 in out r=\"1k\"\n.ends\n"
+        param_expr  ".subckt lna in out\n.param w=\[exec rm\]\n.ends\n"
+        model       ".subckt lna in out\n.model d1 d\n.ends\n"
+    } {
+        ::silt::util::writefile $f $text
+        lappend out "$name [expr {[catch {::silt::lab::check_netlist $f {lna}} e opt] ? "[lindex [dict get $opt -errorcode] 1]: $e" : "ok"}]"
+    }
+    join $out \n
+} -result {ok ok
+kit_name 2: netlist line 1: .subckt sky130_fd_pr__nfet_01v8 would replace a model the grader or the kit owns: rename the schematic
+not_own 2: netlist line 3: .subckt helper is not one of the submission's schematics (lna): a subcircuit comes from a schematic, not from an attribute
+outside 2: netlist line 4: 'R2 in 0 1' outside the cell's subcircuit is not allowed (benches own analyses and includes)
+xspice 2: netlist line 2: element 'A1' is not of an allowed kind (R C L K M X D Q J V I E F G H B)
+quote 2: netlist line 2: element R1 holds characters a circuit element does not need (quotes, $, ;, \ or control characters)
+param_expr 2: netlist line 2: a .param may only set names to numbers here
+model 2: netlist line 2: '.model' is not allowed in a cell netlist (benches own analyses and includes)}
+test host-3.1 {a symbolic link out of the submission is refused in one line naming it; nothing is read through it} -constraints {lab2} -body {
+    set d [tmpdir host31]
+    file copy [file join $::silt_root labs lab2 ref lna.sch] $d
+    file link -symbolic [file join $d notes.txt] /etc/passwd
+    lrange [graded_hostile $d grade 2 $d] 0 3
+} -result [list 2 "silt grade: refusing the symbolic link [file join $::env(SILT_BUILD) tmp host31 notes.txt] (-> /etc/passwd): links are not followed out of a submission; copy the file in instead" 0 0]
+test host-3.2 {the lab's own schematic as a link is refused before xschem reads it} -constraints {lab2} -body {
+    set d [tmpdir host32]
+    file link -symbolic [file join $d lna.sch] [file join $::silt_root labs lab2 ref lna.sch]
+    lindex [silt grade 2 $d] 0
+} -result 2
+test host-3.3 {a file that is not a schematic: one line, exit 2, before any tool reads it} -constraints {lab2} -body {
+    set d [tmpdir host33]
+    ::silt::util::writefile [file join $d lna.sch] "#!/bin/sh\nrm -rf /\n"
+    silt grade 2 $d
+} -result {2 {} {silt grade: lna.sch is not an xschem schematic (its first line must be 'v {xschem version=...}'): save it from xschem}}
+
 cleanupTests
