@@ -132,10 +132,10 @@ test net-5.4 {a netlist including another file is refused} -body {
 } -returnCodes error -result {netlist line 2: '.include' is not allowed in a cell netlist (benches own analyses and includes)}
 
 # --- Tcl answer checks (safe interpreter) ---------------------------------------
-proc run_check {script} {
+proc run_check {script {time_s 10}} {
     set d [tmpdir chk]
     ::silt::util::writefile [file join $d t.tcl] $script
-    set desc [dict create checks [dict create e_pct [dict create script t.tcl call f0s expect {3.0 2.0}]]]
+    set desc [dict create checks [dict create e_pct [dict create script t.tcl call f0s expect {3.0 2.0} time_s $time_s]]]
     dict get [::silt::lab::run_checks $desc $d] e_pct
 }
 test check-7.1 {largest relative error in percent} -body {
@@ -148,6 +148,20 @@ test check-7.2 {a script cannot run programs or touch files} -body {
 test check-7.3 {an endless script is stopped} -body {
     lindex [run_check {proc f0s {} { while 1 {} }}] 0
 } -result missing
+test check-7.6 {one long command (a huge power) is stopped by the process CPU limit, in one line, on time} -body {
+    set t0 [clock seconds]
+    set r [run_check {proc f0s {} { expr {7**30000000} }} 2]
+    list $r [expr {[clock seconds] - $t0 < 12}]
+} -result {{missing {t.tcl: time limit exceeded (2 s)}} 1}
+test check-7.7 {a huge allocation stops the student's tclsh, not the grader: one line} -body {
+    run_check {proc f0s {} { set s [string repeat x 100000000]; append s $s $s; list 3 2 }} 5
+} -result {missing {t.tcl: memory limit exceeded (256 MB)}}
+test check-7.8 {a huge result is refused by size} -body {
+    run_check {proc f0s {} { string repeat "3.0 " 100000 }} 5
+} -result {missing {t.tcl: result too large (400000 characters, limit 4096)}}
+test check-7.9 {the script's process is in the sandbox: it cannot see the build tree or write outside its folder, even through a hidden command} -body {
+    run_check {proc f0s {} { list 3 2 }; interp invokehidden {} exec touch /tmp/silt_x} 5
+} -match glob -result {missing {t.tcl: *}}
 test check-7.4 {wrong number of values} -body {
     run_check {proc f0s {} { list 3 }}
 } -result {missing {f0s returned 1 values, expected 2}}

@@ -64,6 +64,26 @@ test lab3-1.4 {a TODO left in the starter names itself} -body {
     ::silt::compare::table [fake_desc] [file join $::silt_root labs lab3 starter] [fake_runs]
 } -returnCodes error -result {zesd.tcl: predict failed at C_total 600 fF (tt): TODO: predict}
 
+test lab3-1.5 {one long command (a huge power) in predict stops at the limit in one line, on time} -setup {
+    set d [tmpdir lab3-15]
+    ::silt::util::writefile [file join $d zesd.tcl] [string map {@ \n} {proc gm_eq3 {} {}@proc gt_eq4 {} {}@proc nf_eq5 {} {}@proc predict {p} { expr {7**30000000} }}]
+} -body {
+    set t0 [clock seconds]
+    list [catch {::silt::compare::table [fake_desc] $d [fake_runs]} e] $e [expr {[clock seconds] - $t0 < 10}]
+} -result {1 {zesd.tcl: stopped: time limit exceeded (1 s)} 1}
+test lab3-1.6 {a huge number returned is refused by size, in one line} -setup {
+    set d [tmpdir lab3-16]
+    ::silt::util::writefile [file join $d zesd.tcl] [string map {@ \n} {proc gm_eq3 {} {}@proc gt_eq4 {} {}@proc nf_eq5 {} {}@proc predict {p} { list s21_loss_db 1[string repeat 0 100000] nf_added_db 1 }}]
+} -body {
+    ::silt::compare::table [fake_desc] $d [fake_runs]
+} -returnCodes error -result {zesd.tcl: predict failed at C_total 600 fF (tt): result too large (100027 characters, limit 4096)}
+test lab3-1.7 {a huge allocation stops the student's tclsh, not the grader} -setup {
+    set d [tmpdir lab3-17]
+    ::silt::util::writefile [file join $d zesd.tcl] [string map {@ \n} {proc gm_eq3 {} {}@proc gt_eq4 {} {}@proc nf_eq5 {} {}@proc predict {p} { set s [string repeat x 200000000]; append s $s }}]
+} -body {
+    ::silt::compare::table [fake_desc] $d [fake_runs]
+} -returnCodes error -result {zesd.tcl: stopped: memory limit exceeded (256 MB)}
+
 # --- with the simulator: the three cases --------------------------------------------
 test lab3-2.1 {ref: the comparison runs} -constraints sim -body {
     lindex [cmp ref] 0

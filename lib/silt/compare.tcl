@@ -45,6 +45,7 @@ proc ::silt::compare::student {c sub calls} {
     if {![file readable $f]} { ::silt::util::fail "missing $script in [file normalize $sub]" 1 }
     set r [::silt::util::tcl_calls $f $calls -procs [dict get $c procs] -time [dict get $c time_s]]
     lassign [dict get $r load] code msg
+    if {[dict exists $r stopped]} { ::silt::util::fail "$script: stopped: $msg" 1 }
     if {$code} { ::silt::util::fail "$script does not load: $msg" 1 }
     if {[dict get $r missing] ne ""} {
         ::silt::util::fail "$script has no proc '[dict get $r missing]' (lab needs: [join [dict get $c procs] {, }])" 1

@@ -276,6 +276,8 @@ proc ::silt::lab::deck {n sub bench corner} {
 # Results: dict {rows {row dicts with corner value verdict} runs {id result} lab n dut path}
 proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
     set desc [load $n]
+    # SILT_CORNERS=tt (a quick look, and cheap tests through the CLI)
+    if {![llength $only] && [info exists ::env(SILT_CORNERS)]} { set only $::env(SILT_CORNERS) }
     check_submission $desc $sub
     set sub [file normalize $sub]
     # the run folder: a plain name with a hash of the absolute path (two
@@ -469,7 +471,7 @@ proc ::silt::lab::run_checks {desc src} {
     dict for {meas c} [dict get [dict merge {checks {}} $desc] checks] {
         set f [file join $src [dict get $c script]]
         if {![file readable $f]} { dict set out $meas [list missing "missing [dict get $c script]"]; continue }
-        set r [::silt::util::tcl_calls $f [list [dict get $c call]]]
+        set r [::silt::util::tcl_calls $f [list [dict get $c call]] -time [dict get [dict merge {time_s 10} $c] time_s]]
         lassign [dict get $r load] rc got
         if {!$rc} { lassign [lindex [dict get $r results] 0] rc got }
         if {$rc} { dict set out $meas [list missing "[dict get $c script]: [lindex [split $got \n] 0]"]; continue }

@@ -269,8 +269,8 @@ proc ::silt::util::progress {msg} {
 # (lib/silt/tclrun.tcl) and make CALLS in it. Options: -procs {names it must
 # define} -time s (default 10) -mem MB (256) -max_chars N (4096 per result).
 # Results: dict {load {code msg} missing proc results {{code value} ...}}; a
-# process stopped by a limit gives load {1 "time limit exceeded"} (or memory,
-# or result size), one line each.
+# process stopped by a limit gives load {1 "time limit exceeded (N s)"} (or
+# memory, or result size) and stopped 1, one line each.
 proc ::silt::util::tcl_calls {script calls args} {
     set o [dict merge {-procs {} -time 10 -mem 256 -max_chars 4096} $args]
     set dir [build_dir tclrun [pid]-[clock clicks]]
@@ -297,5 +297,5 @@ proc ::silt::util::tcl_calls {script calls args} {
     } else {
         set msg "stopped (exit $st): [lindex [split [string trim $text] \n] 0]"
     }
-    return [dict create load [list 1 $msg] missing {} results {}]
+    return [dict create load [list 1 $msg] missing {} results {} stopped 1]
 }
