@@ -79,7 +79,7 @@ test lab3-1.6 {a huge number returned is refused by size, in one line} -setup {
 } -returnCodes error -result {zesd.tcl: predict failed at C_total 600 fF (tt): result too large (100027 characters, limit 4096)}
 test lab3-1.7 {a huge allocation stops the student's tclsh, not the grader} -setup {
     set d [tmpdir lab3-17]
-    ::silt::util::writefile [file join $d zesd.tcl] [string map {@ \n} {proc gm_eq3 {} {}@proc gt_eq4 {} {}@proc nf_eq5 {} {}@proc predict {p} { string repeat x 300000000 }}]
+    ::silt::util::writefile [file join $d zesd.tcl] [string map {@ \n} {proc gm_eq3 {} {}@proc gt_eq4 {} {}@proc nf_eq5 {} {}@proc predict {p} { set s [string repeat x 100000000]; append s $s $s }}]
 } -body {
     ::silt::compare::table [fake_desc] $d [fake_runs]
 } -returnCodes error -result {zesd.tcl: stopped: memory limit exceeded (256 MB)}
