@@ -175,4 +175,68 @@ test host-3.3 {a file that is not a schematic: one line, exit 2, before any tool
     silt grade 2 $d
 } -result {2 {} {silt grade: lna.sch is not an xschem schematic (its first line must be 'v {xschem version=...}'): save it from xschem}}
 
+# --- paths are data, concurrency, determinism, staff output -------------------------
+# One lab-2 submission (the reference) at tt only (SILT_CORNERS), in a plain
+# folder and in a folder whose name holds a space, a quote, ';', '$' and
+# non-ASCII. Graded once alone; then at the same time: a class batch of
+# {plain, odd, a link-holding folder} with --csv and --json, and a single
+# grade of the odd folder (the same folder as the batch's second: the lock).
+# Every table must be byte-identical to the first; nothing in the folders changes.
+# bg: start `silt ARGS` in the background; Results: the prefix of its out/err/rc files
+proc bg {tag args} {
+    set p [file join $::env(SILT_BUILD) tmp bg-$tag]
+    file delete -force $p.rc
+    exec sh -c {"$@" > "$0.out" 2> "$0.err"; echo $? > "$0.rc"} $p [info nameofexecutable] $::silt_bin {*}$args &
+    return $p
+}
+proc bg_wait {p} {
+    for {set i 0} {$i < 1200 && ![file exists $p.rc]} {incr i} { after 250 }
+    after 100
+    list [string trim [::silt::util::readfile $p.rc]] [::silt::util::readfile $p.out] [::silt::util::readfile $p.err]
+}
+proc table_of {text} {
+    # the grade table: from the header row to the "grade lab" line
+    regexp {row +corner.*?grade lab [^\n]*} $text t
+    return $t
+}
+test host-4.1 {paths are data; two grades at once (same and different folders) give the first table byte for byte; batch --csv/--json; progress lines} -constraints {lab2 xschem pdk ngspice} -setup {
+    set ::env(SILT_CORNERS) tt
+    set root [tmpdir host41]
+    set plain [file join $root plain lab2]
+    set odd [file join $root "we ird'q;\$(x) é" lab2]
+    set linked [file join $root linked lab2]
+    foreach d [list $plain $odd $linked] {
+        file mkdir $d
+        file copy [file join $::silt_root labs lab2 ref lna.sch] $d
+    }
+    file link -symbolic [file join $linked size.tcl] /etc/hostname
+    set snap [list [snapshot $plain] [snapshot $odd]]
+} -body {
+    lassign [silt grade 2 $plain] rc1 out1
+    set t1 [table_of $out1]
+    set ::env(SILT_QUIET) 0
+    set b [bg batch grade 2 $plain $odd $linked --csv [file join $root class.csv] --json [file join $root class.json]]
+    set o [bg odd grade 2 $odd]
+    lassign [bg_wait $o] rco outo erro
+    lassign [bg_wait $b] rcb outb errb
+    set ::env(SILT_QUIET) 1
+    set csv [split [string trim [::silt::util::readfile [file join $root class.csv]]] \n]
+    set json [::silt::util::readfile [file join $root class.json]]
+    # the rows of each graded submission in the CSV, without the folder column
+    set rows {}
+    foreach l [lrange $csv 1 end] { dict lappend rows [lindex [split $l ,] 0] [join [lrange [split $l ,] 1 end] ,] }
+    list $rc1 [regexp {grade lab 2: 6 passed, 0 failed} $t1] \
+        odd $rco [expr {[table_of $outo] eq $t1}] \
+        progress [regexp -line {^silt: lab 2: lna_sp +tt +done +[0-9.]+ s  \(\d/3, [0-9]+ s since start\)$} $erro] \
+        batch $rcb [string trim $outb] \
+        [regexp -line {^silt: \[1/3\] .*plain/lab2: 6 passed, 0 failed \(exit 0, [0-9.]+ s\)$} $errb] \
+        [regexp -line {^silt: \[3/3\] .*linked/lab2: refused: refusing the symbolic link .*size.tcl \(-> /etc/hostname\).*\(exit 2, [0-9.]+ s\)$} $errb] \
+        csv [llength $csv] [lindex $csv 0] [expr {[dict get $rows [file normalize $plain]] eq [dict get $rows [file normalize $odd]]}] \
+        json [regexp {"verdict": "PASS"} $json] [regexp {"verdict": "REFUSED"} $json] [regexp {"versions": \{"ngspice": "[^"]+", "xschem": "[^"]+"} $json] [regexp {"seed": null} $json] \
+            [regexp {\{"row": "nf_esd", "corner": "tt", "value": [0-9.]+, "unit": "dB", "limit": "<= 3.5", "verdict": "PASS", "note": "", "hint": ""\}} $json] \
+        unchanged [expr {[list [snapshot $plain] [snapshot $odd]] eq $snap}]
+} -cleanup {
+    unset ::env(SILT_CORNERS)
+} -result {0 1 odd 0 1 progress 1 batch 2 {grade lab 2: 3 submissions: 2 all PASS, 0 with a FAIL, 1 refused} 1 1 csv 14 submission,exit,row,corner,value,unit,limit,verdict,hint,note 1 json 1 1 1 1 1 unchanged 1}
+
 cleanupTests

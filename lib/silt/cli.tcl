@@ -247,8 +247,9 @@ proc ::silt::cli::batch {n desc dirs json csv} {
     }
     if {$json ne ""} { write_json $json $n $recs }
     if {$csv ne ""} { write_csv $csv $n $recs }
-    puts [format "grade lab %s: %d submissions: %d all PASS, %d with a FAIL, %d refused (%.0f s)" $n [llength $dirs] \
-        [dict get $counts 0] [dict get $counts 1] [dict get $counts 2] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    puts [format "grade lab %s: %d submissions: %d all PASS, %d with a FAIL, %d refused" $n [llength $dirs] \
+        [dict get $counts 0] [dict get $counts 1] [dict get $counts 2]]
+    ::silt::util::progress [format "batch of %d graded in %.0f s" [llength $dirs] [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return $worst
 }
 
