@@ -111,6 +111,25 @@ test runner-4.4 {a deck with an error finishes incomplete with the error collect
     set res [::silt::bench::run [list [dict create id x rundir $rd]]]
     list [dict exists $res x measures x] [expr {[llength [dict get $res x errors]] > 0}]
 } -result {0 1}
+test runner-4.5 {a bench's limit is 5x the reference's own time, at least 30 s; the timeout row names bench, corner, limit and a likely cause} -body {
+    set desc [dict create n 2 benches {fast {ref_s 2} slow {ref_s 20} unknown {}}]
+    set res [dict create limit_s 30 errors {{doAnalyses: TRAN:  Timestep too small; time = 1e-09}} log /x/ngspice.log]
+    list [::silt::lab::bench_limit $desc fast] [::silt::lab::bench_limit $desc slow] [::silt::lab::bench_limit $desc unknown] \
+        [::silt::lab::bench_limit [::silt::lab::load 2] lna_sp] [::silt::lab::timeout_note $desc fast ss $res]
+} -result {30 100 300 30 {bench fast at ss stopped at its time limit (30 s, 5x the reference's 2 s); likely cause: the transient cannot converge (timestep too small): a node with no DC path, or an element value far off its range; run it by hand: silt deck 2 DIR fast ss (/x/ngspice.log)}}
+test runner-4.6 {the runner's ngspice sees its run folder and nothing of other grades; a process it leaves is gone when it ends} -constraints {ngspice} -body {
+    set rd [file join $::env(SILT_BUILD) run46]
+    set other [file join $::env(SILT_BUILD) grade other.txt]
+    ::silt::util::writefile $other secret
+    ::silt::bench::prepare $rd "* escape\nV1 a 0 1\nR1 a 0 1k\n.control\nshell cat $other > seen.txt; touch [file join $::silt_root escaped_run46]; sleep 317 > /dev/null 2>&1 &\nop\necho SILT-BEGIN\necho SILT-END\n.endc\n.end\n"
+    set res [::silt::bench::run [list [dict create id x rundir $rd]]]
+    after 200
+    set left {}
+    foreach p [glob -nocomplain -directory /proc -tails {[0-9]*}] {
+        if {![catch {::silt::util::readfile /proc/$p/cmdline} c] && $c eq "sleep\x00317\x00"} { lappend left $p }
+    }
+    list [dict get $res x complete] [file size [file join $rd seen.txt]] [file exists [file join $::silt_root escaped_run46]] $left
+} -result {1 0 0 {}}
 
 # --- netlisting and hostile netlists ------------------------------------------
 test net-5.1 {xschem netlists the cell as a subcircuit} -constraints {xschem pdk} -body {
@@ -175,6 +194,17 @@ test cli-6.2 {unknown verb} -body { silt frobnicate } -result {2 {} {silt: unkno
 test cli-6.3 {lab that does not exist} -body { silt grade 9 . } -result {2 {} {silt grade: there is no lab 9: the course has labs 1 to 6}}
 test cli-6.4 {lab number that is not a number} -body { silt ref two } -result {2 {} {silt ref: lab number must be a whole number from 1 to 6, not 'two'}}
 test cli-6.5 {wrong number of arguments: the verb's usage} -body { silt grade 2 } -result [list 2 {} [::silt::cli::usage grade]]
+test cli-6.10 {--help exits 0 with the verb's usage, on every verb} -body {
+    set out {}
+    foreach v [dict keys $::silt::cli::verbs] {
+        lassign [silt $v --help] rc o
+        lappend out [list $v $rc [string match "usage: silt $v*" $o]]
+    }
+    lsort -unique [lmap x $out {lrange $x 1 end}]
+} -result {{0 1}}
+test cli-6.11 {silt faults lists a lab's faults} -body {
+    silt faults 2
+} -result {0 {lna_width_cut        lna.sch        expect FAIL: nf_esd, s11 (graded at tt)} {}}
 test cli-6.6 {help names every verb} -body {
     set out [lindex [silt help] 1]
     lmap v {start grade ref fault sheet spec} { regexp "\n  $v " $out }
