@@ -130,6 +130,16 @@ test runner-4.6 {the runner's ngspice sees its run folder and nothing of other g
     }
     list [dict get $res x complete] [file size [file join $rd seen.txt]] [file exists [file join $::silt_root escaped_run46]] $left
 } -result {1 0 0 {}}
+test docs-8.1 {the by-hand bench recipe of docs/architecture.md runs as written} -constraints {ngspice xschem pdk} -body {
+    set doc [::silt::util::readfile [file join $::silt_root docs architecture.md]]
+    regexp {```sh\n(.*?)```} $doc -> recipe
+    # the only edit a reader makes: where their checkout is
+    regsub -line {^SILT=\S+} $recipe "SILT='$::silt_root'" recipe
+    file delete -force /tmp/silt-by-hand
+    catch {exec sh -c $recipe 2>@1} log
+    set m [::silt::measure::parse $log]
+    list [dict get $m complete] [expr {abs([dict get $m measures cdp_ff] - 300) < 30}]
+} -result {1 1}
 
 # --- netlisting and hostile netlists ------------------------------------------
 test net-5.1 {xschem netlists the cell as a subcircuit} -constraints {xschem pdk} -body {

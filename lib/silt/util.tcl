@@ -101,7 +101,7 @@ proc ::silt::util::read_dict {f} {
 # prlimit caps on CPU time, address space and file size; coreutils `timeout`
 # bounds the wall time. xschem evaluates tcleval(...) in attributes while
 # netlisting, and lab 5's cell.tcl runs inside Magic: a submission is code,
-# and this is what contains it (docs/architecture.md, 6).
+# and this is what contains it (docs/architecture.md, 5).
 namespace eval ::silt::util {
     # defaults per step; -time is wall seconds, -cpu CPU seconds, -mem and
     # -fsize MB (address space: ngspice with the combined library peaks near

@@ -6,7 +6,7 @@ the grader needs no code per lab.
 ## 1. Folders
 
 ```
-bin/silt                 tclsh entry point (verbs: start grade ref fault sheet spec help)
+bin/silt                 tclsh entry point (verbs: start grade ref fault faults deck sheet spec help)
 lib/silt/                one Tcl package `silt` (spec, bench, measure, report, cli, spiral, ...)
 lib/xschem/              the project's own xschem symbols (spiral.sym, ...)
 spec/spec.tsv            the specification table (data)
@@ -58,16 +58,39 @@ out or printed as `nan`; the grader reports it as missing and the row FAILs.
 Do not write files outside `{{RUNDIR}}`.
 
 The runner copies `libs.tech/ngspice/spinit` as `.spiceinit` into each run
-folder and runs `ngspice -b deck.spice` there.
+folder and runs `ngspice -b deck.spice` there, in the sandbox (section 5),
+stopped at the bench's time limit: 5x the reference's own run time of that
+bench, at least 30 s (`lib/silt/ref_seconds.tsv`, or `ref_s` in the lab's
+bench entry; 300 s when unknown). A run stopped there FAILs its rows with a
+note naming the bench, the corner, the limit and the likely cause read from
+the log.
 
-Run by hand:
+Run by hand, exactly as the grader does (the pad-diode correction of
+lib/silt/kit.tcl and the spiral models included):
 
 ```
-sed -e "s#{{LIB}}#$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice#" \
-    -e "s#{{CORNER}}#tt#" -e "s#{{DUT}}#$PWD/dut.spice#" -e "s#{{RUNDIR}}#$PWD#" \
-    labs/lab2/bench/lna_sp.spice > deck.spice
-cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit .spiceinit && ngspice -b deck.spice
+bin/silt deck 2 labs/lab2/ref lna_sp tt
+#   deck: .../build/deck/lab2/ref-<hash>/lna_sp-tt/deck.spice
+#   run it: cd .../build/deck/lab2/ref-<hash>/lna_sp-tt && ngspice -b deck.spice
 ```
+
+Or with no SILT code at all (lab 1's `diode_cap`, which has no `params` and
+no spirals; without the kit correction its capacitances differ from the
+grader's in the fifth digit):
+
+```sh
+SILT=/path/to/silt                     # your SILT checkout
+mkdir -p /tmp/silt-by-hand && cd /tmp/silt-by-hand
+printf 'source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc\nset top_is_subckt 1\nset bespice_listen_port 0\nappend XSCHEM_LIBRARY_PATH :%s/lib/xschem\n' "$SILT" > xschemrc
+xschem -n -s -q -x -r -o "$PWD" -N esd.spice "$SILT/labs/lab1/ref/esd.sch" > xschem.log 2>&1
+sed -e "s#{{LIB}}#$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice#" -e "s#{{CORNER}}#tt#" \
+    -e "s#{{DUT}}#$PWD/esd.spice#" -e "s#{{RUNDIR}}#$PWD#" "$SILT/labs/lab1/bench/diode_cap.spice" > deck.spice
+cp "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" .spiceinit
+ngspice -b deck.spice
+```
+
+(xschem reads the `xschemrc` of the folder it runs in; `tests/framework.test`
+runs this block as written.)
 
 ## 3. The student's cell
 
@@ -81,6 +104,23 @@ xschem -n -s -q -x -r --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
 
 and the benches instantiate that subcircuit by the pin order given in lab.tcl.
 Project symbols live in `lib/xschem/` (added to XSCHEM_LIBRARY_PATH by the grader).
+
+The netlist is then checked line by line against a whitelist
+(`::silt::lab::check_netlist`), because it is included into our decks:
+
+- outside a subcircuit only comments;
+- `.subckt NAME pins [name=number ...]` where NAME is one of the submission's
+  own schematics (`NAME.sch`), never `spiral_*` or `sky130_*` (the grader's
+  and the kit's models cannot be replaced), `.ends`, `.param name=number`;
+- element lines of the kinds R C L K M X D Q J V I E F G H B whose tokens use
+  the characters of names, numbers and expressions (no quotes, `$`, `;`, `\`).
+
+Everything else is refused with its line number (exit 2): `.include`, `.lib`,
+`.control`, `.model`, `.func`, XSPICE `a` devices, whether written by a code
+block, an attribute or a symbol's `format` string. The lab's `pins` and
+`devices` are checked next, and a net touching one device pin is refused as
+floating. A submission is an xschem schematic (first line `v {xschem
+version=...}`); anything else is refused before a tool reads it.
 
 Spirals: a spiral instance names its geometry in its model name,
 `spiral_n<turns>_w<width um>_s<space um>_d<outer um>` with `p` for a decimal
@@ -115,3 +155,68 @@ edit stops loudly. A test case folder holding `case.tcl`
 is built under `build/.../case/`; a folder without one is graded as it is.
 
 Spec rows (spec/spec.tsv) name the lab, bench and measure that grade them.
+
+## 5. Sandbox, run folders, exit codes
+
+A submission is code: xschem evaluates `tcleval(...)` in attributes while it
+netlists, lab 5's `cell.tcl` and `params.tcl` run in Magic, labs 3 and 4 run
+the student's Tcl. Every tool that reads a submission therefore runs under
+bubblewrap (Debian `bubblewrap`, installed by `make setup`) with prlimit
+(`::silt::util::sandbox`):
+
+| step | sees read-only | writes | wall / CPU / memory / file size |
+|---|---|---|---|
+| xschem netlisting | system, kit, the copy of the submission | `netlist/` | 30 s / 30 s / 2 GB / 64 MB |
+| ngspice, one bench at one corner | system, kit, this grade's folder | its `run/BENCH-CORNER/` | 5x reference (>= 30 s) / +10 s / 4 GB / 512 MB |
+| lab 5 layout flow (Magic, netgen, xschem, KLayout) | system, kit, the copy | `flow/` | 600 s / 1200 s / 4 GB / 512 MB |
+| student Tcl (lab 3 `zesd.tcl`, lab 4 `table1.tcl`) | system | its own temporary folder | time_s + 5 s / time_s + 1 s / 256 MB / 1 MB |
+
+Common to all: `--unshare-all` (no network), a private `/tmp` and HOME, the
+build tree hidden except what the table names, `--die-with-parent` and a PID
+namespace (a process a step leaves in the background dies with the step: no
+process outlives a grade). Student Tcl also runs in a safe interpreter
+(`lib/silt/tclrun.tcl`) and each result is capped at 4096 characters; a
+process stopped by a limit gives one line ("time limit exceeded (10 s)",
+"memory limit exceeded (256 MB)").
+
+The student's folder is only read, once: `::silt::util::copy_submission`
+copies regular files and folders into the run folder and refuses a symbolic
+link (naming it), a device or pipe, more than 2000 files or 64 MB. The path
+of the student's folder never reaches a deck, a script or a shell: tools get
+paths inside the run folder, as list arguments (no `sh -c` strings), and
+generated Tcl (the `xschemrc`s) quotes paths as list words.
+
+Run folders: `build/grade/labN/<folder name>-<12 hex of sha256 of the
+absolute path>/` (`ref`, `fault-NAME` for the grader's own), with `src/`
+(the copy), `netlist/` or `flow/`, `run/BENCH-CORNER/`. A lock
+(`<run folder>.lock`, holding the grading process's pid; a stale one is taken
+over) lets one grade of a submission run at a time; a second waits. Two
+grades at once, of the same or of different folders, give the tables of one
+at a time, and the same submission graded twice gives byte-identical tables
+(lab 5: the extracted netlist's elements are sorted, Magic writes them in a
+different order from run to run).
+
+Environment:
+
+| variable | effect |
+|---|---|
+| `SILT_BUILD` | the build tree (default `build/`); a plain path (letters, digits, `_ . / + -`): decks and tool scripts name files in it |
+| `SILT_JOBS` | ngspice processes at once (default: cores) |
+| `SILT_CORNERS` | grade only these corners (e.g. `tt`: a quick look) |
+| `SILT_QUIET=1` | no progress lines on stderr |
+| `SILT_KIT_AS_SHIPPED=1` | the kit's pad-diode rs as shipped (lib/silt/kit.tcl) |
+
+Exit codes: 0 every row PASS; 1 a graded FAIL (or the grader could not finish
+a run it started); 2 refused: unusable input (no folder, missing file, not an
+xschem schematic, a link, a hostile or malformed netlist, wrong pins, a
+floating net) or a bad command line; 3 a lab not in this release. A class
+batch (`silt grade N DIR1 DIR2 ...`) exits with the largest.
+
+Staff: `silt grade N CLASS/* --csv class.csv --json class.json` grades one
+submission after another (each with its benches in parallel), prints one
+progress line per submission on stderr and a summary line; the CSV has one
+line per (submission, row, corner) with value, limit, verdict and hint, a
+refused submission one line with its reason; the JSON adds the tool versions
+and the seed. Every FAIL line carries a hint (`lib/silt/hints.tsv`, or
+`hints {ROW TEXT}` in a lab.tcl).
+
