@@ -531,11 +531,14 @@ proc ::silt::lab::fault {n name} {
         ::silt::util::fail "lab $n has no fault '$name'[expr {[llength $known] ? " (faults: [join $known {, }])" : " (no faults defined)"}]"
     }
     set f [dict get $desc faults $name]
-    set copy [::silt::util::build_dir fault lab$n-$name]
-    patch $n [list [dict create file [dict get $f file] map [dict get $f map]]] $copy "fault $name"
+    set copy [::silt::util::build_dir fault lab$n-[::silt::util::plain $name]]
     # a fault names the corners that show it (default: every corner)
     set only [dict get [dict merge {corners {}} $f] corners]
-    set g [grade $n $copy fault-$name $only]
+    # two runs of the same fault at once would write the same copy: one at a time
+    set g [::silt::util::with_lock $copy {
+        patch $n [list [dict create file [dict get $f file] map [dict get $f map]]] $copy "fault $name"
+        grade $n $copy fault-$name $only
+    }]
     set failed {}
     foreach r [dict get $g rows] {
         if {[dict get $r verdict] eq "FAIL"} { lappend failed [dict get $r id] }
