@@ -140,6 +140,24 @@ test docs-8.1 {the by-hand bench recipe of docs/architecture.md runs as written}
     set m [::silt::measure::parse $log]
     list [dict get $m complete] [expr {abs([dict get $m measures cdp_ff] - 300) < 30}]
 } -result {1 1}
+test det-9.1 {an extracted netlist's elements are sorted inside each subcircuit: two orders give one file} -body {
+    set a [file join [tmpdir det91] a.spice]; set b [file join [tmpdir det91b] b.spice]
+    ::silt::util::writefile $a "* x\n.subckt t A B\nC2 A B 1f\nXM1 A B B B nfet\n+ w=1\nC1 B 0 2f\n.ends\n.subckt w A B\nXt A B t\n.ends\n"
+    ::silt::util::writefile $b "* x\n.subckt t A B\nC1 B 0 2f\nXM1 A B B B nfet\n+ w=1\nC2 A B 1f\n.ends\n.subckt w A B\nXt A B t\n.ends\n"
+    ::silt::lab::sort_netlist $a; ::silt::lab::sort_netlist $b
+    list [expr {[::silt::util::readfile $a] eq [::silt::util::readfile $b]}] [lindex [split [::silt::util::readfile $a] \n] 2] [lindex [split [::silt::util::readfile $a] \n] 5]
+} -result {1 {C1 B 0 2f} {+ w=1}}
+test det-9.2 {run folders: a plain name and a hash of the absolute path; two lab1 folders never share one} -body {
+    set k1 [::silt::util::path_key /home/ann/lab1]
+    set k2 [::silt::util::path_key /home/bob/lab1]
+    list [regexp {^lab1-[0-9a-f]{12}$} $k1] [expr {$k1 ne $k2}] [::silt::util::path_key "/x/we ird'q;\$(x) é"] [expr {$k1 eq [::silt::util::path_key /home/ann/../ann/lab1]}]
+} -match glob -result {1 1 we_ird_q_x_-* 1}
+test det-9.3 {a build folder that is not a plain path is refused in one line} -body {
+    set ::env(SILT_BUILD) "/tmp/silt build"
+    set r [silt grade 2 [file join $::silt_root labs lab2 ref]]
+    set ::env(SILT_BUILD) [file join $::silt_root build test]
+    set r
+} -result {2 {} {silt grade: the build folder '/tmp/silt build' must be a plain path (letters, digits, _ . / + -): decks and tool scripts name files in it (set SILT_BUILD)}}
 
 # --- netlisting and hostile netlists ------------------------------------------
 test net-5.1 {xschem netlists the cell as a subcircuit} -constraints {xschem pdk} -body {
