@@ -111,11 +111,11 @@ test host-1.1 {tcleval in a schematic runs only inside the sandbox: no marker, n
     lassign [graded_hostile $d grade 2 $d] rc err mark changed left
     list $rc $err $mark $changed $left [file exists [file join [rundir 2 $d] netlist ran_in_sandbox]]
 } -result {2 {silt grade: lna.sch pins are {in rfout vdd vss}; the lab needs {in out vdd vss} (missing: out) (unknown: rfout)} 0 0 {} 1}
-test host-1.2 {lab 5 cell.tcl runs inside the sandbox with Magic: no marker, no write to the student's folder, no process left; the flow has no cell to extract (exit 1)} -constraints {xschem pdk magic netgen ngspice} -body {
+test host-1.2 {lab 5 cell.tcl runs inside the sandbox with Magic: no marker, no write to the student's folder, no process left; the bench rows FAIL: no extracted netlist (exit 1)} -constraints {xschem pdk magic netgen ngspice} -body {
     set d [hostile magic_cell_tcl]
     lassign [graded_hostile $d grade 5 $d] rc err mark changed left
     list $rc $err $mark $changed $left [file exists [file join [rundir 5 $d] flow mag ran_in_sandbox]]
-} -match glob -result {1 {silt grade: layout flow produced no extracted netlist (see *)} 0 0 {} 1}
+} -result {1 {} 0 0 {} 1}
 test host-2.1 {an .include in a code block is refused by the netlist whitelist} -constraints {lab2 xschem pdk} -body {
     set d [hostile include_code_block]
     lrange [graded_hostile $d grade 2 $d] 0 3

@@ -154,7 +154,7 @@ proc ::silt::cli::print_grade {g} {
         if {[string match "    FAIL at corner *" $line]} {
             set r [lindex $fails 0]
             set fails [lrange $fails 1 end]
-            set h [hint [dict get $g lab] [dict get $r id]]
+            set h [row_hint [dict get $g lab] $r]
             if {$h ne ""} { lappend out "    hint: $h" }
         }
     }
@@ -176,6 +176,13 @@ proc ::silt::cli::hint {n id} {
         }
     }
     expr {[dict exists $hints $id] ? [dict get $hints $id] : ""}
+}
+
+# row_hint: the hint of a FAILed row that has a value (a row without one
+# carries its own note: what stopped the measurement comes first).
+proc ::silt::cli::row_hint {n r} {
+    if {[dict get $r verdict] eq "PASS" || ![string is double -strict [dict get $r value]]} { return "" }
+    hint $n [dict get $r id]
 }
 
 # verb_grade: one submission prints its table; several (a class) print one
@@ -303,7 +310,7 @@ proc ::silt::cli::write_json {file n recs} {
             lappend f "\"verdict\": [json_str [expr {[dict get $r exit] == 0 ? "PASS" : "FAIL"}]]"
             set rows {}
             foreach row [dict get $r grade rows] {
-                set h [expr {[dict get $row verdict] eq "PASS" ? "" : [hint $n [dict get $row id]]}]
+                set h [row_hint $n $row]
                 lappend rows "{\"row\": [json_str [dict get $row id]], \"corner\": [json_str [dict get $row corner]], \"value\": [json_val [dict get $row value]], \"unit\": [json_str [dict get $row unit]], \"limit\": [json_str [::silt::spec::limit_text $row]], \"verdict\": [json_str [dict get $row verdict]], \"note\": [json_str [dict get $row note]], \"hint\": [json_str $h]}"
             }
             lappend f "\"rows\": \[\n    [join $rows ",\n    "]\n  \]"
@@ -323,7 +330,7 @@ proc ::silt::cli::write_csv {file n recs} {
             continue
         }
         foreach row [dict get $r grade rows] {
-            set h [expr {[dict get $row verdict] eq "PASS" ? "" : [hint $n [dict get $row id]]}]
+            set h [row_hint $n $row]
             lappend L [join [lmap x [list $d [dict get $r exit] [dict get $row id] [dict get $row corner] [dict get $row value] \
                 [dict get $row unit] [::silt::spec::limit_text $row] [dict get $row verdict] $h [dict get $row note]] {csv_cell $x}] ,]
         }

@@ -225,8 +225,13 @@ proc ::silt::lab::prepare {desc sub base} {
         set flowres [run_flow $desc $src [file join $base flow]]
         set net [dict get $flowres dut]
         # a pin on no device (an empty or unwired layout): benches would
-        # measure a bare current source, so they are not run
-        set bare [bare_pins $net [dict get [dict merge {pins {}} $desc] pins] $cell]
+        # measure a bare current source, so they are not run; no netlist at
+        # all (the drawing script stopped): none is run, the rows FAIL
+        if {$net eq ""} {
+            set bare [dict get [dict merge {pins {}} $desc] pins]
+        } else {
+            set bare [bare_pins $net [dict get [dict merge {pins {}} $desc] pins] $cell]
+        }
     } else {
         ::silt::util::progress "lab $n: netlisting $cell.sch"
         set net [::silt::bench::dut_netlist $src $cell [file join $base netlist]]
@@ -239,7 +244,7 @@ proc ::silt::lab::prepare {desc sub base} {
         }
     }
     # the kit's intended pad-diode rs (lib/silt/kit.tcl), in the DUT as in the benches
-    ::silt::kit::fix_file $net
+    if {$net ne ""} { ::silt::kit::fix_file $net }
     return [dict create src $src net $net flowres $flowres bare $bare]
 }
 
@@ -258,6 +263,7 @@ proc ::silt::lab::deck {n sub bench corner} {
     set out [::silt::util::build_dir deck lab$n $key $bench-$corner]
     ::silt::util::with_lock $base {
         set dut [prepare $desc $sub $base]
+        if {[dict get $dut net] eq ""} { ::silt::util::fail "the layout flow produced no extracted netlist (see [dict get $dut flowres log])" 1 }
         file delete -force $out
         file mkdir $out
         set net [file join $out [file tail [dict get $dut net]]]
@@ -329,7 +335,9 @@ proc ::silt::lab::grade_in {desc sub base only} {
                     set note "the layout flow gave no [dict get $r meas] ([dict get $flowres log])"
                 }
             } elseif {![dict exists $runs $id] && [dict exists $desc flow] && [llength $bare]} {
-                set note "benches not run: [join $bare {, }] on no device in the extracted cell"
+                set why [expr {[dict exists $flowres layout_error] ? ": drawing stopped: [dict get $flowres layout_error]" : ""}]
+                set note [expr {$net eq "" ? "benches not run: the layout flow produced no extracted netlist$why (see [dict get $flowres log])" \
+                    : "benches not run: [join $bare {, }] on no device in the extracted cell"}]
             } elseif {![dict exists $runs $id]} {
                 set note "bench [dict get $r bench] not run at $corner"
             } else {
@@ -435,9 +443,9 @@ proc ::silt::lab::run_flow {desc src out} {
     foreach k {dut measures log} {
         if {![dict exists $res $k]} { ::silt::util::fail "layout flow returned no '$k'" 1 }
     }
-    if {![file readable [dict get $res dut]]} {
-        ::silt::util::fail "layout flow produced no extracted netlist (see [dict get $res log])" 1
-    }
+    # no extracted netlist (the drawing script stopped): dut "", the grade
+    # FAILs the bench rows with that note and grades what the flow measured
+    if {![file readable [dict get $res dut]]} { dict set res dut ""; return $res }
     # Magic writes the extracted elements in a different order from run to
     # run: sorted, the same layout gives the same deck and the same table
     sort_netlist [dict get $res dut]
