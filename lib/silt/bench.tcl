@@ -1,9 +1,9 @@
 # bench: fill ngspice bench templates and run them, one ngspice process per
-# (bench, corner), in parallel, each in a private run folder under build/.
+# (bench, corner), in parallel, each in a private run folder under build/ and
+# in the sandbox (::silt::util::sandbox).
 namespace eval ::silt::bench {
-    # the combined library loads ~3.6 s per process and a bench of one corner
-    # runs in 5-60 s (pulse benches the longest), so 300 s means a hung or
-    # diverging run, not a slow one on a loaded 2-core machine
+    # the limit when a bench's reference time is unknown (otherwise
+    # ::silt::lab::bench_limit: 5x the reference, at least 30 s)
     variable timeout_s 300
 }
 
