@@ -137,7 +137,7 @@ test host-2.5 {whitelist: what a netlist may hold} -body {
     set f [file join [tmpdir host25] n.spice]
     set out {}
     foreach {name text} {
-        ok          ".subckt lna in out\nR1 in out 1k\nXM1 out in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W='2*1'\n+ nf=2\n.param w1=2\n.ends\n"
+        ok          ".subckt lna in out w=2\nR1 in out 1k\nXM1 out in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W='2*1'\n+ nf=2\n.param w1=2 w2='w1*2'\n.ends\n"
         kit_name    ".subckt sky130_fd_pr__nfet_01v8 d g s b\nR1 d s 1\n.ends\n"
         not_own     ".subckt lna in out\n.ends\n.subckt helper a b\nR1 a b 1\n.ends\n"
         outside     ".subckt lna in out\nR1 in out 1k\n.ends\nR2 in 0 1\n"
@@ -156,7 +156,7 @@ not_own 2: netlist line 3: .subckt helper is not one of the submission's schemat
 outside 2: netlist line 4: 'R2 in 0 1' outside the cell's subcircuit is not allowed (benches own analyses and includes)
 xspice 2: netlist line 2: element 'A1' is not of an allowed kind (R C L K M X D Q J V I E F G H B)
 quote 2: netlist line 2: element R1 holds characters a circuit element does not need (quotes, $, ;, \ or control characters)
-param_expr 2: netlist line 2: a .param may only set names to numbers here
+param_expr 2: netlist line 2: a .param may only set names to numbers or expressions here
 model 2: netlist line 2: '.model' is not allowed in a cell netlist (benches own analyses and includes)}
 test host-3.1 {a symbolic link out of the submission is refused in one line naming it; nothing is read through it} -constraints {lab2} -body {
     set d [tmpdir host31]

@@ -45,7 +45,8 @@ proc ::silt::lab::check_submission {desc sub} {
 # describe a circuit. A whitelist, not a list of bad things: outside a
 # subcircuit only comments; .subckt NAME (NAME one of the submission's own
 # schematics, OWN, or any name when OWN is not given, but never a grader- or
-# kit-owned name: spiral_*, sky130_*), .ends, .param, and element lines of
+# kit-owned name: spiral_*, sky130_*), .ends, .param name=expression (inside
+# a subcircuit), and element lines of
 # the kinds R C L K M X D Q J V I E F G H B whose tokens use the characters of
 # names, numbers and expressions. Anything else (.include, .lib, .control,
 # .model, .func, XSPICE 'a' devices that read files, quoted strings)
@@ -78,8 +79,8 @@ proc ::silt::lab::check_netlist {net {own {}}} {
                     if {[llength $own] && $sub ni $own} {
                         ::silt::util::fail "netlist line $n: .subckt $sub is not one of the submission's schematics ([join $own {, }]): a subcircuit comes from a schematic, not from an attribute" 2
                     }
-                    if {![regexp {^\.subckt\s+[a-z0-9_]+(\s+[a-z0-9_\[\]<>:.#-]+)*(\s+[a-z0-9_]+\s*=\s*[-+0-9.e]+)*$} $lt]} {
-                        ::silt::util::fail "netlist line $n: this .subckt line is not of the allowed form (name, pins, numeric defaults)" 2
+                    if {![regexp {^\.subckt\s+[a-z0-9_]+(\s+[a-z0-9_\[\]<>:.#-]+)*(\s+[a-z_][a-z0-9_]*\s*=\s*[a-z0-9_.+*/(){}'<>!&|:?%^-]+)*$} $lt]} {
+                        ::silt::util::fail "netlist line $n: this .subckt line is not of the allowed form (name, pins, name=value defaults)" 2
                     }
                 }
                 .ends {
@@ -88,8 +89,8 @@ proc ::silt::lab::check_netlist {net {own {}}} {
                 }
                 .param {
                     if {$sub eq ""} { ::silt::util::fail "netlist line $n: '.param' outside the cell's subcircuit is not allowed ($why)" 2 }
-                    if {![regexp {^\.param(\s+[a-z_][a-z0-9_]*\s*=\s*[-+0-9.e]+)+$} $lt]} {
-                        ::silt::util::fail "netlist line $n: a .param may only set names to numbers here" 2
+                    if {![regexp {^\.param(\s+[a-z_][a-z0-9_]*\s*=\s*[a-z0-9_.+*/(){}'<>!&|:?%^-]+)+$} $lt]} {
+                        ::silt::util::fail "netlist line $n: a .param may only set names to numbers or expressions here" 2
                     }
                 }
                 default { ::silt::util::fail "netlist line $n: '$kw' is not allowed in a cell netlist ($why)" 2 }
