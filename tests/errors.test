@@ -116,6 +116,22 @@ test host-1.2 {lab 5 cell.tcl runs inside the sandbox with Magic: no marker, no 
     lassign [graded_hostile $d grade 5 $d] rc err mark changed left
     list $rc $err $mark $changed $left [file exists [file join [rundir 5 $d] flow mag ran_in_sandbox]]
 } -result {1 {} 0 0 {} 1}
+test host-1.3 {a grader killed while xschem runs student code leaves no process behind} -constraints {lab2 xschem pdk} -body {
+    set d [hostile tcleval_blocking]
+    set pid [exec [info nameofexecutable] $::silt_bin grade 2 $d > /dev/null 2> /dev/null &]
+    # wait until the student's sleep runs, then kill the grader outright
+    for {set i 0} {$i < 100 && ![llength [lingering]]} {incr i} { after 100 }
+    set running [llength [lingering]]
+    exec kill -KILL $pid
+    after 1000
+    list $running [lingering]
+} -result {1 {}}
+test host-1.4 {student code that never returns stops xschem at its 20 s limit: exit 2, one line, nothing left} -constraints {lab2 xschem pdk} -body {
+    set d [hostile tcleval_blocking]
+    set t0 [clock seconds]
+    lassign [graded_hostile $d grade 2 $d] rc err mark changed left
+    list $rc [string match "silt grade: xschem did not finish netlisting lna.sch in 20 s (code in an attribute?): see *xschem.log" $err] $left [expr {[clock seconds] - $t0 < 35}]
+} -result {2 1 {} 1}
 test host-2.1 {an .include in a code block is refused by the netlist whitelist} -constraints {lab2 xschem pdk} -body {
     set d [hostile include_code_block]
     lrange [graded_hostile $d grade 2 $d] 0 3

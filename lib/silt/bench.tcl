@@ -48,6 +48,7 @@ proc ::silt::bench::run {jobs args} {
     set total [llength $jobs]
     variable done
     variable out
+    variable expired
     while {[llength $pending] || [dict size $running]} {
         while {[llength $pending] && [dict size $running] < [dict get $opts -jobs]} {
             set job [lindex $pending 0]
@@ -56,23 +57,26 @@ proc ::silt::bench::run {jobs args} {
             set dir [dict get $job rundir]
             set tmo [expr {[dict exists $job timeout] ? [dict get $job timeout] : [dict get $opts -timeout]}]
             set see [expr {[dict exists $job see] ? [list [dict get $job see]] : {}}]
-            # no shell: the command is a list, paths stay data; the sandbox's
-            # timeout kills ngspice and everything it started
-            set cmd [concat [::silt::util::sandbox -rw [list $dir] -ro $see -time $tmo -cpu [expr {$tmo + 10}]] \
-                [list ngspice -b deck.spice 2>@1]]
+            # no shell: the command is a list, paths stay data
+            set cmd [concat [::silt::util::sandbox -rw [list $dir] -ro $see -cpu [expr {$tmo + 10}]] \
+                [list ngspice -b deck.spice < /dev/null 2>@1]]
             set chan [open |$cmd r]
             fconfigure $chan -blocking 0
             set out($id) ""
-            dict set running $id [dict create chan $chan dir $dir t0 [clock milliseconds] limit $tmo]
+            # the wall time: bwrap is killed (and its PID namespace with it)
+            set timer [after [expr {int($tmo * 1000)}] [list ::silt::bench::_expire $id [pid $chan]]]
+            dict set running $id [dict create chan $chan dir $dir t0 [clock milliseconds] limit $tmo timer $timer]
             fileevent $chan readable [list ::silt::bench::_ready $id $chan]
         }
         vwait ::silt::bench::done
         set id $done
         set r [dict get $running $id]
         set chan [dict get $r chan]
+        after cancel [dict get $r timer]
         fconfigure $chan -blocking 1
         set rc 0
         if {[catch {close $chan} msg opt]} { set rc [::silt::util::exit_status $opt] }
+        if {[info exists expired($id)]} { set rc 124; unset expired($id) }
         set logf [file join [dict get $r dir] ngspice.log]
         set log $out($id)
         unset out($id)
@@ -92,6 +96,13 @@ proc ::silt::bench::run {jobs args} {
         }
     }
     return $results
+}
+
+# _expire: a run reached its wall time: kill its bwrap (the PID namespace
+# and ngspice go with it); the pipe's end then finishes the run as timed out
+proc ::silt::bench::_expire {id pids} {
+    set ::silt::bench::expired($id) 1
+    foreach p $pids { catch {exec kill -KILL $p} }
 }
 
 # _ready: collect a run's output (capped: a runaway print loop cannot fill memory)
@@ -130,9 +141,9 @@ proc ::silt::bench::dut_netlist {srcdir cell outdir} {
     set xlog [file join $outdir xschem.log]
     # xschem can exit non-zero on a good netlist: the guard is the file, below
     set st [::silt::util::run_sandboxed [list xschem -n -s -q -x -r --rcfile $myrc -o $outdir -N $cell.spice $sch] $xlog \
-        -rw [list $outdir] -ro [list [file normalize $srcdir]] -time 30 -cpu 30 -mem 2048 -fsize 64]
+        -rw [list $outdir] -ro [list [file normalize $srcdir]] -time 20 -cpu 20 -mem 2048 -fsize 64]
     set xout [::silt::util::readfile $xlog]
-    if {$st in {124 137 152}} { ::silt::util::fail "xschem did not finish netlisting $cell.sch in 30 s (code in an attribute?): see $xlog" 2 }
+    if {$st in {124 137 152}} { ::silt::util::fail "xschem did not finish netlisting $cell.sch in 20 s (code in an attribute?): see $xlog" 2 }
     if {![file exists $net]} { ::silt::util::fail "xschem wrote no netlist for $cell.sch (see $xlog)" 2 }
     set text [::silt::util::readfile $net]
     if {![regexp -line "^\\.subckt\\s+$cell\\M" $text]} {

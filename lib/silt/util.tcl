@@ -98,10 +98,12 @@ proc ::silt::util::read_dict {f} {
 # system and the kit, the build tree hidden except this grade's own folder
 # (read-only) and the one step folder it may write, no network, its own PID
 # namespace (a process left in the background dies with the step), and
-# prlimit caps on CPU time, address space and file size; coreutils `timeout`
-# bounds the wall time. xschem evaluates tcleval(...) in attributes while
-# netlisting, and lab 5's cell.tcl runs inside Magic: a submission is code,
-# and this is what contains it (docs/architecture.md, 5).
+# prlimit caps on CPU time, address space and file size; the grader kills a
+# step at its wall time. bwrap is the grader's own child (--die-with-parent):
+# when the grader ends, by Ctrl-C or kill, every step ends with it. xschem
+# evaluates tcleval(...) in attributes while netlisting, and lab 5's cell.tcl
+# runs inside Magic: a submission is code, and this is what contains it
+# (docs/architecture.md, 5).
 namespace eval ::silt::util {
     # defaults per step; -time is wall seconds, -cpu CPU seconds, -mem and
     # -fsize MB (address space: ngspice with the combined library peaks near
@@ -120,12 +122,15 @@ proc ::silt::util::bwrap {} {
 # Arguments: options -rw {dirs writable} -ro {dirs visible read-only from the
 # hidden build tree} -chdir dir (also HOME) -time s -cpu s -mem MB -fsize MB.
 # Results: a list; append the program and its arguments (never a shell string).
+# -time is not enforced here: see run_sandboxed.
 proc ::silt::util::sandbox {args} {
     variable sandbox_defaults
     set o [dict merge $sandbox_defaults $args]
     set cpu [expr {int(ceil([dict get $o -cpu]))}]
-    set cmd [list timeout -k 5 [expr {int(ceil([dict get $o -time]))}] \
-        prlimit --cpu=$cpu --as=[expr {[dict get $o -mem] * 1048576}] \
+    # no `timeout` in front: bwrap must be the grader's own child, so that
+    # --die-with-parent ends the step when the grader ends (Ctrl-C, kill);
+    # the caller enforces the wall time (run_sandboxed, ::silt::bench::run)
+    set cmd [list prlimit --cpu=$cpu --as=[expr {[dict get $o -mem] * 1048576}] \
         --fsize=[expr {[dict get $o -fsize] * 1048576}] --core=0 -- \
         [bwrap] --ro-bind / / --dev /dev --proc /proc --tmpfs /tmp --tmpfs /dev/shm]
     # the other grades (other students' copies and results) are not visible
@@ -154,13 +159,40 @@ proc ::silt::util::exit_status {opt} {
 }
 
 # run_sandboxed: run CMD (a list) in the sandbox, stdin empty, stdout and
-# stderr into LOG. Arguments: cmd, log, sandbox options. Results: exit code
-# (124 = wall time out, 152 = CPU time out, 153 = file size, 134 = memory in Tcl).
+# stderr into LOG (capped at 16 MB), killed at its wall time (-time).
+# Arguments: cmd, log, sandbox options. Results: exit code (124 = wall time,
+# 152 = CPU time, 153 = file size, 134 = memory in Tcl).
 proc ::silt::util::run_sandboxed {cmd log args} {
-    if {[catch {exec {*}[sandbox {*}$args] {*}$cmd < /dev/null > $log 2>@1} msg opt]} {
-        return [exit_status $opt]
-    }
-    return 0
+    set o [dict merge $::silt::util::sandbox_defaults $args]
+    set chan [open |[concat [sandbox {*}$args] $cmd [list < /dev/null 2>@1]] r]
+    set id [incr ::silt::util::run_id]
+    variable run
+    set run($id) 0
+    set h [open $log w]
+    fconfigure $chan -blocking 0
+    fileevent $chan readable [list ::silt::util::_pipe $id $chan $h]
+    set timer [after [expr {int([dict get $o -time] * 1000)}] [list ::silt::util::_expire $id [pid $chan]]]
+    while {$run($id) == 0} { vwait ::silt::util::run($id) }
+    after cancel $timer
+    close $h
+    fconfigure $chan -blocking 1
+    set rc 0
+    if {[catch {close $chan} msg opt]} { set rc [exit_status $opt] }
+    if {$run($id) == 2} { set rc 124 }
+    unset run($id)
+    return $rc
+}
+# _pipe: copy a step's output to its log; mark the end (run = 1)
+proc ::silt::util::_pipe {id chan h} {
+    set chunk [read $chan]
+    if {[tell $h] < 16000000} { puts -nonewline $h $chunk }
+    if {[eof $chan]} { fileevent $chan readable {}; if {$::silt::util::run($id) == 0} { set ::silt::util::run($id) 1 } }
+}
+# _expire: the wall time is up: kill bwrap (its PID namespace, and every
+# process in it, goes with it) and mark the step timed out (run = 2)
+proc ::silt::util::_expire {id pids} {
+    foreach p $pids { catch {exec kill -KILL $p} }
+    set ::silt::util::run($id) 2
 }
 
 # build_root: the top of the build tree (build/ or $SILT_BUILD), checked: the

@@ -166,7 +166,7 @@ bubblewrap (Debian `bubblewrap`, installed by `make setup`) with prlimit
 
 | step | sees read-only | writes | wall / CPU / memory / file size |
 |---|---|---|---|
-| xschem netlisting | system, kit, the copy of the submission | `netlist/` | 30 s / 30 s / 2 GB / 64 MB |
+| xschem netlisting | system, kit, the copy of the submission | `netlist/` | 20 s / 20 s / 2 GB / 64 MB |
 | ngspice, one bench at one corner | system, kit, this grade's folder | its `run/BENCH-CORNER/` | 5x reference (>= 30 s) / +10 s / 4 GB / 512 MB |
 | lab 5 layout flow (Magic, netgen, xschem, KLayout) | system, kit, the copy | `flow/` | 600 s / 1200 s / 4 GB / 512 MB |
 | student Tcl (lab 3 `zesd.tcl`, lab 4 `table1.tcl`) | system | its own temporary folder | time_s + 5 s / time_s + 1 s / 256 MB / 1 MB |

@@ -45,7 +45,7 @@ A wire ends unconnected (xschem names such nets net1, net2 ...). A floating
 node makes the operating point singular. Fix: open the schematic, find the
 named element, connect its pin.
 
-**"xschem did not finish netlisting X.sch in 30 s".**
+**"xschem did not finish netlisting X.sch in 20 s".**
 Netlisting takes well under a second; code in an attribute (`tcleval(...)`)
 is running or waiting. Fix: remove it.
 
