@@ -172,7 +172,8 @@ bubblewrap (Debian `bubblewrap`, installed by `make setup`) with prlimit
 | student Tcl (lab 3 `zesd.tcl`, lab 4 `table1.tcl`) | system | its own temporary folder | time_s + 5 s / time_s + 1 s / 256 MB / 1 MB |
 
 Common to all: `--unshare-all` (no network), a private `/tmp` and HOME, the
-build tree hidden except what the table names, `--die-with-parent` and a PID
+build tree hidden except what the table names, `--die-with-parent` (bwrap is
+the grader's own child: killing or interrupting the grader ends every step) and a PID
 namespace (a process a step leaves in the background dies with the step: no
 process outlives a grade). Student Tcl also runs in a safe interpreter
 (`lib/silt/tclrun.tcl`) and each result is capped at 4096 characters; a
