@@ -8,6 +8,10 @@ the grader needs no code per lab.
 ```
 bin/silt                 tclsh entry point (verbs: start grade ref fault faults deck sheet spec help)
 lib/silt/                one Tcl package `silt` (spec, bench, measure, report, cli, spiral, ...)
+lib/silt/tclrun.tcl      runs a student's Tcl in its own sandboxed tclsh (see 5.)
+lib/silt/flowrun.tcl     runs a lab's layout flow in the sandbox (see 5.)
+lib/silt/hints.tsv       what a student can do about each FAILed spec row (data)
+lib/silt/ref_seconds.tsv the reference's run time per bench: the bench time limits (data)
 lib/xschem/              the project's own xschem symbols (spiral.sym, ...)
 spec/spec.tsv            the specification table (data)
 labs/labN/lab.tcl        what the grader needs to know about lab N (data, see 4.)
@@ -15,7 +19,8 @@ labs/labN/starter/       what `silt start N DIR` copies
 labs/labN/ref/           reference solution (graded by `silt ref N`)
 labs/labN/bench/         ngspice bench templates (see 2.)
 labs/labN/handout.md
-tests/*.test             tcltest files; tests/cases/ (our own inputs), tests/fixtures/ (from elsewhere)
+tests/*.test             tcltest files; tests/cases/ (our own inputs, tests/cases/hostile: submissions
+                         that attack the grader), tests/fixtures/ (from elsewhere)
 build/                   everything generated (git-ignored)
 ```
 
