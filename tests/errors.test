@@ -191,6 +191,21 @@ test host-3.3 {a file that is not a schematic: one line, exit 2, before any tool
     silt grade 2 $d
 } -result {2 {} {silt grade: lna.sch is not an xschem schematic (its first line must be 'v {xschem version=...}'): save it from xschem}}
 
+# --- runaway work ------------------------------------------------------------------
+test host-5.1 {a bench that runs away stops at 5x the reference's time (30 s), its rows FAIL naming bench, corner and cause, the other benches still grade} -constraints {xschem pdk ngspice} -setup {
+    set ::env(SILT_CORNERS) tt
+} -body {
+    # lab 1's starter (sizes left as placeholders): the four-mode pulse
+    # transient does not converge (it ran the former 300 s to the end)
+    set t0 [clock seconds]
+    lassign [silt grade 1 [file join $::silt_root labs lab1 starter]] rc out
+    list $rc [expr {[clock seconds] - $t0 < 90}] \
+        [regexp -line {^    FAIL at corner tt: bench esd_pulse at tt stopped at its time limit \(30 s, 5x the reference's 5.4 s\); likely cause: .+; run it by hand: silt deck 1 DIR esd_pulse tt \(.*ngspice.log\)$} $out] \
+        [regexp -line {^clamp_leak +tt +[0-9.e-]+ uA .*PASS$} $out]
+} -cleanup {
+    unset ::env(SILT_CORNERS)
+} -result {1 1 1 1}
+
 # --- paths are data, concurrency, determinism, staff output -------------------------
 # One lab-2 submission (the reference) at tt only (SILT_CORNERS), in a plain
 # folder and in a folder whose name holds a space, a quote, ';', '$' and
