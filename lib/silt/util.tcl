@@ -269,7 +269,8 @@ proc ::silt::util::copy_submission {src dst} {
 proc ::silt::util::_walk {dir rel filesVar totalVar} {
     upvar 1 $filesVar files $totalVar total
     foreach p [lsort [glob -nocomplain -directory $dir -tails * .*]] {
-        if {$p in {. ..}} continue
+        # . and ..; version-control metadata is never part of a design
+        if {$p in {. .. .git .svn .hg}} continue
         set full [file join $dir $p]
         set r [expr {$rel eq "" ? $p : [file join $rel $p]}]
         file lstat $full st
