@@ -253,7 +253,8 @@ proc ::silt::util::_take {lock} {
 # copy_submission: copy a student's folder (regular files and folders only)
 # into dst. A symbolic link is never followed (it could reach any file of the
 # grading machine): the grade is refused naming it; so are devices, pipes,
-# more than 2000 files or 64 MB. Results: the relative paths copied.
+# more than 2000 files or 64 MB (.git, .svn, .hg are left out). Results: the
+# relative paths copied.
 proc ::silt::util::copy_submission {src dst} {
     set files {}
     set total 0
