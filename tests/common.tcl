@@ -14,6 +14,8 @@ proc require_tool {name present why} {
     testConstraint $name 1
     test tool-$name "$name is available ($why)" [list return $present] 1
 }
+# progress lines (stderr) are tested where they are the subject; elsewhere they would mix with the one-line errors
+set ::env(SILT_QUIET) 1
 foreach tool {ngspice xschem magic netgen} {
     require_tool $tool [expr {[auto_execok $tool] ne ""}] "$tool on PATH"
 }

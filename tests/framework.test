@@ -75,7 +75,8 @@ proc nfet_jobs {tag corners vgs} {
     foreach c $corners {
         set rd [file join $::env(SILT_BUILD) $tag $c]
         ::silt::bench::prepare $rd [::silt::bench::fill $tpl [dict create LIB [::silt::util::kitfile libs.tech/combined/sky130.lib.spice] CORNER $c DUT $net RUNDIR $rd VDS 0.6 VGS $vgs]]
-        lappend jobs [dict create id $c rundir $rd]
+        # the sandbox shows the deck only its own run folder and `see` (read-only)
+        lappend jobs [dict create id $c rundir $rd see [file join $::env(SILT_BUILD) $tag]]
     }
     return $jobs
 }
@@ -110,6 +111,53 @@ test runner-4.4 {a deck with an error finishes incomplete with the error collect
     set res [::silt::bench::run [list [dict create id x rundir $rd]]]
     list [dict exists $res x measures x] [expr {[llength [dict get $res x errors]] > 0}]
 } -result {0 1}
+test runner-4.5 {a bench's limit is 5x the reference's own time, at least 30 s; the timeout row names bench, corner, limit and a likely cause} -body {
+    set desc [dict create n 2 benches {fast {ref_s 2} slow {ref_s 20} unknown {}}]
+    set res [dict create limit_s 30 errors {{doAnalyses: TRAN:  Timestep too small; time = 1e-09}} log /x/ngspice.log]
+    list [::silt::lab::bench_limit $desc fast] [::silt::lab::bench_limit $desc slow] [::silt::lab::bench_limit $desc unknown] \
+        [::silt::lab::bench_limit [::silt::lab::load 2] lna_sp] [::silt::lab::timeout_note $desc fast ss $res]
+} -result {30 100 300 30 {bench fast at ss stopped at its time limit (30 s, 5x the reference's 2 s); likely cause: the transient cannot converge (timestep too small): a node with no DC path, or an element value far off its range; run it by hand: silt deck 2 DIR fast ss (/x/ngspice.log)}}
+test runner-4.6 {the runner's ngspice sees its run folder and nothing of other grades; a process it leaves is gone when it ends} -constraints {ngspice} -body {
+    set rd [file join $::env(SILT_BUILD) run46]
+    set other [file join $::env(SILT_BUILD) grade other.txt]
+    ::silt::util::writefile $other secret
+    ::silt::bench::prepare $rd "* escape\nV1 a 0 1\nR1 a 0 1k\n.control\nshell cat $other > seen.txt; touch [file join $::silt_root escaped_run46]; sleep 317 > /dev/null 2>&1 &\nop\necho SILT-BEGIN\necho SILT-END\n.endc\n.end\n"
+    set res [::silt::bench::run [list [dict create id x rundir $rd]]]
+    after 200
+    set left {}
+    foreach p [glob -nocomplain -directory /proc -tails {[0-9]*}] {
+        if {![catch {::silt::util::readfile /proc/$p/cmdline} c] && $c eq "sleep\x00317\x00"} { lappend left $p }
+    }
+    list [dict get $res x complete] [file size [file join $rd seen.txt]] [file exists [file join $::silt_root escaped_run46]] $left
+} -result {1 0 0 {}}
+test docs-8.1 {the by-hand bench recipe of docs/architecture.md runs as written} -constraints {ngspice xschem pdk} -body {
+    set doc [::silt::util::readfile [file join $::silt_root docs architecture.md]]
+    regexp {```sh\n(.*?)```} $doc -> recipe
+    # the only edit a reader makes: where their checkout is
+    regsub -line {^SILT=\S+} $recipe "SILT='$::silt_root'" recipe
+    file delete -force /tmp/silt-by-hand
+    catch {exec sh -c $recipe 2>@1} log
+    set m [::silt::measure::parse $log]
+    list [dict get $m complete] [expr {abs([dict get $m measures cdp_ff] - 300) < 30}]
+} -result {1 1}
+test det-9.1 {an extracted netlist's elements are sorted inside each subcircuit: two orders give one file} -body {
+    set a [file join [tmpdir det91] a.spice]; set b [file join [tmpdir det91b] b.spice]
+    ::silt::util::writefile $a "* x\n.subckt t A B\nC2 A B 1f\nXM1 A B B B nfet\n+ w=1\nC1 B 0 2f\n.ends\n.subckt w A B\nXt A B t\n.ends\n"
+    ::silt::util::writefile $b "* x\n.subckt t A B\nC1 B 0 2f\nXM1 A B B B nfet\n+ w=1\nC2 A B 1f\n.ends\n.subckt w A B\nXt A B t\n.ends\n"
+    ::silt::lab::sort_netlist $a; ::silt::lab::sort_netlist $b
+    list [expr {[::silt::util::readfile $a] eq [::silt::util::readfile $b]}] [lindex [split [::silt::util::readfile $a] \n] 2] [lindex [split [::silt::util::readfile $a] \n] 5]
+} -result {1 {C1 B 0 2f} {+ w=1}}
+test det-9.2 {run folders: a plain name and a hash of the absolute path; two lab1 folders never share one} -body {
+    set k1 [::silt::util::path_key /home/ann/lab1]
+    set k2 [::silt::util::path_key /home/bob/lab1]
+    list [regexp {^lab1-[0-9a-f]{12}$} $k1] [expr {$k1 ne $k2}] [::silt::util::path_key "/x/we ird'q;\$(x) é"] [expr {$k1 eq [::silt::util::path_key /home/ann/../ann/lab1]}]
+} -match glob -result {1 1 we_ird_q_x_-* 1}
+test det-9.3 {a build folder that is not a plain path is refused in one line} -body {
+    set ::env(SILT_BUILD) "/tmp/silt build"
+    set r [silt grade 2 [file join $::silt_root labs lab2 ref]]
+    set ::env(SILT_BUILD) [file join $::silt_root build test]
+    set r
+} -result {2 {} {silt grade: the build folder '/tmp/silt build' must be a plain path (letters, digits, _ . / + -): decks and tool scripts name files in it (set SILT_BUILD)}}
 
 # --- netlisting and hostile netlists ------------------------------------------
 test net-5.1 {xschem netlists the cell as a subcircuit} -constraints {xschem pdk} -body {
@@ -131,10 +179,10 @@ test net-5.4 {a netlist including another file is refused} -body {
 } -returnCodes error -result {netlist line 2: '.include' is not allowed in a cell netlist (benches own analyses and includes)}
 
 # --- Tcl answer checks (safe interpreter) ---------------------------------------
-proc run_check {script} {
+proc run_check {script {time_s 10}} {
     set d [tmpdir chk]
     ::silt::util::writefile [file join $d t.tcl] $script
-    set desc [dict create checks [dict create e_pct [dict create script t.tcl call f0s expect {3.0 2.0}]]]
+    set desc [dict create checks [dict create e_pct [dict create script t.tcl call f0s expect {3.0 2.0} time_s $time_s]]]
     dict get [::silt::lab::run_checks $desc $d] e_pct
 }
 test check-7.1 {largest relative error in percent} -body {
@@ -147,6 +195,20 @@ test check-7.2 {a script cannot run programs or touch files} -body {
 test check-7.3 {an endless script is stopped} -body {
     lindex [run_check {proc f0s {} { while 1 {} }}] 0
 } -result missing
+test check-7.6 {one long command (a huge power) is stopped by the process CPU limit, in one line, on time} -body {
+    set t0 [clock seconds]
+    set r [run_check {proc f0s {} { expr {7**30000000} }} 2]
+    list $r [expr {[clock seconds] - $t0 < 12}]
+} -result {{missing {t.tcl: time limit exceeded (2 s)}} 1}
+test check-7.7 {a huge allocation stops the student's tclsh, not the grader: one line} -body {
+    run_check {proc f0s {} { set s [string repeat x 100000000]; append s $s $s; list 3 2 }} 5
+} -result {missing {t.tcl: memory limit exceeded (256 MB)}}
+test check-7.8 {a huge result is refused by size} -body {
+    run_check {proc f0s {} { string repeat "3.0 " 100000 }} 5
+} -result {missing {t.tcl: result too large (400000 characters, limit 4096)}}
+test check-7.9 {the script's process is in the sandbox: it cannot see the build tree or write outside its folder, even through a hidden command} -body {
+    run_check {proc f0s {} { list 3 2 }; interp invokehidden {} exec touch /tmp/silt_x} 5
+} -match glob -result {missing {t.tcl: *}}
 test check-7.4 {wrong number of values} -body {
     run_check {proc f0s {} { list 3 }}
 } -result {missing {f0s returned 1 values, expected 2}}
@@ -159,8 +221,18 @@ test cli-6.1 {no verb: usage, exit 2} -body { lindex [silt] 0 } -result 2
 test cli-6.2 {unknown verb} -body { silt frobnicate } -result {2 {} {silt: unknown verb 'frobnicate' (try: silt help)}}
 test cli-6.3 {lab that does not exist} -body { silt grade 9 . } -result {2 {} {silt grade: there is no lab 9: the course has labs 1 to 7}}
 test cli-6.4 {lab number that is not a number} -body { silt ref two } -result {2 {} {silt ref: lab number must be a whole number from 1 to 7, not 'two'}}
-test cli-6.5 {wrong number of arguments: the verb's usage} -body { silt grade 2 } -result {2 {} {usage: silt grade N DIR
-  grade the submission in DIR against lab N's rows at every corner}}
+test cli-6.5 {wrong number of arguments: the verb's usage} -body { silt grade 2 } -result [list 2 {} [::silt::cli::usage grade]]
+test cli-6.10 {--help exits 0 with the verb's usage, on every verb} -body {
+    set out {}
+    foreach v [dict keys $::silt::cli::verbs] {
+        lassign [silt $v --help] rc o
+        lappend out [list $v $rc [string match "usage: silt $v*" $o]]
+    }
+    lsort -unique [lmap x $out {lrange $x 1 end}]
+} -result {{0 1}}
+test cli-6.11 {silt faults lists a lab's faults} -body {
+    silt faults 2
+} -result {0 {lna_width_cut        lna.sch        expect FAIL: nf_esd, s11 (graded at tt)} {}}
 test cli-6.6 {help names every verb} -body {
     set out [lindex [silt help] 1]
     lmap v {start grade ref fault sheet spec} { regexp "\n  $v " $out }
