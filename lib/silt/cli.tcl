@@ -4,8 +4,8 @@ namespace eval ::silt::cli {
         help  {{?VERB?}              "this help, or one verb's usage"}
         spec  {{}                    "print the specification table (limits in force, brief figures, reasons)"}
         start {{N DIR ?--no-open?}   "copy lab N's starter into DIR/labN (never overwrites) and open it in xschem"}
-        grade {{N DIR}               "grade the submission in DIR against lab N's rows at every corner"}
-        ref   {{N}                   "grade lab N's reference solution"}
+        grade {{N DIR ?--pvt|--mc N?} "grade the submission in DIR against lab N's rows at every corner (--pvt: 5 corners x 3 temperatures x 3 supplies; --mc N: N Monte Carlo runs, see lib/silt/pvt.tcl)"}
+        ref   {{N ?--pvt|--mc N?}    "grade lab N's reference solution"}
         fault {{N NAME}              "break a copy of lab N's reference with fault NAME; exit 0 only if the grader catches it"}
         sheet {{}                    "grade every reference and print the datasheet (min/typ/max over corners)"}
     }
@@ -117,13 +117,17 @@ proc ::silt::cli::print_grade {g} {
     return [expr {$f == 0 && $p > 0 ? 0 : 1}]
 }
 
-proc ::silt::cli::verb_grade {n dir} {
+proc ::silt::cli::verb_grade {n dir args} {
     set desc [::silt::lab::load $n]
+    set mode [::silt::pvt::flags $args]
+    if {[llength $mode]} { return [::silt::pvt::print [::silt::lab::grade $n $dir {} {} $mode]] }
     return [print_result $desc [::silt::lab::grade $n $dir]]
 }
 
-proc ::silt::cli::verb_ref {n} {
+proc ::silt::cli::verb_ref {n args} {
     set desc [::silt::lab::load $n]
+    set mode [::silt::pvt::flags $args]
+    if {[llength $mode]} { return [::silt::pvt::print [::silt::lab::grade $n [file join [dict get $desc dir] ref] ref {} $mode]] }
     return [print_result $desc [::silt::lab::grade $n [file join [dict get $desc dir] ref] ref]]
 }
 

@@ -148,9 +148,10 @@ proc ::silt::lab::floating {net} {
 
 # grade: run the lab's benches on a submission folder and judge the spec rows.
 # Arguments: n, sub (folder), ?tag? (build sub-folder name), ?only? (grade only
-# these corners: the tests use it for cases whose verdicts are stated at tt).
+# these corners: the tests use it for cases whose verdicts are stated at tt),
+# ?mode? (a --pvt/--mc mode dict of ::silt::pvt::flags: graded by ::silt::pvt::grade).
 # Results: dict {rows {row dicts with corner value verdict} runs {id result} lab n dut path}
-proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
+proc ::silt::lab::grade {n sub {tag {}} {only {}} {mode {}}} {
     set desc [load $n]
     check_submission $desc $sub
     set sub [file normalize $sub]
@@ -188,6 +189,10 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
     set rows [::silt::spec::for_lab [::silt::spec::load] $n]
     set jobs {}
     set lib [::silt::util::kitfile libs.tech/combined/sky130.lib.spice]
+    # benches run at 27 C and VDD 1.2 V unless the PVT grid sets them; cells
+    # of other labs' references the benches include (lab.tcl `uses`)
+    set params [dict merge {TEMP 27 VDD 1.2} [dict get $desc params] [uses $desc [file join $base uses] $net]]
+    if {[llength $mode]} { return [::silt::pvt::grade $desc $mode $net $base $rows $lib $params] }
     dict for {bname b} [dict get $desc benches] {
         set tf [file join [dict get $desc dir] [dict get $b template]]
         if {![file readable $tf]} { ::silt::util::fail "lab $n bench template missing: $tf" 1 }
@@ -196,7 +201,7 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
         if {[llength $only]} { set corners [lmap c $corners {expr {$c in $only ? $c : [continue]}}] }
         foreach corner $corners {
             set rundir [file join $base run $bname-$corner]
-            set vals [dict merge [dict get $desc params] [dict create LIB $lib CORNER $corner DUT $net RUNDIR $rundir]]
+            set vals [dict merge $params [dict create LIB $lib CORNER $corner DUT $net RUNDIR $rundir]]
             ::silt::bench::prepare $rundir [::silt::bench::fill $tpl $vals]
             lappend jobs [dict create id $bname/$corner rundir $rundir]
         }
@@ -246,6 +251,30 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
         }
     }
     return [dict create lab $n rows $out runs $runs dut $net title [dict get $desc title] base $base]
+}
+
+# uses: lab.tcl `uses {NAME {lab N cell C} ...}`: the reference cell C of lab N
+# netlisted (kit-corrected) for the benches' {{NAME}} placeholder, e.g. the
+# lab-2 reference LNA behind lab 4's ESD network. Spiral subcircuits the DUT
+# netlist DUT already defines are left out (same name, same geometry, same text).
+# Results: dict NAME -> netlist path.
+proc ::silt::lab::uses {desc dir dut} {
+    set out {}
+    set have [lmap {all sp} [regexp -all -inline -line {^\.subckt\s+(spiral_\S+)} [::silt::util::readfile $dut]] {set sp}]
+    dict for {name u} [dict get [dict merge {uses {}} $desc] uses] {
+        set d [load [dict get $u lab]]
+        set net [::silt::bench::dut_netlist [file join [dict get $d dir] ref] [dict get $u cell] [file join $dir $name]]
+        set text [::silt::util::readfile $net]
+        set keep {}; set skip 0
+        foreach line [split $text \n] {
+            if {[regexp {^\.subckt\s+(\S+)} $line -> sc] && $sc in $have} { set skip 1 }
+            if {!$skip} { lappend keep $line }
+            if {$skip && [string match .ends* $line]} { set skip 0 }
+        }
+        ::silt::util::writefile $net [::silt::kit::fix_text [join $keep \n]]
+        dict set out $name $net
+    }
+    return $out
 }
 
 # run_flow: the lab's layout sign-off. lab.tcl: flow {script F proc P bench B}.

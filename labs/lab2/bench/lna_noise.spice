@@ -9,8 +9,8 @@
 *   load is noiseless because the two-port NF excludes the load's own noise
 *   (same definition as the sp NF, checked: a 50 ohm series resistor between
 *   50 ohm ports gives 3.010 dB in both). ngspice evaluates both at the circuit
-*   temperature (27 C), so nf_*_db is F at T0 = 300.15 K; nf290_*_db rescales the
-*   added noise to the IEEE T0 = 290 K: F290 = 1 + (F - 1)*300.15/290.
+*   temperature T ({{TEMP}} C), so nf_*_db is F with the source at T; nf290_*_db rescales the
+*   added noise to the IEEE T0 = 290 K: F290 = 1 + (F - 1)*T/290.
 * Shares pct_* = (onoise of the group)^2 / onoise_spectrum^2 * 100, i.e. % of the
 *   total output (equivalently input-referred) noise power; pct_src = 100/F.
 *   Groups: src (RsB/RsC), lg/ls/ld (the res_generic_m5 R1 inside each spiral:
@@ -27,7 +27,8 @@
 *   groups start at 0 and a missing vector only prints an error.
 .lib {{LIB}} {{CORNER}}
 .include {{DUT}}
-Vdd vdd 0 dc 1.2
+.options temp={{TEMP}}
+Vdd vdd 0 dc {{VDD}}
 Vpad vpad 0 dc 0.6
 * --- copy B: with the pad diodes
 VsB sb 0 dc 0 ac 1
@@ -46,14 +47,14 @@ CbC1 sc1 padc 100p
 XC padc outc vdd 0 lna
 RlC outc 0 50 noisy=0
 .control
-  let kt4 = 4*1.380649e-23*300.15
+  let kt4 = 4*1.380649e-23*(273.15 + {{TEMP}})
   * ---------------- copy B
   noise v(outb) VsB lin 1 2.7e9 2.7e9 1
   setplot noise1
   let tot = onoise_spectrum^2
   let f = tot/(onoise_rsb^2)
   let nf_b_db = 10*log10(f)
-  let nf290_b_db = 10*log10(1 + (f - 1)*300.15/290)
+  let nf290_b_db = 10*log10(1 + (f - 1)*(273.15 + {{TEMP}})/290)
   let nf_bin_db = 10*log10(inoise_spectrum^2/(kt4*50))
   let gm1 = 0
   let gm2 = 0
@@ -97,7 +98,7 @@ RlC outc 0 50 noisy=0
   let tot = onoise_spectrum^2
   let f = tot/(onoise_rsc^2)
   let nf_c_db = 10*log10(f)
-  let nf290_c_db = 10*log10(1 + (f - 1)*300.15/290)
+  let nf290_c_db = 10*log10(1 + (f - 1)*(273.15 + {{TEMP}})/290)
   let gm1 = 0
   let gm2 = 0
   let gm2 = 'onoise.m.xc.xm2.msky130_fd_pr__nfet_03v3_nvt'^2

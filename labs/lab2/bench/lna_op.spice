@@ -5,7 +5,8 @@
 * input device XM1 and the cascode XM2, plus their parts for the handout.
 .lib {{LIB}} {{CORNER}}
 .include {{DUT}}
-Vdd vdd 0 dc 1.2
+.options temp={{TEMP}}
+Vdd vdd 0 dc {{VDD}}
 * pad DC level seen by the ESD diodes (fixed by the lead: 0.6 V)
 Vpad vpad 0 dc 0.6
 * diode fixture A: AC-coupled (ideal 1 nF) to the pad, DC held at VPAD through an ideal 1 mH choke

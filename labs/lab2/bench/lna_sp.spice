@@ -18,7 +18,8 @@
 *   tt/ss/ff, see noise_budget.md); S21 of copy C = 2 v(outc)/v(src).
 .lib {{LIB}} {{CORNER}}
 .include {{DUT}}
-Vdd vdd 0 dc 1.2
+.options temp={{TEMP}}
+Vdd vdd 0 dc {{VDD}}
 * pad DC level seen by the ESD diodes (fixed by the lead: 0.6 V)
 Vpad vpad 0 dc 0.6
 * --- copy A: ports
@@ -57,13 +58,13 @@ RlC outc 0 50 noisy=0
   let s22_db = db(s_2_2[10])
   * ngspice 45 returns NF already in dB (checked: a 50 ohm series resistor
   * between the 50 ohm ports gives NF = 3.0103); do not take 10*log10 again
-  * ngspice's sp NF takes the source at the circuit temperature (27 C); the
+  * ngspice's sp NF takes the source at the circuit temperature T; the
   * noise figure is defined with the source at T0 = 290 K (IEEE), so the added
-  * noise F-1 scales by 300.15/290: +0.07 to +0.09 dB here
+  * noise F-1 scales by T/290 (at 27 C: +0.07 to +0.09 dB)
   let nf_27c_db = real(NF[10])
-  let nf_db = 10*log10(1 + (10^(real(NF[10])/10) - 1)*300.15/290)
-  let nf_26_db = 10*log10(1 + (10^(real(NF[0])/10) - 1)*300.15/290)
-  let nf_28_db = 10*log10(1 + (10^(real(NF[20])/10) - 1)*300.15/290)
+  let nf_db = 10*log10(1 + (10^(real(NF[10])/10) - 1)*(273.15 + {{TEMP}})/290)
+  let nf_26_db = 10*log10(1 + (10^(real(NF[0])/10) - 1)*(273.15 + {{TEMP}})/290)
+  let nf_28_db = 10*log10(1 + (10^(real(NF[20])/10) - 1)*(273.15 + {{TEMP}})/290)
   * the copies B and C are driven only after sp (an active ac source would upset sp)
   alter VsB acmag=1
   alter VsC acmag=1
