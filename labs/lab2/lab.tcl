@@ -8,6 +8,7 @@ benches {
   lna_op   {template bench/lna_op.spice   corners {tt ss ff}}
   lna_sp   {template bench/lna_sp.spice   corners {tt ss ff}}
   lna_stab {template bench/lna_stab.spice corners {tt ss ff}}
+  lna_start {template bench/lna_start.spice corners {tt ss ff}}
 }
 params  {
   DP_AREA 490 DP_PERIM 88.5

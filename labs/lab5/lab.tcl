@@ -7,9 +7,13 @@ benches {
   cell_f0    {template bench/cell_f0.spice    corners {tt ss ff}}
   cell_sp    {template bench/cell_sp.spice    corners {tt ss ff}}
   cell_pulse {template bench/cell_pulse.spice corners {tt ss ff}}
+  sys_sp     {template bench/sys_sp.spice     corners {tt ss ff}}
 }
 params  {}
 faults  {
   guard_ring_removed {file cell.tcl map {{ring [expr {$fault ne "guard_ring_removed"}]]} {ring 0]}} expect_fail {ring_dist} corners {tt}}
   dnw_removed {file cell.tcl map {{$fault eq "dnw_removed"} {1}} expect_fail {lvs_fail dnw_dn1} corners {tt}}
 }
+# uses: sys_sp puts the lab-2 reference LNA behind the extracted cell: the
+# grader netlists it for {{LNA}} (issue 13)
+uses    {LNA {lab 2 cell lna}}

@@ -1,5 +1,5 @@
 ref {
-    vdd_headroom PASS idd PASS s11 PASS s21_tt PASS s21_ss PASS nf_esd PASS mu PASS
+    vdd_headroom PASS idd PASS s11 PASS s21_tt PASS s21_ss PASS nf_esd PASS mu PASS bias_start PASS
 }
 starter {
     s11 FAIL s21_tt FAIL s21_ss FAIL nf_esd FAIL
@@ -13,12 +13,18 @@ no_ls {
 bias_high {
     vdd_headroom PASS idd FAIL s11 PASS s21_tt PASS nf_esd PASS
 }
+# nvt: labs/lab2/ref_nvt, the resistor-biased variant of before issue 13 with a
+# 3.3 V native cascode and no on-chip decoupling: with the package in lna_stab
+# (1 nH VDD, 0.5 nH ground) it is unstable (mu_min 0.13 at tt).
 nvt {
-    vdd_headroom PASS idd PASS s11 PASS s21_tt FAIL s21_ss PASS nf_esd PASS mu PASS
+    vdd_headroom PASS idd PASS s11 PASS s21_tt FAIL s21_ss PASS nf_esd PASS mu FAIL bias_start PASS
 }
 no_cascode {
     mu FAIL s21_tt FAIL s21_ss FAIL idd FAIL vdd_headroom FAIL
 }
 pin_order {
     vdd_headroom PASS idd PASS s11 PASS s21_tt PASS s21_ss PASS nf_esd PASS mu PASS
+}
+no_startup {
+    bias_start FAIL idd PASS s11 PASS s21_tt PASS
 }

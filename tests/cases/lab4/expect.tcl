@@ -22,3 +22,13 @@ no_dp1 {
 series_tuned {
   tank_f0/tt FAIL s21_loss_tank/tt FAIL nf_added_tank/tt FAIL nf_added_tank/ss FAIL
 }
+# System rows (issue 13: the lab-2 reference LNA behind the student's network)
+dp1_reversed {
+  idd_sys/tt FAIL mu_sys/tt FAIL
+}
+dn1_reversed {
+  s11_sys/tt FAIL s21_tt_sys/tt FAIL s21_ss_sys/ss FAIL nf_esd/tt FAIL idd_sys/tt PASS
+}
+tank_to_vdd {
+  headroom_sys/tt FAIL idd_sys/tt FAIL
+}

@@ -1,3 +1,3 @@
-# Rref shortened from L 2.1 to 1.2 um: the mirror carries more current and
-# the LNA draws more than 3 mA.
-edits {{file lna.sch map {{name=Rref L=2.1} {name=Rref L=1.2}}}}
+# The beta multiplier's Rs shortened from L 2.5 to 1.2 um: its current, mirrored
+# into MB, rises and the LNA draws more than 3 mA.
+edits {{file lna.sch map {{name=Rs L=2.5} {name=Rs L=1.2}}}}

@@ -1,0 +1,65 @@
+# --pvt and --mc (lib/silt/pvt.tcl): flags, the looped deck, and one cheap
+# graded run of each on lab 2 (a PVT subset: corner tt, 9 points; MC: 3 runs
+# of tt_mm). CPU: ~25 s for the PVT subset plus ~10 s for the tt grade it is
+# checked against, ~30 s for the MC runs (2-core machine, loaded).
+source [file join [file dirname [info script]] common.tcl]
+
+test pvt-1.1 {flags: --pvt with a corner subset, --mc with a state} -body {
+    list [::silt::pvt::flags {--pvt --corners tt,ss}] [::silt::pvt::flags {--mc 30}] [::silt::pvt::flags {--mc 5 --state tt_mm}] [::silt::pvt::flags {}]
+} -result {{kind pvt corners {tt ss}} {kind mc runs 30 states {mc tt_mm}} {kind mc runs 5 states tt_mm} {}}
+test pvt-1.2 {flags: bad input is refused with a one-line reason} -body {
+    list [catch {::silt::pvt::flags {--mc x}} e1] $e1 [catch {::silt::pvt::flags {--pvt --corners tt,zz}} e2] $e2 [catch {::silt::pvt::flags {--fast}} e3] $e3
+} -result {1 {--mc needs a number of runs from 1 to 1000, not 'x'} 1 {unknown corner 'zz' (corners: tt, ss, ff, sf, fs)} 1 {unknown option '--fast' (options: --pvt ?--corners tt,ss? | --mc N ?--state mc|tt_mm|both?)}}
+test pvt-1.3 {which rows a point is judged by: sf/fs as ss, MC states as tt} -body {
+    set r {corners {tt ff}}
+    set s {corners ss}
+    lmap c {tt ss ff sf fs mc tt_mm} { list [::silt::pvt::applies $r $c] [::silt::pvt::applies $s $c] }
+} -result {{1 0} {0 1} {1 0} {0 1} {0 1} {1 0} {1 0}}
+test pvt-1.4 {the looped deck: VDD a parameter, temperature after reset, one marker per point, set variables cleared} -body {
+    set deck "* Vdd is @SILT_VDD@ V\n.lib L @SILT_TEMP@\nVdd vdd 0 dc @SILT_VDD@\n.control\nop\nset x = 1\nlet tk = 273.15 + @SILT_TEMP@\n.endc\n.end"
+    set d [::silt::pvt::loop_deck $deck {{tt/-40/1.08 -40 1.08} {tt/125/1.32 125 1.32}} {}]
+    list [regexp {Vdd vdd 0 dc \{silt_vdd\}} $d] [regexp -all {SILT-POINT} $d] [regexp {alterparam silt_vdd = 1.32\nreset\noption temp=125\necho SILT-POINT tt/125/1.32} $d] \
+        [regexp -all {unset x} $d] [regexp {let tk = 273.15 \+ \$silt_temp} $d] [regexp {\* Vdd is 1.2 V} $d] [regexp {mc_source} $d]
+} -result {1 2 1 2 1 1 0}
+test pvt-1.5 {the MC deck re-draws with a fixed seed per run} -body {
+    set d [::silt::pvt::loop_deck ".lib L mc\n.control\nop\n.endc\n.end" {{mc/1 27 1.2} {mc/2 27 1.2}} {1 2}]
+    list [regexp {setseed 1\nmc_source\n} $d] [regexp {setseed 2\nmc_source\n} $d]
+} -result {1 1}
+test pvt-1.6 {split_log: one parse result per point; a point without its markers is incomplete} -body {
+    set r [::silt::pvt::split_log "x\nSILT-POINT a\nSILT-BEGIN\nq = 1\nSILT-END\nSILT-POINT b\nError: no such vector\n"]
+    list [dict keys $r] [dict get $r a measures] [dict get $r b complete] [llength [dict get $r b errors]]
+} -result {{a b} {q 1.0} 0 1}
+test pvt-1.7 {device order fixed: instances sorted inside each subcircuit, continuation lines kept} -body {
+    ::silt::pvt::sort_devices ".subckt a x y\nXM2 x y\n+ w=1\nXM1 y x\n.ends\nV1 x 0 1"
+} -result ".subckt a x y\nXM1 y x\nXM2 x y\n+ w=1\n.ends\nV1 x 0 1"
+
+# one graded subset: the loop must give the nominal point's figures exactly as
+# a normal grade does, and temperature and supply must move them
+test pvt-2.1 {--pvt --corners tt on lab 2: 9 points, the nominal point equals the normal grade} -constraints {ngspice xschem pdk} -body {
+    set r [silt ref 2 --pvt --corners tt]
+    set out [lindex $r 1]
+    set g [::silt::lab::grade 2 [file join $::silt_root labs lab2 ref] pvtcheck {tt}]
+    set nom {}
+    foreach row [dict get $g rows] { if {[dict get $row id] eq "idd"} { set nom [dict get $row value] } }
+    regexp -line {^tt/27/1.2\s+\S+\s+(\S+)} $out -> idd_loop
+    regexp -line {^tt/-40/1.2\s+\S+\s+(\S+)} $out -> idd_cold
+    regexp -line {^tt/125/1.2\s+\S+\s+(\S+)} $out -> idd_hot
+    regexp -line {^tt/27/1.32\s+\S+\s+(\S+)} $out -> idd_high
+    list [regexp -all -line {^tt/} $out] [expr {abs([string trimright $idd_loop *] - $nom) < 1e-4 * $nom}] \
+        [expr {[string trimright $idd_cold *] < [string trimright $idd_loop *] && [string trimright $idd_loop *] < [string trimright $idd_hot *]}] \
+        [expr {[string trimright $idd_high *] > [string trimright $idd_loop *]}] [regexp {pvt lab 2: \d+ passed, \d+ failed} $out]
+} -result {9 1 1 1 1}
+
+test pvt-3.1 {--mc 3 --state tt_mm on lab 2: the draws differ, a rerun of a deck repeats them, the table has yields} -constraints {ngspice xschem pdk} -body {
+    set r [silt ref 2 --mc 3 --state tt_mm]
+    set out [lindex $r 1]
+    set dir [file join $::env(SILT_BUILD) grade lab2 ref mc lna_op-tt_mm]
+    set log1 [::silt::util::readfile [file join $dir ngspice.log]]
+    exec sh -c "cd '$dir' && ngspice -b deck.spice > again.log 2>&1"
+    set log2 [::silt::util::readfile [file join $dir again.log]]
+    set v1 [lmap p {tt_mm/1 tt_mm/2 tt_mm/3} { dict get [::silt::pvt::split_log $log1] $p measures idd_ma }]
+    set v2 [lmap p {tt_mm/1 tt_mm/2 tt_mm/3} { dict get [::silt::pvt::split_log $log2] $p measures idd_ma }]
+    list [llength [lsort -unique $v1]] [expr {$v1 eq $v2}] [regexp -line {^tt_mm\s+idd\s+\S+\s+\S+\s+\S+\s+\S+\s+<= 3.0\s+\d/3$} $out] [regexp {seeds 1..3} $out]
+} -result {3 1 1 1}
+
+cleanupTests

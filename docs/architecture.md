@@ -31,7 +31,11 @@ its placeholders. Placeholders are `{{NAME}}`; the grader always fills
 | `{{DUT}}` | absolute path of the netlist of the student's cell(s) (`.subckt` definitions) |
 | `{{RUNDIR}}` | absolute path of the private run folder |
 
-and any further `{{NAME}}` from the lab's `params` dict. So a deck has
+and `{{TEMP}}` (27, C) and `{{VDD}}` (1.2, V), which `--pvt` sets per point
+(lib/silt/pvt.tcl: a bench that reads the supply from `{{VDD}}` and the
+temperature from `{{TEMP}}` runs its nine temperature/supply points in one
+ngspice process), and any further `{{NAME}}` from the lab's `params` dict or
+`uses` key (section 4). So a deck has
 
 ```
 .lib {{LIB}} {{CORNER}}
@@ -104,6 +108,7 @@ faults  {
   lna_width_cut {file lna.sch map {{nf=8} {nf=4}} expect_fail {nf_esd s11} corners {tt}}
                                  ;# corners: where the fault shows (default: all)
 }
+uses    {LNA {lab 2 cell lna}}   ;# {{LNA}} = netlist of lab 2's reference lna (system benches)
 pins    {in out vdd vss}         ;# the cell's pins (order normalised, names checked)
 devices {M1 nfet_01v8_lvt}       ;# instances the benches read by name (op points)
 ```
