@@ -17,9 +17,9 @@ params  {
 faults  {
   lna_width_cut {file lna.sch map {{name=M1
 L=0.15
-W=700
-nf=70} {name=M1
+W=500
+nf=50} {name=M1
 L=0.15
-W=350
-nf=35}} expect_fail {nf_esd s11} corners {tt}}
+W=250
+nf=25}} expect_fail {nf_esd s11} corners {tt}}
 }

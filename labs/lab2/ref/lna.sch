@@ -8,14 +8,14 @@ C {iopin.sym} -200 -200 0 0 {name=p1 lab=in}
 C {iopin.sym} -200 -160 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 -120 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -200 -80 0 0 {name=p4 lab=vss}
-C {spiral.sym} 0 300 0 0 {name=Lg spiceprefix=X model=spiral_n2p5_w30_s2_d410}
+C {spiral.sym} 0 300 0 0 {name=Lg spiceprefix=X model=spiral_n2p5_w30_s2_d430}
 C {lab_pin.sym} 0 270 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 330 0 0 {name=l2 sig_type=std_logic lab=g}
 C {lab_pin.sym} 20 300 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M1
 L=0.15
-W=700
-nf=70
+W=500
+nf=50
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -31,8 +31,8 @@ C {lab_pin.sym} 380 300 0 0 {name=l6 sig_type=std_logic lab=g}
 C {lab_pin.sym} 420 300 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=M2
 L=0.15
-W=400
-nf=40
+W=300
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,11 +46,11 @@ C {lab_pin.sym} 420 70 0 0 {name=l8 sig_type=std_logic lab=d}
 C {lab_pin.sym} 420 130 0 0 {name=l9 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 380 100 0 0 {name=l10 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 420 100 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {spiral.sym} 600 400 0 0 {name=Ls spiceprefix=X model=spiral_n1p5_w30_s3_d210}
+C {spiral.sym} 600 400 0 0 {name=Ls spiceprefix=X model=spiral_n1p5_w30_s3_d250}
 C {lab_pin.sym} 600 370 0 0 {name=l12 sig_type=std_logic lab=s}
 C {lab_pin.sym} 600 430 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {spiral.sym} 600 0 0 0 {name=Ld spiceprefix=X model=spiral_n2p5_w30_s2_d360}
+C {spiral.sym} 600 0 0 0 {name=Ld spiceprefix=X model=spiral_n2p5_w30_s2_d390}
 C {lab_pin.sym} 600 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 30 0 0 {name=l16 sig_type=std_logic lab=d}
 C {lab_pin.sym} 620 0 0 0 {name=l17 sig_type=std_logic lab=vss}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 780 700 0 0 {name=l67 sig_type=std_logic lab=su}
 C {lab_pin.sym} 820 700 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 700 0 0 {name=MB
 L=0.15
-W=14
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -239,4 +239,4 @@ C {lab_pin.sym} 500 820 0 0 {name=l73 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 500 880 0 0 {name=l74 sig_type=std_logic lab=g}
 C {lab_pin.sym} 480 850 0 0 {name=l75 sig_type=std_logic lab=vss}
 T {lab 2 LNA, reference (issue 13): inductively degenerated cascode LNA, 2.7 GHz, VDD 1.2 V, matched behind the lab-4 tank network} -200 -400 0 0 0.4 0.4 {}
-T {Lg in-g, Ls s-vss, Ld vdd-d (spirals); M2 gate on vc = vdd through Rc, held by Cc; Co/Ro output coupling and low-frequency load; Cdec + (Rdec, Cdr) supply decoupling damped against the bond wires; beta multiplier MN3/MN4/Rs/MP5/MP6 with start-up MS1-MS3, MP7 into MB (MB:M1 = 14:700)} -200 -350 0 0 0.25 0.25 {}
+T {Lg in-g, Ls s-vss, Ld vdd-d (spirals); M2 gate on vc = vdd through Rc, held by Cc; Co/Ro output coupling and low-frequency load; Cdec + (Rdec, Cdr) supply decoupling damped against the bond wires; beta multiplier MN3/MN4/Rs/MP5/MP6 with start-up MS1-MS3, MP7 into MB (MB:M1 = 10:500)} -200 -350 0 0 0.25 0.25 {}

@@ -1,8 +1,15 @@
 #!/usr/bin/env tclsh
 # Lab 2 reference hand sizing (tclsh size.tcl). Inputs: the op-point bench
 # labs/lab2/bench/nfet_op.spice, run at tt with WTOT=700 NF=70 LCH=0.15 JD=3.3 VDS=0.5
-# (numbers pasted below as printed). Prints the parameters lna.sch uses and the
-# hand values they came from. Tolerance hand vs simulation: see handout.md.
+# (numbers pasted below as printed). Prints the hand values of the first
+# reference (M1 700 um) and the parameters it used. Tolerance hand vs
+# simulation: see handout.md.
+# Issue 13: lna.sch was then re-tuned in simulation with the lab-4 tank network
+# on its input (labs/lab4/bench/sys_sp.spice), the lab-1 diodes fixture
+# (lna_sp.spice) and the package (lna_stab.spice) as constraints: M1 500 um
+# (50 fingers), M2 300 um, Lg spiral_n2p5_w30_s2_d430, Ls spiral_n1p5_w30_s3_d250,
+# Ld spiral_n2p5_w30_s2_d390; bias from a beta multiplier (constant gm) mirrored
+# into MB (10 um, MB:M1 = 1:50). The hand steps below remain the starting point.
 set op {gm 4.648923e-02 cgs 3.628459e-13 cgg 4.539896e-13 id 2.310143e-03 vgs 0.6112717 vdsat 0.08007274}
 set f0 2.7e9; set Rs 50.0; set vdd 1.2
 set pi [expr {acos(-1)}]; set w0 [expr {2*$pi*$f0}]
