@@ -9,7 +9,7 @@ test pvt-1.1 {flags: --pvt with a corner subset, --mc with a state} -body {
 } -result {{kind pvt corners {tt ss}} {kind mc runs 30 states {mc tt_mm}} {kind mc runs 5 states tt_mm} {}}
 test pvt-1.2 {flags: bad input is refused with a one-line reason} -body {
     list [catch {::silt::pvt::flags {--mc x}} e1] $e1 [catch {::silt::pvt::flags {--pvt --corners tt,zz}} e2] $e2 [catch {::silt::pvt::flags {--fast}} e3] $e3
-} -result {1 {--mc needs a number of runs from 1 to 1000, not 'x'} 1 {unknown corner 'zz' (corners: tt, ss, ff, sf, fs)} 1 {unknown option '--fast' (options: --pvt ?--corners tt,ss? | --mc N ?--state mc|tt_mm|both?)}}
+} -result {1 {--mc needs a number of runs from 1 to 1000, not 'x'} 1 {unknown corner 'zz' (corners: tt, ss, ff, sf, fs)} 1 {unknown option '--fast' (options: --pvt ?--corners tt,ss? | --mc N ?--state mc|tt_mm|both?, ?--benches a,b?)}}
 test pvt-1.3 {which rows a point is judged by: sf/fs as ss, MC states as tt} -body {
     set r {corners {tt ff}}
     set s {corners ss}

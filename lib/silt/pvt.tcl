@@ -18,7 +18,8 @@ namespace eval ::silt::pvt {
     namespace export flags grade print
 }
 
-# flags: read --pvt, --corners A,B, --mc N, --state S from a verb's arguments.
+# flags: read --pvt, --corners A,B, --mc N, --state S, --benches A,B from a
+# verb's arguments (--benches: run only these benches of the lab).
 # Results: {} (a normal grade) or a mode dict {kind pvt corners {...}} /
 # {kind mc runs N states {...}}.
 proc ::silt::pvt::flags {argv} {
@@ -39,11 +40,14 @@ proc ::silt::pvt::flags {argv} {
                 set cs [split [lindex $argv [incr i]] ,]
                 foreach c $cs { if {$c ni $corners} { ::silt::util::fail "unknown corner '$c' (corners: [join $corners {, }])" } }
             }
+            --benches {
+                dict set mode benches [split [lindex $argv [incr i]] ,]
+            }
             --state {
                 set s [lindex $argv [incr i]]
                 switch -- $s { mc - tt_mm { set states [list $s] } both { set states {mc tt_mm} } default { ::silt::util::fail "--state is mc, tt_mm or both, not '$s'" } }
             }
-            default { ::silt::util::fail "unknown option '$a' (options: --pvt ?--corners tt,ss? | --mc N ?--state mc|tt_mm|both?)" }
+            default { ::silt::util::fail "unknown option '$a' (options: --pvt ?--corners tt,ss? | --mc N ?--state mc|tt_mm|both?, ?--benches a,b?)" }
         }
     }
     if {[llength $mode] && [dict get $mode kind] eq "pvt"} { dict set mode corners $cs }
@@ -151,12 +155,23 @@ proc ::silt::pvt::grade {desc mode net base rows lib params} {
             dict set groups $s [list $s $pts $seeds]
         }
     }
+    # benches run: those named by --benches (default all); over the PVT grid
+    # only those whose supply is {{VDD}} (the others are listed, not graded)
+    set benches {}; set skipped {}
+    dict for {bname b} [dict get $desc benches] {
+        if {[dict exists $mode benches] && $bname ni [dict get $mode benches]} continue
+        set tpl [::silt::util::readfile [file join [dict get $desc dir] [dict get $b template]]]
+        if {[dict get $mode kind] eq "pvt" && ![string match *\{\{VDD\}\}* $tpl]} { lappend skipped $bname; continue }
+        dict set benches $bname $tpl
+    }
+    if {[dict exists $mode benches]} {
+        foreach b [dict get $mode benches] { if {![dict exists $desc benches $b]} { ::silt::util::fail "lab [dict get $desc n] has no bench '$b' (benches: [join [dict keys [dict get $desc benches]] {, }])" } }
+    }
     set points {}
     dict for {g x} $groups {
         lassign $x corner pts seeds
         foreach p $pts { dict set points [lindex $p 0] [dict create corner $corner temp [lindex $p 1] vdd [lindex $p 2]] }
-        dict for {bname b} [dict get $desc benches] {
-            set tpl [::silt::util::readfile [file join [dict get $desc dir] [dict get $b template]]]
+        dict for {bname tpl} $benches {
             set rundir [file join $base [dict get $mode kind] $bname-$g]
             set vals [dict merge $params [dict create LIB $lib CORNER $corner DUT $net RUNDIR $rundir TEMP @SILT_TEMP@ VDD @SILT_VDD@]]
             set deck [::silt::bench::fill $tpl $vals]
@@ -173,6 +188,7 @@ proc ::silt::pvt::grade {desc mode net base rows lib params} {
     }
     set out {}
     foreach r $rows {
+        if {![dict exists $benches [dict get $r bench]]} continue
         dict for {label p} $points {
             if {![applies $r [dict get $p corner]]} continue
             set g [lindex [split $label /] 0]
@@ -200,7 +216,7 @@ proc ::silt::pvt::grade {desc mode net base rows lib params} {
             lappend out $row
         }
     }
-    return [dict create lab [dict get $desc n] mode $mode title [dict get $desc title] points $points rows $out runs $runs]
+    return [dict create lab [dict get $desc n] mode $mode title [dict get $desc title] points $points rows $out runs $runs skipped $skipped]
 }
 
 # margin: distance of VALUE inside the row's limit, in % of the limit
@@ -227,6 +243,7 @@ proc ::silt::pvt::print {g} {
         if {[dict get $r verdict] ne "PASS"} { incr fails }
     }
     puts "lab [dict get $g lab] [dict get $mode kind]: [dict size [dict get $g points]] points"
+    if {[llength [dict get $g skipped]]} { puts "not over the grid (no {{VDD}} supply in the bench): [join [dict get $g skipped] {, }]" }
     if {[dict get $mode kind] eq "pvt"} {
         # one line per point, a column per row (* marks a FAIL)
         puts [format "%-16s %s" point [join [lmap id $ids {format %12s $id}] ""]]

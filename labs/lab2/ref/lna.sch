@@ -153,7 +153,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=MP7
 L=4
 W=40
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -219,8 +219,8 @@ C {lab_pin.sym} 780 700 0 0 {name=l67 sig_type=std_logic lab=su}
 C {lab_pin.sym} 820 700 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 700 0 0 {name=MB
 L=0.15
-W=10
-nf=1
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -239,4 +239,4 @@ C {lab_pin.sym} 500 820 0 0 {name=l73 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 500 880 0 0 {name=l74 sig_type=std_logic lab=g}
 C {lab_pin.sym} 480 850 0 0 {name=l75 sig_type=std_logic lab=vss}
 T {lab 2 LNA, reference (issue 13): inductively degenerated cascode LNA, 2.7 GHz, VDD 1.2 V, matched behind the lab-4 tank network} -200 -400 0 0 0.4 0.4 {}
-T {Lg in-g, Ls s-vss, Ld vdd-d (spirals); M2 gate on vc = vdd through Rc, held by Cc; Co/Ro output coupling and low-frequency load; Cdec + (Rdec, Cdr) supply decoupling damped against the bond wires; beta multiplier MN3/MN4/Rs/MP5/MP6 with start-up MS1-MS3, MP7 into MB (MB:M1 = 10:500)} -200 -350 0 0 0.25 0.25 {}
+T {Lg in-g, Ls s-vss, Ld vdd-d (spirals); M2 gate on vc = vdd through Rc, held by Cc; Co/Ro output coupling and low-frequency load; Cdec + (Rdec, Cdr) supply decoupling damped against the bond wires; beta multiplier MN3/MN4/Rs/MP5/MP6 with start-up MS1-MS3, MP7 into MB (MB:M1 = 20:500)} -200 -350 0 0 0.25 0.25 {}
