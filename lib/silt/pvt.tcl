@@ -246,16 +246,16 @@ proc ::silt::pvt::print {g} {
     if {[llength [dict get $g skipped]]} { puts "not over the grid (no {{VDD}} supply in the bench): [join [dict get $g skipped] {, }]" }
     if {[dict get $mode kind] eq "pvt"} {
         # one line per point, a column per row (* marks a FAIL)
-        puts [format "%-16s %s" point [join [lmap id $ids {format %12s $id}] ""]]
+        puts [format "%-16s %s" point [join [lmap id $ids {format %13s $id}] " "]]
         dict for {label p} [dict get $g points] {
             set cells {}
             foreach id $ids {
-                if {![dict exists $val $id $label]} { lappend cells [format %12s -]; continue }
+                if {![dict exists $val $id $label]} { lappend cells [format %13s -]; continue }
                 set v [dict get $val $id $label]
                 set mark [expr {[::silt::spec::judge [dict get $row $id] $v] eq "PASS" ? " " : "*"}]
-                lappend cells [format %12s "[$fmt $v]$mark"]
+                lappend cells [format %13s "[$fmt $v]$mark"]
             }
-            puts [format "%-16s %s" $label [join $cells ""]]
+            puts [format "%-16s %s" $label [join $cells " "]]
         }
         puts ""
         puts [format "%-14s %10s %10s %10s %-14s %6s %9s  %s" row min typ max limit pass "margin%" "worst point; margin at tt/ss/ff 27 C 1.2 V"]

@@ -16,9 +16,10 @@
 *   Groups: src (RsB/RsC), lg/ls/ld (the res_generic_m5 R1 inside each spiral:
 *   the spiral model's only noisy part; its L and substrate/turn capacitors are
 *   noiseless), m1, m2, mb (all BSIM4 sources of the device), bias (head
-*   resistors of Rb and Rref; their body is a voltage-dependent resistor that
+*   resistors of Rb; its body is a voltage-dependent resistor that
 *   ngspice treats as noiseless, see noise_budget.md), dio (pad diodes),
-*   rest = 100 - sum (anything not listed, e.g. a student's extra resistor).
+*   rest = 100 - sum (anything not listed: the beta multiplier, Rc, Ro, Rdec,
+*   a student's extra resistor).
 * Two noise analyses run in this one process (copy B, then copy C), each read
 *   from its own spectrum plot (noise1, noise2: with one frequency point no
 *   integrated-noise plot is made); copy C checked against a separate
@@ -64,7 +65,7 @@ RlC outc 0 50 noisy=0
   let gmb = 0
   let gmb = 'onoise.m.xb.xmb.msky130_fd_pr__nfet_01v8_lvt'^2
   let gbias = 0
-  let gbias = onoise_r.xb.xrb.x0.rend1^2 + onoise_r.xb.xrb.x0.rend2^2 + onoise_r.xb.xrref.x0.rend1^2 + onoise_r.xb.xrref.x0.rend2^2
+  let gbias = onoise_r.xb.xrb.x0.rend1^2 + onoise_r.xb.xrb.x0.rend2^2
   let gdio = onoise_d.xdpb.dsky130_fd_pr__diode_pd2nw_05v5^2 + onoise_d.xdnb.dsky130_fd_pr__diode_pw2nd_05v5^2
   let pct_b_src = 100*onoise_rsb^2/tot
   let pct_b_lg = 100*onoise_r.xb.xlg.r1^2/tot
@@ -107,7 +108,7 @@ RlC outc 0 50 noisy=0
   let gmb = 0
   let gmb = 'onoise.m.xc.xmb.msky130_fd_pr__nfet_01v8_lvt'^2
   let gbias = 0
-  let gbias = onoise_r.xc.xrb.x0.rend1^2 + onoise_r.xc.xrb.x0.rend2^2 + onoise_r.xc.xrref.x0.rend1^2 + onoise_r.xc.xrref.x0.rend2^2
+  let gbias = onoise_r.xc.xrb.x0.rend1^2 + onoise_r.xc.xrb.x0.rend2^2
   let pct_c_src = 100*onoise_rsc^2/tot
   let pct_c_lg = 100*onoise_r.xc.xlg.r1^2/tot
   let pct_c_ls = 100*onoise_r.xc.xls.r1^2/tot

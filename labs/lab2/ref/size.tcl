@@ -9,7 +9,8 @@
 # (lna_sp.spice) and the package (lna_stab.spice) as constraints: M1 500 um
 # (50 fingers), M2 300 um, Lg spiral_n2p5_w30_s2_d430, Ls spiral_n1p5_w30_s3_d250,
 # Ld spiral_n2p5_w30_s2_d390; bias from a beta multiplier (constant gm) mirrored
-# into MB (10 um, MB:M1 = 1:50). The hand steps below remain the starting point.
+# into MB (20 um in 2 fingers, 4 mirror units; MB:M1 = 1:25). The hand steps
+# below remain the starting point.
 set op {gm 4.648923e-02 cgs 3.628459e-13 cgg 4.539896e-13 id 2.310143e-03 vgs 0.6112717 vdsat 0.08007274}
 set f0 2.7e9; set Rs 50.0; set vdd 1.2
 set pi [expr {acos(-1)}]; set w0 [expr {2*$pi*$f0}]

@@ -1,5 +1,10 @@
 # Lab 2 reference LNA: noise budget at 2.7 GHz
 
+Note (issue 13): the figures below are of the reference before issue 13 (M1 700 um,
+resistor bias). The issue-13 reference (M1 500 um, beta-multiplier bias, tuned
+behind the lab-4 tank) has NF 2.79 / 2.83 / 2.70 dB at tt / ss / ff in lab 2's
+bench (T0 = 290 K); rerun `lna_noise.spice` for its budget.
+
 Bench: `labs/lab2/bench/lna_noise.spice` (runnable by hand per docs/architecture.md 2,
 params DP_AREA 490 DP_PERIM 88.5 DN_AREA 289 DN_PERIM 68 from lab.tcl).
 DUT: `labs/lab2/ref/lna.sch` as committed on arrival (netlist `build/grade/lab2/ref/netlist/lna.spice`
