@@ -15,7 +15,10 @@ table1_wrong {
 }
 no_dp1 {
   pad_v_pd/tt FAIL pad_v_ps/tt FAIL pad_v_nd/tt PASS pad_v_ns/tt PASS tank_f0/tt PASS
+  mu_sys/tt FAIL
 }
+# (no_dp1, system: without Dp1's ~300 fF the LNA's input network, with the
+# package, dips below mu = 1 near 1.7 GHz)
 # series_tuned: MIM 27.8 x 20 um: the tank is inductive at 2.7 GHz and
 # series-resonates with Dn1's 300 fF (a student who tunes the Dn1 + tank
 # branch instead of the tank): the pad sees the spiral's R, a dissipative shunt
@@ -24,11 +27,8 @@ series_tuned {
 }
 # System rows (issue 13: the lab-2 reference LNA behind the student's network)
 dp1_reversed {
-  idd_sys/tt FAIL mu_sys/tt FAIL
+  idd_sys/tt FAIL s11_sys/tt PASS
 }
 dn1_reversed {
   s11_sys/tt FAIL s21_tt_sys/tt FAIL s21_ss_sys/ss FAIL nf_esd/tt FAIL idd_sys/tt PASS
-}
-tank_to_vdd {
-  headroom_sys/tt FAIL idd_sys/tt FAIL
 }

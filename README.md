@@ -24,6 +24,7 @@ Students work from the shell:
 | `silt start N DIR [--no-open]` | copies lab N's starter, benches and handout to `DIR/labN` (never overwrites), opens the schematic in xschem |
 | `silt grade N DIR` | netlists the student's schematic with xschem, runs the lab's ngspice benches at every corner in parallel, prints one row per (spec row, corner) and `grade lab N: P passed, F failed`; exit 0 only if all pass |
 | `silt ref N` | the same on the reference solution |
+| `silt grade N DIR --pvt` / `--mc N` | the lab's benches over 5 corners x -40/27/125 C x 1.08/1.2/1.32 V, or N Monte Carlo runs (`mc` and `tt_mm`, seeds 1..N); min/typ/max or mean/sigma/yield per row (lib/silt/pvt.tcl; not part of `silt ref`) |
 | `silt fault N NAME` | breaks a copy of the reference in a named way; exit 0 only if the grader catches it |
 | `silt sheet` | grades every reference and prints a datasheet (min / typ / max over corners, limit, failing corners) |
 | `silt spec` | the specification table: limit in force, the brief's figure, the reason |
