@@ -21,5 +21,5 @@ W=500
 nf=50} {name=M1
 L=0.15
 W=250
-nf=25}} expect_fail {nf_esd s11} corners {tt}}
+nf=25}} expect_fail {s11 s21_tt} corners {tt}}
 }

@@ -5,7 +5,7 @@ starter {
     s11 FAIL s21_tt FAIL s21_ss FAIL nf_esd FAIL
 }
 width_cut {
-    idd PASS s11 FAIL s21_tt FAIL s21_ss PASS nf_esd FAIL nf_esd/ff PASS
+    idd PASS s11 FAIL s21_tt/tt FAIL s21_ss PASS nf_esd PASS mu FAIL
 }
 no_ls {
     s11 FAIL s21_tt PASS nf_esd PASS vdd_headroom PASS
