@@ -24,7 +24,7 @@ test err-1.3 {a schematic with ngspice control code is refused before anything r
     file delete -force /tmp/silt_hostile_was_here
     set r [silt grade 2 [::silt::lab::case 2 [file join $::cases hostile]]]
     list [lindex $r 0] [lindex $r 2] [file exists /tmp/silt_hostile_was_here]
-} -result {1 {silt grade: netlist line 18: '.control' is not allowed in a cell netlist (benches own analyses and includes)} 0}
+} -result {1 {silt grade: netlist line 40: '.control' is not allowed in a cell netlist (benches own analyses and includes)} 0}
 test err-1.4 {a floating net is named instead of a singular-matrix timeout} -constraints {lab2 xschem pdk} -body {
     silt grade 2 [::silt::lab::case 2 [file join $::cases floating]]
 } -result {1 {} {silt grade: floating net 'net1' in lna: only XLd connects to it (unconnected pin in the schematic?)}}
