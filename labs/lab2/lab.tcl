@@ -8,6 +8,7 @@ benches {
   lna_op   {template bench/lna_op.spice   corners {tt ss ff}}
   lna_sp   {template bench/lna_sp.spice   corners {tt ss ff}}
   lna_stab {template bench/lna_stab.spice corners {tt ss ff}}
+  lna_start {template bench/lna_start.spice corners {tt ss ff}}
 }
 params  {
   DP_AREA 490 DP_PERIM 88.5
@@ -16,9 +17,9 @@ params  {
 faults  {
   lna_width_cut {file lna.sch map {{name=M1
 L=0.15
-W=700
-nf=70} {name=M1
+W=500
+nf=50} {name=M1
 L=0.15
-W=350
-nf=35}} expect_fail {nf_esd s11} corners {tt}}
+W=250
+nf=25}} expect_fail {s11 s21_tt} corners {tt}}
 }

@@ -4,8 +4,8 @@ namespace eval ::silt::cli {
         help  {{?VERB?}              "this help, or one verb's usage"}
         spec  {{}                    "print the specification table (limits in force, brief figures, reasons)"}
         start {{N DIR ?--no-open?}   "copy lab N's starter into DIR/labN (never overwrites) and open it in xschem"}
-        grade {{N DIR... ?--json FILE? ?--csv FILE?} "grade the submission in DIR against lab N's rows at every corner; several DIRs (a class) grade one after another, one progress line each, then a summary; --json/--csv write the rows for staff. Exit: 0 all PASS, 1 a graded FAIL, 2 refused (unusable input); for several DIRs the largest"}
-        ref   {{N}                   "grade lab N's reference solution"}
+        grade {{N DIR... ?--json FILE? ?--csv FILE? ?--pvt|--mc N?} "grade the submission in DIR against lab N's rows at every corner (--pvt: 5 corners x 3 temperatures x 3 supplies; --mc N: N Monte Carlo runs, lib/silt/pvt.tcl); several DIRs (a class) grade one after another, one progress line each, then a summary; --json/--csv write the rows for staff. Exit: 0 all PASS, 1 a graded FAIL, 2 refused (unusable input); for several DIRs the largest"}
+        ref   {{N ?--pvt|--mc N?}    "grade lab N's reference solution (--pvt, --mc N as for grade)"}
         fault {{N NAME}              "break a copy of lab N's reference with fault NAME; exit 0 only if the grader catches it"}
         faults {{N}                  "list lab N's faults (name, file, rows expected to FAIL)"}
         deck  {{N DIR BENCH CORNER}  "write the ngspice deck the grader would run for BENCH at CORNER on the submission in DIR, and print the command that runs it"}
@@ -189,12 +189,14 @@ proc ::silt::cli::row_hint {n r} {
 # progress line each on stderr and a summary. --json FILE / --csv FILE write
 # the rows (corner, value, limit, verdict, hint) with tool versions and seed.
 proc ::silt::cli::verb_grade {n args} {
-    set json ""; set csv ""; set dirs {}
+    set json ""; set csv ""; set dirs {}; set pvt {}
     for {set i 0} {$i < [llength $args]} {incr i} {
         set a [lindex $args $i]
         switch -- $a {
             --json { set json [lindex $args [incr i]]; if {$json eq ""} { ::silt::util::fail "--json needs a FILE" } }
             --csv  { set csv [lindex $args [incr i]]; if {$csv eq ""} { ::silt::util::fail "--csv needs a FILE" } }
+            --pvt { lappend pvt $a }
+            --mc - --corners - --benches - --state { lappend pvt $a [lindex $args [incr i]] }
             default {
                 if {[string match --* $a]} { ::silt::util::fail "unknown option '$a' ([usage grade])" }
                 lappend dirs $a
@@ -203,6 +205,12 @@ proc ::silt::cli::verb_grade {n args} {
     }
     if {![llength $dirs]} { return -code error "wrong # args: should be \"verb_grade n dir\"" }
     set desc [::silt::lab::load $n]
+    # --pvt / --mc N: the grid or Monte Carlo table of one submission (lib/silt/pvt.tcl)
+    set mode [::silt::pvt::flags $pvt]
+    if {[llength $mode]} {
+        if {[llength $dirs] != 1 || $json ne "" || $csv ne ""} { ::silt::util::fail "--pvt and --mc grade one folder, without --json/--csv" }
+        return [::silt::pvt::print [::silt::lab::grade $n [lindex $dirs 0] {} {} $mode]]
+    }
     if {[llength $dirs] == 1 && $csv eq ""} {
         set dir [lindex $dirs 0]
         if {[catch {::silt::lab::grade $n $dir} g opt]} {
@@ -342,8 +350,10 @@ proc ::silt::cli::csv_cell {s} {
     return $s
 }
 
-proc ::silt::cli::verb_ref {n} {
+proc ::silt::cli::verb_ref {n args} {
     set desc [::silt::lab::load $n]
+    set mode [::silt::pvt::flags $args]
+    if {[llength $mode]} { return [::silt::pvt::print [::silt::lab::grade $n [file join [dict get $desc dir] ref] ref {} $mode]] }
     return [print_result $desc [::silt::lab::grade $n [file join [dict get $desc dir] ref] ref]]
 }
 

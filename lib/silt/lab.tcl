@@ -352,6 +352,30 @@ proc ::silt::lab::run_analysis {desc src runs params out} {
     return [[dict get $a proc] -runs $runs -src $src -params $params -out $out]
 }
 
+# uses: lab.tcl `uses {NAME {lab N cell C} ...}`: the reference cell C of lab N
+# netlisted (kit-corrected) for the benches' {{NAME}} placeholder, e.g. the
+# lab-2 reference LNA behind lab 4's ESD network. Spiral subcircuits the DUT
+# netlist DUT already defines are left out (same name, same geometry, same text).
+# Results: dict NAME -> netlist path.
+proc ::silt::lab::uses {desc dir dut} {
+    set out {}
+    set have [lmap {all sp} [regexp -all -inline -line {^\.subckt\s+(spiral_\S+)} [::silt::util::readfile $dut]] {set sp}]
+    dict for {name u} [dict get [dict merge {uses {}} $desc] uses] {
+        set d [load [dict get $u lab]]
+        set net [::silt::bench::dut_netlist [file join [dict get $d dir] ref] [dict get $u cell] [file join $dir $name]]
+        set text [::silt::util::readfile $net]
+        set keep {}; set skip 0
+        foreach line [split $text \n] {
+            if {[regexp {^\.subckt\s+(\S+)} $line -> sc] && $sc in $have} { set skip 1 }
+            if {!$skip} { lappend keep $line }
+            if {$skip && [string match .ends* $line]} { set skip 0 }
+        }
+        ::silt::util::writefile $net [::silt::kit::fix_text [join $keep \n]]
+        dict set out $name $net
+    }
+    return $out
+}
+
 # run_flow: the lab's layout sign-off. lab.tcl: flow {script F proc P bench B}.
 # P is called as `P -layout SRC -out DIR` and returns a dict with at least
 # dut (extracted netlist, .subckt of the cell), measures {name value ...}, log.
@@ -424,9 +448,10 @@ proc ::silt::lab::deck {n sub bench corner} {
         file mkdir $out
         set net [file join $out [file tail [dict get $dut net]]]
         file copy -force [dict get $dut net] $net
+        set params [dict merge {TEMP 27 VDD 1.2} [dict get $dut params] [uses $desc [file join $out uses] $net]]
     }
     set tf [file join [dict get $desc dir] [dict get $desc benches $bench template]]
-    set vals [dict merge [dict get $dut params] [dict create LIB [::silt::util::kitfile libs.tech/combined/sky130.lib.spice] \
+    set vals [dict merge $params [dict create LIB [::silt::util::kitfile libs.tech/combined/sky130.lib.spice] \
         CORNER $corner DUT $net RUNDIR $out]]
     ::silt::bench::prepare $out [::silt::bench::fill [::silt::util::readfile $tf] $vals] 0
     return $out
@@ -436,7 +461,7 @@ proc ::silt::lab::deck {n sub bench corner} {
 # Arguments: n, sub (folder), ?tag? (build sub-folder name), ?only? (grade only
 # these corners: the tests use it for cases whose verdicts are stated at tt).
 # Results: dict {rows {row dicts with corner value verdict} runs {id result} lab n dut path}
-proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
+proc ::silt::lab::grade {n sub {tag {}} {only {}} {mode {}}} {
     set desc [load $n]
     # SILT_CORNERS=tt (a quick look, and cheap tests through the CLI)
     if {![llength $only] && [info exists ::env(SILT_CORNERS)]} { set only $::env(SILT_CORNERS) }
@@ -447,11 +472,11 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}}} {
     # a deck, a script or a shell), one grade of it at a time
     set tag [expr {$tag eq "" ? [::silt::util::path_key $sub] : [::silt::util::plain $tag]}]
     set base [::silt::util::build_dir grade lab$n $tag]
-    ::silt::util::with_lock $base [list ::silt::lab::grade_in $desc $sub $base $only]
+    ::silt::util::with_lock $base [list ::silt::lab::grade_in $desc $sub $base $only $mode]
 }
 
 # grade_in: grade (above) inside its run folder BASE, lock held.
-proc ::silt::lab::grade_in {desc sub base only} {
+proc ::silt::lab::grade_in {desc sub base only {mode {}}} {
     set n [dict get $desc n]
     set t0 [clock milliseconds]
     set dut [prepare $desc $sub $base]
@@ -459,6 +484,10 @@ proc ::silt::lab::grade_in {desc sub base only} {
     set rows [::silt::spec::for_lab [::silt::spec::load] $n]
     set jobs {}
     set lib [::silt::util::kitfile libs.tech/combined/sky130.lib.spice]
+    # benches run at 27 C and VDD 1.2 V unless the PVT grid sets them; cells
+    # of other labs' references the benches include (lab.tcl `uses`)
+    if {$net ne ""} { set params [dict merge {TEMP 27 VDD 1.2} $params [uses $desc [file join $base uses] $net]] }
+    if {[llength $mode]} { return [::silt::pvt::grade $desc $mode $net $base $rows $lib $params] }
     dict for {bname b} [dict get $desc benches] {
         set tf [file join [dict get $desc dir] [dict get $b template]]
         if {![file readable $tf]} { ::silt::util::fail "lab $n bench template missing: $tf" 1 }
@@ -529,6 +558,30 @@ proc ::silt::lab::grade_in {desc sub base only} {
         }
     }
     return [dict create lab $n rows $out runs $runs dut $net title [dict get $desc title] base $base]
+}
+
+# uses: lab.tcl `uses {NAME {lab N cell C} ...}`: the reference cell C of lab N
+# netlisted (kit-corrected) for the benches' {{NAME}} placeholder, e.g. the
+# lab-2 reference LNA behind lab 4's ESD network. Spiral subcircuits the DUT
+# netlist DUT already defines are left out (same name, same geometry, same text).
+# Results: dict NAME -> netlist path.
+proc ::silt::lab::uses {desc dir dut} {
+    set out {}
+    set have [lmap {all sp} [regexp -all -inline -line {^\.subckt\s+(spiral_\S+)} [::silt::util::readfile $dut]] {set sp}]
+    dict for {name u} [dict get [dict merge {uses {}} $desc] uses] {
+        set d [load [dict get $u lab]]
+        set net [::silt::bench::dut_netlist [file join [dict get $d dir] ref] [dict get $u cell] [file join $dir $name]]
+        set text [::silt::util::readfile $net]
+        set keep {}; set skip 0
+        foreach line [split $text \n] {
+            if {[regexp {^\.subckt\s+(\S+)} $line -> sc] && $sc in $have} { set skip 1 }
+            if {!$skip} { lappend keep $line }
+            if {$skip && [string match .ends* $line]} { set skip 0 }
+        }
+        ::silt::util::writefile $net [::silt::kit::fix_text [join $keep \n]]
+        dict set out $name $net
+    }
+    return $out
 }
 
 # progress: one stderr line per finished bench run (bench, corner, elapsed).
