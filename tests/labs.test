@@ -57,6 +57,50 @@ test unmet-1.5 "the printed list names every entry" {
     expr {[llength [split [::silt::spec::unmet_text $u] \n]] == [llength $u] + 1}
 } 1
 
+# one list for the normal grade, the PVT grid and Monte Carlo: a line's corner,
+# temperature and supply say which run it belongs to (lib/silt/spec.tcl)
+proc unmet_file {name lines} {
+    set f [file join [tmpdir unmet-$name] unmet.tsv]
+    ::silt::util::writefile $f "[join $::silt::spec::unmet_columns \t]\n[join [lmap l $lines {join $l \t}] \n]\n"
+    return $f
+}
+test unmet-1.6 "spec/unmet.tsv: PVT and MC lines are keyed as their runs' verdicts; sf/fs by the ss rows, MC states by the tt rows" -body {
+    set u [::silt::spec::unmet [unmet_file keys {
+        {s11 2 tt 27 1.2 schematic {-9.9 dB} {<= -10} w f}
+        {s11 2 tt 125 1.08 schematic {-9.1 dB} {<= -10} w f}
+        {s21_ss 2 sf -40 1.32 schematic {9 dB} {>= 10} w f}
+        {idd 2 mc 27 1.2 schematic {yield 29/30, worst 3.2 mA (run 17, seed 17)} {<= 3.0} w f}
+        {pvt_pass 6 tt -40/27/125 1.08/1.2/1.32 schematic {0 of 9 points} {>= 9} w f}
+        {mc_yield 6 tt_mm 27 1.2 schematic {26.7 %} {>= 100} w f}
+    }]]
+    list [::silt::spec::unmet_keys $u 2] [::silt::spec::unmet_keys $u 2 pvt] [::silt::spec::unmet_keys $u 2 mc] \
+        [::silt::spec::unmet_keys $u 6] [::silt::spec::unmet_keys $u 6 pvt] [::silt::spec::unmet_keys $u 6 mc]
+} -result {s11/tt {s11/tt/125/1.08 s11/tt/27/1.2 s21_ss/sf/-40/1.32} idd/mc {mc_yield/tt_mm pvt_pass/tt} {} {}}
+test unmet-1.7 "spec/unmet.tsv refuses a line no run grades: a row at a corner that does not judge it, a point off the grid" -body {
+    set r {}
+    foreach l {
+        {s21_tt 2 sf 27 1.2 schematic {9 dB} {>= 12} w f}
+        {s11 2 tt 85 1.2 schematic {-9 dB} {<= -10} w f}
+        {mc_yield 6 mc 125 1.2 schematic {20 %} {>= 100} w f}
+    } {
+        catch {::silt::spec::unmet [unmet_file off [list $l]]} e
+        lappend r [lindex [split $e :] end]
+    }
+    set r
+} -result {{ s21_tt is not a row of lab 2 graded at sf} { s11 is not a row of lab 2 graded at tt 85 C 1.2 V} { mc_yield is not a row of lab 6 graded at mc 125 C 1.2 V}}
+test unmet-1.8 "spec/unmet.tsv refuses a line whose why or fix is empty (as printed by --unmet) and a point listed twice" -body {
+    set r {}
+    foreach ls {
+        {{s11 2 tt 125 1.08 schematic {-9.1 dB} {<= -10} {} {}}}
+        {{s11 2 tt 125 1.08 schematic {-9.1 dB} {<= -10} {the match} {}}}
+        {{s11 2 tt 125 1.08 schematic {-9.1 dB} {<= -10} w f} {s11 2 tt 125 1.08 schematic {-9.2 dB} {<= -10} w f}}
+    } {
+        catch {::silt::spec::unmet [unmet_file empty $ls]} e
+        lappend r [lindex [split $e :] end]
+    }
+    set r
+} -result {{ empty why (the designer writes why and fix)} { empty fix (the designer writes why and fix)} {s11/tt/125/1.08 listed twice}}
+
 # a case folder is tests/cases/labN/CASE, either a whole submission or a
 # case.tcl (the reference with edits, ::silt::lab::case); `starter` may be the lab's own starter
 proc case_dir {n case} {

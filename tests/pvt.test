@@ -2,6 +2,8 @@
 # graded run of each on lab 2 (a PVT subset: corner tt, 9 points; MC: 3 runs
 # of tt_mm). CPU: ~25 s for the PVT subset plus ~10 s for the tt grade it is
 # checked against, ~30 s for the MC runs (2-core machine, loaded).
+# The failing points against spec/unmet.tsv: the comparison on made-up runs,
+# and lab 4's reference over the tt grid, sys_sp only (~8 s wall, 2 cores).
 source [file join [file dirname [info script]] common.tcl]
 
 test pvt-1.1 {flags: --pvt with a corner subset, --mc with a state} -body {
@@ -9,7 +11,7 @@ test pvt-1.1 {flags: --pvt with a corner subset, --mc with a state} -body {
 } -result {{kind pvt corners {tt ss}} {kind mc runs 30 states {mc tt_mm}} {kind mc runs 5 states tt_mm} {}}
 test pvt-1.2 {flags: bad input is refused with a one-line reason} -body {
     list [catch {::silt::pvt::flags {--mc x}} e1] $e1 [catch {::silt::pvt::flags {--pvt --corners tt,zz}} e2] $e2 [catch {::silt::pvt::flags {--fast}} e3] $e3
-} -result {1 {--mc needs a number of runs from 1 to 1000, not 'x'} 1 {unknown corner 'zz' (corners: tt, ss, ff, sf, fs)} 1 {unknown option '--fast' (options: --pvt ?--corners tt,ss? | --mc N ?--state mc|tt_mm|both?, ?--benches a,b?)}}
+} -result {1 {--mc needs a number of runs from 1 to 1000, not 'x'} 1 {unknown corner 'zz' (corners: tt, ss, ff, sf, fs)} 1 {unknown option '--fast' (options: --pvt ?--corners tt,ss? | --mc N ?--state mc|tt_mm|both?, ?--benches a,b? ?--unmet?)}}
 test pvt-1.3 {which rows a point is judged by: sf/fs as ss, MC states as tt} -body {
     set r {corners {tt ff}}
     set s {corners ss}
@@ -61,5 +63,68 @@ test pvt-3.1 {--mc 3 --state tt_mm on lab 2: the draws differ, a rerun of a deck
     set v2 [lmap p {tt_mm/1 tt_mm/2 tt_mm/3} { dict get [::silt::pvt::split_log $log2] $p measures idd_ma }]
     list [llength [lsort -unique $v1]] [expr {$v1 eq $v2}] [regexp -line {^tt_mm\s+idd\s+\S+\s+\S+\s+\S+\s+\S+\s+<= 3.0\s+\d/3$} $out] [regexp {seeds 1..3} $out]
 } -result {3 1 1 1}
+
+# ---- failing points against the one list (spec/unmet.tsv) -----------------
+# a made-up run: rows of lab 2 with the verdicts given, keyed as pvt.tcl keys them
+proc fake_run {kind points} {
+    set spec {}
+    foreach r [::silt::spec::for_lab [::silt::spec::load] 2] { dict set spec [dict get $r id] $r }
+    set rows {}
+    foreach {id point value} $points {
+        set r [dict get $spec $id]
+        dict set r point $point; dict set r value $value; dict set r note ""
+        dict set r verdict [::silt::spec::judge $r $value]
+        lappend rows $r
+    }
+    dict create lab 2 mode [dict create kind $kind] view schematic rows $rows
+}
+proc list_file {name lines} {
+    set f [file join [tmpdir pvt-$name] unmet.tsv]
+    ::silt::util::writefile $f "[join $::silt::spec::unmet_columns \t]\n[join $lines \n]\n"
+    return $f
+}
+proc filled {lines} { lmap l $lines { join [lreplace [split $l \t] end-1 end "the cause" "the fix"] \t } }
+test pvt-4.1 {the comparison catches a failing point not listed and a listed point that passes; a point the run did not grade is not asked about} -body {
+    set g [fake_run pvt {s11 tt/27/1.2 -11 s11 tt/125/1.08 -9.1 idd tt/125/1.32 3.4 idd tt/27/1.2 2.5}]
+    set u [::silt::spec::unmet [list_file cmp [list \
+        "s11\t2\ttt\t125\t1.08\tschematic\t-9.1 dB\t<= -10\tw\tf" \
+        "s11\t2\ttt\t27\t1.2\tschematic\t-9.9 dB\t<= -10\tw\tf" \
+        "s11\t2\tss\t125\t1.08\tschematic\t-9.0 dB\t<= -10\tw\tf" \
+        "s21_tt\t2\ttt\t125\t1.08\tschematic\t11 dB\t>= 12\tw\tf"]]]
+    ::silt::pvt::unmet_check $g $u
+} -result {unlisted idd/tt/125/1.32 passing s11/tt/27/1.2}
+test pvt-4.2 {--unmet lines: one per failing point (MC: per row and state, yield and worst run), refused until why and fix are written, then exactly the run's list} -body {
+    set r {}
+    foreach g [list [fake_run pvt {s11 tt/27/1.2 -11 s11 tt/125/1.08 -9.1 idd tt/125/1.32 3.4}] \
+                   [fake_run mc {idd mc/1 2.5 idd mc/2 3.3 idd mc/3 3.1 idd tt_mm/1 2.6 s11 mc/1 -12}]] {
+        set lines [::silt::pvt::unmet_lines $g]
+        lappend r $lines
+        lappend r [catch {::silt::spec::unmet [list_file lines $lines]} e] [lindex [split $e :] end]
+        lappend r [::silt::pvt::unmet_check $g [::silt::spec::unmet [list_file lines [filled $lines]]]]
+    }
+    set r
+} -result [list \
+    [list "s11\t2\ttt\t125\t1.08\tschematic\t-9.1 dB\t<= -10\t\t" "idd\t2\ttt\t125\t1.32\tschematic\t3.4 mA\t<= 3.0\t\t"] \
+    1 { empty why (the designer writes why and fix)} {unlisted {} passing {}} \
+    [list "idd\t2\tmc\t27\t1.2\tschematic\tyield 1/3, worst 3.3 mA (run 2, seed 2)\t<= 3.0\t\t"] \
+    1 { empty why (the designer writes why and fix)} {unlisted {} passing {}}]
+
+# one cheap subset on a reference: lab 4 over the tt grid, the system bench
+# only; its failing points must be exactly the list's lab-4 PVT lines at tt
+# (the --unmet lines, why and fix written, make them so: checked on the same run)
+test pvt-4.3 {lab 4 reference, --pvt --corners tt --benches sys_sp: fails exactly its points in spec/unmet.tsv} -constraints {ngspice xschem pdk} -body {
+    set ::lab4_tt [::silt::lab::grade 4 [file join $::silt_root labs lab4 ref] pvt-unmet {} [::silt::pvt::flags {--pvt --corners tt --benches sys_sp}]]
+    set d [::silt::pvt::unmet_check $::lab4_tt]
+    set p {}
+    if {[llength [dict get $d unlisted]]} { lappend p "failing, not in spec/unmet.tsv: [join [dict get $d unlisted] {, }] (bin/silt ref 4 --pvt --unmet prints the lines)" }
+    if {[llength [dict get $d passing]]} { lappend p "in spec/unmet.tsv but passing: [join [dict get $d passing] {, }]" }
+    expr {[llength $p] ? [join $p "; "] : "ok"}
+} -result ok
+test pvt-4.4 {lab 4 tt grid: 36 points graded; the printed lines, why and fix written, are a list the same run meets exactly} -constraints {ngspice xschem pdk} -body {
+    set g $::lab4_tt
+    set lines [filled [::silt::pvt::unmet_lines $g]]
+    set nfail [llength [lmap r [dict get $g rows] {expr {[dict get $r verdict] eq "PASS" ? [continue] : 1}}]]
+    list [llength [dict get $g rows]] [expr {[llength $lines] == $nfail}] [::silt::pvt::unmet_check $g [::silt::spec::unmet [list_file lab4 $lines]]]
+} -result {36 1 {unlisted {} passing {}}}
 
 cleanupTests

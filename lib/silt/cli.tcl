@@ -195,7 +195,7 @@ proc ::silt::cli::verb_grade {n args} {
         switch -- $a {
             --json { set json [lindex $args [incr i]]; if {$json eq ""} { ::silt::util::fail "--json needs a FILE" } }
             --csv  { set csv [lindex $args [incr i]]; if {$csv eq ""} { ::silt::util::fail "--csv needs a FILE" } }
-            --pvt { lappend pvt $a }
+            --pvt - --unmet { lappend pvt $a }
             --mc - --corners - --benches - --state { lappend pvt $a [lindex $args [incr i]] }
             default {
                 if {[string match --* $a]} { ::silt::util::fail "unknown option '$a' ([usage grade])" }

@@ -18,8 +18,9 @@ namespace eval ::silt::pvt {
     namespace export flags grade print
 }
 
-# flags: read --pvt, --corners A,B, --mc N, --state S, --benches A,B from a
-# verb's arguments (--benches: run only these benches of the lab).
+# flags: read --pvt, --corners A,B, --mc N, --state S, --benches A,B, --unmet
+# from a verb's arguments (--benches: run only these benches of the lab;
+# --unmet: print the failing points as spec/unmet.tsv lines, see unmet_lines).
 # Results: {} (a normal grade) or a mode dict {kind pvt corners {...}} /
 # {kind mc runs N states {...}}.
 proc ::silt::pvt::flags {argv} {
@@ -43,13 +44,15 @@ proc ::silt::pvt::flags {argv} {
             --benches {
                 dict set mode benches [split [lindex $argv [incr i]] ,]
             }
+            --unmet { dict set mode unmet 1 }
             --state {
                 set s [lindex $argv [incr i]]
                 switch -- $s { mc - tt_mm { set states [list $s] } both { set states {mc tt_mm} } default { ::silt::util::fail "--state is mc, tt_mm or both, not '$s'" } }
             }
-            default { ::silt::util::fail "unknown option '$a' (options: --pvt ?--corners tt,ss? | --mc N ?--state mc|tt_mm|both?, ?--benches a,b?)" }
+            default { ::silt::util::fail "unknown option '$a' (options: --pvt ?--corners tt,ss? | --mc N ?--state mc|tt_mm|both?, ?--benches a,b? ?--unmet?)" }
         }
     }
+    if {[llength $mode] && ![dict exists $mode kind]} { ::silt::util::fail "--benches and --unmet go with --pvt or --mc N" }
     if {[llength $mode] && [dict get $mode kind] eq "pvt"} { dict set mode corners $cs }
     if {[llength $mode] && [dict get $mode kind] eq "mc"} { dict set mode states $states }
     return $mode
@@ -216,7 +219,8 @@ proc ::silt::pvt::grade {desc mode net base rows lib params} {
             lappend out $row
         }
     }
-    return [dict create lab [dict get $desc n] mode $mode title [dict get $desc title] points $points rows $out runs $runs skipped $skipped]
+    set view [expr {[dict exists $desc flow] ? "extracted" : "schematic"}]
+    return [dict create lab [dict get $desc n] mode $mode title [dict get $desc title] points $points rows $out runs $runs skipped $skipped view $view]
 }
 
 # margin: distance of VALUE inside the row's limit, in % of the limit
@@ -311,6 +315,96 @@ proc ::silt::pvt::print {g} {
             puts "  [dict get $r id] at [dict get $r point]: [dict get $r note]"
         }
     }
+    # against the one list of figures not yet met (spec/unmet.tsv)
+    set d [unmet_check $g]
+    if {[llength [dict get $d unlisted]]} { puts "failing, not in spec/unmet.tsv: [join [dict get $d unlisted] {, }]" }
+    if {[llength [dict get $d passing]]} { puts "in spec/unmet.tsv, now passing (take them off the list): [join [dict get $d passing] {, }]" }
+    if {![llength [dict get $d unlisted]] && ![llength [dict get $d passing]]} { puts "spec/unmet.tsv lists exactly the failing points of this run" }
+    if {[dict exists $mode unmet]} {
+        set lines [unmet_lines $g]
+        puts "\n# [llength $lines] failing points as spec/unmet.tsv lines: measured and limit filled; why and fix are EMPTY:"
+        puts "# the designer writes them (the cause, measured; what would fix it) before adding a line: the list refuses an empty why or fix"
+        foreach l $lines { puts $l }
+    }
     puts "[dict get $mode kind] lab [dict get $g lab]: [expr {[llength [dict get $g rows]] - $fails}] passed, $fails failed"
     return [expr {$fails == 0 ? 0 : 1}]
+}
+
+# ---- the run against spec/unmet.tsv (docs/architecture.md, lib/silt/spec.tcl)
+
+# verdicts: the run's verdicts keyed as spec/unmet.tsv's pvt and mc lines:
+# PVT id/corner/temp/vdd; MC id/state, FAIL when any run of the state fails
+# (the yield is below 100 %).
+proc ::silt::pvt::verdicts {g} {
+    set out {}
+    foreach r [dict get $g rows] {
+        if {[dict get $g mode kind] eq "pvt"} {
+            dict set out [dict get $r id]/[dict get $r point] [dict get $r verdict]
+        } else {
+            set k [dict get $r id]/[lindex [split [dict get $r point] /] 0]
+            if {![dict exists $out $k] || [dict get $r verdict] ne "PASS"} { dict set out $k [dict get $r verdict] }
+        }
+    }
+    return $out
+}
+
+# unmet_check: the run's failing points against the lines listed for its lab
+# and kind in LIST (default spec/unmet.tsv). A subset run (--corners,
+# --benches, --state) answers only for the rows and points it graded.
+# Results: as ::silt::spec::unmet_diff (both empty: the list is exact).
+proc ::silt::pvt::unmet_check {g {list {}}} {
+    if {![llength $list]} { set list [::silt::spec::unmet] }
+    set v [verdicts $g]
+    set ids {}; set at {}
+    dict for {k x} $v {
+        lassign [split $k /] id p
+        dict set ids $id 1
+        dict set at [join [lrange [split $k /] 1 end] /] 1
+    }
+    set listed {}
+    foreach k [::silt::spec::unmet_keys $list [dict get $g lab] [dict get $g mode kind]] {
+        set parts [split $k /]
+        if {[dict exists $ids [lindex $parts 0]] && [dict exists $at [join [lrange $parts 1 end] /]]} { lappend listed $k }
+    }
+    ::silt::spec::unmet_diff $v $listed
+}
+
+# unmet_lines: the run's failing points as spec/unmet.tsv lines (tab-separated,
+# the columns of ::silt::spec::unmet_columns), measured value and limit
+# filled, why and fix empty for the designer to write (the list refuses them
+# empty). MC: one line per row and state, the yield and the worst run.
+proc ::silt::pvt::unmet_lines {g} {
+    set fmt ::silt::report::fmt
+    set out {}
+    set worst {}
+    foreach r [dict get $g rows] {
+        if {[dict get $r verdict] eq "PASS"} continue
+        set unit [expr {[dict get $r unit] in {- ""} ? "" : " [dict get $r unit]"}]
+        set v [dict get $r value]
+        set vt [expr {[string is double -strict $v] ? "[$fmt $v]$unit" : "$v"}]
+        lassign [split [dict get $r point] /] c t vdd
+        if {[dict get $g mode kind] eq "pvt"} {
+            lappend out [join [list [dict get $r id] [dict get $g lab] $c $t $vdd [dict get $g view] $vt [::silt::spec::limit_text $r] "" ""] \t]
+            continue
+        }
+        # MC: the worst failing run of (row, state): the farthest outside its limit
+        set k [dict get $r id]/$c
+        set m [expr {[string is double -strict $v] ? [margin $r $v] : -1e300}]
+        if {![dict exists $worst $k] || $m < [lindex [dict get $worst $k] 0]} { dict set worst $k [list $m $vt $t $r] }
+    }
+    if {[dict get $g mode kind] eq "mc"} {
+        dict for {k w} $worst {
+            lassign $w m vt run r
+            lassign [split $k /] id state
+            set n 0; set np 0
+            foreach x [dict get $g rows] {
+                if {[dict get $x id] ne $id || ![string match $state/* [dict get $x point]]} continue
+                incr n
+                if {[dict get $x verdict] eq "PASS"} { incr np }
+            }
+            lappend out [join [list $id [dict get $g lab] $state 27 1.2 [dict get $g view] \
+                "yield $np/$n, worst $vt (run $run, seed [expr {$::silt::pvt::seed0 + $run - 1}])" [::silt::spec::limit_text $r] "" ""] \t]
+        }
+    }
+    return $out
 }

@@ -97,15 +97,50 @@ proc ::silt::spec::revised {row} {
 
 # ---- the list of figures not yet met (spec/unmet.tsv) ---------------------
 # A reference that fails a row fails it honestly (FAIL, non-zero exit); the
-# row and corner go into spec/unmet.tsv with the measured value, why, and what
-# would fix it. The test suite holds each reference to exactly that list.
+# row and its point go into spec/unmet.tsv with the measured value, why, and
+# what would fix it. The test suite holds each reference to exactly that list.
+# One list for the three kinds of run; a line belongs to each run that grades
+# its point, keyed as that run's verdicts are:
+#  grade  `silt ref N`: corner one of the row's graded corners, at 27 C and
+#         1.2 V, or a figure that spans the grid itself (temp_c, vdd_v written
+#         as lists a/b/c: lab 6's pvt_pass). Key id/corner.
+#  pvt    `silt ref N --pvt`: corner tt ss ff sf fs (sf, fs judged by the ss
+#         rows, ::silt::pvt::applies), one temperature of -40 27 125 and one
+#         supply of 1.08 1.2 1.32. Key id/corner/temp/vdd.
+#  mc     `silt ref N --mc RUNS`: corner mc or tt_mm (the MC state, judged by
+#         the tt rows) at 27 C 1.2 V, for a row not graded at that state by
+#         the normal grade. One line per row and state: the statistic is the
+#         yield, listed when any run fails; measured reads "yield K/N, worst
+#         V (run r)". Key id/state.
+# A nominal line (tt, 27 C, 1.2 V) belongs to both grade and pvt.
 namespace eval ::silt::spec {
     variable unmet_columns {id lab corner temp_c vdd_v view measured limit why fix}
 }
 
+# unmet_runs: the runs a line of spec/unmet.tsv belongs to. Arguments: the
+# line's dict, specrows. Results: dict kind -> key (empty: no run grades it).
+proc ::silt::spec::unmet_runs {u specrows} {
+    dict with u {}
+    set row {}
+    foreach r [for_lab $specrows $lab] { if {[dict get $r id] eq $id} { set row $r } }
+    if {$row eq ""} { return {} }
+    set out {}
+    set grid [expr {[string match */* $temp_c] || [string match */* $vdd_v]}]
+    set nominal [expr {$temp_c eq "27" && $vdd_v eq "1.2"}]
+    set graded [expr {$corner in [dict get $row corners]}]
+    if {$graded && ($nominal || $grid)} { dict set out grade $id/$corner }
+    if {!$grid && $corner in $::silt::pvt::corners && $temp_c in $::silt::pvt::temps && $vdd_v in $::silt::pvt::vdds \
+            && [::silt::pvt::applies $row $corner]} {
+        dict set out pvt $id/$corner/$temp_c/$vdd_v
+    }
+    if {$nominal && !$graded && $corner in {mc tt_mm} && [::silt::pvt::applies $row $corner]} { dict set out mc $id/$corner }
+    return $out
+}
+
 # unmet: read and check spec/unmet.tsv. Arguments: ?file? ?specrows?.
-# Results: list of dicts (columns above); every id must be a spec row graded
-# in that lab at that corner, and no id/lab/corner may repeat.
+# Results: list of dicts (columns above, and runs: see unmet_runs); every
+# line must belong to a run of its lab, have a why and a fix, and no key may
+# repeat.
 proc ::silt::spec::unmet {{file {}} {specrows {}}} {
     variable unmet_columns
     if {$file eq ""} { set file [file join $::silt::root spec unmet.tsv] }
@@ -129,34 +164,36 @@ proc ::silt::spec::unmet {{file {}} {specrows {}}} {
         }
         set u {}
         foreach c $unmet_columns v $cells { dict set u $c $v }
+        # why and fix are the designer's: a line printed by --unmet has them empty
         foreach c $unmet_columns {
-            if {[string trim [dict get $u $c]] eq ""} { ::silt::util::fail "$file:$n: empty $c" }
+            if {[string trim [dict get $u $c]] eq ""} { ::silt::util::fail "$file:$n: empty $c[expr {$c in {why fix} ? " (the designer writes why and fix)" : ""}]" }
         }
-        set graded 0
-        foreach r [for_lab $specrows [dict get $u lab]] {
-            if {[dict get $r id] eq [dict get $u id] && [dict get $u corner] in [dict get $r corners]} { set graded 1 }
+        set runs [unmet_runs $u $specrows]
+        if {![dict size $runs]} {
+            ::silt::util::fail "$file:$n: [dict get $u id] is not a row of lab [dict get $u lab] graded at [dict get $u corner][expr {[dict get $u temp_c] ne "27" || [dict get $u vdd_v] ne "1.2" ? " [dict get $u temp_c] C [dict get $u vdd_v] V" : ""}]"
         }
-        if {!$graded} {
-            ::silt::util::fail "$file:$n: [dict get $u id] is not a row of lab [dict get $u lab] graded at [dict get $u corner]"
-        }
-        set key [dict get $u lab]:[dict get $u id]/[dict get $u corner]
+        set key [dict get $u lab]:[dict get $u id]/[dict get $u corner]/[dict get $u temp_c]/[dict get $u vdd_v]
         if {$key in $seen} { ::silt::util::fail "$file:$n: $key listed twice" }
         lappend seen $key
+        dict set u runs $runs
         lappend out $u
     }
     if {!$header} { ::silt::util::fail "$file: no header line" }
     return $out
 }
 
-# unmet_keys: the id/corner keys listed for lab n. Arguments: unmet list, n.
-proc ::silt::spec::unmet_keys {list n} {
+# unmet_keys: the keys listed for lab n in one kind of run (grade, pvt, mc;
+# see above). Arguments: unmet list, n, ?kind?.
+proc ::silt::spec::unmet_keys {list n {kind grade}} {
     set out {}
-    foreach u $list { if {[dict get $u lab] == $n} { lappend out [dict get $u id]/[dict get $u corner] } }
+    foreach u $list {
+        if {[dict get $u lab] == $n && [dict exists $u runs $kind]} { lappend out [dict get $u runs $kind] }
+    }
     return [lsort $out]
 }
 
 # unmet_diff: compare the rows a grade failed with the rows listed.
-# Arguments: verdicts (dict id/corner -> PASS|FAIL), listed (id/corner keys).
+# Arguments: verdicts (dict key -> PASS|FAIL), listed (keys).
 # Results: dict {unlisted {failed, not in the list} passing {listed, now PASS
 # or not graded: must leave the list}}; both empty when the list is exact.
 proc ::silt::spec::unmet_diff {verdicts listed} {
@@ -178,10 +215,11 @@ proc ::silt::spec::unmet_text {{list {}}} {
     foreach u [lsort -command {apply {{a b} {
         set c [expr {[dict get $a lab] - [dict get $b lab]}]
         if {$c} { return $c }
-        string compare [dict get $a id]/[dict get $a corner] [dict get $b id]/[dict get $b corner]
+        string compare [dict get $a id]/[dict get $a corner]/[dict get $a temp_c]/[dict get $a vdd_v] \
+            [dict get $b id]/[dict get $b corner]/[dict get $b temp_c]/[dict get $b vdd_v]
     }}} $list] {
         dict with u {
-            lappend lines [format "  lab %s %-14s %-3s %4s C %5s V %-9s %10s (limit %s): %s" \
+            lappend lines [format "  lab %s %-14s %-5s %4s C %5s V %-9s %10s (limit %s): %s" \
                 $lab $id $corner $temp_c $vdd_v $view $measured $limit $why]
         }
     }
