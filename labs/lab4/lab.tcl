@@ -23,6 +23,8 @@ checks  {
 # Ker Table I (refs/000), column order 1..5, computed independently of
 # table1.tcl (python3: 1/(2*pi*sqrt(L*1e-9*C*1e-15))/1e9, 4 digits).
 table1_expect {3.0892 2.8498 2.6885 2.6038 2.5968}
-# uses: the system benches (sys_*) put the lab-2 reference LNA behind the
-# student's ESD network: the grader netlists it for {{LNA}} (issue 13)
-uses    {LNA {lab 2 cell lna}}
+# parts: the system benches (sys_*) put the lab-2 reference LNA behind the
+# student's ESD network: lab 2's reference lna joins the DUT netlist (always
+# the reference, even if the folder holds an lna.sch: the sys rows grade the
+# network; issue 13)
+parts   {lna {lab 2 from ref}}

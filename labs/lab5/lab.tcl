@@ -14,6 +14,6 @@ faults  {
   guard_ring_removed {file cell.tcl map {{ring [expr {$fault ne "guard_ring_removed"}]]} {ring 0]}} expect_fail {ring_dist} corners {tt}}
   dnw_removed {file cell.tcl map {{$fault eq "dnw_removed"} {1}} expect_fail {lvs_fail dnw_dn1} corners {tt}}
 }
-# uses: sys_sp puts the lab-2 reference LNA behind the extracted cell: the
-# grader netlists it for {{LNA}} (issue 13)
-uses    {LNA {lab 2 cell lna}}
+# parts: sys_sp puts the lab-2 reference LNA behind the extracted cell: lab
+# 2's reference lna joins the DUT netlist (issue 13)
+parts   {lna {lab 2 from ref}}

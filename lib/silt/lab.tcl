@@ -20,6 +20,8 @@ proc ::silt::lab::load {n} {
         if {![dict exists $desc $k]} { ::silt::util::fail "labs/lab$n/lab.tcl has no '$k'" 1 }
     }
     if {[dict get $desc cell] eq "" && ![dict exists $desc parts]} { ::silt::util::fail "labs/lab$n/lab.tcl has no cell and no parts" 1 }
+    # one mechanism for other labs' cells: parts (the former `uses` key is gone)
+    if {[dict exists $desc uses]} { ::silt::util::fail "labs/lab$n/lab.tcl: 'uses' is replaced by 'parts {CELL {lab N from ref}}' (docs/architecture.md 4)" 1 }
     dict set desc n $n
     dict set desc dir $d
     return $desc
@@ -239,8 +241,9 @@ proc ::silt::lab::prepare {desc sub base} {
     } elseif {$cell ne ""} {
         set net [cell_netlist $desc $src $cell [file join $base netlist]]
     }
-    if {[dict exists $desc parts]} {
-        # cells of other labs the benches instantiate beside (or instead of) this lab's cell
+    if {[dict exists $desc parts] && !([dict exists $desc flow] && $net eq "")} {
+        # cells of other labs the benches instantiate beside (or instead of)
+        # this lab's cell (not when the layout flow gave no netlist: the rows FAIL)
         set net [parts_netlist $desc $src $base [expr {[info exists net] ? $net : ""}]]
     }
     # the kit's intended pad-diode rs (lib/silt/kit.tcl), in the DUT as in the benches
@@ -262,19 +265,26 @@ proc ::silt::lab::cell_netlist {desc src cell out} {
     return $net
 }
 
-# parts_netlist: lab.tcl `parts {CELL LAB ...}`: each CELL is netlisted from
-# the submission when it holds CELL.sch (the student's own design), else from
-# lab LAB's reference, as it stands (labs/labLAB/ref: it follows the reference
-# when that changes), and checked as lab LAB checks it. The netlists (and NET,
-# this lab's own cell, if any) are joined into one DUT file; a .subckt defined
-# twice (a spiral used by two parts) is kept once if identical.
+# parts_netlist: lab.tcl `parts {CELL FROM ...}`: other labs' cells the
+# benches instantiate, joined with NET (this lab's own cell, if any) into one
+# DUT file. FROM is a lab number N (lab 6: the student's own CELL.sch when the
+# submission holds it, else lab N's reference) or {lab N from ref} (always
+# lab N's reference, as lab 4's and lab 5's system benches grade the student's
+# network with the reference LNA). A reference is taken as it stands
+# (labs/labN/ref: it follows the reference when that changes); each cell is
+# checked as lab N checks it; a .subckt defined twice (a spiral used by two
+# parts) is kept once if identical.
 # Results: path of the joined netlist.
 proc ::silt::lab::parts_netlist {desc src base net} {
     set text [expr {$net ne "" ? [::silt::util::readfile $net] : ""}]
     set where {}
-    foreach {cell lab} [dict get $desc parts] {
+    foreach {cell spec} [dict get $desc parts] {
+        set spec [expr {[string is integer -strict $spec] ? [dict create lab $spec] : $spec}]
+        set spec [dict merge {from own} $spec]
+        if {[dict get $spec from] ni {own ref}} { ::silt::util::fail "labs/lab[dict get $desc n]/lab.tcl: parts $cell: from is own or ref, not '[dict get $spec from]'" 1 }
+        set lab [dict get $spec lab]
         set pd [load $lab]
-        if {[file exists [file join $src $cell.sch]]} {
+        if {[dict get $spec from] eq "own" && [file exists [file join $src $cell.sch]]} {
             set from $src
         } else {
             set from [file join $base part-lab$lab]
@@ -286,6 +296,7 @@ proc ::silt::lab::parts_netlist {desc src base net} {
         append text \n [::silt::util::readfile $pn]
     }
     set out [file join $base netlist parts.spice]
+    file mkdir [file dirname $out]
     ::silt::util::writefile $out "* [join $where {; }]\n[dedup_subckts $text]"
     return $out
 }
@@ -350,30 +361,6 @@ proc ::silt::lab::run_analysis {desc src runs params out} {
     namespace eval :: [list source $script]
     file mkdir $out
     return [[dict get $a proc] -runs $runs -src $src -params $params -out $out]
-}
-
-# uses: lab.tcl `uses {NAME {lab N cell C} ...}`: the reference cell C of lab N
-# netlisted (kit-corrected) for the benches' {{NAME}} placeholder, e.g. the
-# lab-2 reference LNA behind lab 4's ESD network. Spiral subcircuits the DUT
-# netlist DUT already defines are left out (same name, same geometry, same text).
-# Results: dict NAME -> netlist path.
-proc ::silt::lab::uses {desc dir dut} {
-    set out {}
-    set have [lmap {all sp} [regexp -all -inline -line {^\.subckt\s+(spiral_\S+)} [::silt::util::readfile $dut]] {set sp}]
-    dict for {name u} [dict get [dict merge {uses {}} $desc] uses] {
-        set d [load [dict get $u lab]]
-        set net [::silt::bench::dut_netlist [file join [dict get $d dir] ref] [dict get $u cell] [file join $dir $name]]
-        set text [::silt::util::readfile $net]
-        set keep {}; set skip 0
-        foreach line [split $text \n] {
-            if {[regexp {^\.subckt\s+(\S+)} $line -> sc] && $sc in $have} { set skip 1 }
-            if {!$skip} { lappend keep $line }
-            if {$skip && [string match .ends* $line]} { set skip 0 }
-        }
-        ::silt::util::writefile $net [::silt::kit::fix_text [join $keep \n]]
-        dict set out $name $net
-    }
-    return $out
 }
 
 # run_flow: the lab's layout sign-off. lab.tcl: flow {script F proc P bench B}.
@@ -448,7 +435,7 @@ proc ::silt::lab::deck {n sub bench corner} {
         file mkdir $out
         set net [file join $out [file tail [dict get $dut net]]]
         file copy -force [dict get $dut net] $net
-        set params [dict merge {TEMP 27 VDD 1.2} [dict get $dut params] [uses $desc [file join $out uses] $net]]
+        set params [dict merge {TEMP 27 VDD 1.2} [dict get $dut params]]
     }
     set tf [file join [dict get $desc dir] [dict get $desc benches $bench template]]
     set vals [dict merge $params [dict create LIB [::silt::util::kitfile libs.tech/combined/sky130.lib.spice] \
@@ -484,9 +471,8 @@ proc ::silt::lab::grade_in {desc sub base only {mode {}}} {
     set rows [::silt::spec::for_lab [::silt::spec::load] $n]
     set jobs {}
     set lib [::silt::util::kitfile libs.tech/combined/sky130.lib.spice]
-    # benches run at 27 C and VDD 1.2 V unless the PVT grid sets them; cells
-    # of other labs' references the benches include (lab.tcl `uses`)
-    if {$net ne ""} { set params [dict merge {TEMP 27 VDD 1.2} $params [uses $desc [file join $base uses] $net]] }
+    # benches run at 27 C and VDD 1.2 V unless the PVT grid sets them
+    set params [dict merge {TEMP 27 VDD 1.2} $params]
     if {[llength $mode]} { return [::silt::pvt::grade $desc $mode $net $base $rows $lib $params] }
     dict for {bname b} [dict get $desc benches] {
         set tf [file join [dict get $desc dir] [dict get $b template]]
@@ -558,30 +544,6 @@ proc ::silt::lab::grade_in {desc sub base only {mode {}}} {
         }
     }
     return [dict create lab $n rows $out runs $runs dut $net title [dict get $desc title] base $base]
-}
-
-# uses: lab.tcl `uses {NAME {lab N cell C} ...}`: the reference cell C of lab N
-# netlisted (kit-corrected) for the benches' {{NAME}} placeholder, e.g. the
-# lab-2 reference LNA behind lab 4's ESD network. Spiral subcircuits the DUT
-# netlist DUT already defines are left out (same name, same geometry, same text).
-# Results: dict NAME -> netlist path.
-proc ::silt::lab::uses {desc dir dut} {
-    set out {}
-    set have [lmap {all sp} [regexp -all -inline -line {^\.subckt\s+(spiral_\S+)} [::silt::util::readfile $dut]] {set sp}]
-    dict for {name u} [dict get [dict merge {uses {}} $desc] uses] {
-        set d [load [dict get $u lab]]
-        set net [::silt::bench::dut_netlist [file join [dict get $d dir] ref] [dict get $u cell] [file join $dir $name]]
-        set text [::silt::util::readfile $net]
-        set keep {}; set skip 0
-        foreach line [split $text \n] {
-            if {[regexp {^\.subckt\s+(\S+)} $line -> sc] && $sc in $have} { set skip 1 }
-            if {!$skip} { lappend keep $line }
-            if {$skip && [string match .ends* $line]} { set skip 0 }
-        }
-        ::silt::util::writefile $net [::silt::kit::fix_text [join $keep \n]]
-        dict set out $name $net
-    }
-    return $out
 }
 
 # progress: one stderr line per finished bench run (bench, corner, elapsed).

@@ -2,7 +2,7 @@
 * ESD network (esd_tank: pad diodes, LC tank, power clamp), graded as one
 * system at 2.6-2.8 GHz: S11, S21, NF (the brief's "NF with ESD"), the LNA's
 * own supply current and the headroom of its stack (issue 13).
-* {{LNA}} is the lab-2 reference LNA netlisted by the grader (lab.tcl `uses`).
+* The lab-2 reference LNA (subcircuit lna) is in {{DUT}} (lab.tcl `parts`).
 * The LNA's input is the pad: Lg runs from the pad to the gate, so the pad
 *   sits at the gate bias set by the LNA (no fixture): the diodes see the
 *   real DC levels. Port 1 reaches the pad through an ideal 100 pF DC block
@@ -14,7 +14,6 @@
 *   noise F-1 scales by T/290.
 .lib {{LIB}} {{CORNER}}
 .include {{DUT}}
-.include {{LNA}}
 .options temp={{TEMP}}
 Vdd vdd 0 dc {{VDD}}
 * the LNA's own supply current (the clamp and diodes hang on vdd beside it)

@@ -8,7 +8,6 @@
 *   figure; k_min (Rollet) and f_mu_min_ghz, where the minimum sits, are printed.
 .lib {{LIB}} {{CORNER}}
 .include {{DUT}}
-.include {{LNA}}
 .options temp={{TEMP}}
 Vdd vddb 0 dc {{VDD}}
 Lbw_vdd vddb vdd 1n

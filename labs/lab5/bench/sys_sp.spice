@@ -5,7 +5,7 @@
 * The cell's own LNA input device is held off (gate and source on VSS, drain
 *   on VDD), as in cell_sp.spice: its gate is not on the pad in this cell; the
 *   LNA that amplifies is the lab-2 reference, whose M1 is a schematic device.
-* {{LNA}} is the lab-2 reference LNA netlisted by the grader (lab.tcl `uses`).
+* The lab-2 reference LNA (subcircuit lna) is in {{DUT}} (lab.tcl `parts`).
 * The LNA's input is the pad: Lg runs from the pad to the gate, so the pad
 *   sits at the gate bias set by the LNA (no fixture): the diodes see the
 *   real DC levels. Port 1 reaches the pad through an ideal 100 pF DC block
@@ -17,7 +17,6 @@
 *   noise F-1 scales by T/290.
 .lib {{LIB}} {{CORNER}}
 .include {{DUT}}
-.include {{LNA}}
 .options temp={{TEMP}}
 Vdd vdd 0 dc {{VDD}}
 * the LNA's own supply current (the clamp and diodes hang on vdd beside it)

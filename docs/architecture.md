@@ -40,8 +40,10 @@ its placeholders. Placeholders are `{{NAME}}`; the grader always fills
 and `{{TEMP}}` (27, C) and `{{VDD}}` (1.2, V), which `--pvt` sets per point
 (lib/silt/pvt.tcl: a bench that reads the supply from `{{VDD}}` and the
 temperature from `{{TEMP}}` runs its nine temperature/supply points in one
-ngspice process), and any further `{{NAME}}` from the lab's `params` dict or
-`uses` key (section 4). So a deck has
+ngspice process), and any further `{{NAME}}` from the lab's `params` dict
+(section 4). Cells of other labs a bench instantiates (the lab-2 reference
+LNA behind lab 4's network) are in `{{DUT}}` too: the lab's `parts` key
+(section 4). So a deck has
 
 ```
 .lib {{LIB}} {{CORNER}}
@@ -154,7 +156,7 @@ faults  {
   lna_width_cut {file lna.sch map {{nf=8} {nf=4}} expect_fail {nf_esd s11} corners {tt}}
                                  ;# corners: where the fault shows (default: all)
 }
-uses    {LNA {lab 2 cell lna}}   ;# {{LNA}} = netlist of lab 2's reference lna (system benches)
+parts   {lna {lab 2 from ref}}   ;# other labs' cells joined into {{DUT}} (system benches; below)
 pins    {in out vdd vss}         ;# the cell's pins (order normalised, names checked)
 devices {M1 nfet_01v8_lvt}       ;# instances the benches read by name (op points)
 ```
@@ -174,6 +176,10 @@ cell     {}                            ;# no schematic of its own ...
 parts    {lna 2 esd_tank 4}            ;# ... but other labs' cells: each netlisted from the
                                        ;# submission if it holds CELL.sch, else from labs/labN/ref
                                        ;# (as it stands), checked as lab N checks it, joined into one DUT
+                                       ;# (after the lab's own cell, if any); CELL {lab N from ref}
+                                       ;# takes lab N's reference even if the folder holds CELL.sch
+                                       ;# (labs 4, 5: the sys rows grade the network, the LNA is the
+                                       ;# reference); a .subckt two parts share is kept once if identical
 inputs   {file monitor.tcl names {MON_VDS_V {0.05 1.8}}}
                                        ;# bench parameters the student chooses: a data dict in the
                                        ;# submission, each a number in its range
@@ -250,3 +256,33 @@ refused submission one line with its reason; the JSON adds the tool versions
 and the seed. Every FAIL line carries a hint (`lib/silt/hints.tsv`, or
 `hints {ROW TEXT}` in a lab.tcl).
 
+
+## 6. Figures not yet met (spec/unmet.tsv)
+
+One list for every run that judges the references: the normal grade
+(`silt ref N`), the PVT grid (`--pvt`) and Monte Carlo (`--mc N`). A line is
+a spec row, a lab, and a point: corner, `temp_c`, `vdd_v`; with the measured
+value, the limit, why and what would fix it (`lib/silt/spec.tcl`,
+`::silt::spec::unmet`). The point says which run it belongs to, keyed as that
+run keys its verdicts:
+
+| run | corner | temp_c, vdd_v | key |
+|---|---|---|---|
+| grade | one of the row's graded corners | 27, 1.2 (or `a/b/c` lists: a figure that spans the grid itself, lab 6's `pvt_pass`) | `id/corner` |
+| `--pvt` | tt ss ff sf fs (sf, fs judged by the ss rows, `::silt::pvt::applies`) | one of -40 27 125, one of 1.08 1.2 1.32 | `id/corner/temp/vdd` |
+| `--mc N` | mc, tt_mm (judged by the tt rows), for a row the grade does not grade at that state | 27, 1.2 | `id/state` |
+
+A tt/ss/ff line at 27 C 1.2 V is both a grade line and a PVT line. MC: one
+line per row and state, the statistic is the yield: the line is listed when
+any run fails, `measured` reads `yield K/N, worst V (run r, seed s)` (the
+figure that matters for a product is how many fail and how far the worst
+goes; per-run lines would change with every seed). A line no run grades, a
+point listed twice, or an empty why or fix is refused.
+
+Each reference fails exactly its listed points, no more, no fewer: the normal
+grade in tests/labs.test (`labN-ref-unmet`), a PVT subset in tests/pvt.test;
+a `--pvt`/`--mc` run prints its own comparison (a subset run answers only for
+the rows and points it graded). `silt ref N --pvt ... --unmet` (or `--mc N
+--unmet`) prints the run's failing points as lines of this file, measured
+value and limit filled, why and fix EMPTY: the designer writes them (the
+cause, measured, and the fix) before the lines go in.
