@@ -58,11 +58,11 @@ test sheet-1.9 {no Dn1 on the pad: the tank-impedance plot refuses} -body {
     ::silt::report::sense_dn1 ".subckt t pad vdd\nXD1 pad vdd sky130_fd_pr__diode_pd2nw_05v5\n.ends"
 } -returnCodes error -result {no pw2nd diode on the pad (Dn1) found to sense}
 
-test sheet-1.10 {spec/unmet.tsv: comments and a header skipped, the lab read as a number} {
+test sheet-1.10 {spec/unmet.tsv read through the one reader (::silt::spec::unmet): comments and the header skipped, the condition joined} {
     set f [file join [tmpdir sheet-unmet] unmet.tsv]
-    ::silt::util::writefile $f "# rows not met\nid\tlab\tcondition\tvalue\tlimit\twhy\tfix\nnf_esd\tlab 2\tss, 27 C\t3.517 dB\t<= 3.5 dB\tgm at ss\twider M1\n"
+    ::silt::util::writefile $f "# rows not met\nid\tlab\tcorner\ttemp_c\tvdd_v\tview\tmeasured\tlimit\twhy\tfix\nnf_esd\t2\tss\t27\t1.2\tschematic\t3.517 dB\t<= 3.5\tgm at ss\twider M1\n"
     ::silt::report::load_unmet $f
-} {{id nf_esd lab 2 condition {ss, 27 C} value {3.517 dB} limit {<= 3.5 dB} why {gm at ss} fix {wider M1}}}
+} {{id nf_esd lab 2 condition {ss, 27 C, 1.2 V, schematic} value {3.517 dB} limit {<= 3.5} why {gm at ss} fix {wider M1}}}
 
 # --- the committed sheet against a fresh table -------------------------------
 # Tolerance: |committed - fresh| <= 1e-3 * |reference|, the reference being

@@ -363,58 +363,6 @@ proc ::silt::lab::run_analysis {desc src runs params out} {
     return [[dict get $a proc] -runs $runs -src $src -params $params -out $out]
 }
 
-# run_flow: the lab's layout sign-off. lab.tcl: flow {script F proc P bench B}.
-# P is called as `P -layout SRC -out DIR` and returns a dict with at least
-# dut (extracted netlist, .subckt of the cell), measures {name value ...}, log.
-# A flow that stops before it has a netlist FAILs every row through a missing dut.
-proc ::silt::lab::run_flow {desc src out} {
-    set f [dict get $desc flow]
-    set script [file join [dict get $desc dir] [dict get $f script]]
-    if {![file readable $script]} { ::silt::util::fail "lab [dict get $desc n] flow script missing: $script" 1 }
-    namespace eval :: [list source $script]
-    file mkdir $out
-    set res [[dict get $f proc] -layout $src -out $out]
-    foreach k {dut measures log} {
-        if {![dict exists $res $k]} { ::silt::util::fail "layout flow returned no '$k'" 1 }
-    }
-    if {![file readable [dict get $res dut]]} {
-        ::silt::util::fail "layout flow produced no extracted netlist (see [dict get $res log])" 1
-    }
-    return $res
-}
-
-# run_checks: the lab's Tcl answers (e.g. lab 4's Table I), each run in a safe
-# interpreter with a time limit: a student's script can compute, not act.
-# Results: dict measure -> {value note}; value = largest relative error in %.
-proc ::silt::lab::run_checks {desc src} {
-    set out {}
-    dict for {meas c} [dict get [dict merge {checks {}} $desc] checks] {
-        set f [file join $src [dict get $c script]]
-        if {![file readable $f]} { dict set out $meas [list missing "missing [dict get $c script]"]; continue }
-        set i [interp create -safe]
-        interp limit $i time -seconds [expr {[clock seconds] + 10}]
-        set rc [catch {
-            interp eval $i [::silt::util::readfile $f]
-            interp eval $i [dict get $c call]
-        } got]
-        interp delete $i
-        if {$rc} { dict set out $meas [list missing "[dict get $c script]: [lindex [split $got \n] 0]"]; continue }
-        set exp [dict get $c expect]
-        if {[llength $got] != [llength $exp]} {
-            dict set out $meas [list missing "[dict get $c call] returned [llength $got] values, expected [llength $exp]"]; continue
-        }
-        set worst 0.0; set note ""
-        foreach g $got e $exp {
-            if {![string is double -strict $g] || [string match -nocase *nan* $g]} { set worst missing; set note "[dict get $c call] returned '$g', not a number"; break }
-            set err [expr {abs($g - $e) / abs($e) * 100.0}]
-            if {$err > $worst} { set worst $err; set note "worst: $g against $e" }
-        }
-        dict set out $meas [list $worst $note]
-    }
-    return $out
-}
-
-
 # deck: the deck the grader runs for BENCH at CORNER on submission SUB, in
 # its own folder (with .spiceinit and a copy of the DUT netlist) to run by
 # hand. Results: the folder.

@@ -108,21 +108,17 @@ proc ::silt::report::summarise {rows} {
         worst $worst corner $wc margin $wm bad $bad values $by]
 }
 
-# load_unmet: spec/unmet.tsv (row id, lab, condition, measured value, limit,
-# why, fix; tab-separated, # comments, an optional header line).
-# Results: list of dicts id lab condition value limit why fix.
+# load_unmet: spec/unmet.tsv read by ::silt::spec::unmet (the one reader,
+# with its checks), as the sheet shows it. Results: list of dicts
+# id lab condition value limit why fix (condition: corner, temperature,
+# supply, view).
 proc ::silt::report::load_unmet {{file {}}} {
-    if {$file eq ""} { set file [file join $::silt::root spec unmet.tsv] }
-    if {![file exists $file]} { return {} }
     set out {}
-    foreach line [split [::silt::util::readfile $file] \n] {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        set c [split $line \t]
-        if {[string tolower [lindex $c 0]] in {id row "row id" row_id}} continue
-        regexp {[0-9]+} [lindex $c 1] lab
-        lappend out [dict create id [lindex $c 0] lab [expr {[info exists lab] ? $lab : [lindex $c 1]}] \
-            condition [lindex $c 2] value [lindex $c 3] limit [lindex $c 4] why [lindex $c 5] fix [lindex $c 6]]
-        unset -nocomplain lab
+    foreach u [::silt::spec::unmet $file] {
+        dict with u {
+            lappend out [dict create id $id lab $lab condition "$corner, $temp_c C, $vdd_v V, $view" \
+                value $measured limit $limit why $why fix $fix]
+        }
     }
     return $out
 }
