@@ -37,6 +37,9 @@ proc ref_against_unmet {n} {
 
 # the comparison itself, on a synthetic grade: it must catch an unlisted
 # failure, a listed row that passes, and a listed row that was not graded
+# the list's own unit tests run once: in a whole run, or in tests/all.tcl's
+# unit "labs.test unit" (SILT_LABS=unit), not again in each per-lab unit
+if {![info exists ::env(SILT_LABS)] || "unit" in $::env(SILT_LABS)} {
 test unmet-1.1 "unmet_diff: exact list" {
     ::silt::spec::unmet_diff {a/tt FAIL a/ss PASS b/tt FAIL} {a/tt b/tt}
 } {unlisted {} passing {}}
@@ -100,6 +103,7 @@ test unmet-1.8 "spec/unmet.tsv refuses a line whose why or fix is empty (as prin
     }
     set r
 } -result {{ empty why (the designer writes why and fix)} { empty fix (the designer writes why and fix)} {s11/tt/125/1.08 listed twice}}
+}
 
 # a case folder is tests/cases/labN/CASE, either a whole submission or a
 # case.tcl (the reference with edits, ::silt::lab::case); `starter` may be the lab's own starter
