@@ -75,6 +75,7 @@ proc ::lab5::layout {ldir dir fault} {
         "set ::lab5::params \[::lab5::pdict [list $params]\]" \
         "set ::lab5::fault $fault" \
         "set top \[::lab5::draw\]" \
+        "::silt::layout::mag::routes_write routes.tcl" \
         "magic::load \$top" \
         "magic::select top cell; magic::expand" \
         "magic::writeall force" \
@@ -203,6 +204,7 @@ proc ::lab5::pex {dir top} {
     # that ngspice reads as a parameter
     set t [regsub -all -nocase {[ \t]*\*\*FLOATING} $t ""]
     set t [merge_parallel $t]
+    set t [sort_caps $t]
     # spiral: drop the extracted definition, append the model's
     set sp {}
     foreach nm [lsort -unique [regexp -all -inline {spiral_n[0-9p]+_w[0-9p]+_s[0-9p]+_d[0-9p]+} $t]] {
@@ -307,6 +309,27 @@ proc ::lab5::merge_parallel {t} {
         } else { lappend res $ln }
     }
     return [join $res \n]
+}
+
+# sort_caps -- the C lines of every subckt in one fixed order, renumbered.
+# Magic writes the extracted C in a different order (and numbering) each run;
+# the order of the matrix then changes and with it ngspice's steps (issue 8:
+# the ND peak moved up to 0.2 V between runs). Sorted by node pair and value.
+proc ::lab5::sort_caps {t} {
+    set out {}; set caps {}
+    foreach ln [split $t \n] {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $ln -> a b v]} {
+            lappend caps [list {*}[lsort [list $a $b]] $v]
+            continue
+        }
+        if {[regexp {^\.ends} $ln] && [llength $caps]} {
+            set i 0
+            foreach c [lsort -dictionary $caps] { lappend out "C[incr i] [join $c]" }
+            set caps {}
+        }
+        lappend out $ln
+    }
+    return [join $out \n]
 }
 
 # diode_units -- diode lines of a Magic netlist: area/1e12, perim/1e6

@@ -94,6 +94,8 @@ proc ::silt::layout::mag::shift {bx dx dy} {
 # stack -- via stack from metal `from' to metal `to' (1..5) on a box; the
 # metals are painted 0.2 um larger than the cuts (met3.4, met4.3, met5.3)
 proc ::silt::layout::mag::stack {from to x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     for {set m $from} {$m <= $to} {incr m} {
         r m$m [expr {$x1-0.2}] [expr {$y1-0.2}] [expr {$x2+0.2}] [expr {$y2+0.2}]
     }
@@ -101,6 +103,59 @@ proc ::silt::layout::mag::stack {from to x1 y1 x2 y2} {
     for {set m $from} {$m < $to} {incr m} {
         r [dict get $cuts $m] $x1 $y1 $x2 $y2
     }
+}
+
+# --------------------------------------------------------------------
+# Route records: the wiring of the ESD and RF paths, painted AND recorded,
+# so that the flow can (1) give every net its series R by square counting
+# and (2) check every ESD-path shape against its pulse current density
+# (Part 2: route_network, check_esd_metal). One record a line, absolute um:
+#   wire NET A B LAYERS x1 y1 x2 y2 DIR SHARE MODE
+#     LAYERS  metals painted over the same box (m1..m5), in parallel
+#     A B     node names at the two ends (A the pin side)
+#     DIR     h | v  the direction the current flows in (L along it)
+#     SHARE   the fraction of the 1.33 A pulse it carries at its worst point
+#     MODE    end: current enters at one end, leaves at the other;
+#             dist: collected (or fed) evenly along it: R_eff = R/3
+#   via NET A B FROM TO x1 y1 x2 y2 SHARE   a via stack (cuts over the box)
+#   attach PATTERN COND MAP   device terminals -> route nodes (flow.tcl)
+#   path NAME NET A B         a path whose R the flow reports
+namespace eval ::silt::layout::mag { variable routes {} }
+proc ::silt::layout::mag::_abs {x1 y1 x2 y2} {
+    variable ox; variable oy
+    set a [expr {min($x1,$x2)+$ox}]; set c [expr {max($x1,$x2)+$ox}]
+    set b [expr {min($y1,$y2)+$oy}]; set d [expr {max($y1,$y2)+$oy}]
+    return [list [format %.3f $a] [format %.3f $b] [format %.3f $c] [format %.3f $d]]
+}
+# w -- paint metals LAYERS (one or a list; stacked layers get a via over the
+# whole box between each pair) on a box and record it as a wire of NET.
+proc ::silt::layout::mag::w {net a b layers x1 y1 x2 y2 dir {share 1.0} {mode end}} {
+    variable routes
+    set ls [lsort $layers]
+    set lo [string index [lindex $ls 0] 1]; set hi [string index [lindex $ls end] 1]
+    if {$hi > $lo} {
+        # metals 0.2 um over the cuts (stack), so the box is the metal box
+        stack $lo $hi [expr {min($x1,$x2)+0.2}] [expr {min($y1,$y2)+0.2}] [expr {max($x1,$x2)-0.2}] [expr {max($y1,$y2)-0.2}]
+    } else {
+        r $layers $x1 $y1 $x2 $y2
+    }
+    lappend routes [list wire $net $a $b $ls {*}[_abs $x1 $y1 $x2 $y2] $dir $share $mode]
+}
+# vs -- a via stack FROM..TO over a cut box, recorded between nodes A and B
+proc ::silt::layout::mag::vs {net a b from to x1 y1 x2 y2 {share 1.0}} {
+    variable routes
+    stack $from $to $x1 $y1 $x2 $y2
+    lappend routes [list via $net $a $b $from $to {*}[_abs $x1 $y1 $x2 $y2] $share]
+}
+# rec -- record a shape drawn by a generator (nothing painted here)
+proc ::silt::layout::mag::rec {args} { variable routes; lappend routes $args }
+proc ::silt::layout::mag::attach {pattern cond map} { rec attach $pattern $cond $map }
+proc ::silt::layout::mag::path {name net a b} { rec path $name $net $a $b }
+proc ::silt::layout::mag::routes_write {file} {
+    variable routes
+    set h [open $file w]
+    foreach r $routes { puts $h $r }
+    close $h
 }
 
 # snap to the 5 nm grid
@@ -298,6 +353,112 @@ proc ::silt::layout::mag::diode {type wf lf nfing args} {
     }
     return [dict create bbox $bb dio [list 0 0 $W $H] W $W H $H \
         area [expr {$nfing*$wf*$lf}] perim [expr {$nfing*2*($wf+$lf)}]]
+}
+
+# --------------------------------------------------------------------
+# esd_diode -- a pad diode laid out for the 1.33 A pulse: the fingers and
+# tap stripes of `diode', each stripe strapped along its whole length
+# (via1, via2) by a met2+met3 strip, the strips interdigitated as two combs
+# that end on two met2-met4 bars outside the tap ring: the finger bar (dio:
+# anode of pdiode, cathode of ndiode) on side `dio_side' (top|bottom), the
+# tap bar on the other. The current of each stripe then leaves vertically
+# through its strip instead of along 0.6 um of met1 (issue 12: ~1.1 A/um).
+#   net_dio net_tap  net names for the route records (check_esd_metal)
+# Every strip and bar is recorded with the share of the pulse it carries at
+# its worst point, from the junction edge it collects (P = the drawn
+# junction perimeter): finger strip 1/nfing, inner tap strip 2 lf / P,
+# ring-side strip (lf + nfing wf) / P, ring top/bottom (met1) wf / P, bar 1.
+# Results: dict bbox (with bars), ring (tap ring box), dio, tap (bar boxes), W H area perim.
+proc ::silt::layout::mag::esd_diode {type wf lf nfing args} {
+    set o [dict merge {sp 0.5 wt 1.2 ring_w 1.2 hb 5.0 gap 1.0 dio_side top net_dio PAD net_tap VDD} $args]
+    dict with o {}
+    variable oy
+    set tap [expr {$type eq "pdiode" ? "nsd" : "psd"}]
+    set dcon [expr {$type eq "pdiode" ? "pdic" : "ndic"}]
+    set tcon [expr {$type eq "pdiode" ? "nsc" : "psc"}]
+    set W [expr {$nfing*$wf + ($nfing-1)*(2*$sp+$wt) + 2*$sp}]
+    set H [expr {$lf + 2*$sp}]
+    set rw $ring_w
+    set P [expr {$nfing*2.0*($wf+$lf)}]
+    # y of the drawing for dio_side top; mirrored about H/2 for bottom
+    set fl [expr {$dio_side eq "bottom"}]
+    set Y [list apply {{fl H y} { expr {$fl ? $H - $y : $y} }} $fl $H]
+    set ytop [expr {$H + $rw + $gap}]          ;# finger bar from here up
+    set ybot [expr {-$rw - $gap}]              ;# tap bar from here down
+    set x $sp
+    set fingers {}
+    for {set i 0} {$i < $nfing} {incr i} {
+        set xa $x; set xb [expr {$x+$wf}]
+        r $type $xa [{*}$Y $sp] $xb [{*}$Y [expr {$sp+$lf}]]
+        set nc [expr {max(1, int(floor(($wf-0.24+0.43)/0.6)))}]
+        set pitch [expr {$nc > 1 ? ($wf-0.24-0.17)/($nc-1) : 0}]
+        for {set k 0} {$k < $nc} {incr k} {
+            set cx [expr {$nc > 1 ? $xa+0.12+$k*$pitch : ($xa+$xb)/2.0-0.085}]
+            r $dcon $cx [{*}$Y [expr {$sp+0.12}]] [expr {$cx+0.17}] [{*}$Y [expr {$sp+$lf-0.12}]]
+            r mcon $cx [{*}$Y [expr {$sp+0.12}]] [expr {$cx+0.17}] [{*}$Y [expr {$sp+$lf-0.12}]]
+        }
+        r li [expr {$xa+0.04}] [{*}$Y [expr {$sp+0.04}]] [expr {$xb-0.04}] [{*}$Y [expr {$sp+$lf-0.04}]]
+        r m1 [expr {$xa+0.04}] [{*}$Y [expr {$sp+0.04}]] [expr {$xb-0.04}] [{*}$Y [expr {$sp+$lf-0.04}]]
+        r via [expr {$xa+0.2}] [{*}$Y [expr {$sp+0.2}]] [expr {$xb-0.2}] [{*}$Y [expr {$sp+$lf-0.2}]]
+        # finger strip: met2+met3 from the finger up to the finger bar
+        set sx1 [expr {$xa+0.04}]; set sx2 [expr {$xb-0.04}]
+        stack 2 3 [expr {$sx1+0.2}] [{*}$Y [expr {$sp+0.24}]] [expr {$sx2-0.2}] [{*}$Y [expr {$ytop+0.5}]]
+        recw $net_dio - - {m2 m3} $sx1 [{*}$Y [expr {$sp+0.04}]] $sx2 [{*}$Y [expr {$ytop+0.7}]] v [expr {1.0/$nfing}] dist
+        set x [expr {$xb + $sp}]
+        if {$i < $nfing-1} {
+            r $tap $x 0 [expr {$x+$wt}] $H
+            r li $x 0 [expr {$x+$wt}] $H
+            r m1 $x 0 [expr {$x+$wt}] $H
+            set cx [expr {$x+($wt-0.17)/2.0}]
+            r $tcon $cx 0.3 [expr {$cx+0.17}] [expr {$H-0.3}]
+            r mcon $cx 0.3 [expr {$cx+0.17}] [expr {$H-0.3}]
+            # tap strip: via1 along the stripe and across the ring, met2+met3
+            # down to the tap bar
+            r via [expr {$x+0.2}] [{*}$Y [expr {-$rw+0.2}]] [expr {$x+$wt-0.2}] [{*}$Y [expr {$H-0.2}]]
+            stack 2 3 [expr {$x+0.2}] [{*}$Y [expr {$ybot-0.5}]] [expr {$x+$wt-0.2}] [{*}$Y [expr {$H-0.2}]]
+            recw $net_tap - - {m1 m2 m3} $x [{*}$Y 0] [expr {$x+$wt}] [{*}$Y $H] v [expr {2.0*$lf/$P}] dist
+            recw $net_tap - - {m2 m3} $x [{*}$Y [expr {$ybot-0.7}]] [expr {$x+$wt}] [{*}$Y 0] v [expr {2.0*$lf/$P}] end
+            set x [expr {$x+$wt+$sp}]
+        }
+    }
+    set bb [ring $tap 0 0 $W $H $rw]
+    # ring sides: via1 along them, met2+met3 strips down to the tap bar
+    foreach {a c} [list [expr {-$rw}] 0 $W [expr {$W+$rw}]] {
+        r via [expr {$a+0.2}] [{*}$Y [expr {-$rw+0.2}]] [expr {$c-0.2}] [{*}$Y [expr {$H+$rw-0.2}]]
+        stack 2 3 [expr {$a+0.2}] [{*}$Y [expr {$ybot-0.5}]] [expr {$c-0.2}] [{*}$Y [expr {$H+$rw-0.2}]]
+        recw $net_tap - - {m1 m2 m3} $a [{*}$Y [expr {$ybot-0.7}]] $c [{*}$Y [expr {$H+$rw}]] v [expr {($lf+$nfing*$wf)/$P}] end
+    }
+    # ring top and bottom: met1 only, each finger end's current
+    foreach {b d} [list [expr {-$rw}] 0 $H [expr {$H+$rw}]] {
+        recw $net_tap - - {m1} 0 [{*}$Y $b] $W [{*}$Y $d] h [expr {$wf/$P}] dist
+    }
+    # bars (met2-met4), full width of the ring
+    set X1 [expr {-$rw}]; set X2 [expr {$W+$rw}]
+    set db [list $X1 [{*}$Y $ytop] $X2 [{*}$Y [expr {$ytop+$hb}]]]
+    set tb [list $X1 [{*}$Y [expr {$ybot-$hb}]] $X2 [{*}$Y $ybot]]
+    foreach {bx net} [list $db $net_dio $tb $net_tap] {
+        lassign $bx a b c d
+        stack 2 4 [expr {$a+0.2}] [expr {min($b,$d)+0.2}] [expr {$c-0.2}] [expr {max($b,$d)-0.2}]
+        recw $net - - {m2 m3 m4} $a $b $c $d h 1.0 end
+    }
+    if {$type eq "pdiode"} {
+        lassign $bb a b c d
+        r nwell [expr {$a-0.2}] [expr {$b-0.2}] [expr {$c+0.2}] [expr {$d+0.2}]
+    }
+    set nb [list [expr {-$rw}] [expr {min([lindex $db 1],[lindex $db 3],[lindex $tb 1],[lindex $tb 3])}] \
+                 [expr {$W+$rw}] [expr {max([lindex $db 1],[lindex $db 3],[lindex $tb 1],[lindex $tb 3])}]]
+    set norm {}
+    foreach bx [list $db $tb] {
+        lassign $bx a b c d
+        lappend norm [list $a [expr {min($b,$d)}] $c [expr {max($b,$d)}]]
+    }
+    return [dict create bbox $nb ring $bb dio [lindex $norm 0] tap [lindex $norm 1] W $W H $H \
+        area [expr {$nfing*$wf*$lf}] perim $P]
+}
+# recw -- record a wire drawn by a generator (coordinates local, like r)
+proc ::silt::layout::mag::recw {net a b layers x1 y1 x2 y2 dir share mode} {
+    variable routes
+    lappend routes [list wire $net $a $b [lsort $layers] {*}[_abs $x1 $y1 $x2 $y2] $dir $share $mode]
 }
 
 # --------------------------------------------------------------------
@@ -737,6 +898,9 @@ proc ::silt::layout::check_all {file} {
     set R [read_mag $file]
     set out [list [check_ring $R] [check_spiral_gap $R] [check_spiral_cut $R]]
     lappend out {*}[check_dnw $R] {*}[check_diode_width $R]
+    # the ESD-path shapes the drawing recorded (routes.tcl beside the .mag)
+    set rf [file join [file dirname $file] routes.tcl]
+    lappend out [check_esd_metal $R [expr {[file exists $rf] ? [read_routes $rf] : {}}]]
     if {[llength $_missing]} {
         lappend out [_res mag_read [llength $_missing] "0 missing" cells FAIL "missing: $_missing"]
     }
@@ -778,4 +942,219 @@ proc ::silt::layout::dnw_junctions {file} {
         }
     }
     return $out
+}
+
+# ====================================================================
+# Part 3: the wiring of the ESD and RF paths (route records of Part 1):
+# series R by square counting, pulse current density per shape.
+# ====================================================================
+
+# kit_metal -- metal data of the kit, read from its Magic tech file:
+#   sheet R per metal (extract section `resist (allmN)/metalN' in mohm/sq),
+#   R per via cut (`contact mcon|m2c|m3c|via3|via4' in mohm), thickness
+#   (`height allmN z t', um), and the cut array rule of each via as GDS
+#   writes it (cifoutput `squares-grid border size spacing', nm).
+# Results: dict rs {m1 ..} ohm/sq, thk {m1 ..} um, via {1 {r_ohm b s p} ..}.
+proc ::silt::layout::kit_metal {} {
+    variable _kit_metal
+    if {[info exists _kit_metal]} { return $_kit_metal }
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set f [file join $pdk sky130A libs.tech magic sky130A.tech]
+    set h [open $f]; set t [read $h]; close $h
+    set out [dict create]
+    for {set m 1} {$m <= 5} {incr m} {
+        if {![regexp "\\n\\s*resist \\(allm$m\\)/metal$m\\s+(\\d+)" $t -> rs]} { error "kit_metal: no resist for metal$m in $f" }
+        if {![regexp "\\n\\s*height\\s+allm$m\\s+(\\S+)\\s+(\\S+)" $t -> z th]} { error "kit_metal: no height for metal$m in $f" }
+        dict set out rs m$m [expr {$rs/1000.0}]
+        dict set out thk m$m $th
+    }
+    foreach {n cname cif} {1 m2c VIA1 2 m3c VIA2 3 via3 VIA3 4 via4 VIA4} {
+        if {![regexp "\\n\\s*contact $cname\\s+(\\d+)" $t -> rc]} { error "kit_metal: no contact R for $cname in $f" }
+        if {![regexp "\\n\\s*layer $cif\\s+\\S+\\s*\\n(?:\\s*or \\S+\\s*\\n)?\\s*squares-grid (\\d+) (\\d+) (\\d+)" $t -> b s p]} {
+            error "kit_metal: no squares-grid for $cif in $f"
+        }
+        dict set out via $n [list [expr {$rc/1000.0}] $b $s $p]
+    }
+    set _kit_metal $out
+    return $out
+}
+
+# The pulse current limit of a metal line, per um of width: the current that
+# heats the line by dT_K in the pulse with no heat leaving it (adiabatic: the
+# thermal time of the ~1 um oxide around it, x^2/D ~ 1 us, is ten times the
+# pulse). With rho(T) = rho0 (1 + alpha dT) the heat balance
+# j^2 rho0 (1+alpha dT) dt = c_v d(dT) integrates to
+#   j^2 t = c_v ln(1 + alpha dT) / (alpha rho0),  rho0 = R_sheet * thickness,
+#   I/W = j * thickness = sqrt(c_v ln(1+alpha dT) thickness / (alpha R_sheet t)).
+# Material: aluminium (the kit's met1..met5 are AlCu): c_v = 2.70 g/cm3 x
+# 0.897 J/(g K) = 2.42 J/(cm3 K), alpha = 0.0039 /K (handbook values);
+# R_sheet and thickness from the kit (kit_metal). Pulse: the milestone-1
+# trapezoid, 100 ns flat + two 10 ns ramps (a linear ramp heats as 1/3 of its
+# length): t = 106.7 ns. dT = 100 K: the line stays ~550 K below aluminium's
+# melting point (933 K); the same formula with dT = 633 K (melting) gives
+# 41 MA/cm2 for met1, the order of the short-pulse failure current densities
+# measured for AlCu lines (Banerjee et al., IEEE EDL 18(9), 1997).
+namespace eval ::silt::layout {
+    variable pulse {i_a 1.33 t_s 106.7e-9 dT_K 100.0 cv_J_cm3K 2.42 alpha_K 0.0039}
+}
+proc ::silt::layout::metal_limit_a_per_um {m} {
+    variable pulse
+    dict with pulse {}
+    set k [kit_metal]
+    set th_cm [expr {[dict get $k thk $m]*1e-4}]
+    set rs [dict get $k rs $m]
+    return [expr {sqrt($cv_J_cm3K*log(1+$alpha_K*$dT_K)*$th_cm/($alpha_K*$rs*$t_s))*1e-4}]
+}
+
+# read_routes -- the route records written by the drawing (routes.tcl)
+proc ::silt::layout::read_routes {file} {
+    set h [open $file]; set t [read $h]; close $h
+    set out {}
+    foreach ln [split $t \n] { if {[string trim $ln] ne ""} { lappend out $ln } }
+    return $out
+}
+# via cuts over a box (um) by the kit's squares-grid rule
+proc ::silt::layout::_cuts {n w h} {
+    lassign [dict get [kit_metal] via $n] rc b s p
+    set nx [expr {int(floor(($w*1000 - 2*$b + $p)/($s + $p)))}]
+    set ny [expr {int(floor(($h*1000 - 2*$b + $p)/($s + $p)))}]
+    return [expr {max(0,$nx)*max(0,$ny)}]
+}
+# route_r -- R of one wire or via record (ohm); wires: R_sheet of the
+# parallel metals x L/W (/3 for dist)
+proc ::silt::layout::route_r {rec} {
+    set k [kit_metal]
+    if {[lindex $rec 0] eq "wire"} {
+        lassign $rec - net a b ls x1 y1 x2 y2 dir share mode
+        set g 0.0
+        foreach m $ls { set g [expr {$g + 1.0/[dict get $k rs $m]}] }
+        lassign [expr {$dir eq "h" ? [list [expr {$x2-$x1}] [expr {$y2-$y1}]] : [list [expr {$y2-$y1}] [expr {$x2-$x1}]]}] L W
+        set r [expr {$L/$W/$g}]
+        return [expr {$mode eq "dist" ? $r/3.0 : $r}]
+    }
+    lassign $rec - net a b from to x1 y1 x2 y2
+    set r 0.0
+    for {set n $from} {$n < $to} {incr n} {
+        set c [_cuts $n [expr {$x2-$x1}] [expr {$y2-$y1}]]
+        if {$c == 0} { return 1e6 }
+        set r [expr {$r + [lindex [dict get $k via $n] 0]/$c}]
+    }
+    return $r
+}
+# route_network -- resistors of the routes: list of {net a b R}
+proc ::silt::layout::route_network {routes} {
+    set out {}
+    foreach rec $routes {
+        if {[lindex $rec 0] ni {wire via} || [lindex $rec 2] eq "-"} continue
+        lappend out [list [lindex $rec 1] [lindex $rec 2] [lindex $rec 3] [route_r $rec]]
+    }
+    return $out
+}
+# r_between -- resistance between nodes a and b of a resistor list
+# {net a b R} (nodal analysis, 1 A into a, b grounded). Results: ohm, or
+# "open" when they are not connected.
+proc ::silt::layout::r_between {net_rs a b} {
+    set idx [dict create]
+    foreach e $net_rs {
+        foreach n [lrange $e 1 2] { if {![dict exists $idx $n]} { dict set idx $n [dict size $idx] } }
+    }
+    if {![dict exists $idx $a] || ![dict exists $idx $b]} { return open }
+    set N [dict size $idx]
+    set G {}
+    for {set i 0} {$i < $N} {incr i} { lappend G [lrepeat [expr {$N+1}] 0.0] }
+    foreach e $net_rs {
+        lassign $e - p q r
+        set i [dict get $idx $p]; set j [dict get $idx $q]
+        if {$i == $j} continue
+        set g [expr {1.0/max($r,1e-9)}]
+        lset G $i $i [expr {[lindex $G $i $i]+$g}]; lset G $j $j [expr {[lindex $G $j $j]+$g}]
+        lset G $i $j [expr {[lindex $G $i $j]-$g}]; lset G $j $i [expr {[lindex $G $j $i]-$g}]
+    }
+    set ia [dict get $idx $a]; set ib [dict get $idx $b]
+    lset G $ia $N 1.0
+    # ground b: its row becomes v_b = 0
+    lset G $ib [lrepeat [expr {$N+1}] 0.0]; lset G $ib $ib 1.0
+    for {set c 0} {$c < $N} {incr c} {
+        set piv $c
+        for {set r [expr {$c+1}]} {$r < $N} {incr r} {
+            if {abs([lindex $G $r $c]) > abs([lindex $G $piv $c])} { set piv $r }
+        }
+        if {abs([lindex $G $piv $c]) < 1e-15} continue
+        if {$piv != $c} { set tmp [lindex $G $c]; lset G $c [lindex $G $piv]; lset G $piv $tmp }
+        set pr [lindex $G $c]; set pv [lindex $pr $c]
+        for {set r 0} {$r < $N} {incr r} {
+            if {$r == $c} continue
+            set f [expr {[lindex $G $r $c]/$pv}]
+            if {$f == 0} continue
+            set row [lindex $G $r]
+            for {set k $c} {$k <= $N} {incr k} { lset row $k [expr {[lindex $row $k] - $f*[lindex $pr $k]}] }
+            lset G $r $row
+        }
+    }
+    set d [lindex $G $ia $ia]
+    if {abs($d) < 1e-15} { return open }
+    set v [expr {[lindex $G $ia $N]/$d}]
+    return [expr {$v > 1e5 ? "open" : $v}]
+}
+
+# _covered -- fraction of a box covered by the .mag rectangles of a metal
+# (and of the contacts that carry it: Magic stores a via as one type)
+namespace eval ::silt::layout {
+    variable carries {
+        m1 {metal1 viali via1} m2 {metal2 via1 via2} m3 {metal3 via2 via3 mimcap}
+        m4 {metal4 via3 via4 mimcapcontact} m5 {metal5 via4 rm5}
+    }
+}
+proc ::silt::layout::_covered {byl m x1 y1 x2 y2} {
+    variable carries
+    set a 0.0
+    foreach l [dict get $carries $m] {
+        if {![dict exists $byl $l]} continue
+        foreach r [dict get $byl $l] {
+            lassign $r - p q s u
+            if {$s <= $x1 || $p >= $x2 || $u <= $y1 || $q >= $y2} continue
+            set a [expr {$a + (min($s,$x2)-max($p,$x1))*(min($u,$y2)-max($q,$y1))}]
+        }
+    }
+    return [expr {$a/(($x2-$x1)*($y2-$y1))}]
+}
+
+# check_esd_metal -- every recorded ESD-path shape (route records) against the
+# pulse current limit of its metal: the shape's share of the 1.33 A pulse is
+# split over its parallel metals by their conductance; value = the largest
+# (I/W) / limit over shapes and metals (<= 1 passes). A recorded shape that is
+# not drawn in the .mag (coverage < 99 %) fails the check; so does a cell
+# without route records (routes.tcl missing or empty).
+proc ::silt::layout::check_esd_metal {R routes} {
+    variable pulse
+    set wires [lsearch -all -inline -index 0 $routes wire]
+    if {![llength $wires]} { return [_res esd_metal {} "<= 1.0" - FAIL "no ESD-path shapes recorded (routes.tcl)"] }
+    set byl [dict create]
+    foreach r $R { dict lappend byl [lindex $r 0] $r }
+    set k [kit_metal]
+    set worst 0.0; set wdet ""; set miss {}
+    foreach rec $wires {
+        lassign $rec - net a b ls x1 y1 x2 y2 dir share mode
+        set W [expr {$dir eq "h" ? $y2-$y1 : $x2-$x1}]
+        set g 0.0
+        foreach m $ls { set g [expr {$g + 1.0/[dict get $k rs $m]}] }
+        foreach m $ls {
+            if {[_covered $byl $m $x1 $y1 $x2 $y2] < 0.99} { lappend miss "$net $m $x1,$y1" }
+            set i [expr {[dict get $pulse i_a]*$share*(1.0/[dict get $k rs $m])/$g}]
+            set ratio [expr {$i/$W/[metal_limit_a_per_um $m]}]
+            if {$ratio > $worst} {
+                set worst $ratio
+                set wdet [format "%s %s %.2f mA/um (limit %.0f) on %s %.2f,%.2f %.2fx%.2f" $net $m [expr {$i/$W*1e3}] \
+                    [expr {[metal_limit_a_per_um $m]*1e3}] [join $ls +] $x1 $y1 [expr {$x2-$x1}] [expr {$y2-$y1}]]
+            }
+        }
+    }
+    set v [format %.3f $worst]
+    set lim {}
+    foreach m {m1 m2 m3 m4 m5} { lappend lim "$m [format %.0f [expr {[metal_limit_a_per_um $m]*1e3}]]" }
+    if {[llength $miss]} {
+        return [_res esd_metal $v "<= 1.0" - FAIL "[llength $miss] recorded shapes not drawn: [lrange $miss 0 2]"]
+    }
+    return [_res esd_metal $v "<= 1.0" - [expr {$worst <= 1.0 ? "PASS" : "FAIL"}] \
+        "[llength $wires] shapes; worst: $wdet; limits mA/um: [join $lim {, }]"]
 }

@@ -6,6 +6,10 @@
 * ports on one node); VDD (1.2 V) and VSS are AC ground; pad at 0.6 V DC.
 * The LNA device of the cell is off (gate 0 V): its gate is not on the pad
 * in this cell (Lg sits between them in the LNA).
+* nf_added_db: IEEE NF (T0 = 290 K) from ngspice's .sp noise, whose source
+* is at 27 C: the added noise F-1 scales by 300.15/290, as lab 4's bench
+* (labs/lab4/bench/tank_sp.spice; docs/milestone1.md section 8); nf_27c_db
+* is ngspice's figure as printed.
 * nf_ga_db: the NF of a passive network at 290 K from its available gain,
 * 10log((1-|S22|^2)/|S21|^2), printed as a check.
 .lib {{LIB}} {{CORNER}}
@@ -21,12 +25,13 @@ Xdut pad vdd vss nt lg 0 ld cell5
 .control
   sp lin 11 2.2e9 3.2e9 1
   let s21_loss_db = -db(S_2_1[5])
-  let nf_added_db = NF[5]
+  let nf_27c_db = real(NF[5])
+  let nf_added_db = 10*log10(1 + (10^(real(NF[5])/10) - 1)*300.15/290)
   let nf_ga_db = 10*log10((1 - mag(S_2_2[5])^2)/mag(S_2_1[5])^2)
   let s11_db = db(S_1_1[5])
   let f_check_ghz = frequency[5]/1e9
   echo SILT-BEGIN
-  print s21_loss_db nf_added_db nf_ga_db s11_db f_check_ghz
+  print s21_loss_db nf_added_db nf_27c_db nf_ga_db s11_db f_check_ghz
   echo SILT-END
 .endc
 .end

@@ -57,46 +57,98 @@ proc ::lab5::draw {} {
     set extra [expr {max(0, ([dict get $C big rows] - 10) * 8.5)}]
     set ybot [expr {-350 - $extra}]
 
-    # ---- rails (met3)
+    # ---- wiring of the ESD and RF paths: painted by w/vs (metals LAYERS
+    # between nodes A B, recorded for the series R and the pulse current
+    # density, lib/silt/layout.tcl Part 3); the pulse current in a strap is
+    # the whole 1.33 A (share 1) unless it is one of parallel branches.
+    namespace import -force ::silt::layout::mag::w ::silt::layout::mag::vs \
+        ::silt::layout::mag::recw ::silt::layout::mag::attach ::silt::layout::mag::path
+    set ::silt::layout::mag::routes {}
+    set Cl [dict get $P clamp]
+    set Bg [dict get $Cl big]
+    set cx0 -331.0                    ;# clamp column 0 (left of it: Dp1 and the pad)
+    set cpitch 371.0                  ;# column 1 at x 40
+    set cxl [expr {[dict get $Bg nf]*(0.29+0.15)+0.29}]
+    set ncol [dict get [dict merge {cols 1} $Bg] cols]
+    set xc {}
+    for {set k 0} {$k < $ncol} {incr k} { lappend xc [expr {$cx0 + $cpitch*$k}] }
+
+    # ---- rails
     set xl0 [expr {-310-$gl}]; set xr0 [expr {200+$gr}]
     set yt0 [expr {175+$gt}]; set yb0 [expr {$ybot-$gb}]; set ys0 [expr {-185-$gb}]
-    r m3 $xl0 $yt0 [expr {$xr0+10}] [expr {$yt0+10}]          ;# VDD top
-    r m3 $xl0 $yb0 [expr {$xr0+10}] [expr {$yb0+8}]           ;# VDD bottom
-    r m3 $xr0 $yb0 [expr {$xr0+10}] [expr {$yt0+10}]          ;# VDD right
-    r m3 $xl0 $ys0 [expr {$xr0-5}] [expr {$ys0+10}]           ;# VSS
-    pin VDD m3 $xl0 $yt0 [expr {$xl0+10}] [expr {$yt0+10}]
-    pin VSS m3 $xl0 $ys0 [expr {$xl0+10}] [expr {$ys0+10}]
+    # VDD: bottom rail met3+met4 12 um (Dp1's cathode bar sits on it, the clamp
+    # drain columns rise from it); right and top rails met3 10 um close the
+    # ring to the DNW taps (no pulse current: share 0)
+    set yv2 [expr {$yb0+12}]
+    set dpx [expr {$xl0+8}]                         ;# Dp1 left edge (org)
+    set xdp [expr {$dpx+16}]
+    set vx [list $xl0 VDD $xdp VDD_dp1]
+    for {set k 0} {$k < $ncol} {incr k} { lappend vx [expr {[lindex $xc $k]+$cxl+7.8}] VDD_c$k }
+    lappend vx [expr {$xr0+10}] VDD_br
+    for {set i 0} {$i+2 < [llength $vx]} {incr i 2} {
+        lassign [lrange $vx $i [expr {$i+3}]] xa na xb nb
+        w VDD $na $nb {m3 m4} $xa $yb0 $xb $yv2 h [expr {$i < 4 ? 1.0 : 0.5}]
+    }
+    w VDD VDD_br VDD_tr m3 $xr0 $yv2 [expr {$xr0+10}] $yt0 v 0
+    w VDD VDD_tr VDD_tl m3 $xl0 $yt0 [expr {$xr0+10}] [expr {$yt0+10}] h 0
+    pin VDD m3 $xl0 $yb0 [expr {$xl0+10}] $yv2
+    # VSS: met3+met4 30 um from the clamp's left source column to the spiral's
+    # inner terminal p2; the pin at its left end, beside the clamp
+    set ysa [expr {$ys0-20}]; set ysb [expr {$ys0+10}]
+    set xvr1 [expr {-235-$gl}]; set xvr2 [expr {-223-$gl}]   ;# MIM/LNA riser
+    set sx [list [expr {[lindex $xc 0]-12}] VSS [expr {[lindex $xc 0]-7.75}] VSS_s0 \
+        [expr {($xvr1+$xvr2)/2.0}] VSS_mr 0.0 VSS_gr]
+    for {set k 1} {$k < $ncol} {incr k} { lappend sx [expr {[lindex $xc $k]-7.75}] VSS_s$k }
+    lappend sx $term VSS_p2 [expr {$xr0-5}] VSS_re
+    set sx [lsort -real -stride 2 -index 0 $sx]
+    for {set i 0} {$i+2 < [llength $sx]} {incr i 2} {
+        lassign [lrange $sx $i [expr {$i+3}]] xa na xb nb
+        if {$xb - $xa < 0.5} { set xb [expr {$xa+0.5}] }
+        w VSS $na $nb {m3 m4} $xa $ysa $xb $ysb h 1.0
+    }
+    pin VSS m3 [lindex $sx 0] $ysa [expr {[lindex $sx 0]+4}] $ysb
 
-    # ---- left column (diodes, DNW pocket with the tank MIM, LNA device): one block
+    # ---- bond pad: 60 x 60 um met5, pad opening (glass) 2 um inside, in the
+    # left column between the DNW pocket and the VSS rail
+    set pdx1 [expr {$xl0+6}]; set pdy1 [expr {$ys0+16}]
+    set pdx2 [expr {$pdx1+60}]; set pdy2 [expr {$pdy1+60}]
+    r m5 $pdx1 $pdy1 $pdx2 $pdy2
+    r glass [expr {$pdx1+2}] [expr {$pdy1+2}] [expr {$pdx2-2}] [expr {$pdy2-2}]
+    pin PAD m5 [expr {$pdx1+28}] [expr {$pdy1+28}] [expr {$pdx1+32}] [expr {$pdy1+32}]
+
+    # ---- Dp1: pd2nw, anode bar (PAD) on top, cathode bar (VDD) on the bottom rail
+    set d [dict get $P dp1]
+    set dpy [expr {$yv2+1.0}]          ;# tap bar (local -7.2..-2.2) into the rail, fingers clear of it
+    org $dpx $dpy
+    set dp [::silt::layout::mag::esd_diode pdiode [dict get $d wf] [dict get $d lf] [dict get $d nfing] \
+        dio_side top net_dio PAD net_tap VDD]
+    org 0 0
+    set dpa [shift [dict get $dp dio] $dpx $dpy]
+    # PAD strap down from the pad to Dp1's anode bar (met4+met5)
+    w PAD PAD PAD_dp1 {m4 m5} [expr {$dpx+1}] [expr {[lindex $dpa 1]+0.5}] [expr {$dpx+27}] [expr {$pdy1+4}] v
+
+    # ---- left column (DNW pocket with Dn1 and the tank MIM, LNA device): one block
     base [expr {-$gl}] 0
 
-    # ---- Dp1: pd2nw, anode = PAD (met2 plate), cathode = n-well taps (VDD)
-    set d [dict get $P dp1]
-    org -290 30
-    set dp [::silt::layout::mag::diode pdiode [dict get $d wf] [dict get $d lf] [dict get $d nfing]]
-    org 0 0
-    set dpb [shift [dict get $dp bbox] -290 30]
-    set dpp [shift [dict get $dp dio] -290 30]
-    lassign $dpb a b c e
-    # VDD: met1 stub up from the ring, stack to met3, met3 up to the rail
-    r m1 -285 [expr {$e-0.6}] -270 [expr {$e+3}]
-    stack 1 3 -285 [expr {$e+1}] -270 [expr {$e+2.8}]
-    r m3 -285 [expr {$e+1}] -270 [expr {185+$gt}]
-
-    # ---- deep n-well pocket: Dn1 (pw2nd) and the tank MIM
+    # ---- deep n-well pocket: Dn1 (pw2nd), cathode bar (PAD) below, anode
+    # bar (NT) above, and the tank MIM beside the anode bar
     set d [dict get $P dn1]
     org -290 -20
-    set dn [::silt::layout::mag::diode ndiode [dict get $d wf] [dict get $d lf] [dict get $d nfing]]
+    set dn [::silt::layout::mag::esd_diode ndiode [dict get $d wf] [dict get $d lf] [dict get $d nfing] \
+        dio_side bottom hb 7 net_dio PAD net_tap NT]
     org 0 0
     set dnb [shift [dict get $dn bbox] -290 -20]
+    set dnr [shift [dict get $dn ring] -290 -20]
     set dnp [shift [dict get $dn dio] -290 -20]
+    set dnt [shift [dict get $dn tap] -290 -20]
     set tm [dict get $P tank_mim]
-    set mx [expr {[lindex $dnb 2] + 4.0}]
-    org $mx -20
+    set mx [expr {[lindex $dnr 2] + 4.0}]
+    set my [expr {[lindex $dnt 1] - 14.2}]
+    org $mx $my
     set mm [::silt::layout::mag::mim [dict get $tm w] [dict get $tm l]]
     org 0 0
-    set mbot [shift [dict get $mm bot] $mx -20]
-    set mtop [shift [dict get $mm top] $mx -20]
+    set mbot [shift [dict get $mm bot] $mx $my]
+    set mtop [shift [dict get $mm top] $mx $my]
     set px1 [expr {[lindex $dnb 0]-0.5}]; set py1 [expr {min([lindex $dnb 1],[lindex $mbot 1])-0.5}]
     set px2 [expr {[lindex $mbot 2]+0.5}]; set py2 [expr {max([lindex $dnb 3],[lindex $mbot 3])+0.5}]
     set pk [::silt::layout::mag::dnw_pocket $px1 $py1 $px2 $py2]
@@ -104,35 +156,34 @@ proc ::lab5::draw {} {
         lassign [dict get $pk dnw] a b c e
         ::silt::layout::mag::er dnwell $a $b $c $e
     }
-    # nt: Dn1's p-well taps (ring, met1) -> stub right -> met3 -> MIM bottom
-    lassign $dnb a b c e
-    r m1 [expr {$c-0.6}] -12 [expr {$c+2.5}] -8
-    stack 1 3 [expr {$c+0.8}] -11.8 [expr {$c+2.3}] -8.2
-    r m3 [expr {$c+0.8}] -12 [lindex $mbot 2] -8
-    # nt on to the spiral's outer terminal p1 (met5), met3 bridge
-    # (the spiral's own coordinates, not the block's: + g)
+    # NT: anode bar -> MIM bottom plate (met2+met3 strap the bar's height)
+    # -> the plate -> met3 bridge to the spiral's outer terminal p1 (met5)
+    lassign $dnt a b c e
+    w NT NT_dn1 NT_mim {m2 m3} [expr {$c-1}] $b [expr {[lindex $mbot 0]+1}] $e h
+    recw NT NT_mim NT m3 {*}$mbot h 1.0 end
     set p1x [expr {-$term + $gl}]
-    r m3 [lindex $mbot 2] -12 [expr {$p1x+$h-2}] 3
-    stack 3 5 [expr {$p1x-$h+2}] -11 [expr {$p1x+$h-2}] 2
+    w NT NT NT_p1s m3 [lindex $mbot 2] -12 [expr {$p1x+$h-2}] 3 h
+    vs NT NT_p1s NT_sp 3 5 [expr {$p1x-$h+2}] -11 [expr {$p1x+$h-2}] 2
     pin NT m3 [expr {[lindex $mbot 2]+1}] -12 [expr {[lindex $mbot 2]+3}] 3
-    # PAD: both diode plates (met2) -> met3 strap -> met4 out to the left edge
-    stack 2 3 -289 [expr {[lindex $dnp 1]+1}] -285 [expr {[lindex $dnp 3]-1}]
-    stack 2 3 -289 [expr {[lindex $dpp 1]+1}] -285 [expr {[lindex $dpp 3]-1}]
-    r m3 -289 [expr {[lindex $dnp 1]+1}] -285 [expr {[lindex $dpp 3]-1}]
-    stack 3 4 -289 20 -285 26
-    r m4 -315 20 -285 26
-    pin PAD m4 -315 20 -311 26
-    # pocket n-well taps (met1 ring) -> VDD: stub left, met3 up to the rail
+    # PAD strap up from the pad to Dn1's cathode bar (met4+met5)
+    w PAD PAD PAD_dn1 {m4 m5} [expr {[lindex $dnp 0]+1}] [expr {$pdy2-4}] [expr {[lindex $dnp 0]+25}] [expr {[lindex $dnp 3]-0.5}] v
+    # pocket n-well taps (met1 ring) -> VDD: stub left, met3 up to the top rail
+    # (junction current only: share 0)
     lassign [dict get $pk tap] a b c e
     r m1 -303 -10 [expr {$a+0.6}] -6
-    stack 1 3 -306 -10 -303 -6
-    r m3 -306 -10 -302 [expr {185+$gt}]
-    # MIM top (met4) -> VSS: met4 right to the VSS strap of the LNA ring
-    r m4 [expr {[lindex $mtop 2]-1}] -15 -228 -5
+    vs VDD VDD_dnw VDD_dnw1 1 3 -306 -10 -303 -6 0
+    w VDD VDD_dnw1 VDD_tl m3 -306 -10 -302 [expr {185+$gt}] v 0
+    # VSS riser (met3+met4 12 um, met4 alone where the NT bridge crosses):
+    # rail -> MIM top plate -> LNA ring
+    set rv1 -235; set rv2 -223
+    w VSS VSS_mr VSS_mr2 {m3 m4} $rv1 [expr {$ys0+10-1}] $rv2 -15.5 v
+    w VSS VSS_mr2 VSS_mr3 m4 $rv1 -15.5 $rv2 6 v
+    r m4 [expr {[lindex $mtop 2]-1}] -15 $rv1 -5
+    recw VSS VSS_mim VSS_mr2 m4 [expr {[lindex $mtop 2]-1}] -15 $rv1 -5 h 0 end
 
     # ---- LNA input device: nfet_01v8_lvt, ring at ring_d from the outer sources
     set L [dict get $P lna]
-    # left of the VSS strap at x -232 whatever its finger count (pitch 0.29 + L, ring 1 um)
+    # left of the VSS riser whatever its finger count (pitch 0.29 + L, ring 1 um)
     set lx [expr {min(-255.0, -234.0 - ([dict get $L nf]*(0.29+[dict get $L l]) + 0.29) - 1.0)}]
     org $lx 100
     set ln [::silt::layout::mag::mos nfetlvt [dict get $L w] [dict get $L l] [dict get $L nf] \
@@ -141,37 +192,67 @@ proc ::lab5::draw {} {
     foreach {p n} {S LNA_S D LNA_D G LNA_G} {
         lassign [shift [dict get $ln $p] $lx 100] a b c e
         pin $n m2 $a $b [expr {$a+0.5}] $e
+        # the device's met2 bus, fed from the pin end (not on the pulse path)
+        recw $n $n ${n}_dev m2 $a $b $c $e h 0 dist
     }
-    # ring (VSS): stub right from the ring's right side -> met4 strap to the rail
+    # ring (VSS): stub right from the ring's right side -> stack to the riser
     lassign [shift [dict get $ln bbox] $lx 100] a b c e
     if {$fault ne "guard_ring_removed"} {
         r m1 [expr {$c-0.6}] [expr {$b+0.8}] -228 [expr {$b+2.0}]
         stack 1 4 -231.5 [expr {$b+0.8}] -228.5 [expr {$b+2.0}]
     }
-    r m4 -232 [expr {-185-$gb}] -228 [expr {$b+2.2}]
-    stack 3 4 -231.8 [expr {-184.8-$gb}] -228.2 [expr {-175.2-$gb}]
+    w VSS VSS_mr3 VSS_lna {m3 m4} $rv1 6 $rv2 [expr {$b+2.2}] v 0
     base 0 0
 
     # ---- spiral p2 (inner end, met5 at +term) and guard ring -> VSS
+    # (met4 only below the spiral's met4 underpass at y -30..30)
     set p2x $term
-    stack 3 5 [expr {$p2x-$h+2}] -12 [expr {$p2x+$h-2}] 12
-    r m3 [expr {$p2x-$h+2}] $ys0 [expr {$p2x+$h-2}] 12
+    vs VSS VSS_p2s VSS_sp 3 5 [expr {$p2x-$h+2}] -12 [expr {$p2x+$h-2}] 12
+    w VSS VSS_p2 VSS_p2m {m3 m4} [expr {$p2x-$h+2}] [expr {$ysb-1}] [expr {$p2x+$h-2}] -31 v
+    w VSS VSS_p2m VSS_p2s m3 [expr {$p2x-$h+2}] -31 [expr {$p2x+$h-2}] 0 v
     stack 1 3 -10 [expr {-$rout+0.2}] 10 [expr {-$rin-0.2}]
     r m3 -10 $ys0 10 [expr {-$rin-0.2}]
+
+    # device terminals -> route nodes (flow.tcl renames them in the
+    # extracted netlist; first rule that matches wins)
+    attach sky130_fd_pr__diode_pd2nw_05v5 {} {PAD PAD_dp1 VDD VDD_dp1}
+    attach sky130_fd_pr__diode_pw2nd_05v5 {} {NT NT_dn1 PAD PAD_dn1}
+    attach sky130_fd_pr__model__parasitic__diode_pw2dn {} {NT NT_dn1 VDD VDD_dnw}
+    attach sky130_fd_pr__model__parasitic__diode_ps2dn {} {VDD VDD_dnw}
+    attach sky130_fd_pr__nfet_01v8_lvt {} {LNA_G LNA_G_dev LNA_S LNA_S_dev LNA_D LNA_D_dev VSS VSS_lna}
+    attach sky130_fd_pr__cap_mim_m3_1 NT {NT NT_mim VSS VSS_mim}
+    attach spiral_* {} {pos NT_sp VSS_sp VSS_gr}
+    foreach m {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__res_xhigh_po_0p35*} {
+        attach $m {} {VDD VDD_clamp VSS VSS_clamp}
+    }
+    # the paths reported by the flow (R between two nodes of one net)
+    path pad_to_dp1      PAD PAD PAD_dp1
+    path pad_to_dn1      PAD PAD PAD_dn1
+    path vdd_pin_to_dp1  VDD VDD VDD_dp1
+    path vdd_dp1_to_clamp VDD VDD_dp1 VDD_clamp
+    path vdd_pin_to_dnw  VDD VDD VDD_dnw
+    path vss_clamp_to_pin VSS VSS_clamp VSS
+    path vss_p2_to_pin   VSS VSS_sp VSS
+    path vss_p2_to_clamp VSS VSS_sp VSS_clamp
+    path vss_mim_to_p2   VSS VSS_mim VSS_sp
+    path nt_dn1_to_p1    NT NT_dn1 NT_sp
+    path nt_mim_to_p1    NT NT_mim NT_sp
+    path lna_g_bus       LNA_G LNA_G LNA_G_dev
+    path lna_s_bus       LNA_S LNA_S LNA_S_dev
 
     # ---- RC clamp: one block, moved down by gb; rows beyond 10 grow downwards
     base 0 [expr {-$gb}]
     set B [dict get $C big]
     set bw [dict get $B w]; set bnf [dict get $B nf]
     set pitch 8.5
-    # columns of rows: column 0 at x -200, the next ones 240 um to the right
-    # (clear of the inverter, the trigger R and the clamp MIM at x -150..-25)
-    set ncol [dict get [dict merge {cols 1} $B] cols]
+    # columns of rows at xc (Dp1 and the pad left of column 0; the inverter,
+    # trigger R and clamp MIM between the columns)
     set ytop [expr {-300 - $extra + ([dict get $B rows]-1)*$pitch + $bw + 2}]
     set gcols {}
+    set nrow [dict get $B rows]
     for {set k 0} {$k < $ncol} {incr k} {
-        set X0 [expr {-200 + 240*$k}]
-        for {set i 0} {$i < [dict get $B rows]} {incr i} {
+        set X0 [lindex $xc $k]
+        for {set i 0} {$i < $nrow} {incr i} {
             org $X0 [expr {-300 - $extra + $i*$pitch}]
             set bm [::silt::layout::mag::mos nfet $bw 0.15 $bnf bus_out 4 tie 1]
             org 0 0
@@ -179,14 +260,18 @@ proc ::lab5::draw {} {
             set xl [dict get $bm xl]
             lassign [dict get $bm S] a b c e
             stack 2 3 [expr {$X0-5}] [expr {$oyr+$b}] [expr {$X0-3.5}] [expr {$oyr+$e}]
+            recw VSS - - m2 [expr {$X0+$a}] [expr {$oyr+$b}] [expr {$X0+$c}] [expr {$oyr+$e}] h [expr {1.0/($nrow*$ncol)}] dist
             lassign [dict get $bm D] a b c e
             stack 2 3 [expr {$X0+$xl+3.8}] [expr {$oyr+$b}] [expr {$X0+$xl+5}] [expr {$oyr+$e}]
+            recw VDD - - m2 [expr {$X0+$a}] [expr {$oyr+$b}] [expr {$X0+$c}] [expr {$oyr+$e}] h [expr {1.0/($nrow*$ncol)}] dist
             lassign [dict get $bm G] a b c e
             stack 2 3 [expr {$X0+$xl+1.8}] [expr {$oyr+$b}] [expr {$X0+$xl+2.9}] [expr {$oyr+$e}]
         }
-        # S (VSS) up to the rail; D (VDD) down to the bottom rail; G vertical
-        r m3 [expr {$X0-5}] [expr {-300-$extra}] [expr {$X0-3.5}] -175
-        r m3 [expr {$X0+$xl+3.8}] $ybot [expr {$X0+$xl+5}] [expr {$ytop}]
+        # S (VSS) up to the rail, D (VDD) down to the bottom rail: met3 8.5
+        # and 8 um (the whole pulse in one column, share 1: the columns are
+        # not equally far from Dp1); G vertical
+        w VSS VSS_s$k VSS_clamp m3 [expr {$X0-12}] [expr {-300-$extra}] [expr {$X0-3.5}] -190 v 1.0 dist
+        w VDD VDD_c$k VDD_clamp m3 [expr {$X0+$xl+3.8}] $ybot [expr {$X0+$xl+11.8}] [expr {$ytop}] v 1.0 dist
         r m3 [expr {$X0+$xl+1.8}] [expr {-300-$extra}] [expr {$X0+$xl+2.9}] [expr {$ytop+3}]
         stack 3 4 [expr {$X0+$xl+1.8}] [expr {$ytop+1}] [expr {$X0+$xl+2.9}] [expr {$ytop+2.8}]
         lappend gcols [expr {$X0+$xl+1.8}] [expr {$X0+$xl+2.9}]
