@@ -35,6 +35,7 @@ set ::lab5_here [file dirname [file normalize [info script]]]
 set ::lab5_root [file normalize [file join $::lab5_here .. ..]]
 source [file join $::lab5_root lib silt spiral.tcl]
 source [file join $::lab5_root lib silt layout.tcl]
+source [file join $::lab5_root lib silt kit.tcl]
 
 namespace eval ::lab5 {
     variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -253,10 +254,95 @@ proc ::lab5::pex {dir top} {
         set e [lsearch -start $s -regexp $L {^\.ends}]
         set t [join [linsert $L $e {*}$jn] \n]
     }
+    # series R of the ESD and RF wiring (route records of the drawing)
+    set t [wire_r $t $top $dir]
     set w "* cell5: the extracted $top with the bench pin order\n.subckt cell5 [join $pins]\nXcell $ports $top\n.ends cell5\n"
     set dut [file join $dir dut.spice]
     writef $dut "* SILT lab 5: extracted netlist of $top (Magic C extraction, flow.tcl)\n$t\n$sp\n$w"
     return $dut
+}
+
+# wire_r -- the series R of the wiring, by square counting on the drawn
+# geometry (lib/silt/layout.tcl Part 3: the drawing records every strap,
+# rail and via stack of the ESD and RF paths between named nodes; R = sheet R
+# x L/W of the parallel metals, R per cut / cuts of the via arrays, from the
+# kit's Magic tech file). In the top subckt every device terminal named by an
+# `attach' record moves from the net (Magic's single node) to its route node,
+# and the route resistors join the nodes to the net, whose name stays at the
+# pin (Magic's C stays there: lumped at the pin). Writes wire_r.txt (every
+# resistor, the R of each recorded path). A device terminal or route node not
+# connected to its pin is an error. No route records (e.g. the starter): the
+# netlist is returned unchanged (C only) and wire_r.txt says so.
+proc ::lab5::wire_r {t top dir} {
+    set rf [file join $dir mag routes.tcl]
+    set routes [expr {[file exists $rf] ? [::silt::layout::read_routes $rf] : {}}]
+    set net_rs [::silt::layout::route_network $routes]
+    set rep [file join $dir wire_r.txt]
+    if {![llength $net_rs]} {
+        writef $rep "no route records (mag/routes.tcl): capacitance-only extraction\n"
+        return $t
+    }
+    set rules [lsearch -all -inline -index 0 $routes attach]
+    set L [split $t \n]
+    set s [lsearch -regexp $L "^\\.subckt $top "]
+    set e [lsearch -start $s -regexp $L {^\.ends}]
+    set used {}
+    for {set i [expr {$s+1}]} {$i < $e} {incr i} {
+        set ln [lindex $L $i]
+        if {![regexp {^[XxDd]\S*\s} $ln]} continue
+        set tok [regexp -all -inline {\S+} $ln]
+        set k [lsearch -regexp $tok {=}]
+        set head [expr {$k < 0 ? $tok : [lrange $tok 0 [expr {$k-1}]]}]
+        set model [lindex $head end]
+        set nodes [lrange $head 1 end-1]
+        foreach r $rules {
+            lassign $r - pat cond map
+            if {![string match $pat $model] || ($cond ne "" && $cond ni $nodes)} continue
+            if {[lindex $map 0] eq "pos"} {
+                if {[llength $map]-1 == [llength $nodes]} { set nodes [lrange $map 1 end] }
+            } else {
+                set nodes [lmap n $nodes { expr {[dict exists $map $n] ? [dict get $map $n] : $n} }]
+            }
+            break
+        }
+        foreach n $nodes { dict set used $n 1 }
+        lset L $i [join [concat [lindex $head 0] $nodes $model [lrange $tok [llength $head] end]]]
+    }
+    # every route node and every renamed terminal reaches its net's pin
+    set nodes_of {}
+    foreach r $net_rs { lassign $r net a b; dict lappend nodes_of $net $a $b }
+    set bad {}
+    dict for {net ns} $nodes_of {
+        set mine [lmap r $net_rs { expr {[lindex $r 0] eq $net ? $r : [continue]} }]
+        foreach n [lsort -unique $ns] {
+            if {$n ne $net && [::silt::layout::r_between $mine $n $net] eq "open"} { lappend bad "$n (net $net)" }
+        }
+    }
+    set all [concat {*}[dict values $nodes_of]]
+    foreach n [dict keys $used] {
+        if {[regexp {^(PAD|VDD|VSS|NT|LNA_[GSD])_} $n] && $n ni $all} { lappend bad "$n (no route)" }
+    }
+    if {[llength $bad]} { error "wire_r: not connected to the pin: [join $bad {, }]" }
+    set rl {}
+    set i 0
+    foreach r $net_rs {
+        lassign $r net a b v
+        lappend rl [format "Rw%d %s %s %.6g" [incr i] $a $b $v]
+    }
+    set L [linsert $L $e "* series R of the wiring (flow.tcl wire_r, square counting)" {*}$rl]
+    # the reported paths
+    set out [list "# series R of the wiring by square counting (lib/silt/layout.tcl Part 3)" \
+        "# [llength $net_rs] resistors from [llength [lsearch -all -index 0 $routes wire]] wires and [llength [lsearch -all -index 0 $routes via]] via stacks"]
+    foreach p [lsearch -all -inline -index 0 $routes path] {
+        lassign $p - name net a b
+        set mine [lmap r $net_rs { expr {[lindex $r 0] eq $net ? $r : [continue]} }]
+        set v [::silt::layout::r_between $mine $a $b]
+        lappend out [format "r_%s_ohm = %s   ;# %s %s -> %s" $name [expr {[string is double $v] ? [format %.4f $v] : $v}] $net $a $b]
+    }
+    lappend out "# resistors: net a b ohm"
+    foreach r $net_rs { lappend out [format "%s %s %s %.5f" {*}$r] }
+    writef $rep [join $out \n]\n
+    return [join $L \n]
 }
 
 # junctions -- the deep n-well junctions of the layout, as kit parasitic
@@ -405,8 +491,13 @@ proc ::lab5::bench {name dut corner dir {extra {}}} {
     set t [readf [file join $::lab5_here bench $name.spice]]
     set map [list "{{LIB}}" $pdk/sky130A/libs.tech/combined/sky130.lib.spice "{{CORNER}}" $corner \
         "{{DUT}}" $dut "{{RUNDIR}}" $rd {*}$extra]
-    writef [file join $rd deck.spice] [string map $map $t]
-    file copy -force $pdk/sky130A/libs.tech/ngspice/spinit [file join $rd .spiceinit]
+    # the kit's pad-diode rs correction (lib/silt/kit.tcl) on the DUT and
+    # the deck, as the grader does
+    set dfix [file join $rd dut.spice]
+    writef $dfix [::silt::kit::fix_text [readf $dut]]
+    set t [string map [list "{{DUT}}" $dfix] $t]
+    writef [file join $rd deck.spice] [::silt::kit::fix_text [string map $map $t]]
+    writef [file join $rd .spiceinit] "[readf $pdk/sky130A/libs.tech/ngspice/spinit]\nset num_threads=1\n"
     set here [pwd]; cd $rd
     try {
         catch {exec ngspice -b deck.spice < /dev/null > ngspice.log 2>@1}
@@ -459,6 +550,9 @@ proc ::lab5::run {args} {
     set t0 [clock milliseconds]
     if {[catch {pex $dir $top} dut]} { dict set S pex_error $dut; set dut "" }
     dict set S dut $dut
+    if {[file exists [file join $dir wire_r.txt]]} {
+        foreach {- k v} [regexp -all -inline -line {^(r_\w+_ohm) = (\S+)} [readf [file join $dir wire_r.txt]]] { dict set S $k $v }
+    }
     dict set S pex_s [expr {([clock milliseconds]-$t0)/1000.0}]
     if {[dict get $o -pex]} { set S [dict merge $S [kpex $dir $top]] }
     if {[dict get $o -sim] && [dict get $S dut] ne ""} {
@@ -508,6 +602,9 @@ proc ::lab5::run {args} {
         if {[dict exists $S check_$c] && [string is double -strict [dict get $S check_$c]]} { lappend dd [dict get $S check_$c] }
     }
     if {[llength $dd] == 2} { dict set M diode_ma_per_um [tcl::mathfunc::max {*}$dd] }
+    if {[dict exists $S check_esd_metal] && [string is double -strict [dict get $S check_esd_metal]]} {
+        dict set M esd_metal_ratio [dict get $S check_esd_metal]
+    }
     dict set S measures $M
     dict set S total_s [expr {([clock milliseconds]-$tstart)/1000.0}]
     set sum {}

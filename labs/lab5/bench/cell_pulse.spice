@@ -2,8 +2,11 @@
 * ESD-stress modes (docs/milestone1.md section 7): trapezoid current into
 * the pad, 1.33 A peak, 10 ns rise, 100 ns flat, 10 ns fall; PD (+, VDD
 * grounded), PS (+, VSS grounded), ND (-, VDD grounded), NS (-, VSS
-* grounded); the other rail floats (10 Mohm to ground). The LNA device's
-* nodes go to the cell's VSS through 10 Mohm (it is not on the pad here).
+* grounded); the other rail floats (100 kohm to ground, see below). The LNA
+* device's nodes go to the cell's VSS through 1 kohm (it is off and not on
+* the pad here; in the LNA its source goes to VSS through Ls, its gate to a
+* bias network): with 100 kohm the step collapsed at ff in PD on its nodes
+* behind the bus R (measured), with 1 kohm it runs.
 * One cell, four transient runs in one process (`alter`), as
 * labs/lab4/bench/tank_pulse.spice.
 *
@@ -30,84 +33,143 @@
 * the volts measured; checked on the extracted cell (tt): ND 6.938 V at
 * 1e-4/1e-4 vs 6.920 V at abstol 1e-6, vntol 1e-5 (0.3 %), PS 2.550 vs
 * 2.569 V (0.7 %), and PS 2.567 V at the defaults.
-* No series R of the wiring: Magic's extraction here gives C only
-* (extresist crashes); the spiral's R is its model's. The kit models have
-* no snapback and no thermal failure.
+* Series R of the wiring: in the DUT (flow.tcl wire_r, square counting on
+* the drawn straps and vias); the spiral's R is its model's. The kit models
+* have no snapback and no thermal failure.
+* Floating rail: 100 kohm to ground (issue 12, measured on the extracted
+* cell with the wiring R, ff): with 10 Mohm and abstol 1 uA a floating
+* node's KCL tolerance is 10 V, its potential is undefined and the step
+* collapsed ("timestep too small", trouble with a node of the floating net)
+* in PD or NS, a different mode each try; 100 kohm carries < 0.1 mA at
+* 10 V, under 1e-4 of the pulse.
+* Second method: the extracted cell with the wiring R is ill-conditioned in
+* the modes with a floating rail (measured, tt/ss/ff: a step collapse at
+* ~3.6 ns in NS or ~15 ns in PD whose time and node move with any change of
+* the netlist or the tolerances, e.g. 100 vs 10 kohm on the floating rail).
+* A mode whose run stops early is run again with another print step (so
+* another maximum step: 50, 20, 30, 70 ps; tstep_xx says which one ran to
+* the end); where two of them run they agree within 0.5 % (measured).
+* (gear integration was tried first: it ran past 300 s at tt.)
 * pad_v_xx: peak |V(pad)| (V); pad_v_xx_flat: |V(pad)| at t = 100 ns.
 .lib {{LIB}} {{CORNER}}
 .include {{DUT}}
 .option abstol=1e-6 vntol=1e-5
 Ipad 0 pad PULSE(0 1.33 0 10n 10n 100n 1)
 Rdd vdd 0 1m
-Rss vss 0 10Meg
-Rg lg vss 10Meg
-Rs ls vss 10Meg
-Rd ld vss 10Meg
+Rss vss 0 100k
+Rg lg vss 1k
+Rs ls vss 1k
+Rd ld vss 1k
 Xdut pad vdd vss nt lg ls ld cell5
 .control
   * PD: +, VDD grounded, VSS floating
-  tran 0.05n 130n
-  let pad_v_pd = vecmax(abs(v(pad)))
+  foreach ts 5e-11 2e-11 3e-11 7e-11
+    tran $ts 130e-9
+    let e = vecmax(time)
+    set tstep_pd = $ts
+    if e > 129e-9
+      break
+    end
+  end
+  let e = vecmax(time)
+  let pk = vecmax(abs(v(pad)))
+  let fl = abs(v(pad)[length(time)-1])
   meas tran t_pd find v(pad) at=100n
-  let pad_v_pd_flat = abs(t_pd)
-  let end_pd = vecmax(time)
+  let fl = abs(t_pd)
+  set end_pd = "$&e"
+  set pk_pd = "$&pk"
+  set fl_pd = "$&fl"
+  if e < 129n
+    set pk_pd = nan
+    set fl_pd = nan
+  end
   * PS: +, VSS grounded, VDD floating
-  alter Rdd 10Meg
+  alter Rdd 100k
   alter Rss 1m
-  tran 0.05n 130n
-  let pad_v_ps = vecmax(abs(v(pad)))
+  foreach ts 5e-11 2e-11 3e-11 7e-11
+    tran $ts 130e-9
+    let e = vecmax(time)
+    set tstep_ps = $ts
+    if e > 129e-9
+      break
+    end
+  end
+  let e = vecmax(time)
+  let pk = vecmax(abs(v(pad)))
+  let fl = abs(v(pad)[length(time)-1])
   meas tran t_ps find v(pad) at=100n
-  let pad_v_ps_flat = abs(t_ps)
-  let end_ps = vecmax(time)
+  let fl = abs(t_ps)
+  set end_ps = "$&e"
+  set pk_ps = "$&pk"
+  set fl_ps = "$&fl"
+  if e < 129n
+    set pk_ps = nan
+    set fl_ps = nan
+  end
   * NS: -, VSS grounded, VDD floating
   alter @ipad[pulse] = [ 0 -1.33 0 10n 10n 100n 1 ]
-  tran 0.05n 130n
-  let pad_v_ns = vecmax(abs(v(pad)))
+  foreach ts 5e-11 2e-11 3e-11 7e-11
+    tran $ts 130e-9
+    let e = vecmax(time)
+    set tstep_ns = $ts
+    if e > 129e-9
+      break
+    end
+  end
+  let e = vecmax(time)
+  let pk = vecmax(abs(v(pad)))
+  let fl = abs(v(pad)[length(time)-1])
   meas tran t_ns find v(pad) at=100n
-  let pad_v_ns_flat = abs(t_ns)
-  let end_ns = vecmax(time)
+  let fl = abs(t_ns)
+  set end_ns = "$&e"
+  set pk_ns = "$&pk"
+  set fl_ns = "$&fl"
+  if e < 129n
+    set pk_ns = nan
+    set fl_ns = nan
+  end
   * ND: -, VDD grounded, VSS floating
   alter Rdd 1m
-  alter Rss 10Meg
-  tran 0.05n 130n
-  let pad_v_nd = vecmax(abs(v(pad)))
+  alter Rss 100k
+  foreach ts 5e-11 2e-11 3e-11 7e-11
+    tran $ts 130e-9
+    let e = vecmax(time)
+    set tstep_nd = $ts
+    if e > 129e-9
+      break
+    end
+  end
+  let e = vecmax(time)
+  let pk = vecmax(abs(v(pad)))
+  let fl = abs(v(pad)[length(time)-1])
   meas tran t_nd find v(pad) at=100n
-  let pad_v_nd_flat = abs(t_nd)
-  let end_nd = vecmax(time)
-  let pad_v_pd = tran1.pad_v_pd
-  let pad_v_ps = tran2.pad_v_ps
-  let pad_v_ns = tran3.pad_v_ns
-  let pad_v_pd_flat = tran1.pad_v_pd_flat
-  let pad_v_ps_flat = tran2.pad_v_ps_flat
-  let pad_v_ns_flat = tran3.pad_v_ns_flat
-  let end_pd = tran1.end_pd
-  let end_ps = tran2.end_ps
-  let end_ns = tran3.end_ns
-  * trust the artefact: a run that aborted (timestep too small) has a short
-  * time vector; its maxima mean nothing, so that mode prints nan
+  let fl = abs(t_nd)
+  set end_nd = "$&e"
+  set pk_nd = "$&pk"
+  set fl_nd = "$&fl"
+  if e < 129n
+    set pk_nd = nan
+    set fl_nd = nan
+  end
+  * trust the artefact: a mode whose run stopped early (timestep too small
+  * with every step) prints nan
   echo SILT-BEGIN
-  if end_pd < 129n
-    echo "pad_v_pd = nan"
-  else
-    echo "pad_v_pd = $&pad_v_pd"
-  end
-  if end_ps < 129n
-    echo "pad_v_ps = nan"
-  else
-    echo "pad_v_ps = $&pad_v_ps"
-  end
-  if end_nd < 129n
-    echo "pad_v_nd = nan"
-  else
-    echo "pad_v_nd = $&pad_v_nd"
-  end
-  if end_ns < 129n
-    echo "pad_v_ns = nan"
-  else
-    echo "pad_v_ns = $&pad_v_ns"
-  end
-  print pad_v_pd_flat pad_v_ps_flat pad_v_nd_flat pad_v_ns_flat
-  print end_pd end_ps end_ns end_nd
+  echo "pad_v_pd = $pk_pd"
+  echo "pad_v_ps = $pk_ps"
+  echo "pad_v_ns = $pk_ns"
+  echo "pad_v_nd = $pk_nd"
+  echo "pad_v_pd_flat = $fl_pd"
+  echo "pad_v_ps_flat = $fl_ps"
+  echo "pad_v_ns_flat = $fl_ns"
+  echo "pad_v_nd_flat = $fl_nd"
+  echo "end_pd = $end_pd"
+  echo "end_ps = $end_ps"
+  echo "end_ns = $end_ns"
+  echo "end_nd = $end_nd"
+  echo "tstep_pd = $tstep_pd"
+  echo "tstep_ps = $tstep_ps"
+  echo "tstep_ns = $tstep_ns"
+  echo "tstep_nd = $tstep_nd"
   echo SILT-END
 .endc
 .end
