@@ -30,4 +30,60 @@ test lab5-2.3 {DNW junctions from the .mag: no n-well ring, the whole DNW is p-w
     foreach j [::silt::layout::dnw_junctions $case] { lappend out [dict get $j kind] [dict get $j area] [dict get $j perim] }
     set out
 } {ps2dn 400.0 80.0 pw2dn 400.0 80.0}
+# ---- wiring R and pulse current density (lib/silt/layout.tcl Part 3)
+test lab5-3.1 {kit metal data read from the Magic tech file} -constraints pdk -body {
+    set k [::silt::layout::kit_metal]
+    list [dict get $k rs m3] [dict get $k thk m3] [dict get $k rs m5] [lindex [dict get $k via 4] 0] [lrange [dict get $k via 1] 1 end]
+} -result {0.047 0.845 0.029 0.38 {55 150 170}}
+test lab5-3.2 {pulse limit per metal: 100 K adiabatic over the 106.7 ns pulse} -constraints pdk -body {
+    lmap m {m1 m3 m5} { format %.0f [expr {[::silt::layout::metal_limit_a_per_um $m]*1e3}] }
+} -result {74 186 288}
+test lab5-3.3 {square counting: 100 x 10 um met3+met4, h; the same as dist; via stack} -constraints pdk -body {
+    list [format %.4f [::silt::layout::route_r {wire N a b {m3 m4} 0 0 100 10 h 1 end}]] \
+         [format %.4f [::silt::layout::route_r {wire N a b {m3 m4} 0 0 100 10 h 1 dist}]] \
+         [format %.5f [::silt::layout::route_r {via N a b 4 5 0 0 10 10 1}]]
+} -result {0.2350 0.0783 0.01056}
+test lab5-3.4 {R between two nodes of a resistor network; open when apart} {
+    list [::silt::layout::r_between {{x a b 1.0} {x b c 2.0} {x a c 3.0}} a c] \
+         [::silt::layout::r_between {{x a b 1.0} {x c d 1.0}} a d]
+} {1.5 open}
+proc esdchk {R routes} {
+    set c [::silt::layout::check_esd_metal $R $routes]
+    list [dict get $c value] [dict get $c verdict]
+}
+test lab5-3.5 {esd_metal: a 3 um met3 strap with the whole pulse fails, 8 um passes} -constraints pdk -body {
+    list [esdchk {{metal3 0 0 100 3 top}} {{wire VDD a b {m3} 0 0 100 3 h 1.0 end}}] \
+         [esdchk {{metal3 0 0 100 8 top}} {{wire VDD a b {m3} 0 0 100 8 h 1.0 end}}]
+} -result {{2.389 FAIL} {0.896 PASS}}
+test lab5-3.6 {esd_metal: a recorded shape that is not drawn fails; no records fails} -constraints pdk -body {
+    list [lindex [esdchk {{metal3 0 0 50 8 top}} {{wire VDD a b {m3} 0 0 100 8 h 1.0 end}}] 1] \
+         [esdchk {{metal3 0 0 50 8 top}} {}]
+} -result {FAIL {{} FAIL}}
+test lab5-3.7 {extracted C in one order whatever order Magic wrote it} {
+    set a ".subckt x A B C\nX1 A B m\nC0 B A 1f\nC1 C A 2f\n.ends"
+    set b ".subckt x A B C\nX1 A B m\nC0 C A 2f\nC1 A B 1f\n.ends"
+    expr {[::lab5::sort_caps $a] eq [::lab5::sort_caps $b]}
+} 1
+test lab5-3.8 {wire R in the netlist: terminals moved to route nodes, resistors added} -constraints pdk -body {
+    set d [makeDirectory wr]
+    file mkdir $d/mag
+    ::lab5::writef $d/mag/routes.tcl [join {
+        {wire PAD PAD PAD_d {m3} 0 0 100 10 h 1.0 end}
+        {attach sky130_fd_pr__diode_pd2nw_05v5 {} {PAD PAD_d}}
+        {path pad_to_d PAD PAD PAD_d}
+    } \n]
+    set t [::lab5::wire_r ".subckt top PAD VDD\nX1 PAD VDD sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=40\nC1 PAD VDD 1f\n.ends" top $d]
+    list [lindex [split $t \n] 1] [lindex [split $t \n] 4] [regexp -line {^r_pad_to_d_ohm = 0.4700} [::lab5::readf $d/wire_r.txt]]
+} -result {{X1 PAD_d VDD sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=40} {Rw1 PAD PAD_d 0.47} 1}
+test lab5-3.9 {wire R: a terminal moved to a node no route reaches is an error} -constraints pdk -body {
+    set d [makeDirectory wr2]
+    file mkdir $d/mag
+    ::lab5::writef $d/mag/routes.tcl [join {
+        {wire PAD PAD PAD_d {m3} 0 0 100 10 h 1.0 end}
+        {attach sky130_fd_pr__diode_pd2nw_05v5 {} {PAD PAD_x}}
+    } \n]
+    catch {::lab5::wire_r ".subckt top PAD VDD\nX1 PAD VDD sky130_fd_pr__diode_pd2nw_05v5 area=100\n.ends" top $d} e
+    set e
+} -result {wire_r: not connected to the pin: PAD_x (no route)}
+
 cleanupTests

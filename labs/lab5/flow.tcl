@@ -337,7 +337,8 @@ proc ::lab5::wire_r {t top dir} {
         lassign $p - name net a b
         set mine [lmap r $net_rs { expr {[lindex $r 0] eq $net ? $r : [continue]} }]
         set v [::silt::layout::r_between $mine $a $b]
-        lappend out [format "r_%s_ohm = %s   ;# %s %s -> %s" $name [expr {[string is double $v] ? [format %.4f $v] : $v}] $net $a $b]
+        if {[string is double -strict $v]} { set v [format %.4f $v] }
+        lappend out [format "r_%s_ohm = %s   ;# %s %s -> %s" $name $v $net $a $b]
     }
     lappend out "# resistors: net a b ohm"
     foreach r $net_rs { lappend out [format "%s %s %s %.5f" {*}$r] }

@@ -9,6 +9,18 @@ benches {
   cell_pulse {template bench/cell_pulse.spice corners {tt ss ff}}
 }
 params  {}
+# dnw_removed: LVS (NT merges into VSS through the substrate) and dnw_dn1
+# catch it; no DRC rule can (measured on the faulted GDS: Magic drc(full) 0,
+# KLayout sky130A_mr.drc with feol/beol 0 violations). Every deep-n-well rule
+# of both decks is a rule on a DNW shape: Magic's dnwell.2/3 (width,
+# spacing), nwell.7 (n-well to DNW), nwell.5a (nwell_missing = dnwell grown
+# 0.4 um, not the shrunk dnwell, not nwell), dnwell.5 (p+ straddling DNW)
+# and tunm.6a, the only "must be in Deep N-well" rule ("SONOS nFET must be
+# in Deep N-well": dnwell_missing = nsonos); KLayout's dnwell.1/2 and
+# nwell.6 (dnwell.enclosing(nwell holes, 1.03)), a two-layer check that
+# reports nothing where the DNW is absent. Without the DNW, Dn1 is an
+# ordinary pw2nd diode in the substrate, a legal device (the kit's own pad
+# diodes sit there): the fault changes connectivity, not geometry rules.
 faults  {
   guard_ring_removed {file cell.tcl map {{ring [expr {$fault ne "guard_ring_removed"}]]} {ring 0]}} expect_fail {ring_dist} corners {tt}}
   dnw_removed {file cell.tcl map {{$fault eq "dnw_removed"} {1}} expect_fail {lvs_fail dnw_dn1} corners {tt}}

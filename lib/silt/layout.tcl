@@ -1059,6 +1059,15 @@ proc ::silt::layout::r_between {net_rs a b} {
         foreach n [lrange $e 1 2] { if {![dict exists $idx $n]} { dict set idx $n [dict size $idx] } }
     }
     if {![dict exists $idx $a] || ![dict exists $idx $b]} { return open }
+    # connected at all? (a floating part makes the matrix singular)
+    set adj {}
+    foreach e $net_rs { lassign $e - p q; dict lappend adj $p $q; dict lappend adj $q $p }
+    set seen [dict create $a 1]; set todo [list $a]
+    while {[llength $todo]} {
+        set n [lindex $todo 0]; set todo [lrange $todo 1 end]
+        foreach m [dict get $adj $n] { if {![dict exists $seen $m]} { dict set seen $m 1; lappend todo $m } }
+    }
+    if {![dict exists $seen $b]} { return open }
     set N [dict size $idx]
     set G {}
     for {set i 0} {$i < $N} {incr i} { lappend G [lrepeat [expr {$N+1}] 0.0] }

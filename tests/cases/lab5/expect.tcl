@@ -2,19 +2,18 @@
 # starter is labs/lab5/starter; the others are case.tcl folders (the reference
 # with edits, ::silt::lab::case). Verdicts seen with `bin/silt grade` on each
 # (2026-12-16). Cases are graded at the corners they name to keep CI short.
-# pad_v_pd FAILs only in the starter (benches not run: PAD on no device). With
-# the kit's diodes (rs ~ 0) and C-only extraction, PD is one forward drop
-# (1.06 V) for any drawn Dp1; only an open Dp1 fails it, and that transient
-# (pad in reverse breakdown, ~15 V) runs past the 300 s bench timeout at tt and
-# ss (run by hand: ff PD 14.9 V, PS 15.8 V). See labs/lab5/handout.md.
+# pad_v_pd FAILs only in the starter (benches not run: PAD on no device).
+# The reference fails the rows listed in spec/unmet.tsv (issue 12: with the
+# kit's diode rs and the wiring R, ND/NS at every corner and the S21 loss at
+# ff). esd_metal FAILs in the starter (no route records).
 ref {
-  tank_f0 PASS s21_loss_tank PASS nf_added_tank PASS
-  pad_v_pd PASS pad_v_ps PASS pad_v_nd PASS pad_v_ns PASS
+  tank_f0 PASS nf_added_tank PASS s21_loss_tank/tt PASS s21_loss_tank/ss PASS s21_loss_tank/ff FAIL
+  pad_v_pd PASS pad_v_ps PASS pad_v_nd FAIL pad_v_ns FAIL
   area PASS drc_errors PASS lvs_fail PASS ring_dist PASS spiral_gap PASS
-  spiral_cut PASS dnw_dn1 PASS diode_density PASS
+  spiral_cut PASS dnw_dn1 PASS diode_density PASS esd_metal PASS
 }
 starter {
-  lvs_fail FAIL ring_dist FAIL dnw_dn1 FAIL diode_density FAIL
+  esd_metal FAIL lvs_fail FAIL ring_dist FAIL dnw_dn1 FAIL diode_density FAIL
   tank_f0 FAIL pad_v_pd FAIL pad_v_ns FAIL
   drc_errors PASS area PASS spiral_gap PASS spiral_cut PASS
 }
