@@ -5,6 +5,12 @@
 # Dn1's anode strap over the MIM plate and the bridge to the p1 via stack,
 # the VSS riser), labels A and B at their ends; kpex 2.5D --mode R; R(A-B)
 # by ngspice with 1 A. Compare with `r_..._ohm` in the flow's wire_r.txt.
+# Measured (2026-12-16, 55 s): kpex / square counting (flow wire_r):
+#   PAD strap to Dn1  0.1268 / 0.1237 ohm (r_pad_to_dn1, -2.5 %)
+#   NT Dn1 -> p1      0.1803 / 0.1629 ohm (r_nt_dn1_to_p1, -9.6 %: the MIM
+#                     plate is counted as one full-width square; the current
+#                     enters it over 7 um and leaves over 15 um)
+#   VSS riser         0.7513 / 0.7322 ohm (VSS_mr -> VSS_lna, -2.5 %)
 #   sh lvs/rval_lab5.sh OUTDIR
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -607,6 +607,21 @@ proc ::lab5::run {args} {
         dict set M esd_metal_ratio [dict get $S check_esd_metal]
     }
     dict set S measures $M
+    # lines the grader prints before its table: the series R of each path
+    set rep {}
+    set rk [lsort [lsearch -all -inline -glob [dict keys $S] r_*_ohm]]
+    if {[llength $rk]} {
+        lappend rep "layout flow: series R of the wiring (square counting on the drawn straps and vias, [file join $dir wire_r.txt]):"
+        set ln ""
+        foreach k $rk {
+            append ln [format "  %-22s %7s ohm" [string range $k 2 end-4] [dict get $S $k]]
+            if {[string length $ln] > 90} { lappend rep $ln; set ln "" }
+        }
+        if {$ln ne ""} { lappend rep $ln }
+    } else {
+        lappend rep "layout flow: no route records: the extracted netlist has no wiring R (capacitance only)"
+    }
+    dict set S report $rep
     dict set S total_s [expr {([clock milliseconds]-$tstart)/1000.0}]
     set sum {}
     dict for {k v} $S { lappend sum "$k = $v" }

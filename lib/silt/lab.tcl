@@ -265,6 +265,8 @@ proc ::silt::lab::run_flow {desc src out} {
     if {![file readable [dict get $res dut]]} {
         ::silt::util::fail "layout flow produced no extracted netlist (see [dict get $res log])" 1
     }
+    # a flow may give lines for the reader (lab 5: R of each wiring path)
+    if {[dict exists $res report]} { foreach l [dict get $res report] { puts $l } }
     return $res
 }
 

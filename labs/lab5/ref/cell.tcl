@@ -3,14 +3,20 @@
 # (dict from params.tcl), fault (none | guard_ring_removed | dnw_removed |
 # spiral_turn_less). Draws into the edit cell [dict get $params cell].
 #
-# Floorplan (um; spiral centre at 0 0):
-#   left column   Dp1 (pd2nw, n-well) at y 30..52, the deep n-well pocket
-#                 with Dn1 (pw2nd) and the tank MIM at y -25..9, the LNA
-#                 input device at y 100..108
+# Floorplan (um; spiral centre at 0 0; the big spiral pushes the blocks out
+# by gl/gr/gt/gb, see below):
+#   left column   the DNW pocket with Dn1 (pw2nd, comb) and the tank MIM at
+#                 y -30..9, the LNA input device at y 100..108, the 60 x 60
+#                 um bond pad (met5 + glass) at y -244..-184
+#   bottom left   Dp1 (pd2nw, comb) sitting on the VDD rail beside clamp column 0
 #   centre        the tank spiral (layout/spiral_gen.tcl) with its guard ring
-#   bottom        the RC power clamp: big nfet rows, inverter, xhigh_po R, MIM
-#   rails (met3)  VDD y 175..185 and -350..-342 joined at x 200..210;
-#                 VSS y -185..-175
+#   bottom        the RC power clamp: two columns of big nfet rows (x -331,
+#                 40), inverter, xhigh_po R and MIM between them
+#   rails         VDD: bottom met3+met4 12 um (pin at its left end), right,
+#                 top and the left DNW-tap strap close the ring; VSS: met3+met4
+#                 30 um from the clamp's left column to the spiral's p2
+# Every strap of the ESD and RF paths is drawn by w/vs and recorded
+# (routes.tcl) for the series R and the pulse current-density check.
 namespace eval ::silt::layout::mag {}
 namespace eval ::lab5 {}
 
@@ -66,7 +72,7 @@ proc ::lab5::draw {} {
     set ::silt::layout::mag::routes {}
     set Cl [dict get $P clamp]
     set Bg [dict get $Cl big]
-    set cx0 -331.0                    ;# clamp column 0 (left of it: Dp1 and the pad)
+    set cx0 [expr {-310-$gl+56}]      ;# clamp column 0, 56 um from the tile's left edge (Dp1 left of it)
     set cpitch 371.0                  ;# column 1 at x 40
     set cxl [expr {[dict get $Bg nf]*(0.29+0.15)+0.29}]
     set ncol [dict get [dict merge {cols 1} $Bg] cols]
@@ -143,7 +149,9 @@ proc ::lab5::draw {} {
     set dnt [shift [dict get $dn tap] -290 -20]
     set tm [dict get $P tank_mim]
     set mx [expr {[lindex $dnr 2] + 4.0}]
-    set my [expr {[lindex $dnt 1] - 14.2}]
+    # the MIM's bottom plate (1 um beyond the MIM) ends level with the top
+    # of Dn1's anode bar, so the bar's strap lands on it for any MIM size
+    set my [expr {[lindex $dnt 3] - [dict get $tm l] - 1.0}]
     org $mx $my
     set mm [::silt::layout::mag::mim [dict get $tm w] [dict get $tm l]]
     org 0 0
@@ -166,7 +174,10 @@ proc ::lab5::draw {} {
     # there; kpex check of this path: labs/lab5 notes in wire_r.txt)
     r m3 [lindex $mbot 2] -12 [expr {$p1x+$h-2}] 3
     recw NT NT NT_p1s m3 [lindex $mbot 2] -12 [expr {$p1x-$h+2}] 3 h 1.0 end
-    vs NT NT_p1s NT_sp 3 5 [expr {$p1x-$h+2}] -11 [expr {$p1x+$h-2}] 2
+    vs NT NT_p1s NT_p1v 3 5 [expr {$p1x-$h+2}] -11 [expr {$p1x+$h-2}] 2
+    # the spiral model's track starts at the terminal's centre (spiral_gen
+    # path): the landing's met3-met5 up to it belongs to the route
+    recw NT NT_p1v NT_sp {m3 m4 m5} [expr {$p1x-$h+2}] -11 $p1x 2 h 1.0 end
     pin NT m3 [expr {[lindex $mbot 2]+1}] -12 [expr {[lindex $mbot 2]+3}] 3
     # PAD strap up from the pad to Dn1's cathode bar (met4+met5)
     w PAD PAD PAD_dn1 {m4 m5} [expr {[lindex $dnp 0]+1}] [expr {$pdy2-4}] [expr {[lindex $dnp 0]+25}] [expr {[lindex $dnp 3]-0.5}] v
@@ -187,8 +198,9 @@ proc ::lab5::draw {} {
     set rv1 -235; set rv2 -223
     w VSS VSS_mr VSS_mr2 {m3 m4} $rv1 [expr {$ys0+10-1}] $rv2 -15.5 v
     w VSS VSS_mr2 VSS_mr3 m4 $rv1 -15.5 $rv2 6 v
-    r m4 [expr {[lindex $mtop 2]-1}] -15 $rv1 -5
-    recw VSS VSS_mim VSS_mr2 m4 [expr {[lindex $mtop 2]-1}] -15 $rv1 -5 h 0 end
+    set ty1 [lindex $mtop 1]; set ty2 [expr {min($ty1+10, [lindex $mtop 3])}]
+    r m4 [expr {[lindex $mtop 2]-1}] $ty1 $rv1 $ty2
+    recw VSS VSS_mim VSS_mr2 m4 [expr {[lindex $mtop 2]-1}] $ty1 $rv1 $ty2 h 0 end
 
     # ---- LNA input device: nfet_01v8_lvt, ring at ring_d from the outer sources
     set L [dict get $P lna]
@@ -216,7 +228,8 @@ proc ::lab5::draw {} {
     # ---- spiral p2 (inner end, met5 at +term) and guard ring -> VSS
     # (met4 only below the spiral's met4 underpass at y -30..30)
     set p2x $term
-    vs VSS VSS_p2s VSS_sp 3 5 [expr {$p2x-$h+2}] -12 [expr {$p2x+$h-2}] 12
+    vs VSS VSS_p2s VSS_p2v 3 5 [expr {$p2x-$h+2}] -12 [expr {$p2x+$h-2}] 12
+    recw VSS VSS_p2v VSS_sp {m3 m4 m5} [expr {$p2x-$h+2}] -12 [expr {$p2x+$h-2}] 0 v 1.0 end
     w VSS VSS_p2 VSS_p2m {m3 m4} [expr {$p2x-$h+2}] [expr {$ysb-1}] [expr {$p2x+$h-2}] -31 v
     r m3 [expr {$p2x-$h+2}] -31 [expr {$p2x+$h-2}] 0
     recw VSS VSS_p2m VSS_p2s m3 [expr {$p2x-$h+2}] -31 [expr {$p2x+$h-2}] -12 v 1.0 end

@@ -19,18 +19,20 @@ starter {
 }
 broken {
   drc_errors/tt FAIL area/tt FAIL spiral_gap/tt FAIL spiral_cut/tt FAIL
-  tank_f0/tt FAIL s21_loss_tank/tt FAIL nf_added_tank/ss FAIL nf_added_tank/tt PASS
-  lvs_fail/tt PASS ring_dist/tt PASS dnw_dn1/tt PASS diode_density/tt PASS
-  pad_v_ps/tt PASS pad_v_nd/tt PASS
+  lvs_fail/tt PASS ring_dist/tt PASS dnw_dn1/tt PASS diode_density/tt PASS esd_metal/tt PASS
+  tank_f0/tt PASS pad_v_ps/tt PASS
+}
+tank_small {
+  tank_f0/ss FAIL s21_loss_tank/ss FAIL nf_added_tank/ss FAIL pad_v_ps/ss PASS pad_v_pd/ss PASS
 }
 spiral_short {
   lvs_fail/tt FAIL drc_errors/tt PASS ring_dist/tt PASS spiral_gap/tt PASS spiral_cut/tt PASS
   dnw_dn1/tt PASS tank_f0/tt PASS
 }
 clamp_small {
-  pad_v_ps/tt FAIL pad_v_nd/tt FAIL pad_v_ns/tt PASS pad_v_pd/tt PASS
+  pad_v_ps/tt FAIL pad_v_nd/tt FAIL pad_v_ns/tt FAIL pad_v_pd/tt PASS
   lvs_fail/tt PASS drc_errors/tt PASS tank_f0/tt PASS
 }
 spiral_narrow {
-  pad_v_nd/tt FAIL pad_v_ns/tt FAIL tank_f0/tt FAIL lvs_fail/tt PASS pad_v_ps/tt PASS
+  pad_v_nd/tt FAIL pad_v_ns/tt FAIL tank_f0/tt FAIL esd_metal/tt FAIL lvs_fail/tt PASS pad_v_ps/tt PASS
 }
