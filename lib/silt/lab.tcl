@@ -578,6 +578,8 @@ proc ::silt::lab::run_flow {desc src out} {
     # Magic writes the extracted elements in a different order from run to
     # run: sorted, the same layout gives the same deck and the same table
     sort_netlist [dict get $res dut]
+    # a flow may give lines for the reader (lab 5: R of each wiring path)
+    if {[dict exists $res report]} { foreach l [dict get $res report] { puts $l } }
     return $res
 }
 
