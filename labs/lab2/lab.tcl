@@ -17,9 +17,9 @@ params  {
 faults  {
   lna_width_cut {file lna.sch map {{name=M1
 L=0.15
-W=500
-nf=50} {name=M1
+W=600
+nf=60} {name=M1
 L=0.15
-W=250
-nf=25}} expect_fail {s11 s21_tt} corners {tt}}
+W=300
+nf=30}} expect_fail {s11 s21_tt} corners {tt}}
 }

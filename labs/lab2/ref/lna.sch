@@ -14,8 +14,8 @@ C {lab_pin.sym} 0 330 0 0 {name=l2 sig_type=std_logic lab=g}
 C {lab_pin.sym} 20 300 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M1
 L=0.15
-W=500
-nf=50
+W=600
+nf=60
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,18 +46,18 @@ C {lab_pin.sym} 420 70 0 0 {name=l8 sig_type=std_logic lab=d}
 C {lab_pin.sym} 420 130 0 0 {name=l9 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 380 100 0 0 {name=l10 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 420 100 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {spiral.sym} 600 400 0 0 {name=Ls spiceprefix=X model=spiral_n1p5_w30_s3_d250}
+C {spiral.sym} 600 400 0 0 {name=Ls spiceprefix=X model=spiral_n1p5_w30_s3_d225}
 C {lab_pin.sym} 600 370 0 0 {name=l12 sig_type=std_logic lab=s}
 C {lab_pin.sym} 600 430 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {spiral.sym} 600 0 0 0 {name=Ld spiceprefix=X model=spiral_n2p5_w30_s2_d390}
+C {spiral.sym} 600 0 0 0 {name=Ld spiceprefix=X model=spiral_n3p5_w30_s2_d420}
 C {lab_pin.sym} 600 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 30 0 0 {name=l16 sig_type=std_logic lab=d}
 C {lab_pin.sym} 620 0 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=Co model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=Co model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 70 0 0 {name=l18 sig_type=std_logic lab=d}
 C {lab_pin.sym} 800 130 0 0 {name=l19 sig_type=std_logic lab=out}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 100 0 0 {name=Ro L=0.35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 900 100 0 0 {name=Ro L=1 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 70 0 0 {name=l20 sig_type=std_logic lab=out}
 C {lab_pin.sym} 900 130 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 100 0 0 {name=l22 sig_type=std_logic lab=vss}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 180 -100 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=Cc model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_pin.sym} 300 -130 0 0 {name=l26 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 300 -70 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 100 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 100 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {lab_pin.sym} 1100 70 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1100 130 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_generic_po.sym} 1200 100 0 0 {name=Rdec W=20 L=2 model=res_generic_po mult=1}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 780 700 0 0 {name=l67 sig_type=std_logic lab=su}
 C {lab_pin.sym} 820 700 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 700 0 0 {name=MB
 L=0.15
-W=20
+W=26
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -239,4 +239,4 @@ C {lab_pin.sym} 500 820 0 0 {name=l73 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 500 880 0 0 {name=l74 sig_type=std_logic lab=g}
 C {lab_pin.sym} 480 850 0 0 {name=l75 sig_type=std_logic lab=vss}
 T {lab 2 LNA, reference (issue 13): inductively degenerated cascode LNA, 2.7 GHz, VDD 1.2 V, matched behind the lab-4 tank network} -200 -400 0 0 0.4 0.4 {}
-T {Lg in-g, Ls s-vss, Ld vdd-d (spirals); M2 gate on vc = vdd through Rc, held by Cc; Co/Ro output coupling and low-frequency load; Cdec + (Rdec, Cdr) supply decoupling damped against the bond wires; beta multiplier MN3/MN4/Rs/MP5/MP6 with start-up MS1-MS3, MP7 into MB (MB:M1 = 20:500)} -200 -350 0 0 0.25 0.25 {}
+T {Lg in-g, Ls s-vss, Ld vdd-d (spirals); M2 gate on vc = vdd through Rc, held by Cc; Co/Ro output coupling and low-frequency load; Cdec + (Rdec, Cdr) supply decoupling damped against the bond wires; beta multiplier MN3/MN4/Rs/MP5/MP6 with start-up MS1-MS3, MP7 into MB (MB:M1 = 26:600)} -200 -350 0 0 0.25 0.25 {}
