@@ -109,13 +109,19 @@ test lab3-2.6 {paper_form (Zin,LNA = Rs): 600 fF flagged for the conjugate-match
     list [dict get [row $t tt 100] flag] [dict get $r flag] [string match "conjugate-match assumption*" [lindex [dict get $r causes] 0]]
 } -result {0 1 1}
 
-test lab3-2.7 {eq4_printed (eq. (4) as printed, square dropped): S21 loss predicted at half the reference's in dB, flagged from 600 fF on (tt)} -constraints sim -body {
+# eq4_printed at tt: the halved loss differs from the simulation by 0.05 dB at
+# 100 fF, 0.18 at 450 fF, 0.21 at 600 fF and 0.23 at 900 fF (tolerance 0.2 dB;
+# lab-3 reference LNA Lg d430 / Ld d420, lossy spiral model). 1200 fF is not
+# named: there the reference itself is flagged (NF added, -0.32 dB), so the
+# point does not tell the printed form from the derived one.
+test lab3-2.7 {eq4_printed (eq. (4) as printed, square dropped): S21 loss predicted at half the reference's in dB, flagged at 600 and 900 fF, not at 100 and 450 fF (tt)} -constraints sim -body {
     set t [lindex [cmp eq4_printed] 1]
     set r [lindex [cmp ref] 1]
     set half [expr {abs([dict get [row $t tt 600] pred_loss] - [dict get [row $r tt 600] pred_loss] / 2.0) < 1e-6}]
-    list $half [lmap pt {100 600 900 1200} { dict get [row $t tt $pt] flag }] \
+    list $half [lmap pt {100 450 600 900} { dict get [row $t tt $pt] flag }] \
+        [lmap pt {600 900} { dict get [row $r tt $pt] flag }] \
         [string match "derivation:*" [lindex [dict get [row $t tt 600] causes] 0]]
-} -result {1 {0 1 1 1} 1}
+} -result {1 {0 0 1 1} {0 0} 1}
 
 # --- the CLI, once wired ---------------------------------------------------------
 test lab3-3.1 {silt grade 3 ref: exit 0, the 600 fF tt row without a flag} -constraints {sim wired} -body {

@@ -8,7 +8,7 @@ C {iopin.sym} -200 -200 0 0 {name=p1 lab=in}
 C {iopin.sym} -200 -160 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 -120 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -200 -80 0 0 {name=p4 lab=vss}
-C {spiral.sym} 0 300 0 0 {name=Lg spiceprefix=X model=spiral_n2p5_w30_s2_d400}
+C {spiral.sym} 0 300 0 0 {name=Lg spiceprefix=X model=spiral_n2p5_w30_s2_d430}
 C {lab_pin.sym} 0 270 0 0 {name=l5 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 330 0 0 {name=l6 sig_type=std_logic lab=g}
 C {lab_pin.sym} 20 300 0 0 {name=l7 sig_type=std_logic lab=vss}
@@ -50,7 +50,7 @@ C {spiral.sym} 600 400 0 0 {name=Ls spiceprefix=X model=spiral_n1p5_w30_s3_d200}
 C {lab_pin.sym} 600 370 0 0 {name=l19 sig_type=std_logic lab=s}
 C {lab_pin.sym} 600 430 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {spiral.sym} 600 0 0 0 {name=Ld spiceprefix=X model=spiral_n2p5_w30_s2_d350}
+C {spiral.sym} 600 0 0 0 {name=Ld spiceprefix=X model=spiral_n2p5_w30_s2_d420}
 C {lab_pin.sym} 600 -30 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 30 0 0 {name=l24 sig_type=std_logic lab=d}
 C {lab_pin.sym} 620 0 0 0 {name=l25 sig_type=std_logic lab=vss}
