@@ -47,7 +47,7 @@ two('sky130_fd_pr/res_high_po_0p69.sym',900,100,'name=Ro L=1 model=res_high_po_0
 two('sky130_fd_pr/res_xhigh_po_0p35.sym',200,-100,'name=Rc L=2 model=res_xhigh_po_0p35 spiceprefix=X mult=1','vdd','vc','vss')
 two('sky130_fd_pr/cap_mim_m3_1.sym',300,-100,'name=Cc model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X','vc','vss')
 # supply decoupling: a bare MIM bank and a bank damped by Rdec (the 1 nH / 0.5 nH package resonance)
-two('sky130_fd_pr/cap_mim_m3_1.sym',1100,100,'name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X','vdd','vss')
+two('sky130_fd_pr/cap_mim_m3_1.sym',1100,100,'name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=24 spiceprefix=X','vdd','vss')
 two('sky130_fd_pr/res_generic_po.sym',1200,100,'name=Rdec W=20 L=2 model=res_generic_po mult=1','vdd','vdr')
 two('sky130_fd_pr/cap_mim_m3_1.sym',1300,100,'name=Cdr model=cap_mim_m3_1 W=30 L=30 MF=60 spiceprefix=X','vdr','vss')
 # bias: beta multiplier (constant gm), start-up, mirror into MB

@@ -68,7 +68,7 @@ C {lab_pin.sym} 180 -100 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=Cc model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_pin.sym} 300 -130 0 0 {name=l26 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 300 -70 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 100 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 100 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=24 spiceprefix=X}
 C {lab_pin.sym} 1100 70 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1100 130 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_generic_po.sym} 1200 100 0 0 {name=Rdec W=20 L=2 model=res_generic_po mult=1}
