@@ -4,8 +4,11 @@
 
 Design the LNA whose input the course protects: an inductively degenerated
 cascode at 2.7 GHz from a 1.2 V supply and at most 3 mA, matched to 50 ohm
-**with the pad diodes of lab 1 in place**, unconditionally stable, and with
-its noise figure inside the budget at every corner.
+**with the pad diodes of lab 1 in place**, unconditionally stable with the
+package's bond wires, and with its noise figure inside the budget at every
+corner. The course's product is the protected LNA: lab 4 grades your
+reference-style LNA again behind the LC-tank ESD network (its `*_sys` rows),
+so the match must hold with both input networks.
 
 ## Papers
 
@@ -31,16 +34,30 @@ Fig. 2 (the LNA with Z_ESD at its input).
    pi network. Compute the gate impedance and transform it through Lg and the
    shunt capacitances with complex arithmetic (`size.tcl` step 2) until the
    pad sees 50 ohm. Why does a spiral act larger than its L near its
-   self-resonance?
+   self-resonance? The lab-4 network puts a different capacitance at the pad
+   (Dn1 sits behind the tank): estimate how far apart the two optima of Lg
+   are, and choose where to sit between them.
 5. **Spirals.** Pick them from the project's spiral model
    (`::silt::spiral::figures NAME` gives L, R_dc, R_ac, Q and the
    capacitances): best series Q for Lg (it carries the signal and its R adds
-   noise directly), small Ls, Ld sized to resonate the drain node.
+   noise directly), small Ls, Ld sized to resonate the drain node. The model's
+   capacitance to substrate reaches ground through a resistance (docs/spiral.md):
+   at 2.7 GHz it is a shunt loss at each end of the spiral, not a capacitor
+   you can tune with. Does a wider track raise the Q you actually get?
 6. **Bias.** A current mirror (why not a resistor divider? compare Vth at
-   ss and ff), the mirror ratio, Rref from (VDD - Vgs)/Iref, Rb to isolate
-   the gate.
+   ss and ff), the mirror ratio, Rb to isolate the gate. Feed the mirror from
+   an on-chip reference that holds the current over supply and temperature
+   (a constant-gm / beta multiplier, or better): what does it hold constant,
+   and what does that do to Idd at 125 C? A self-biased reference has a
+   zero-current state: add a start-up and check it (`lna_start`). Mirror
+   devices at different Vds: how much does a 0.15 um device's current move
+   with its Vds?
 7. **Output**: Co (MIM) between the drain tank and the 50-ohm load sets S22
-   and S21.
+   and S21; the resistor that gives `out` its DC path sets |S22| below the
+   band, and mu there is about 1/|S22|.
+   **Stability with the package** (`lna_stab`: 1 nH in VDD, 0.5 nH in ground):
+   where does mu reach its minimum, and which element moves it? On-chip
+   decoupling (how much, damped by what) against the bond-wire resonance.
 8. **Headroom** at 1.2 V: both devices saturated, how much Vds - Vdsat is
    left?
 9. **Noise budget** (`lna_noise`): which devices contribute what share of

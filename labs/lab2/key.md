@@ -1,35 +1,61 @@
 # Lab 2: instructor's key (not for students; `silt start` does not copy it)
 
 Papers: hand the students `/work/shared/refs` (or the course's copy) as
-`refs/`. Reference: `labs/lab2/ref/lna.sch`, hand sizing `ref/size.tcl`,
-noise budget `noise_budget.md`. Figures: commit 6ac3d29 (main), kit
-pad-diode rs on (lib/silt/kit.tcl), SILT_JOBS=2 on a shared machine. Lab 2
-is being redesigned: re-run `bin/silt ref 2` before quoting.
+`refs/`. Reference: `labs/lab2/ref/lna.sch` (drawn by `ref/gen_lna.py`), hand sizing
+`ref/size.tcl`, noise budget `noise_budget.md`. Figures: branch lna2 on main 7a3934f,
+kit pad-diode rs on (lib/silt/kit.tcl), lossy spiral model (docs/spiral.md), lab 4's
+reference ESD network (Dn1 1100 um^2 pw2nd_11v0 behind the tank), SILT_JOBS=2 on a
+shared machine.
 
-## Reference
+## Reference (issue 13, re-tuned after the spiral substrate loss)
 
-M1 nfet_01v8_lvt W=700 nf=70 L=0.15; M2 (cascode, gate to vdd) W=560 nf=56;
-Lg spiral_n2p5_w30_s2_d400 (3.53 nH), Ls spiral_n1p5_w30_s3_d200 (0.55 nH),
-Ld spiral_n2p5_w30_s2_d350 (2.77 nH, no tank MIM), Co 16x16 MIM, Rref
-xhigh_po_0p35 L=2.1, MB W=10 nf=1, Rb L=10.
+M1 nfet_01v8_lvt W=600 nf=60 L=0.15; M2 (cascode, gate on vdd through Rc, Cc 4 x
+30x30 MIM) W=300 nf=30; Lg spiral_n2p5_w30_s2_d430 (4.00 nH, R_ac 4.8 ohm), Ls
+spiral_n1p5_w30_s3_d225 (0.68 nH), Ld spiral_n3p5_w30_s2_d420 (5.59 nH, no tank MIM),
+Co 12x12 MIM, Ro high_po_0p69 L=1 (~1 kohm); Cdec 24 x 30x30 MIM bare plus 60 x 30x30
+behind Rdec; bias: beta multiplier MN3/MN4/Rs/MP5/MP6 with start-up MS1-MS3, MP7
+(4 units) into MB W=26 nf=2 (MB:M1 = 26:600), Rb L=10 to the gate.
 
-`bin/silt ref 2` (32 s wall): 17 passed, 1 failed.
+Matched with the tank network in place and with lab 2's 600 fF diode fixture at
+once: the two differ by ~Dn1's capacitance at the pad, so Lg/Ls sit between the two
+optima (lab 2's S11 better than -16 dB, the system's better than -11.4 dB).
 
-| row | tt | ss | ff | limit |
-|---|---|---|---|---|
-| vds margin (V) | 0.455 | 0.413 | 0.502 | >= 0.05 |
-| idd (mA) | 2.310 | 2.069 | 2.885 | <= 3.0 |
-| S11 worst (dB) | -10.60 | -10.80 | -10.33 | <= -10 |
-| S21 (dB) | 12.39 | 11.93 | 13.01 | >= 12 tt/ff, >= 8 ss |
-| NF with ESD (dB, 290 K) | 3.303 | **3.517 FAIL** | 2.995 | <= 3.5 |
-| mu min | 1.00004 | 1.00004 | 1.00004 | >= 1 |
+`bin/silt ref 2` (35 s wall): 21 passed, 0 failed. `bin/silt ref 4` system rows
+(45 s wall for the whole lab): all pass.
 
-With the diodes' intended rs the reference fails NF at ss by 0.017 dB.
-mu's minimum sits at 0.1 GHz, where |S22| ~ 0.9999 (the output MIM is an
-open at DC) and mu tends to 1 from above for any passive-like port: the row
-has a 4e-5 margin there.
+| row | tt | ss | ff | limit | worst margin |
+|---|---|---|---|---|---|
+| vds margin (V) | 0.422 | 0.373 | 0.478 | >= 0.05 | - |
+| idd (mA) | 2.493 | 2.458 | 2.755 | <= 3.0 | 8 % (ff) |
+| S11 worst, lab-2 fixture (dB) | -19.33 | -16.81 | -19.16 | <= -10 | 68 % |
+| S21, lab-2 fixture (dB) | 14.21 | 14.39 | 13.85 | >= 12 tt/ff, >= 8 ss | 15 % (ff) |
+| NF, lab-2 fixture (dB, 290 K) | 2.697 | 2.779 | 2.556 | <= 3.5 | 21 % |
+| mu min, lab-2 package bench | 1.065 | 1.067 | 1.064 | >= 1 | 6 % |
+| S11 worst, system (dB) | -13.54 | -15.02 | -11.44 | <= -10 | 14 % (ff) |
+| S21, system (dB) | 13.65 | 13.97 | 13.11 | >= 12 tt/ff, >= 8 ss | 9 % (ff) |
+| NF with ESD, system (dB, 290 K) | 3.187 | 3.177 | 3.184 | <= 3.5 | 9 % |
+| mu min, system + package | 1.035 | 1.033 | 1.062 | >= 1 | 3 % (ss) |
+| bias_start | 1.000 | 1.000 | 1.000 | 0.95..1.05 | - |
+
+Below the 10 % goal: idd at ff (8 %), system S21 at ff (9 %), system NF (9 %), mu.
+mu: below the band mu = 1/|S22| set by Ro (1.1); its minimum sits at 15-20 GHz,
+where S12 ~ S21 ~ 0.75 (a passive, nearly lossless path through the chip's ground):
+with an ideal ground (down-bond) the system gives 1.104, with an ideal VDD wire 1.084,
+with both wires 1.035 (tt). No output snubber or decoupling change moved it (tried:
+R-C from out or d to vss, Cdec 0-30 units, Rdec): the fix is a second ground bond
+or a down-bond (bench/package), not a drawn part. Cdec 24 units (undamped) keeps
+mu > 1 in band at cold/high VDD (with 8 units: 0.84 at ss/-40 C/1.32 V, 2.4 GHz).
+
+Over PVT (45 points) and MC (30 runs, seed 1): see the closing note of issue 13 on
+branch lna2; the bias current follows temperature (constant gm: 1.7 mA at -40 C,
+3.5 mA at 125 C, tt 1.2 V) and VDD (2.06-2.91 mA at 27 C, 1.08-1.32 V): M1 (L 0.15)
+mirrors MB at a different Vds (0.41-0.61 V against 0.62 V) and its DIBL carries
+the supply into the current; the reference current itself moves +/-5 %.
 
 ## Hand analysis vs simulation (`tclsh labs/lab2/ref/size.tcl`, tt)
+
+The hand steps are those of the first reference (M1 700 um, resistor-fed mirror); the
+re-tuned sizes above started from them (size.tcl header).
 
 | element | hand | drawn / simulated |
 |---|---|---|
