@@ -64,7 +64,7 @@ Remaining differences, for the discussion:
   behind the gate (M1 only, referred through Gm), so the noise optimum
   coincides with the gain optimum; in the simulation Lg's series resistance
   and M2 (labs/lab2/noise_budget.md) do not scale that way. The absolute level
-  is off too (eq. (5) gives an NF without diodes far below the 3.53 dB
+  is off too (eq. (5) gives an NF without diodes far below the 3.06 dB
   simulated: it has only M1, and gm/gd0 = 2.0 in moderate inversion is outside the
   long-channel picture of eq. (6)); the NF *added* survives because most of
   the level cancels in the ratio.
