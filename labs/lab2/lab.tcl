@@ -21,5 +21,5 @@ W=600
 nf=60} {name=M1
 L=0.15
 W=300
-nf=30}} expect_fail {s11 s21_tt} corners {tt}}
+nf=30}} expect_fail {s11 nf_esd} corners {tt}}
 }

@@ -60,8 +60,11 @@ mos('pfet_01v8_lvt',400,500,fetattrs('MP7','pfet_01v8_lvt',40,1,4,mult=4),'nb','
 mos('pfet_01v8',600,500,fetattrs('MS1','pfet_01v8',0.42,1,10),'su','vss','vdd','vdd',p=True)
 mos('nfet_01v8_lvt',600,700,fetattrs('MS2','nfet_01v8_lvt',1,1,2),'su','vbn','vss','vss')
 mos('nfet_01v8_lvt',800,700,fetattrs('MS3','nfet_01v8_lvt',1,1,0.5),'vbp','su','vbn','vss')
-mos('nfet_01v8_lvt',400,700,fetattrs('MB','nfet_01v8_lvt',26,2,0.15),'nb','nb','vss','vss')
+# MB's drain behind MBc (gate on vc like M2, same current density): MB sees M1's Vds,
+# so the 0.15 um devices' DIBL no longer carries VDD into the mirror ratio
+mos('nfet_01v8_lvt',400,700,fetattrs('MB','nfet_01v8_lvt',32,2,0.15),'x','nb','vss','vss')
+mos('nfet_01v8_lvt',400,900,fetattrs('MBc','nfet_01v8_lvt',16,1,0.15),'nb','vc','x','vss')
 two('sky130_fd_pr/res_xhigh_po_0p35.sym',500,850,'name=Rb L=10 model=res_xhigh_po_0p35 spiceprefix=X mult=1','nb','g','vss')
 out.append("T {lab 2 LNA, reference (issue 13): inductively degenerated cascode LNA, 2.7 GHz, VDD 1.2 V, matched behind the lab-4 tank network} -200 -400 0 0 0.4 0.4 {}")
-out.append("T {Lg in-g, Ls s-vss, Ld vdd-d (spirals); M2 gate on vc = vdd through Rc, held by Cc; Co/Ro output coupling and low-frequency load; Cdec + (Rdec, Cdr) supply decoupling damped against the bond wires; beta multiplier MN3/MN4/Rs/MP5/MP6 with start-up MS1-MS3, MP7 into MB (MB:M1 = 26:600)} -200 -350 0 0 0.25 0.25 {}")
+out.append("T {Lg in-g, Ls s-vss, Ld vdd-d (spirals); M2 gate on vc = vdd through Rc, held by Cc; Co/Ro output coupling and low-frequency load; Cdec + (Rdec, Cdr) supply decoupling damped against the bond wires; beta multiplier MN3/MN4/Rs/MP5/MP6 with start-up MS1-MS3, MP7 into MB (MB:M1 = 32:600) under its replica cascode MBc} -200 -350 0 0 0.25 0.25 {}")
 open(sys.argv[1],'w').write('\n'.join(out)+'\n')

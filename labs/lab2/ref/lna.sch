@@ -219,7 +219,7 @@ C {lab_pin.sym} 780 700 0 0 {name=l67 sig_type=std_logic lab=su}
 C {lab_pin.sym} 820 700 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 700 0 0 {name=MB
 L=0.15
-W=26
+W=32
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -230,13 +230,30 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 420 670 0 0 {name=l69 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 420 670 0 0 {name=l69 sig_type=std_logic lab=x}
 C {lab_pin.sym} 420 730 0 0 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 700 0 0 {name=l71 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 700 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 900 0 0 {name=MBc
+L=0.15
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 420 870 0 0 {name=l73 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 420 930 0 0 {name=l74 sig_type=std_logic lab=x}
+C {lab_pin.sym} 380 900 0 0 {name=l75 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 420 900 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 850 0 0 {name=Rb L=10 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 500 820 0 0 {name=l73 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 500 880 0 0 {name=l74 sig_type=std_logic lab=g}
-C {lab_pin.sym} 480 850 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 820 0 0 {name=l77 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 500 880 0 0 {name=l78 sig_type=std_logic lab=g}
+C {lab_pin.sym} 480 850 0 0 {name=l79 sig_type=std_logic lab=vss}
 T {lab 2 LNA, reference (issue 13): inductively degenerated cascode LNA, 2.7 GHz, VDD 1.2 V, matched behind the lab-4 tank network} -200 -400 0 0 0.4 0.4 {}
-T {Lg in-g, Ls s-vss, Ld vdd-d (spirals); M2 gate on vc = vdd through Rc, held by Cc; Co/Ro output coupling and low-frequency load; Cdec + (Rdec, Cdr) supply decoupling damped against the bond wires; beta multiplier MN3/MN4/Rs/MP5/MP6 with start-up MS1-MS3, MP7 into MB (MB:M1 = 26:600)} -200 -350 0 0 0.25 0.25 {}
+T {Lg in-g, Ls s-vss, Ld vdd-d (spirals); M2 gate on vc = vdd through Rc, held by Cc; Co/Ro output coupling and low-frequency load; Cdec + (Rdec, Cdr) supply decoupling damped against the bond wires; beta multiplier MN3/MN4/Rs/MP5/MP6 with start-up MS1-MS3, MP7 into MB (MB:M1 = 32:600) under its replica cascode MBc} -200 -350 0 0 0.25 0.25 {}

@@ -4,8 +4,11 @@ ref {
 starter {
     s11 FAIL s21_tt FAIL s21_ss FAIL nf_esd FAIL
 }
+# width_cut: M1 and, with the mirror ratio fixed by MB, its current halve
+# together (1.42 mA): same current density, so S21 holds (12.56 dB tt) while the
+# input loses its match (S11 -3.7 dB) and NF rises (3.85 dB tt)
 width_cut {
-    idd PASS s11 FAIL s21_tt/tt FAIL s21_ss PASS nf_esd PASS mu FAIL
+    idd PASS s11 FAIL s21_tt PASS s21_ss PASS nf_esd FAIL mu PASS
 }
 no_ls {
     s11 FAIL s21_tt PASS nf_esd PASS vdd_headroom PASS

@@ -20,10 +20,11 @@ table1_wrong {
 }
 no_dp1 {
   pad_v_pd/tt FAIL pad_v_ps/tt FAIL pad_v_nd/tt PASS pad_v_ns/tt PASS tank_f0/tt PASS
-  mu_sys/tt FAIL
+  mu_sys/tt PASS
 }
-# (no_dp1, system: without Dp1's ~300 fF the LNA's input network, with the
-# package, dips below mu = 1 near 1.7 GHz)
+# (no_dp1, system: with the re-tuned lab-2 LNA (Cdec 24 units) the system stays
+# stable without Dp1, mu_min 1.062 at tt; it was 0.95 near 1.7 GHz with the
+# LNA before; without Dp1's capacitance S11_sys misses at ff, -9.6 dB)
 # series_tuned: MIM 30.6 x 22 um: the tank is inductive at 2.7 GHz and
 # series-resonates with Dn1's 300 fF (a student who tunes the Dn1 + tank
 # branch instead of the tank): the pad sees the spiral's R, a dissipative shunt
@@ -31,8 +32,11 @@ series_tuned {
   tank_f0/tt FAIL s21_loss_tank/tt FAIL nf_added_tank/tt FAIL nf_added_tank/ss FAIL
 }
 # System rows (issue 13: the lab-2 reference LNA behind the student's network)
+# dp1_reversed: Dp1 forward-biased from vdd into the pad (3.7 mA at tt, 6.1 at
+# ff through the LNA's supply); at ff its conductance at the pad, with the
+# package, takes the system below mu = 1 (0.979)
 dp1_reversed {
-  idd_sys/tt FAIL s11_sys/tt PASS
+  idd_sys/tt FAIL s11_sys/tt PASS mu_sys/ff FAIL
 }
 dn1_reversed {
   s11_sys/tt FAIL s21_tt_sys/tt FAIL s21_ss_sys/ss FAIL nf_esd/tt FAIL idd_sys/tt PASS
