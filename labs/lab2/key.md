@@ -14,7 +14,8 @@ M1 nfet_01v8_lvt W=600 nf=60 L=0.15; M2 (cascode, gate on vdd through Rc, Cc 4 x
 spiral_n1p5_w30_s3_d225 (0.68 nH), Ld spiral_n3p5_w30_s2_d420 (5.59 nH, no tank MIM),
 Co 12x12 MIM, Ro high_po_0p69 L=1 (~1 kohm); Cdec 24 x 30x30 MIM bare plus 60 x 30x30
 behind Rdec; bias: beta multiplier MN3/MN4/Rs/MP5/MP6 with start-up MS1-MS3, MP7
-(4 units) into MB W=26 nf=2 (MB:M1 = 26:600), Rb L=10 to the gate.
+(4 units) into MB W=32 nf=2 (MB:M1 = 32:600) under its replica cascode MBc W=16
+(gate on vc, like M2: MB sees M1's Vds), Rb L=10 to the gate.
 
 Matched with the tank network in place and with lab 2's 600 fF diode fixture at
 once: the two differ by ~Dn1's capacitance at the pad, so Lg/Ls sit between the two
@@ -25,19 +26,19 @@ optima (lab 2's S11 better than -16 dB, the system's better than -11.4 dB).
 
 | row | tt | ss | ff | limit | worst margin |
 |---|---|---|---|---|---|
-| vds margin (V) | 0.422 | 0.373 | 0.478 | >= 0.05 | - |
-| idd (mA) | 2.493 | 2.458 | 2.755 | <= 3.0 | 8 % (ff) |
-| S11 worst, lab-2 fixture (dB) | -19.33 | -16.81 | -19.16 | <= -10 | 68 % |
-| S21, lab-2 fixture (dB) | 14.21 | 14.39 | 13.85 | >= 12 tt/ff, >= 8 ss | 15 % (ff) |
-| NF, lab-2 fixture (dB, 290 K) | 2.697 | 2.779 | 2.556 | <= 3.5 | 21 % |
+| vds margin (V) | 0.422 | 0.371 | 0.482 | >= 0.05 | - |
+| idd (mA) | 2.492 | 2.526 | 2.627 | <= 3.0 | 12 % (ff) |
+| S11 worst, lab-2 fixture (dB) | -19.32 | -16.93 | -18.68 | <= -10 | 69 % |
+| S21, lab-2 fixture (dB) | 14.20 | 14.51 | 13.67 | >= 12 tt/ff, >= 8 ss | 14 % (ff) |
+| NF, lab-2 fixture (dB, 290 K) | 2.698 | 2.747 | 2.608 | <= 3.5 | 22 % |
 | mu min, lab-2 package bench | 1.065 | 1.067 | 1.064 | >= 1 | 6 % |
-| S11 worst, system (dB) | -13.54 | -15.02 | -11.44 | <= -10 | 14 % (ff) |
-| S21, system (dB) | 13.65 | 13.97 | 13.11 | >= 12 tt/ff, >= 8 ss | 9 % (ff) |
-| NF with ESD, system (dB, 290 K) | 3.187 | 3.177 | 3.184 | <= 3.5 | 9 % |
-| mu min, system + package | 1.035 | 1.033 | 1.062 | >= 1 | 3 % (ss) |
+| S11 worst, system (dB) | -13.53 | -15.20 | -11.31 | <= -10 | 13 % (ff) |
+| S21, system (dB) | 13.65 | 14.09 | 12.93 | >= 12 tt/ff, >= 8 ss | 8 % (ff) |
+| NF with ESD, system (dB, 290 K) | 3.187 | 3.145 | 3.234 | <= 3.5 | 8 % (ff) |
+| mu min, system + package | 1.040 | 1.038 | 1.065 | >= 1 | 4 % (ss) |
 | bias_start | 1.000 | 1.000 | 1.000 | 0.95..1.05 | - |
 
-Below the 10 % goal: idd at ff (8 %), system S21 at ff (9 %), system NF (9 %), mu.
+Below the 10 % goal: system S21 at ff (8 %), system NF at tt/ff (9 %/8 %), mu.
 mu: below the band mu = 1/|S22| set by Ro (1.1); its minimum sits at 15-20 GHz,
 where S12 ~ S21 ~ 0.75 (a passive, nearly lossless path through the chip's ground):
 with an ideal ground (down-bond) the system gives 1.104, with an ideal VDD wire 1.084,
@@ -46,11 +47,17 @@ R-C from out or d to vss, Cdec 0-30 units, Rdec): the fix is a second ground bon
 or a down-bond (bench/package), not a drawn part. Cdec 24 units (undamped) keeps
 mu > 1 in band at cold/high VDD (with 8 units: 0.84 at ss/-40 C/1.32 V, 2.4 GHz).
 
-Over PVT (45 points) and MC (30 runs, seed 1): see the closing note of issue 13 on
-branch lna2; the bias current follows temperature (constant gm: 1.7 mA at -40 C,
-3.5 mA at 125 C, tt 1.2 V) and VDD (2.06-2.91 mA at 27 C, 1.08-1.32 V): M1 (L 0.15)
-mirrors MB at a different Vds (0.41-0.61 V against 0.62 V) and its DIBL carries
-the supply into the current; the reference current itself moves +/-5 %.
+Over PVT (`bin/silt ref 2 --pvt`, `bin/silt ref 4 --pvt`: tt ss ff sf fs x -40/27/125 C
+x 1.08/1.2/1.32 V) every row passes at -40 and 27 C except Idd at ff/27 C/1.32 V
+(3.06 mA) and system S11 at sf/-40 C/1.08 V (-9.71 dB). At 125 C NF fails at every
+corner (system 4.2-4.8 dB, lab-2 fixture 3.6-4.2 dB) and Idd at 1.2/1.32 V (3.2-4.1 mA):
+the constant-gm reference raises the current with temperature (tt 1.2 V: 1.89 mA at
+-40 C, 2.49 at 27 C, 3.28 at 125 C) to hold gm, and the added noise still scales with T.
+The replica cascode MBc holds the current over VDD: 2.31-2.66 mA at 27 C, 1.08-1.32 V
+(2.06-2.91 mA with MB's drain on its gate, M1's DIBL at Vds 0.41-0.61 V against MB's 0.62 V).
+Monte Carlo, 30 runs, seed 1 (`--mc 30`): S21 lab-2 14.17 +/- 0.48 dB (mc) and
+14.16 +/- 0.23 (tt_mm), system 13.62 +/- 0.35 / 13.62 +/- 0.27, all 30/30; Idd
+2.56 +/- 0.21 mA (mc, one run 3.08 mA: 29/30), 2.52 +/- 0.17 (tt_mm, 30/30).
 
 ## Hand analysis vs simulation (`tclsh labs/lab2/ref/size.tcl`, tt)
 
