@@ -2,14 +2,14 @@
 
 Note (issue 13): the figures below are of the reference before issue 13 (M1 700 um,
 resistor bias). The current reference (M1 600 um, Ls spiral_n1p5_w30_s3_d225, Ld
-spiral_n3p5_w30_s2_d420, beta-multiplier bias, tuned behind the lab-4 tank with the lossy
+spiral_n3p5_w30_s2_d420, beta-multiplier bias mirrored through a replica cascode, tuned behind the lab-4 tank with the lossy
 spiral model) gives, by `lna_noise.spice` (27 C, kit diode rs on; with diodes):
 
 | corner | NF (dB, source at 27 C) | NF (T0 = 290 K) | src % | Lg % | Ls % | Ld % | M1 % | M2 % | NF no diodes (290 K) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.629 | 2.697 | 54.6 | 7.2 | 1.3 | 0.5 | 19.2 | 9.1 | 2.672 |
-| ss | 2.709 | 2.779 | 53.6 | 7.4 | 1.3 | 0.5 | 19.1 | 9.9 | 2.702 |
-| ff | 2.490 | 2.556 | 56.4 | 7.1 | 1.2 | 0.5 | 19.2 | 7.5 | 2.577 |
+| tt | 2.629 | 2.698 | 54.6 | 7.2 | 1.3 | 0.5 | 19.2 | 9.1 | 2.673 |
+| ss | 2.677 | 2.747 | 54.0 | 7.5 | 1.3 | 0.5 | 18.8 | 9.6 | 2.669 |
+| ff | 2.541 | 2.608 | 55.7 | 7.0 | 1.2 | 0.5 | 19.6 | 7.9 | 2.630 |
 
 The cascode M2 (300 um at 2.5 mA) is now the second device after M1; the diode
 share (`pct_b_dio`) and `pct_b_rest` print empty in that run (not chased); the
