@@ -10,7 +10,8 @@
 # with the lossy spiral model (docs/spiral.md): M1 600 um (60 fingers), M2 300 um,
 # Lg spiral_n2p5_w30_s2_d430, Ls spiral_n1p5_w30_s3_d225, Ld spiral_n3p5_w30_s2_d420,
 # Co 12x12 MIM, Ro ~1 kohm; bias from a beta multiplier (constant gm) mirrored
-# into MB (26 um in 2 fingers, 4 mirror units; MB:M1 = 26:600). The hand steps
+# into MB (32 um in 2 fingers, 4 mirror units; MB:M1 = 32:600) under a replica
+# cascode MBc (16 um, gate on vc) so that MB sees M1's Vds. The hand steps
 # below remain the starting point.
 set op {gm 4.648923e-02 cgs 3.628459e-13 cgg 4.539896e-13 id 2.310143e-03 vgs 0.6112717 vdsat 0.08007274}
 set f0 2.7e9; set Rs 50.0; set vdd 1.2
