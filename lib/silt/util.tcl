@@ -130,9 +130,17 @@ proc ::silt::util::sandbox {args} {
     # no `timeout` in front: bwrap must be the grader's own child, so that
     # --die-with-parent ends the step when the grader ends (Ctrl-C, kill);
     # the caller enforces the wall time (run_sandboxed, ::silt::bench::run)
-    set cmd [list prlimit --cpu=$cpu --as=[expr {[dict get $o -mem] * 1048576}] \
-        --fsize=[expr {[dict get $o -fsize] * 1048576}] --core=0 -- \
-        [bwrap] --ro-bind / / --dev /dev --proc /proc --tmpfs /tmp --tmpfs /dev/shm]
+    set lim [list prlimit --cpu=$cpu --as=[expr {[dict get $o -mem] * 1048576}] \
+        --fsize=[expr {[dict get $o -fsize] * 1048576}] --core=0 --]
+    # a step of a flow that already runs in the sandbox (lab 7's flow netlists
+    # and simulates inside its own): bwrap cannot nest (it may not mount /proc
+    # again), and the outer sandbox already confines it; the limits still apply
+    if {[info exists ::env(SILT_SANDBOXED)]} {
+        set wd [dict get $o -chdir]
+        if {$wd eq ""} { set wd [lindex [dict get $o -rw] 0] }
+        return [concat $lim [list env -C $wd HOME=$wd OMP_NUM_THREADS=1]]
+    }
+    set cmd [concat $lim [list [bwrap] --ro-bind / / --dev /dev --proc /proc --tmpfs /tmp --tmpfs /dev/shm]]
     # the other grades (other students' copies and results) are not visible
     set b [build_root]
     file mkdir $b
@@ -142,7 +150,7 @@ proc ::silt::util::sandbox {args} {
     set wd [dict get $o -chdir]
     if {$wd eq ""} { set wd [lindex [dict get $o -rw] 0] }
     lappend cmd --unshare-all --die-with-parent --new-session \
-        --setenv HOME $wd --setenv TMPDIR /tmp --setenv OMP_NUM_THREADS 1 --chdir $wd --
+        --setenv HOME $wd --setenv TMPDIR /tmp --setenv OMP_NUM_THREADS 1 --setenv SILT_SANDBOXED 1 --chdir $wd --
     return $cmd
 }
 
