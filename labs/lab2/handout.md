@@ -92,6 +92,7 @@ with lab 1's pad diodes in front of the LNA, and grades these rows of
 | s21_ss | S21 at 2.7 GHz, LNA with pad diodes, ss | >= 8 | dB | ss | lna_sp: s21_db |
 | nf_esd | noise figure at 2.7 GHz of the LNA with its ESD network | <= 3.5 | dB | tt ss ff | lna_sp: nf_db |
 | mu | stability: smallest mu (Edwards-Sinsky) from 0.1 to 20 GHz | >= 1.0 | - | tt ss ff | lna_stab: mu_min |
+| bias_start | LNA supply current after VDD ramps from 0 V in 10 us (200 us), over its DC operating point | 0.95..1.05 | - | tt ss ff | lna_start: start_ratio |
 <!-- /silt:rows -->
 
 NF is the IEEE noise figure with the source at 290 K (ngspice's `.sp` NF

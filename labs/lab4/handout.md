@@ -106,6 +106,7 @@ and ff and grades these rows of `spec/spec.tsv`:
 <!-- silt:rows -->
 | row | what is measured | limit | unit | corners | bench: measure |
 |---|---|---|---|---|---|
+| nf_esd | noise figure at 2.7 GHz of the LNA with its ESD network | <= 3.5 | dB | tt ss ff | sys_sp: nf_db |
 | s21_loss_tank | S21 loss added by the ESD network with tank at 2.7 GHz (milestone-1 definition) | <= 0.8 | dB | tt ss ff | tank_sp: s21_loss_db |
 | nf_added_tank | NF added by the ESD network with tank at 2.7 GHz (milestone-1 definition) | <= 0.8 | dB | tt ss ff | tank_sp: nf_added_db |
 | tank_f0 | tank resonance (lab 4 schematic, lab 5 after extraction) | 2.565..2.835 | GHz | tt ss ff | tank_f0: tank_f0_ghz |
@@ -114,6 +115,11 @@ and ff and grades these rows of `spec/spec.tsv`:
 | pad_v_nd | peak pad voltage magnitude, ND mode (negative pulse, VDD grounded), 1.33 A 100 ns pulse | <= 5.0 | V | tt ss ff | tank_pulse: pad_v_nd |
 | pad_v_ns | peak pad voltage magnitude, NS mode (negative pulse, VSS grounded), 1.33 A 100 ns pulse | <= 5.0 | V | tt ss ff | tank_pulse: pad_v_ns |
 | table1 | the student's ideal f0 of the five L/C pairs of Ker Table I (Tcl), largest relative error against the grader's own computation | <= 0.5 | % | (no corner) | check (Tcl, no bench): table1_err_pct |
+| s11_sys | worst S11 over 2.6-2.8 GHz, lab-2 reference LNA behind the lab's ESD network (system) | <= -10 | dB | tt ss ff | sys_sp: s11_worst_db |
+| s21_tt_sys | S21 at 2.7 GHz of the system, tt and ff | >= 12 | dB | tt ff | sys_sp: s21_db |
+| s21_ss_sys | S21 at 2.7 GHz of the system, ss | >= 8 | dB | ss | sys_sp: s21_db |
+| idd_sys | LNA supply current at VDD = 1.2 V in the system (the ESD network's leakage excluded) | <= 3.0 | mA | tt ss ff | sys_sp: idd_ma |
+| mu_sys | stability of the system with the package (1 nH bond wire in VDD, 0.5 nH in ground): smallest mu from 0.1 to 20 GHz | >= 1.0 | - | tt ss ff | sys_stab: mu_min |
 <!-- /silt:rows -->
 
 S21 loss and NF added are those of the ESD network alone as a two-port

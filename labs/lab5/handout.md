@@ -71,6 +71,7 @@ netlist, and grades these rows of `spec/spec.tsv`:
 <!-- silt:rows -->
 | row | what is measured | limit | unit | corners | bench: measure |
 |---|---|---|---|---|---|
+| nf_esd | noise figure at 2.7 GHz of the LNA with its ESD network | <= 3.5 | dB | tt ss ff | sys_sp: nf_db |
 | s21_loss_tank | S21 loss added by the ESD network with tank at 2.7 GHz (milestone-1 definition) | <= 0.8 | dB | tt ss ff | cell_sp: s21_loss_db |
 | nf_added_tank | NF added by the ESD network with tank at 2.7 GHz (milestone-1 definition) | <= 0.8 | dB | tt ss ff | cell_sp: nf_added_db |
 | tank_f0 | tank resonance (lab 4 schematic, lab 5 after extraction) | 2.565..2.835 | GHz | tt ss ff | cell_f0: tank_f0_ghz |
@@ -86,6 +87,10 @@ netlist, and grades these rows of `spec/spec.tsv`:
 | spiral_cut | length of the cut in the spiral's guard ring (tap, li and met1) | >= 2 | um | tt | cell_layout: spiral_cut_um |
 | dnw_dn1 | enclosure of Dn1's p-well by the deep n-well pocket | >= 1.37 | um | tt | cell_layout: dnw_dn1_um |
 | diode_density | largest pulse current per um of diode junction edge, Dp1 and Dn1, at 1.33 A | <= 10 | mA/um | tt | cell_layout: diode_ma_per_um |
+| s11_sys | worst S11 over 2.6-2.8 GHz, lab-2 reference LNA behind the lab's ESD network (system) | <= -10 | dB | tt ss ff | sys_sp: s11_worst_db |
+| s21_tt_sys | S21 at 2.7 GHz of the system, tt and ff | >= 12 | dB | tt ff | sys_sp: s21_db |
+| s21_ss_sys | S21 at 2.7 GHz of the system, ss | >= 8 | dB | ss | sys_sp: s21_db |
+| esd_metal | largest ratio, over every recorded ESD-path metal shape (rails, straps, diode combs, clamp buses), of its share of the 1.33 A 100 ns pulse per um of width to the metal's pulse limit (met1/met2 74, met3/met4 186, met5 288 mA/um) | <= 1.0 | - | tt | cell_layout: esd_metal_ratio |
 <!-- /silt:rows -->
 
 ## Running a bench by hand
