@@ -3,12 +3,11 @@ namespace eval ::silt::spec {
     variable columns {id quantity unit bound brief limit reason measure corners}
 }
 
-# load: read and check the table. Arguments: ?file?. Results: list of dicts.
-proc ::silt::spec::load {{file {}}} {
-    variable columns
-    if {$file eq ""} { set file [file join $::silt::root spec spec.tsv] }
-    if {![file readable $file]} { ::silt::util::fail "cannot read the specification table $file" }
-    set rows {}
+# read_tsv: a tab-separated data file with # comments and a header line that
+# must equal COLUMNS. Results: a flat list {line-number dict ...} of the data
+# lines, each dict keyed by the columns.
+proc ::silt::spec::read_tsv {file columns} {
+    set out {}
     set header 0
     set n 0
     foreach line [split [::silt::util::readfile $file] \n] {
@@ -23,8 +22,21 @@ proc ::silt::spec::load {{file {}}} {
         if {[llength $cells] != [llength $columns]} {
             ::silt::util::fail "$file:$n: [llength $cells] columns, expected [llength $columns]"
         }
-        set row {}
-        foreach c $columns v $cells { dict set row $c $v }
+        set d {}
+        foreach c $columns v $cells { dict set d $c $v }
+        lappend out $n $d
+    }
+    if {!$header} { ::silt::util::fail "$file: no header line" }
+    return $out
+}
+
+# load: read and check the table. Arguments: ?file?. Results: list of dicts.
+proc ::silt::spec::load {{file {}}} {
+    variable columns
+    if {$file eq ""} { set file [file join $::silt::root spec spec.tsv] }
+    if {![file readable $file]} { ::silt::util::fail "cannot read the specification table $file" }
+    set rows {}
+    foreach {n row} [read_tsv $file $columns] {
         check_row $row "$file:$n"
         dict set row lo [lindex [bounds $row] 0]
         dict set row hi [lindex [bounds $row] 1]
@@ -148,22 +160,7 @@ proc ::silt::spec::unmet {{file {}} {specrows {}}} {
     if {![llength $specrows]} { set specrows [load] }
     set out {}
     set seen {}
-    set header 0
-    set n 0
-    foreach line [split [::silt::util::readfile $file] \n] {
-        incr n
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set cells [split $line \t]
-        if {!$header} {
-            if {$cells ne $unmet_columns} { ::silt::util::fail "$file:$n: header must be: [join $unmet_columns { }]" }
-            set header 1
-            continue
-        }
-        if {[llength $cells] != [llength $unmet_columns]} {
-            ::silt::util::fail "$file:$n: [llength $cells] columns, expected [llength $unmet_columns]"
-        }
-        set u {}
-        foreach c $unmet_columns v $cells { dict set u $c $v }
+    foreach {n u} [read_tsv $file $unmet_columns] {
         # why and fix are the designer's: a line printed by --unmet has them empty
         foreach c $unmet_columns {
             if {[string trim [dict get $u $c]] eq ""} { ::silt::util::fail "$file:$n: empty $c[expr {$c in {why fix} ? " (the designer writes why and fix)" : ""}]" }
@@ -178,7 +175,6 @@ proc ::silt::spec::unmet {{file {}} {specrows {}}} {
         dict set u runs $runs
         lappend out $u
     }
-    if {!$header} { ::silt::util::fail "$file: no header line" }
     return $out
 }
 
