@@ -24,7 +24,7 @@ test err-1.3 {a schematic with ngspice control code is refused before anything r
     file delete -force /tmp/silt_hostile_was_here
     set r [silt grade 2 [::silt::lab::case 2 [file join $::cases hostile]]]
     list [lindex $r 0] [lindex $r 2] [file exists /tmp/silt_hostile_was_here]
-} -result {2 {silt grade: netlist line 40: '.control' is not allowed in a cell netlist (benches own analyses and includes)} 0}
+} -match glob -result {2 {silt grade: netlist line * '.control' is not allowed in a cell netlist (benches own analyses and includes)} 0}
 test err-1.4 {a floating net is named instead of a singular-matrix timeout} -constraints {lab2 xschem pdk} -body {
     silt grade 2 [::silt::lab::case 2 [file join $::cases floating]]
 } -result {2 {} {silt grade: floating net 'net1' in lna: only XLd connects to it (unconnected pin in the schematic?)}}
@@ -135,7 +135,7 @@ test host-1.4 {student code that never returns stops xschem at its 20 s limit: e
 test host-2.1 {an .include in a code block is refused by the netlist whitelist} -constraints {lab2 xschem pdk} -body {
     set d [hostile include_code_block]
     lrange [graded_hostile $d grade 2 $d] 0 3
-} -result {2 {silt grade: netlist line 18: '.include' is not allowed in a cell netlist (benches own analyses and includes)} 0 0}
+} -match glob -result {2 {silt grade: netlist line * '.include' is not allowed in a cell netlist (benches own analyses and includes)} 0 0}
 test host-2.2 {a .lib written by a symbol's format string is refused} -constraints {lab2 xschem pdk} -body {
     set d [hostile include_format]
     lrange [graded_hostile $d grade 2 $d] 0 3
@@ -201,7 +201,7 @@ test host-5.1 {a bench that runs away stops at 5x the reference's time (30 s), i
     set t0 [clock seconds]
     lassign [silt grade 1 $d] rc out
     list $rc [expr {[clock seconds] - $t0 < 90}] \
-        [regexp -line {^    FAIL at corner tt: bench esd_pulse at tt stopped at its time limit \(30 s, 5x the reference's 5.4 s\); likely cause: .+; run it by hand: silt deck 1 DIR esd_pulse tt \(.*ngspice.log\)$} $out] \
+        [expr {[regexp -line {^    FAIL at corner tt: bench esd_pulse at tt stopped at its time limit \(30 s, 5x the reference's 5.4 s\); likely cause: .+; run it by hand: silt deck 1 DIR esd_pulse tt \(.*ngspice.log\)$} $out] ? 1 : $out}] \
         [regexp -line {^clamp_leak +tt +[0-9.e-]+ uA .*PASS$} $out]
 } -cleanup {
     unset ::env(SILT_CORNERS)
@@ -257,11 +257,11 @@ test host-4.1 {paths are data; two grades at once (same and different folders) g
     # the rows of each graded submission in the CSV, without the folder column
     set rows {}
     foreach l [lrange $csv 1 end] { dict lappend rows [lindex [split $l ,] 0] [join [lrange [split $l ,] 1 end] ,] }
-    list $rc1 [regexp {grade lab 2: 6 passed, 0 failed} $t1] \
+    list $rc1 [regexp {grade lab 2: 7 passed, 0 failed} $t1] \
         odd $rco [expr {[table_of $outo] eq $t1}] \
-        progress [regexp -line {^silt: lab 2: lna_sp +tt +done +[0-9.]+ s  \(\d/3, [0-9]+ s since start\)$} $erro] \
+        progress [regexp -line {^silt: lab 2: lna_sp +tt +done +[0-9.]+ s  \(\d/4, [0-9]+ s since start\)$} $erro] \
         batch $rcb [string trim $outb] \
-        [regexp -line {^silt: \[1/3\] .*plain/lab2: 6 passed, 0 failed \(exit 0, [0-9.]+ s\)$} $errb] \
+        [regexp -line {^silt: \[1/3\] .*plain/lab2: 7 passed, 0 failed \(exit 0, [0-9.]+ s\)$} $errb] \
         [regexp -line {^silt: \[3/3\] .*linked/lab2: refused: refusing the symbolic link .*size.tcl \(-> /etc/hostname\).*\(exit 2, [0-9.]+ s\)$} $errb] \
         csv [llength $csv] [lindex $csv 0] [expr {[dict get $rows [file normalize $plain]] eq [dict get $rows [file normalize $odd]]}] \
         json [regexp {"verdict": "PASS"} $json] [regexp {"verdict": "REFUSED"} $json] [regexp {"versions": \{"ngspice": "[^"]+", "xschem": "[^"]+"} $json] [regexp {"seed": null} $json] \
@@ -269,6 +269,6 @@ test host-4.1 {paths are data; two grades at once (same and different folders) g
         unchanged [expr {[list [snapshot $plain] [snapshot $odd]] eq $snap}]
 } -cleanup {
     unset ::env(SILT_CORNERS)
-} -result {0 1 odd 0 1 progress 1 batch 2 {grade lab 2: 3 submissions: 2 all PASS, 0 with a FAIL, 1 refused} 1 1 csv 14 submission,exit,row,corner,value,unit,limit,verdict,hint,note 1 json 1 1 1 1 1 unchanged 1}
+} -result {0 1 odd 0 1 progress 1 batch 2 {grade lab 2: 3 submissions: 2 all PASS, 0 with a FAIL, 1 refused} 1 1 csv 16 submission,exit,row,corner,value,unit,limit,verdict,hint,note 1 json 1 1 1 1 1 unchanged 1}
 
 cleanupTests

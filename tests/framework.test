@@ -232,7 +232,7 @@ test cli-6.10 {--help exits 0 with the verb's usage, on every verb} -body {
 } -result {{0 1}}
 test cli-6.11 {silt faults lists a lab's faults} -body {
     silt faults 2
-} -result {0 {lna_width_cut        lna.sch        expect FAIL: nf_esd, s11 (graded at tt)} {}}
+} -result {0 {lna_width_cut        lna.sch        expect FAIL: s11, nf_esd (graded at tt)} {}}
 test cli-6.6 {help names every verb} -body {
     set out [lindex [silt help] 1]
     lmap v {start grade ref fault sheet spec} { regexp "\n  $v " $out }

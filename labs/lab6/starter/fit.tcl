@@ -25,7 +25,7 @@
 #   sigma_s21_db       the predicted sigma of S21
 #   cpk                Cpk of the simulated S21 against s21_min_db
 #   yield_pct          runs with S21 >= s21_min_db, in %
-# Conventions (graded to 1 %): sample sigma with n-1; residual variance of a
+# Conventions (graded to 1 %, the sigma of gm to 0.1 %): sample sigma with n-1; residual variance of a
 # fit SSres/(n-2).
 
 # ---- statistics

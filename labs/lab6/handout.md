@@ -123,7 +123,7 @@ record, King Figs. 2 and 3); the nominal system; and two sensitivity points
    product engineer (sigma, Cpk), and which monitor would have caught the
    real spread.
 
-Conventions (graded to 1 %): sample sigma with n - 1; residual variance
+Conventions (graded to 1 %, the sigma of gm to 0.1 %): sample sigma with n - 1; residual variance
 SSres/(n - 2).
 
 ## What you build and hand in
@@ -156,7 +156,7 @@ rows comparing your analysis with the grader's are graded per section):
 | mc_fit_gm | fit.tcl's gm(design) = a*gm(monitor) + b and r (King Table 2 form) against the grader's fit of the same runs: largest of |da|/a, |db|/mean gm(design), |dr| | <= 0.5 | % | mc tt_mm | mc_fit: fit_gm_err_pct |
 | mc_fit_cgs | fit.tcl's Cgs(design) = a*Cgs(monitor) + b and r against the grader's fit of the same runs (as mc_fit_gm) | <= 0.5 | % | mc tt_mm | mc_fit: fit_cgs_err_pct |
 | mc_fit_r | r of fit.tcl's gm fit: the monitor bias tracks the design bias on the same instance | >= 0.9 | - | mc tt_mm | mc_fit: fit_r |
-| mc_sigma_gm | fit.tcl's predicted sigma of gm at the design bias from the monitor record (sigma_d^2 = a^2 sigma_m^2 + sigma_res^2) against the grader's | <= 1 | % | mc tt_mm | mc_fit: sigma_gm_err_pct |
+| mc_sigma_gm | fit.tcl's predicted sigma of gm at the design bias from the monitor record (sigma_d^2 = a^2 sigma_m^2 + sigma_res^2) against the grader's | <= 0.1 | % | mc tt_mm | mc_fit: sigma_gm_err_pct |
 | mc_sigma_s21 | fit.tcl's predicted sigma of S21 (King term through dS21/dgm plus the bias-current term) over the simulated sigma of the 30 runs | 0.667..1.5 | - | mc tt_mm | mc_fit: sigma_s21_ratio |
 | mc_stats | fit.tcl's Table 3 means and Cgs sigma, Cpk of S21 against s21_tt, and yield, against the grader's: largest relative error (yield: difference in points of %) | <= 1 | % | mc tt_mm | mc_fit: stats_err_pct |
 <!-- /silt:rows -->
