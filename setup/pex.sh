@@ -7,7 +7,9 @@ set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 venv=${VENV:-$root/build/venv-pex}
 py=${PEX_PYTHON:-/root/.pyenv/versions/3.12.1/bin/python}
-if [ -x "$venv/bin/kpex" ] && "$venv/bin/kpex" --help >/dev/null 2>&1; then
+PEX_VERSION=0.6.12
+if [ -x "$venv/bin/kpex" ] && "$venv/bin/kpex" --help >/dev/null 2>&1 \
+   && [ "$("$venv/bin/pip" show klayout-pex 2>/dev/null | sed -n 's/^Version: //p')" = "$PEX_VERSION" ]; then
     echo "pex.sh: $venv/bin/kpex present"
     exit 0
 fi
@@ -18,6 +20,6 @@ fi
 mkdir -p "$(dirname "$venv")"
 [ -x "$venv/bin/python" ] || "$py" -m venv "$venv"
 "$venv/bin/pip" install --quiet --upgrade pip
-"$venv/bin/pip" install --quiet klayout-pex
+"$venv/bin/pip" install --quiet "klayout-pex==$PEX_VERSION"  # pinned: newer releases are renamed kpex and need Python >= 3.12 of their own (shared toolchain notes)
 "$venv/bin/kpex" --help >/dev/null
 echo "pex.sh: installed klayout-pex in $venv"
