@@ -6,6 +6,10 @@ need_apt=()
 command -v xvfb-run >/dev/null || need_apt+=(xvfb xauth)
 command -v tclsh >/dev/null || need_apt+=(tcl)
 command -v gnuplot >/dev/null || need_apt+=(gnuplot-nox=6.0.2+dfsg1-1)  # silt sheet plots (docs/plots/*.gp), Debian 13 version pinned
+# silt sheet shrinks its PNGs with ImageMagick's convert (report.tcl); /usr/bin/convert
+# may be a stand-in on a new machine, so the package itself is checked, pinned
+IM_VERSION=8:7.1.1.43+dfsg1-1+deb13u15
+[ "$(dpkg-query -W -f='${Version}' imagemagick 2>/dev/null)" = "$IM_VERSION" ] || need_apt+=("imagemagick=$IM_VERSION")
 # the grader's sandbox (lib/silt/util.tcl): bubblewrap, pinned to the Debian 13 build it was tested with;
 # prlimit and timeout come with util-linux and coreutils
 BWRAP_VERSION=0.12.0-1~deb13u1
