@@ -24,10 +24,13 @@ Students work from the shell:
 | command | does |
 |---|---|
 | `silt start N DIR [--no-open]` | copies lab N's starter, benches and handout to `DIR/labN` (never overwrites), opens the schematic in xschem |
-| `silt grade N DIR` | netlists the student's schematic with xschem, runs the lab's ngspice benches at every corner in parallel, prints one row per (spec row, corner) and `grade lab N: P passed, F failed`; exit 0 only if all pass |
+| `silt grade N DIR` | netlists the student's schematic with xschem, runs the lab's ngspice benches at every corner in parallel, each step in a bubblewrap sandbox (docs/architecture.md, 5), prints one row per (spec row, corner) with a hint under each FAIL and `grade lab N: P passed, F failed`; exit 0 all pass, 1 a FAIL, 2 refused input |
 | `silt ref N` | the same on the reference solution |
 | `silt grade N DIR --pvt` / `--mc N` | the lab's benches over 5 corners x -40/27/125 C x 1.08/1.2/1.32 V, or N Monte Carlo runs (`mc` and `tt_mm`, seeds 1..N); min/typ/max or mean/sigma/yield per row (lib/silt/pvt.tcl; not part of `silt ref`) |
 | `silt fault N NAME` | breaks a copy of the reference in a named way; exit 0 only if the grader catches it |
+| `silt faults N` | lists lab N's faults and the rows each must fail |
+| `silt deck N DIR BENCH CORNER` | writes the ngspice deck the grader would run on the submission in DIR, and prints the one command that runs it by hand |
+| `silt grade N CLASSDIR/* --csv F --json F` | grades a class one submission after another (a progress line each, a summary), rows with hints for staff |
 | `silt sheet [--no-plots]` | grades every reference and writes the datasheet [docs/datasheet.md](docs/datasheet.md) (brief figure, limit, min / typ / max over tt/ss/ff, worst corner, schematic against extracted, rows not met, provenance) and its plots docs/img/*.png (S21/S11/NF, tank impedance, pulse waveforms, spiral L and Q, the cell's layout); progress on stderr |
 | `silt spec` | the specification table: limit in force, the brief's figure, the reason |
 
