@@ -3,10 +3,13 @@ cell    input_cell
 pins    {PAD VDD VSS NT LNA_G LNA_S LNA_D}
 files   {cell.tcl params.tcl input_cell.sch}
 flow    {script flow.tcl proc ::lab5::run bench cell_layout}
+# ref_s: the reference's own cell_pulse time at its slowest corner (s), measured
+# 2026-12-16 with SILT_JOBS=2 under load 4-5 (lib/silt/ref_seconds.tsv's 10.4 s predates
+# the 1.33 A layout)
 benches {
   cell_f0    {template bench/cell_f0.spice    corners {tt ss ff}}
   cell_sp    {template bench/cell_sp.spice    corners {tt ss ff}}
-  cell_pulse {template bench/cell_pulse.spice corners {tt ss ff}}
+  cell_pulse {template bench/cell_pulse.spice corners {tt ss ff} ref_s 19}
   sys_sp     {template bench/sys_sp.spice     corners {tt ss ff}}
 }
 params  {}

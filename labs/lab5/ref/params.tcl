@@ -6,7 +6,7 @@
 # it finds (::lab5::sync).
 cell   input_cell
 spiral spiral_n1p5_w60_s2_d450   ;# labs/lab4/ref/esd_tank.sch L1 (lab 4's 1.5-turn 60 um spiral: 1.1 ohm R_dc keeps ND under 5 V)
-tank_mim {w 19.6 l 19.6}         ;# lab 4 C1 was 27.8; re-centred on the EXTRACTED f0 with the wiring R and the comb diodes (tt 2.66 GHz; 22.5 gave 2.49 GHz)
+tank_mim {w 24 l 24}           ;# lab 4 C1 was 27.8; re-centred on the EXTRACTED f0 with the wiring R, comb diodes and the lossy spiral model (tt 2.679, ss 2.603, ff 2.762 GHz; 19.6 gave 2.976 GHz tt)
 # pad diodes: striped, sized here for 300 fF at 0.6 V reverse (tt, kit
 # models: pd2nw 0.592 fF/um2 + 0.083 fF/um, pw2nd 1.037 fF/um2 + 0.036 fF/um,
 # measured in /tmp by an ngspice .ac; see handout) and so that the drawn

@@ -9,7 +9,7 @@
 # System rows (sys_sp: the lab-2 reference LNA behind the extracted cell): the
 # starter's empty cell runs no bench (FAIL as missing).
 ref {
-  tank_f0 PASS nf_added_tank PASS s21_loss_tank/tt PASS s21_loss_tank/ss PASS s21_loss_tank/ff FAIL
+  tank_f0 PASS nf_added_tank/tt PASS nf_added_tank/ss PASS nf_added_tank/ff FAIL s21_loss_tank/tt PASS s21_loss_tank/ss PASS s21_loss_tank/ff FAIL
   pad_v_pd PASS pad_v_ps PASS pad_v_nd FAIL pad_v_ns FAIL
   area PASS drc_errors PASS lvs_fail PASS ring_dist PASS spiral_gap PASS
   spiral_cut PASS dnw_dn1 PASS diode_density PASS esd_metal PASS
@@ -26,7 +26,7 @@ broken {
   tank_f0/tt PASS pad_v_ps/tt PASS
 }
 tank_small {
-  tank_f0/ss FAIL s21_loss_tank/ss FAIL nf_added_tank/ss FAIL pad_v_ps/ss PASS pad_v_pd/ss PASS
+  tank_f0/ss FAIL s21_loss_tank/ss FAIL nf_added_tank/ss PASS pad_v_ps/ss PASS pad_v_pd/ss PASS
 }
 spiral_short {
   lvs_fail/tt FAIL drc_errors/tt PASS ring_dist/tt PASS spiral_gap/tt PASS spiral_cut/tt PASS
