@@ -180,7 +180,7 @@ proc ::silt::layout::mag::ring {tap x1 y1 x2 y2 wr {cut {}}} {
     set X2 [expr {$x2+$wr}]; set Y2 [expr {$y2+$wr}]
     set sides [list bottom [list $X1 $Y1 $X2 $y1] top [list $X1 $y2 $X2 $Y2] \
                     left [list $X1 $y1 $x1 $y2] right [list $x2 $y1 $X2 $y2]]
-    set cont [expr {$tap eq "psd" ? "psc" : "nsc"}]
+    set cont [dict get {psd psc nsd nsc mvpsd mvpsc} $tap]
     set pieces {}
     foreach {sd bx} $sides {
         lassign $bx a b c d
@@ -313,9 +313,9 @@ proc ::silt::layout::mag::mos {type w l nf args} {
 proc ::silt::layout::mag::diode {type wf lf nfing args} {
     set o [dict merge {sp 0.5 wt 0.6 ring_w 0.6} $args]
     dict with o {}
-    set tap [expr {$type eq "pdiode" ? "nsd" : "psd"}]
-    set dcon [expr {$type eq "pdiode" ? "pdic" : "ndic"}]
-    set tcon [expr {$type eq "pdiode" ? "nsc" : "psc"}]
+    # mvndiode: diode_pw2nd_11v0 (thick-oxide n+ in p-well, Magic adds the
+    # HV marks, hvi and hvntm, in its GDS output), mvpsd p-well taps
+    lassign [dict get {pdiode {nsd pdic nsc} ndiode {psd ndic psc} mvndiode {mvpsd mvndic mvpsc}} $type] tap dcon tcon
     set W [expr {$nfing*$wf + ($nfing-1)*(2*$sp+$wt) + 2*$sp}]
     set H [expr {$lf + 2*$sp}]
     set x $sp
@@ -373,9 +373,9 @@ proc ::silt::layout::mag::esd_diode {type wf lf nfing args} {
     set o [dict merge {sp 0.5 wt 1.2 ring_w 1.2 hb 5.0 gap 1.0 dio_side top net_dio PAD net_tap VDD} $args]
     dict with o {}
     variable oy
-    set tap [expr {$type eq "pdiode" ? "nsd" : "psd"}]
-    set dcon [expr {$type eq "pdiode" ? "pdic" : "ndic"}]
-    set tcon [expr {$type eq "pdiode" ? "nsc" : "psc"}]
+    # mvndiode: diode_pw2nd_11v0 (thick-oxide n+ in p-well, Magic adds the
+    # HV marks, hvi and hvntm, in its GDS output), mvpsd p-well taps
+    lassign [dict get {pdiode {nsd pdic nsc} ndiode {psd ndic psc} mvndiode {mvpsd mvndic mvpsc}} $type] tap dcon tcon
     set W [expr {$nfing*$wf + ($nfing-1)*(2*$sp+$wt) + 2*$sp}]
     set H [expr {$lf + 2*$sp}]
     set rw $ring_w
@@ -534,6 +534,7 @@ namespace eval ::silt::layout {
         psd psubdiff psc psubdiffcont nsd nsubdiff nsc nsubdiffcont
         li locali m1 metal1 m5 metal5 rm5 rm5 dnw dnwell nw nwell
         pdiode pdiode ndiode ndiode pdic pdiodec ndic ndiodec mim mimcap
+        mvpsd mvpsubdiff mvpsc mvpsubdiffcont mvndiode mvndiode mvndic mvndiodec
     }
     variable ignore {checkpaint error_p error_s error_ps properties labels end}
 }
@@ -800,7 +801,7 @@ proc ::silt::layout::kit_dnw {} {
 proc ::silt::layout::check_dnw {R} {
     set k [kit_dnw]
     set lim [expr {[dict get $k nw_in] + [dict get $k ndiode_nwell]}]
-    set dn [_bb [_sel $R {ndiode ndic}]]
+    set dn [_bb [_sel $R {ndiode ndic mvndiode mvndic}]]
     if {$dn eq ""} { return [list [_res dnw_dn1 {} ">= $lim" um FAIL "no pw2nd diode"]] }
     set dnw [_sel $R {dnw}]
     set encl -1e99; set box {}
@@ -879,7 +880,7 @@ proc ::silt::layout::check_diode_width {R} {
     set lim [dict get $limits diode_ma_per_um]
     set ia [dict get $limits pulse_a]
     set out {}
-    foreach {nm lays} {diode_width_dp1 {pdiode pdic} diode_width_dn1 {ndiode ndic}} {
+    foreach {nm lays} {diode_width_dp1 {pdiode pdic} diode_width_dn1 {ndiode ndic mvndiode mvndic}} {
         set rs [_sel $R $lays]
         if {![llength $rs]} { lappend out [_res $nm {} "<= $lim" mA/um FAIL "no diode"]; continue }
         set p [_perim $rs]

@@ -50,6 +50,9 @@
 * another maximum step: 50, 20, 30, 70 ps; tstep_xx says which one ran to
 * the end); where two of them run they agree within 0.5 % (measured).
 * (gear integration was tried first: it ran past 300 s at tt.)
+* With Dn1 as pw2nd_11v0 (1100 um2) PD at ff stopped at all four steps
+* (trouble with node nt_dn1, run with the grader's .spiceinit, num_threads=1)
+* and ran at 8e-11 s (2.9236 V, as tt/ss): four more steps are tried last.
 * pad_v_xx: peak |V(pad)| (V); pad_v_xx_flat: |V(pad)| at t = 100 ns.
 .lib {{LIB}} {{CORNER}}
 .include {{DUT}}
@@ -63,7 +66,7 @@ Rd ld vss 1k
 Xdut pad vdd vss nt lg ls ld cell5
 .control
   * PD: +, VDD grounded, VSS floating
-  foreach ts 5e-11 2e-11 3e-11 7e-11
+  foreach ts 5e-11 2e-11 3e-11 7e-11 4e-11 6e-11 8e-11 1e-10
     tran $ts 130e-9
     let e = vecmax(time)
     set tstep_pd = $ts
@@ -86,7 +89,7 @@ Xdut pad vdd vss nt lg ls ld cell5
   * PS: +, VSS grounded, VDD floating
   alter Rdd 100k
   alter Rss 1m
-  foreach ts 5e-11 2e-11 3e-11 7e-11
+  foreach ts 5e-11 2e-11 3e-11 7e-11 4e-11 6e-11 8e-11 1e-10
     tran $ts 130e-9
     let e = vecmax(time)
     set tstep_ps = $ts
@@ -108,7 +111,7 @@ Xdut pad vdd vss nt lg ls ld cell5
   end
   * NS: -, VSS grounded, VDD floating
   alter @ipad[pulse] = [ 0 -1.33 0 10n 10n 100n 1 ]
-  foreach ts 5e-11 2e-11 3e-11 7e-11
+  foreach ts 5e-11 2e-11 3e-11 7e-11 4e-11 6e-11 8e-11 1e-10
     tran $ts 130e-9
     let e = vecmax(time)
     set tstep_ns = $ts
@@ -131,7 +134,7 @@ Xdut pad vdd vss nt lg ls ld cell5
   * ND: -, VDD grounded, VSS floating
   alter Rdd 1m
   alter Rss 100k
-  foreach ts 5e-11 2e-11 3e-11 7e-11
+  foreach ts 5e-11 2e-11 3e-11 7e-11 4e-11 6e-11 8e-11 1e-10
     tran $ts 130e-9
     let e = vecmax(time)
     set tstep_nd = $ts

@@ -59,6 +59,13 @@ proc ::lab5::draw {} {
     set gr [expr {max(0.0, $term + $h + 5.8 - 200)}]
     set gt [expr {max(0.0, $rout + 14 - 175)}]
     set gb [expr {max(0.0, $rout + 14 - 175)}]
+    # Dn1 (comb, esd_diode) larger than the first floorplan's (24.4 x 18 um
+    # inside its ring) grows left by dnx and down by dny: the tile's left
+    # edge moves with it (gl for the left column's blocks, glt for the edge)
+    set d [dict get $P dn1]
+    set dnx [expr {max(0.0, [dict get $d nfing]*[dict get $d wf] + ([dict get $d nfing]-1)*2.2 + 1.0 - 24.4)}]
+    set dny [expr {max(0.0, [dict get $d lf] + 1.0 - 18.0)}]
+    set glt [expr {$gl + $dnx}]
     set C [dict get $P clamp]
     set extra [expr {max(0, ([dict get $C big rows] - 10) * 8.5)}]
     set ybot [expr {-350 - $extra}]
@@ -72,7 +79,7 @@ proc ::lab5::draw {} {
     set ::silt::layout::mag::routes {}
     set Cl [dict get $P clamp]
     set Bg [dict get $Cl big]
-    set cx0 [expr {-310-$gl+56}]      ;# clamp column 0, 56 um from the tile's left edge (Dp1 left of it)
+    set cx0 [expr {-310-$glt+56}]      ;# clamp column 0, 56 um from the tile's left edge (Dp1 left of it)
     set cpitch 371.0                  ;# column 1 at x 40
     set cxl [expr {[dict get $Bg nf]*(0.29+0.15)+0.29}]
     set ncol [dict get [dict merge {cols 1} $Bg] cols]
@@ -80,7 +87,7 @@ proc ::lab5::draw {} {
     for {set k 0} {$k < $ncol} {incr k} { lappend xc [expr {$cx0 + $cpitch*$k}] }
 
     # ---- rails
-    set xl0 [expr {-310-$gl}]; set xr0 [expr {200+$gr}]
+    set xl0 [expr {-310-$glt}]; set xr0 [expr {200+$gr}]
     set yt0 [expr {175+$gt}]; set yb0 [expr {$ybot-$gb}]; set ys0 [expr {-185-$gb}]
     # VDD: bottom rail met3+met4 12 um (Dp1's cathode bar sits on it, the clamp
     # drain columns rise from it); right and top rails met3 10 um close the
@@ -139,26 +146,30 @@ proc ::lab5::draw {} {
     # ---- deep n-well pocket: Dn1 (pw2nd), cathode bar (PAD) below, anode
     # bar (NT) above, and the tank MIM beside the anode bar
     set d [dict get $P dn1]
-    org -290 -20
-    set dn [::silt::layout::mag::esd_diode ndiode [dict get $d wf] [dict get $d lf] [dict get $d nfing] \
+    set dnox [expr {-290-$dnx}]; set dnoy [expr {-20-$dny}]
+    org $dnox $dnoy
+    set dn [::silt::layout::mag::esd_diode [dict get [dict merge {type ndiode} $d] type] [dict get $d wf] [dict get $d lf] [dict get $d nfing] \
         dio_side bottom hb 7 net_dio PAD net_tap NT]
     org 0 0
-    set dnb [shift [dict get $dn bbox] -290 -20]
-    set dnr [shift [dict get $dn ring] -290 -20]
-    set dnp [shift [dict get $dn dio] -290 -20]
-    set dnt [shift [dict get $dn tap] -290 -20]
+    set dnb [shift [dict get $dn bbox] $dnox $dnoy]
+    set dnr [shift [dict get $dn ring] $dnox $dnoy]
+    set dnp [shift [dict get $dn dio] $dnox $dnoy]
+    set dnt [shift [dict get $dn tap] $dnox $dnoy]
     set tm [dict get $P tank_mim]
     set mx [expr {[lindex $dnr 2] + 4.0}]
     # the MIM's bottom plate (1 um beyond the MIM) ends level with the top
     # of Dn1's anode bar, so the bar's strap lands on it for any MIM size
-    set my [expr {[lindex $dnt 3] - [dict get $tm l] - 1.0}]
+    # (now: the plate's top level with the top of Dn1's tap ring, so the
+    # pocket holds the ring and the MIM only and the bars lie outside it:
+    # the p-well/DNW junction is tank C with a wide spread over corners)
+    set my [expr {[lindex $dnr 3] - [dict get $tm l] - 1.0}]
     org $mx $my
     set mm [::silt::layout::mag::mim [dict get $tm w] [dict get $tm l]]
     org 0 0
     set mbot [shift [dict get $mm bot] $mx $my]
     set mtop [shift [dict get $mm top] $mx $my]
-    set px1 [expr {[lindex $dnb 0]-0.5}]; set py1 [expr {min([lindex $dnb 1],[lindex $mbot 1])-0.5}]
-    set px2 [expr {[lindex $mbot 2]+0.5}]; set py2 [expr {max([lindex $dnb 3],[lindex $mbot 3])+0.5}]
+    set px1 [expr {[lindex $dnr 0]-0.5}]; set py1 [expr {min([lindex $dnr 1],[lindex $mbot 1])-0.5}]
+    set px2 [expr {[lindex $mbot 2]+0.5}]; set py2 [expr {max([lindex $dnr 3],[lindex $mbot 3])+0.5}]
     set pk [::silt::layout::mag::dnw_pocket $px1 $py1 $px2 $py2]
     if {$fault eq "dnw_removed"} {
         lassign [dict get $pk dnw] a b c e
@@ -167,7 +178,8 @@ proc ::lab5::draw {} {
     # NT: anode bar -> MIM bottom plate (met2+met3 strap the bar's height)
     # -> the plate -> met3 bridge to the spiral's outer terminal p1 (met5)
     lassign $dnt a b c e
-    w NT NT_dn1 NT_mim {m2 m3} [expr {$c-1}] $b [expr {[lindex $mbot 0]+1}] $e h
+    w NT NT_dn1 NT_bt {m2 m3} [expr {$c-1}] $b [expr {[lindex $mbot 2]-1}] $e h
+    w NT NT_bt NT_mim m3 [expr {[lindex $mbot 0]+1}] [expr {[lindex $mbot 3]-1}] [expr {[lindex $mbot 2]-1}] $e v
     recw NT NT_mim NT m3 {*}$mbot h 1.0 end
     set p1x [expr {-$term + $gl}]
     # (recorded to where the via stack begins: the current leaves the bridge
@@ -189,10 +201,11 @@ proc ::lab5::draw {} {
     # stopped the pulse bench ("timestep too small", measured); 1.6 ohm runs.
     # No designed pulse path: share 0.
     lassign [dict get $pk tap] a b c e
-    r m1 -309.8 -14 [expr {$a+0.6}] -2
-    vs VDD VDD_dnw VDD_dnw1 1 3 -309.6 -13.6 -304.4 -2.4 0
-    w VDD VDD_dnw1 VDD_tl m3 -310 -2.2 -304 [expr {185+$gt}] v 0
-    w VDD VDD_dnw1 VDD {m3 m4} -310 $yb0 -304 -13.8 v 0
+    set tx [expr {-$dnx}]
+    r m1 [expr {$tx-309.8}] -14 [expr {$a+0.6}] -2
+    vs VDD VDD_dnw VDD_dnw1 1 3 [expr {$tx-309.6}] -13.6 [expr {$tx-304.4}] -2.4 0
+    w VDD VDD_dnw1 VDD_tl m3 [expr {$tx-310}] -2.2 [expr {$tx-304}] [expr {185+$gt}] v 0
+    w VDD VDD_dnw1 VDD {m3 m4} [expr {$tx-310}] $yb0 [expr {$tx-304}] -13.8 v 0
     # VSS riser (met3+met4 12 um, met4 alone where the NT bridge crosses):
     # rail -> MIM top plate -> LNA ring
     set rv1 -235; set rv2 -223
@@ -239,7 +252,7 @@ proc ::lab5::draw {} {
     # device terminals -> route nodes (flow.tcl renames them in the
     # extracted netlist; first rule that matches wins)
     attach sky130_fd_pr__diode_pd2nw_05v5 {} {PAD PAD_dp1 VDD VDD_dp1}
-    attach sky130_fd_pr__diode_pw2nd_05v5 {} {NT NT_dn1 PAD PAD_dn1}
+    attach sky130_fd_pr__diode_pw2nd_* {} {NT NT_dn1 PAD PAD_dn1}
     attach sky130_fd_pr__model__parasitic__diode_pw2dn {} {NT NT_dn1 VDD VDD_dnw}
     attach sky130_fd_pr__model__parasitic__diode_ps2dn {} {VDD VDD_dnw}
     # the LNA device: its body on the riser; its gate, source and drain stay

@@ -16,14 +16,14 @@ C {iopin.sym} -400 -60 0 0 {name=p6 lab=LNA_D}
 C {sky130_fd_pr/diode.sym} 0 -300 0 0 {name=D1 model=diode_pd2nw_05v5 area=480 perim=208 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 sig_type=std_logic lab=PAD}
-C {sky130_fd_pr/diode.sym} 200 -300 0 0 {name=D2 model=diode_pw2nd_05v5 area=285.6 perim=169.6 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 200 -300 0 0 {name=D2 model=diode_pw2nd_11v0 area=1100.0092 perim=369.92 spiceprefix=X}
 C {lab_pin.sym} 200 -330 0 0 {name=l3 sig_type=std_logic lab=PAD}
 C {lab_pin.sym} 200 -270 0 0 {name=l4 sig_type=std_logic lab=NT}
 C {spiral.sym} 400 -300 0 0 {name=L1 model=spiral_n1p5_w60_s2_d450 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 0 {name=l5 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 400 -270 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 -300 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=C1 model=cap_mim_m3_1 W=12.3 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 600 -270 0 0 {name=l9 sig_type=std_logic lab=NT}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -300 0 0 {name=M1 model=nfet_01v8_lvt L=0.15 W=700 nf=70 mult=1 spiceprefix=X}

@@ -51,7 +51,8 @@ dev2 sky130_fd_pr/diode.sym "name=D1 model=diode_pd2nw_05v5 area=$a perim=$p spi
 set d [dict get $P dn1]
 set a [fmt [expr {[dict get $d nfing]*[dict get $d wf]*[dict get $d lf]}]]
 set p [fmt [expr {[dict get $d nfing]*2*([dict get $d wf]+[dict get $d lf])}]]
-dev2 sky130_fd_pr/diode.sym "name=D2 model=diode_pw2nd_05v5 area=$a perim=$p spiceprefix=X" PAD NT
+set dm [expr {[dict exists $d type] && [dict get $d type] eq "mvndiode" ? "diode_pw2nd_11v0" : "diode_pw2nd_05v5"}]
+dev2 sky130_fd_pr/diode.sym "name=D2 model=$dm area=$a perim=$p spiceprefix=X" PAD NT
 # spiral: p1 top = NT, p2 bottom = VSS, sub = VSS (guard ring)
 dev2 spiral.sym "name=L1 model=[dict get $P spiral] spiceprefix=X" NT VSS VSS
 # tank MIM: c0 (top plate, met4) = VSS, c1 (met3 bottom) = NT

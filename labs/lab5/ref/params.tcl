@@ -6,13 +6,13 @@
 # it finds (::lab5::sync).
 cell   input_cell
 spiral spiral_n1p5_w60_s2_d450   ;# labs/lab4/ref/esd_tank.sch L1 (lab 4's 1.5-turn 60 um spiral: 1.1 ohm R_dc keeps ND under 5 V)
-tank_mim {w 24 l 24}           ;# lab 4 C1 was 27.8; re-centred on the EXTRACTED f0 with the wiring R, comb diodes and the lossy spiral model (tt 2.679, ss 2.603, ff 2.762 GHz; 19.6 gave 2.976 GHz tt)
+tank_mim {w 12.3 l 40}           ;# lab 4 C1 is 30.6 x 30.6; here tall beside Dn1 so the DNW pocket holds the ring and the MIM only (its p-well/DNW junction, 2683 um2 in the extraction, is tank C with a wide corner spread); re-centred on the EXTRACTED f0 (tt 2.682, ss 2.596, ff 2.777 GHz)
 # pad diodes: striped, sized here for 300 fF at 0.6 V reverse (tt, kit
 # models: pd2nw 0.592 fF/um2 + 0.083 fF/um, pw2nd 1.037 fF/um2 + 0.036 fF/um,
 # measured in /tmp by an ngspice .ac; see handout) and so that the drawn
 # perimeter keeps the 1.33 A pulse under 10 mA/um (layout check).
 dp1 {wf 6 lf 20 nfing 4}         ;# area 480 um2, perim 208 um: ~301 fF
-dn1 {wf 4.2 lf 17 nfing 4}       ;# area 285.6 um2, perim 169.6 um: ~302 fF
+dn1 {type mvndiode wf 7.01 lf 39.23 nfing 4} ;# diode_pw2nd_11v0 (lab 4 esd_tank.sch D2): area 1100 um2, perim 370 um (kit rs_int 981 ohm*um2: 0.89 ohm); wf: contact pitch 0.6 on the grid
 lna {w 10 l 0.15 nf 70 ring_d 0.4} ;# labs/lab2/ref/lna.sch M1: W = 700 um, 70 x 10 um fingers; Kojima Fig. 1 D = 0.4 um
 clamp {
     r_l 70                       ;# res_xhigh_po_0p35 L = 70 um (lab4 clamp.sch R1)
