@@ -9,7 +9,7 @@ flow    {script flow.tcl proc ::lab5::run bench cell_layout}
 benches {
   cell_f0    {template bench/cell_f0.spice    corners {tt ss ff}}
   cell_sp    {template bench/cell_sp.spice    corners {tt ss ff}}
-  cell_pulse {template bench/cell_pulse.spice corners {tt ss ff} ref_s 21}
+  cell_pulse {template bench/cell_pulse.spice corners {tt ss ff} ref_s 28}
   sys_sp     {template bench/sys_sp.spice     corners {tt ss ff}}
 }
 params  {}

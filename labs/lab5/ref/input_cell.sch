@@ -23,7 +23,7 @@ C {spiral.sym} 400 -300 0 0 {name=L1 model=spiral_n1p5_w60_s2_d450 spiceprefix=X
 C {lab_pin.sym} 400 -330 0 0 {name=l5 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 400 -270 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 -300 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=C1 model=cap_mim_m3_1 W=12.3 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=C1 model=cap_mim_m3_1 W=12.5 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 600 -270 0 0 {name=l9 sig_type=std_logic lab=NT}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -300 0 0 {name=M1 model=nfet_01v8_lvt L=0.15 W=700 nf=70 mult=1 spiceprefix=X}

@@ -6,7 +6,7 @@
 # it finds (::lab5::sync).
 cell   input_cell
 spiral spiral_n1p5_w60_s2_d450   ;# labs/lab4/ref/esd_tank.sch L1 (lab 4's 1.5-turn 60 um spiral: 1.1 ohm R_dc keeps ND under 5 V)
-tank_mim {w 12.3 l 40}           ;# lab 4 C1 is 30.6 x 30.6; here tall beside Dn1 so the DNW pocket holds the ring and the MIM only (its p-well/DNW junction, 2683 um2 in the extraction, is tank C with a wide corner spread); re-centred on the EXTRACTED f0 (tt 2.682, ss 2.596, ff 2.777 GHz)
+tank_mim {w 12.5 l 40}           ;# lab 4 C1 is 30.6 x 30.6; here tall beside Dn1 so the DNW pocket holds the ring and the MIM only (its p-well/DNW junction, 2683 um2 in the extraction, is tank C with a wide corner spread); re-centred on the EXTRACTED f0 (tt 2.671, ss 2.586, ff 2.766 GHz; 12.3 left nf_added_tank 0.799 dB at tt)
 # pad diodes: striped, sized here for 300 fF at 0.6 V reverse (tt, kit
 # models: pd2nw 0.592 fF/um2 + 0.083 fF/um, pw2nd 1.037 fF/um2 + 0.036 fF/um,
 # measured in /tmp by an ngspice .ac; see handout) and so that the drawn

@@ -3,14 +3,14 @@
 # with edits, ::silt::lab::case). Verdicts seen with `bin/silt grade` on each
 # (2026-12-16). Cases are graded at the corners they name to keep CI short.
 # pad_v_pd FAILs only in the starter (benches not run: PAD on no device).
-# The reference fails the rows listed in spec/unmet.tsv (issue 12: with the
-# kit's diode rs and the wiring R, ND/NS at every corner and the S21 loss at
-# ff). esd_metal FAILs in the starter (no route records).
+# The reference fails the rows listed in spec/unmet.tsv (with lab 4's Dn1,
+# pw2nd_11v0 1100 um2, and the wiring R: ND at every corner, the S21 loss at
+# every corner and the NF added at ff). esd_metal FAILs in the starter (no route records).
 # System rows (sys_sp: the lab-2 reference LNA behind the extracted cell): the
 # starter's empty cell runs no bench (FAIL as missing).
 ref {
-  tank_f0 PASS nf_added_tank/tt PASS nf_added_tank/ss PASS nf_added_tank/ff FAIL s21_loss_tank/tt PASS s21_loss_tank/ss PASS s21_loss_tank/ff FAIL
-  pad_v_pd PASS pad_v_ps PASS pad_v_nd FAIL pad_v_ns FAIL
+  tank_f0 PASS nf_added_tank/tt PASS nf_added_tank/ss PASS nf_added_tank/ff FAIL s21_loss_tank FAIL
+  pad_v_pd PASS pad_v_ps PASS pad_v_nd FAIL pad_v_ns PASS
   area PASS drc_errors PASS lvs_fail PASS ring_dist PASS spiral_gap PASS
   spiral_cut PASS dnw_dn1 PASS diode_density PASS esd_metal PASS
 }
@@ -25,8 +25,10 @@ broken {
   lvs_fail/tt PASS ring_dist/tt PASS dnw_dn1/tt PASS diode_density/tt PASS esd_metal/tt PASS
   tank_f0/tt PASS pad_v_ps/tt PASS
 }
+# tank_small (MIM 4 x 40 um, ss): f0 3.169 GHz, S21 loss 4.00 dB, NF added 3.63 dB
+# (measured); NS 5.018 V (FAIL) against the reference's 4.87 V.
 tank_small {
-  tank_f0/ss FAIL s21_loss_tank/ss FAIL nf_added_tank/ss PASS pad_v_ps/ss PASS pad_v_pd/ss PASS
+  tank_f0/ss FAIL s21_loss_tank/ss FAIL nf_added_tank/ss FAIL pad_v_ps/ss PASS pad_v_pd/ss PASS
 }
 spiral_short {
   lvs_fail/tt FAIL drc_errors/tt PASS ring_dist/tt PASS spiral_gap/tt PASS spiral_cut/tt PASS
