@@ -29,8 +29,10 @@ but the schematic is wrong there.
 
 1. **Diodes.** 0.6 V reverse, tt: pd2nw 0.592 fF/um^2 + 0.083 fF/um, pw2nd
    1.037 fF/um^2 + 0.036 fF/um. Reference: Dp1 4 stripes 6 x 20 um (480 um^2,
-   208 um, ~301 fF), Dn1 4 stripes 4.2 x 17 um (285.6 um^2, 169.6 um,
-   ~302 fF). Stripes add perimeter at the same capacitance (the current leaves
+   208 um, ~301 fF). Dn1 is lab 4's pw2nd_11v0 (1100 um^2, 0.89 ohm with
+   the kit's rs_int): 4 stripes 7.01 x 39.23 um (perimeter 370 um), Magic
+   type mvndiode with mvpsd taps (Magic writes hvi/hvntm itself; drc(full)
+   0); it hides behind the tank, so no capacitance row grades it. Stripes add perimeter at the same capacitance (the current leaves
    a forward junction at its edge), at the price of more sidewall C per area.
    Lab 1's single squares (490 um^2 / 88.5 um, 289 / 68) would put 15-20 mA/um
    on the edge.
@@ -70,8 +72,8 @@ but the schematic is wrong there.
    loss at 2.7 GHz falls, and rises just below 2.7 GHz (lab 4 key, section
    1). Choosing f0 low buys the graded point and costs the lower band edge.
 6. **Pulse.** ND/NS cross Dn1 (rs = 981/area), the spiral (R_ac in its
-   model), the clamp (ND) and the metal between them; the extraction here is
-   C only, so wire resistance is not in the extracted pulse figures.
+   model), the clamp (ND) and the metal between them; the wiring R is added
+   to the extracted netlist by square counting (flow.tcl wire_r).
 
 ## MIM re-centring of the reference (as first measured, diodes as shipped)
 
@@ -88,21 +90,25 @@ figures recorded in the lab-5 handout at commit f41e8f8, not re-run here:
 The loss at 2.7 GHz falls as f0 moves below 2.7 GHz for the reason of
 answer 5 (the tank is capacitive there), not because the tank is inductive.
 
-## Reference figures (commit 6ac3d29, kit rs on)
+## Reference figures (Dn1 pw2nd_11v0 1100 um^2, kit rs on, wiring R in the netlist)
 
-`bin/silt ref 5`, SILT_JOBS=2, 47.7 s wall on a shared machine: 23 passed,
-6 failed.
+`SILT_JOBS=2 bin/silt ref 5`, ~67 s wall on the shared machine (load 4-5).
+Tank MIM 12.5 x 40 um beside Dn1: the DNW pocket holds Dn1's tap ring and the
+MIM only (its bars lie outside), because the pocket's p-well/DNW junction
+(2683 um^2 here; 3922 um^2 with the bars inside) is tank C with a wide corner
+spread (with 3922 um^2 f0 spanned 2.71-3.01 GHz over ss-ff).
 
 | corner | f0 (GHz) | S21 loss (dB) | NF added (dB) | PD (V) | PS (V) | ND (V) | NS (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.665 | 0.489 | 0.364 | 2.72 | 3.90 | 8.91 FAIL | 7.73 FAIL |
-| ss | 2.615 | 0.451 | 0.278 | 2.72 | 3.96 | 8.96 FAIL | 7.75 FAIL |
-| ff | 2.718 | 0.620 | 0.538 | 2.72 | 3.79 | 8.79 FAIL | 7.73 FAIL |
+| tt | 2.671 | 0.998 FAIL | 0.777 | 2.92 | 4.69 | 6.61 FAIL | 4.92 |
+| ss | 2.586 | 0.957 FAIL | 0.638 | 2.92 | 4.75 | 6.75 FAIL | 4.87 |
+| ff | 2.766 | 1.102 FAIL | 1.073 FAIL | 2.92 | 4.58 | 6.48 FAIL | 4.82 |
 
-Layout rows: area 0.4846 mm2, DRC 0, LVS match, ring_dist 0.4 um,
-spiral_gap 9.7 um, spiral_cut 4 um, dnw_dn1 5.3 um, diode density 7.84 mA/um.
-NF added is the figure `bench/cell_sp.spice` prints at this commit (ngspice's
-sp NF, source at the circuit temperature; lab 4's bench converts to 290 K).
+Layout rows: area 0.4889 mm2, DRC 0, LVS match (sizes), dnw_dn1 5.9 um,
+diode density 6.39 mA/um, esd_metal 0.921. ND: lab 4's 20000 um lvt clamp
+with its 1000 um driver, put into the extracted netlist by hand, gives
+6.38 / 6.44 / 6.26 V: the clamp is not what holds ND up; the wiring (VDD pin
+to clamp 0.39 ohm, spiral p2 to clamp 0.45 ohm) and the spiral's 1.12 ohm are.
 
 ## Test cases (tests/cases/lab5; the reference with edits)
 
@@ -111,7 +117,8 @@ sp NF, source at the circuit temperature; lab 4's bench converts to 290 K).
 | starter | `labs/lab5/starter` as given | layout checks, LVS; benches not run (PAD on no device) |
 | broken | ring gap 25 um, cut 1 um, met3 sliver, MIM 16 um | DRC, area, gap, cut, f0, loss (tt), NF added (ss) |
 | spiral_short | schematic names 2.5 turns, layout draws 1.5 | LVS |
-| clamp_small | big clamp nfet 400 um instead of 8000 um | PS, ND |
+| clamp_small | big clamp nfet 400 um instead of 8000 um | PS, ND, NS |
+| tank_small | tank MIM 4 x 40 um instead of 12.5 x 40 (ss) | f0, loss, NF added |
 | spiral_narrow | tank spiral 2.5 turns, 10 um track, 300 um | ND, NS, f0 |
 
 ## Known limits of the flow
