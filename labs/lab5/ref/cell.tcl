@@ -5,7 +5,7 @@
 #
 # Floorplan (um; spiral centre at 0 0; the big spiral pushes the blocks out
 # by gl/gr/gt/gb, see below):
-#   left column   the DNW pocket with Dn1 (pw2nd, comb) and the tank MIM at
+#   left column   the DNW pocket with Dn1 (pw2nd_11v0, comb) and the tank MIM at
 #                 y -30..9, the LNA input device at y 100..108, the 60 x 60
 #                 um bond pad (met5 + glass) at y -244..-184
 #   bottom left   Dp1 (pd2nw, comb) sitting on the VDD rail beside clamp column 0

@@ -109,6 +109,8 @@ diode density 6.39 mA/um, esd_metal 0.921. ND: lab 4's 20000 um lvt clamp
 with its 1000 um driver, put into the extracted netlist by hand, gives
 6.38 / 6.44 / 6.26 V: the clamp is not what holds ND up; the wiring (VDD pin
 to clamp 0.39 ohm, spiral p2 to clamp 0.45 ohm) and the spiral's 1.12 ohm are.
+Drawn, that clamp (25 rows per column instead of 10) would add 127 um of
+height: +0.09 mm2, a 0.58 mm2 tile against the 0.5 mm2 row.
 
 ## Test cases (tests/cases/lab5; the reference with edits)
 
