@@ -25,7 +25,8 @@ with Figs. 5 and 7 (300 fF per diode), the number you size for.
 
    Read cj, mj, pb, cjsw, mjsw, php of `pdiode` and `ndiode` in
    `$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice`
-   (subcircuits `sky130_fd_pr__diode_pd2nw_05v5`, `..._pw2nd_05v5`), the corner
+   (subcircuits `sky130_fd_pr__diode_pd2nw_05v5`, `..._pw2nd_05v5`, and the
+   `..._11v0` junctions, which you may use too), the corner
    values `sw_psd_nw_cj`, `sw_nsd_pw_cj` in
    `continuous/parameters_fet_{tt,ss,ff}.spice` and their normalisation in
    `continuous/models_global.spice`. At the operating point (pad 0.6 V DC,

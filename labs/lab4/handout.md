@@ -26,9 +26,10 @@ to isolate the P substrate and the N+ diode" (Ker section III). The course
 therefore draws the tank **in Dn1's path only**:
 
 - Dp1 (`sky130_fd_pr__diode_pd2nw_05v5`): anode pad, cathode vdd, as in lab 1.
-- Dn1 (`sky130_fd_pr__diode_pw2nd_05v5`): cathode (n+) = pad, anode = its
-  isolated p-well, the tank's top node, **named `nt`** (the `tank_f0` bench
-  probes it).
+- Dn1 (`sky130_fd_pr__diode_pw2nd_05v5`, or the kit's `..._pw2nd_11v0`
+  junction: compare their capacitance per area and their `rs_int` before you
+  choose): cathode (n+) = pad, anode = its isolated p-well, the tank's top
+  node, **named `nt`** (the `tank_f0` bench probes it).
 - The tank from `nt` to vss: a project spiral (symbol `spiral.sym`, on
   xschem's path when `silt start` opens the schematic; p1 = nt, p2 = vss,
   sub = vss) in parallel with a `cap_mim_m3_1`.
