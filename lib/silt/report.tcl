@@ -54,12 +54,14 @@ proc ::silt::report::spec {rows} {
 # benches in docs/plots/ run on the graded references' netlists; gnuplot draws.
 namespace eval ::silt::report {
     # what a lab's figures are measured on
-    variable views {1 "1 sch" 2 "2 sch" 4 "4 sch" 5 "5 ext"}
+    variable views {1 "1 sch" 2 "2 sch" 4 "4 sch" 5 "5 ext" 6 "6 sch" 7 "7 ext"}
     variable view_text {
         1 "lab 1: pad diodes Dp1/Dn1 and the RC power clamp, no tank (xschem schematic)"
         2 "lab 2: the cascode LNA with the pad diodes on its input (schematic)"
         4 "lab 4: the ESD network with the LC tank in deep n-well (schematic)"
-        5 "lab 5: the laid-out input cell, Magic C extraction (post-layout)"
+        5 "lab 5: the laid-out input cell, Magic C extraction with the wiring R by square counting (post-layout)"
+        6 "lab 6: the system (lab-2 LNA behind lab 4's network) over the PVT grid and Monte Carlo (schematic)"
+        7 "lab 7: the mixer core laid out, C extraction (post-layout), and the LNA + mixer cascade"
     }
 }
 
@@ -376,8 +378,9 @@ proc ::silt::report::sense_dn1 {text} {
         set tok [regexp -all -inline {\S+} $line]
         set kw [string tolower [lindex $tok 0]]
         if {$kw eq ".subckt"} { set sub [lindex $tok 1]; set pad "" }
-        if {[string match x* $kw] && [llength $tok] > 3 && [string match -nocase *diode_pw2nd_05v5 [lindex $tok 3]] \
-                && [string equal -nocase [lindex $tok 2] pad]} {
+        if {[string match x* $kw] && [llength $tok] > 3 && [string match -nocase {*diode_pw2nd_[01][15]v[05]} [lindex $tok 3]] \
+                && [regexp -nocase {^pad(_\w+)?$} [lindex $tok 2]]} {
+            # the pad node, or its wiring node (lab 5's extracted cell: PAD_dn1 behind the pad's R)
             set pad [lindex $tok 2]
             set line [join [lreplace $tok 2 2 ${pad}_dn1] " "]
             set edited $sub
