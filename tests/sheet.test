@@ -62,7 +62,7 @@ test sheet-1.10 {spec/unmet.tsv read through the one reader (::silt::spec::unmet
     set f [file join [tmpdir sheet-unmet] unmet.tsv]
     ::silt::util::writefile $f "# rows not met\nid\tlab\tcorner\ttemp_c\tvdd_v\tview\tmeasured\tlimit\twhy\tfix\nnf_esd\t2\tss\t27\t1.2\tschematic\t3.517 dB\t<= 3.5\tgm at ss\twider M1\n"
     ::silt::report::load_unmet $f
-} {{id nf_esd lab 2 condition {ss, 27 C, 1.2 V, schematic} value {3.517 dB} limit {<= 3.5} why {gm at ss} fix {wider M1}}}
+} {{id nf_esd lab 2 condition {ss, 27 C, 1.2 V, schematic} value {3.517 dB} limit {<= 3.5} why {gm at ss} fix {wider M1} grade 1}}
 
 # --- the committed sheet against a fresh table -------------------------------
 # Tolerance: |committed - fresh| <= 1e-3 * |reference|, the reference being

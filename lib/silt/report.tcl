@@ -119,7 +119,7 @@ proc ::silt::report::load_unmet {{file {}}} {
     foreach u [::silt::spec::unmet $file] {
         dict with u {
             lappend out [dict create id $id lab $lab condition "$corner, $temp_c C, $vdd_v V, $view" \
-                value $measured limit $limit why $why fix $fix]
+                value $measured limit $limit why $why fix $fix grade [dict exists $runs grade]]
         }
     }
     return $out
@@ -168,7 +168,8 @@ proc ::silt::report::table {graded {stats {}} {unmet {}}} {
             if {![dict exists $by $id:$lab]} continue
             set rows [dict get $by $id:$lab]
             set S [summarise $rows]
-            set listed [lsearch -inline -all [lmap u $unmet {expr {[dict get $u id] eq $id && [dict get $u lab] eq $lab ? 1 : 0}}] 1]
+            # the list's lines of the normal grade (tt/ss/ff, 27 C, 1.2 V): PVT and MC lines are the grid's
+            set listed [lsearch -inline -all [lmap u $unmet {expr {[dict get $u id] eq $id && [dict get $u lab] eq $lab && [dict get [dict merge {grade 1} $u] grade] ? 1 : 0}}] 1]
             set bad [dict get $S bad]
             if {[llength $bad]} {
                 lappend failing [list $id $lab $bad]

@@ -23,12 +23,12 @@ Written by `bin/silt sheet` from the reference solutions of the labs; do not edi
 | row | lab, view | unit | brief | limit | min | typ (tt) | max | worst corner | margin | result | PVT worst | MC mean | MC sigma | MC min | MC yield |
 |---|---|---|---|---|--:|--:|--:|---|--:|---|--:|--:|--:|--:|--:|
 | vdd_headroom | 2 sch | V | supply 1.2 V | >= 0.05 | 0.3709 | 0.4221 | 0.4816 | ss | 0.3209 | PASS | - | - | - | - | - |
-| idd | 2 sch | mA | <= 3 mA | <= 3.0 | 2.492 | 2.492 | 2.627 | ff | 0.373 | PASS (still in spec/unmet.tsv) | - | - | - | - | - |
-| s11 | 2 sch | dB | <= -10 dB over 2.6-2.8 GHz | <= -10 | -19.32 | -19.32 | -16.93 | ss | 6.933 | PASS (still in spec/unmet.tsv) | - | - | - | - | - |
-| s21_tt | 2 sch | dB | >= 12 dB at tt | >= 12 | 13.67 | 14.2 | 14.2 | ff | 1.667 | PASS (still in spec/unmet.tsv) | - | - | - | - | - |
+| idd | 2 sch | mA | <= 3 mA | <= 3.0 | 2.492 | 2.492 | 2.627 | ff | 0.373 | PASS | - | - | - | - | - |
+| s11 | 2 sch | dB | <= -10 dB over 2.6-2.8 GHz | <= -10 | -19.32 | -19.32 | -16.93 | ss | 6.933 | PASS | - | - | - | - | - |
+| s21_tt | 2 sch | dB | >= 12 dB at tt | >= 12 | 13.67 | 14.2 | 14.2 | ff | 1.667 | PASS | - | - | - | - | - |
 | s21_ss | 2 sch | dB | >= 8 dB at ss | >= 8 | 14.51 | - | 14.51 | ss | 6.512 | PASS | - | - | - | - | - |
-| nf_esd | 2 sch | dB | <= 3.5 dB | <= 3.5 | 2.608 | 2.698 | 2.747 | ss | 0.7534 | PASS (still in spec/unmet.tsv) | - | - | - | - | - |
-| nf_esd | 4 sch | dB | <= 3.5 dB | <= 3.5 | 3.145 | 3.187 | 3.234 | ff | 0.2664 | PASS (still in spec/unmet.tsv) | - | - | - | - | - |
+| nf_esd | 2 sch | dB | <= 3.5 dB | <= 3.5 | 2.608 | 2.698 | 2.747 | ss | 0.7534 | PASS | - | - | - | - | - |
+| nf_esd | 4 sch | dB | <= 3.5 dB | <= 3.5 | 3.145 | 3.187 | 3.234 | ff | 0.2664 | PASS | - | - | - | - | - |
 | nf_esd | 5 ext | dB | <= 3.5 dB | <= 3.5 | 3.355 | 3.437 | 3.606 | ff | -0.106 | **NOT MET** at ff | - | - | - | - | - |
 | mu | 2 sch | - | - | >= 1.0 | 1.064 | 1.065 | 1.066 | ff | 0.06425 | PASS | - | - | - | - | - |
 | s21_loss_tank | 4 sch | dB | <= 0.8 dB | <= 0.8 | 0.6474 | 0.6679 | 0.7428 | ff | 0.0572 | PASS | - | - | - | - | - |
@@ -44,7 +44,7 @@ Written by `bin/silt sheet` from the reference solutions of the labs; do not edi
 | pad_v_ps | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.647 | 3.717 | 3.78 | ss | 1.22 | PASS | - | - | - | - | - |
 | pad_v_ps | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 4.584 | 4.688 | 4.748 | ss | 0.2517 | PASS; bench log error at ss, ff (see below) | - | - | - | - | - |
 | pad_v_nd | 1 sch | V | below a limit set at milestone 1 | <= 5.0 | 4.668 | 4.719 | 4.768 | ss | 0.2322 | PASS | - | - | - | - | - |
-| pad_v_nd | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 4.624 | 4.682 | 4.739 | ss | 0.261 | PASS (still in spec/unmet.tsv) | - | - | - | - | - |
+| pad_v_nd | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 4.624 | 4.682 | 4.739 | ss | 0.261 | PASS | - | - | - | - | - |
 | pad_v_nd | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 6.484 | 6.608 | 6.747 | ss | -1.747 | **NOT MET** at tt, ss, ff; bench log error at ss, ff (see below) | - | - | - | - | - |
 | pad_v_ns | 1 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.859 | 3.859 | 3.859 | tt | 1.141 | PASS | - | - | - | - | - |
 | pad_v_ns | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.674 | 3.697 | 3.697 | tt | 1.303 | PASS | - | - | - | - | - |
@@ -63,7 +63,7 @@ Written by `bin/silt sheet` from the reference solutions of the labs; do not edi
 | dnw_dn1 | 5 ext | um | - | >= 1.37 | 5.9 | 5.9 | 5.9 | tt | 4.53 | PASS | - | - | - | - | - |
 | diode_density | 5 ext | mA/um | - | <= 10 | 6.39 | 6.39 | 6.39 | tt | 3.61 | PASS | - | - | - | - | - |
 | pvt_pass | 6 sch | - | - | >= 9 | 4 | 6 | 6 | sf | -5 | **NOT MET** at tt, ss, ff, sf, fs | - | - | - | - | - |
-| mc_yield | 6 sch | % | - | >= 100 | 100 | - | 100 | mc | 0 | PASS (still in spec/unmet.tsv) | - | - | - | - | - |
+| mc_yield | 6 sch | % | - | >= 100 | 100 | - | 100 | mc | 0 | PASS | - | - | - | - | - |
 | mc_fit_gm | 6 sch | % | - | <= 0.5 | 0 | - | 0 | mc | 0.5 | PASS | - | - | - | - | - |
 | mc_fit_cgs | 6 sch | % | - | <= 0.5 | 0 | - | 0 | mc | 0.5 | PASS | - | - | - | - | - |
 | mc_fit_r | 6 sch | - | - | >= 0.9 | 0.9973 | - | 1 | mc | 0.09733 | PASS | - | - | - | - | - |
@@ -82,13 +82,13 @@ Written by `bin/silt sheet` from the reference solutions of the labs; do not edi
 | casc_nf | 7 ext | dB | - | <= 6.5 | 4.67 | 4.67 | 4.733 | ff | 1.767 | PASS | - | - | - | - | - |
 | mix_drc | 7 ext | - | - | <= 0 | 0 | 0 | 0 | tt | 0 | PASS | - | - | - | - | - |
 | mix_lvs | 7 ext | - | - | <= 0 | 0 | 0 | 0 | tt | 0 | PASS | - | - | - | - | - |
-| s11_sys | 4 sch | dB | <= -10 dB over 2.6-2.8 GHz | <= -10 | -15.2 | -13.53 | -11.31 | ff | 1.308 | PASS (still in spec/unmet.tsv) | - | - | - | - | - |
-| s11_sys | 5 ext | dB | <= -10 dB over 2.6-2.8 GHz | <= -10 | -14.22 | -14.06 | -11.2 | ff | 1.204 | PASS (still in spec/unmet.tsv) | - | - | - | - | - |
-| s21_tt_sys | 4 sch | dB | >= 12 dB at tt | >= 12 | 12.93 | 13.65 | 13.65 | ff | 0.929 | PASS (still in spec/unmet.tsv) | - | - | - | - | - |
-| s21_tt_sys | 5 ext | dB | >= 12 dB at tt | >= 12 | 12.68 | 13.48 | 13.48 | ff | 0.684 | PASS (still in spec/unmet.tsv) | - | - | - | - | - |
+| s11_sys | 4 sch | dB | <= -10 dB over 2.6-2.8 GHz | <= -10 | -15.2 | -13.53 | -11.31 | ff | 1.308 | PASS | - | - | - | - | - |
+| s11_sys | 5 ext | dB | <= -10 dB over 2.6-2.8 GHz | <= -10 | -14.22 | -14.06 | -11.2 | ff | 1.204 | PASS | - | - | - | - | - |
+| s21_tt_sys | 4 sch | dB | >= 12 dB at tt | >= 12 | 12.93 | 13.65 | 13.65 | ff | 0.929 | PASS | - | - | - | - | - |
+| s21_tt_sys | 5 ext | dB | >= 12 dB at tt | >= 12 | 12.68 | 13.48 | 13.48 | ff | 0.684 | PASS | - | - | - | - | - |
 | s21_ss_sys | 4 sch | dB | >= 8 dB at ss | >= 8 | 14.09 | - | 14.09 | ss | 6.086 | PASS | - | - | - | - | - |
 | s21_ss_sys | 5 ext | dB | >= 8 dB at ss | >= 8 | 13.95 | - | 13.95 | ss | 5.946 | PASS | - | - | - | - | - |
-| idd_sys | 4 sch | mA | <= 3 mA | <= 3.0 | 2.492 | 2.492 | 2.627 | ff | 0.373 | PASS (still in spec/unmet.tsv) | - | - | - | - | - |
+| idd_sys | 4 sch | mA | <= 3 mA | <= 3.0 | 2.492 | 2.492 | 2.627 | ff | 0.373 | PASS | - | - | - | - | - |
 | mu_sys | 4 sch | - | - | >= 1.0 | 1.038 | 1.04 | 1.065 | ss | 0.03803 | PASS | - | - | - | - | - |
 | bias_start | 2 sch | - | - | 0.95..1.05 | 1 | 1 | 1 | tt | 0.05 | PASS | - | - | - | - | - |
 | esd_metal | 5 ext | - | - | <= 1.0 | 0.921 | 0.921 | 0.921 | tt | 0.079 | PASS | - | - | - | - | - |
@@ -254,12 +254,6 @@ From `spec/unmet.tsv` (the reference's figures that fail a row, with why and the
 | idd_sys | 4 | fs, 125 C, 1.32 V, schematic | 3.54183 mA | <= 3.0 | the constant-gm (beta-multiplier) bias raises the LNA current with temperature: tt 1.89/2.49/3.28 mA at -40/27/125 C (lab 2 key), more at ff and 1.32 V | a bias that holds the current over temperature (PTAT+CTAT sum) with gm kept by a wider M1; or a current limit stated for 125 C with a written reason |
 | pad_v_nd | 4 | mc, 27 C, 1.2 V, schematic | yield 29/30, worst 9.06406 V (run 20, seed 20) | <= 5.0 | one process draw of 30 (seed 20) gives ND 9.06 V against 4.68 V nominal; not yet diagnosed (the clamp trigger and Dn1's 11v0 junction are the candidates) | find the device whose draw stops the clamp or Dn1 path (rerun seed 20 with the clamp gate probed) and size it for process margin |
 | idd_sys | 4 | mc, 27 C, 1.2 V, schematic | yield 28/30, worst 3.15533 mA (run 15, seed 15) | <= 3.0 | process draws move the bias current: Idd yield 28/30, worst 3.15533 mA (run 15, seed 15); the mirror device MB and the reference draw their process separately | a nominal Idd near 2.35 mA (measured: 30/30) at the cost of S21/NF margin at ff, or larger bias devices |
-| mc_yield | 6 | mc, 27 C, 1.2 V, schematic | 26.7 % (8 of 30 runs) | >= 100 % | 22 of 30 runs below S21 12 dB (seed 1): nominal S21 11.76 dB with the tank network, sigma 0.64 dB; the S21 spread is the bias current's (sigma Id 0.26 mA, S21-Id correlation 0.99): M1 and the one-finger mirror device MB draw their process separately | issue 13's redesign: nominal S21 above 12 dB plus ~3 sigma, and a bias whose current does not depend on one minimum device |
-| mc_yield | 6 | tt_mm, 27 C, 1.2 V, schematic | 26.7 % (8 of 30 runs) | >= 100 % | 22 of 30 runs below S21 12 dB (seed 1): nominal 11.76 dB, sigma 0.47 dB from the mirror's mismatch (MB is one 10 um finger against M1's 700 um: sigma Id 0.19 mA) | as for mc; a larger mirror device (MB area) divides the mismatch term by sqrt of its area |
-| s11 | 2 | tt, 27 C, 1.2 V, schematic | -9.909 dB | <= -10 | the spiral model now has substrate loss (docs/spiral.md: C_sub in series with Rsub, tau 1.20 ns from the kit's spiral models): Lg/Ld/Ls lose most of their C_sub and gain a shunt conductance, detuning the input match designed with C_sub to ground (S11 -10.60, S21 12.39 dB at tt before) | re-match the LNA (Lg, Ls, input device) with the substrate model in place (issue 13 point 2) |
-| s11 | 2 | ss, 27 C, 1.2 V, schematic | -9.458 dB | <= -10 | the spiral model now has substrate loss (docs/spiral.md: C_sub in series with Rsub, tau 1.20 ns from the kit's spiral models): Lg/Ld/Ls lose most of their C_sub and gain a shunt conductance, detuning the input match designed with C_sub to ground (S11 -10.60, S21 12.39 dB at tt before) | re-match the LNA (Lg, Ls, input device) with the substrate model in place (issue 13 point 2) |
-| s21_tt | 2 | tt, 27 C, 1.2 V, schematic | 9.634 dB | >= 12 | the spiral model now has substrate loss (docs/spiral.md: C_sub in series with Rsub, tau 1.20 ns from the kit's spiral models): Lg/Ld/Ls lose most of their C_sub and gain a shunt conductance, detuning the input match designed with C_sub to ground (S11 -10.60, S21 12.39 dB at tt before) | re-match the LNA (Lg, Ls, input device) with the substrate model in place (issue 13 point 2) |
-| s21_tt | 2 | ff, 27 C, 1.2 V, schematic | 10.577 dB | >= 12 | the spiral model now has substrate loss (docs/spiral.md: C_sub in series with Rsub, tau 1.20 ns from the kit's spiral models): Lg/Ld/Ls lose most of their C_sub and gain a shunt conductance, detuning the input match designed with C_sub to ground (S11 -10.60, S21 12.39 dB at tt before) | re-match the LNA (Lg, Ls, input device) with the substrate model in place (issue 13 point 2) |
 | pad_v_nd | 5 | tt, 27 C, 1.2 V, extracted | 6.608 V | <= 5.0 | negative pulse from VDD: clamp (8000 um nfet_01v8), VDD and VSS wiring (VDD pin to clamp 0.39 ohm, spiral p2 to clamp 0.45 ohm), spiral (R_dc 1.12 ohm), Dn1 (pw2nd_11v0 1100 um2, 0.89 ohm); NS, the same without the clamp, is 4.82-4.92 V; lab 4's 20000 um lvt clamp and 1000 um driver in the same netlist give 6.38/6.44/6.26 V | less series R on the ND path: a spiral of lower R_dc and the VSS return from p2 to the clamp shortened (both sides of the spiral), then lab 4's clamp (25 rows of 80 x 5 um per column instead of 10: +127 um of height, +0.09 mm2, tile 0.58 mm2 > 0.5) |
 | pad_v_nd | 5 | ss, 27 C, 1.2 V, extracted | 6.747 V | <= 5.0 | negative pulse from VDD: clamp (8000 um nfet_01v8), VDD and VSS wiring (VDD pin to clamp 0.39 ohm, spiral p2 to clamp 0.45 ohm), spiral (R_dc 1.12 ohm), Dn1 (pw2nd_11v0 1100 um2, 0.89 ohm); NS, the same without the clamp, is 4.82-4.92 V; lab 4's 20000 um lvt clamp and 1000 um driver in the same netlist give 6.38/6.44/6.26 V | less series R on the ND path: a spiral of lower R_dc and the VSS return from p2 to the clamp shortened (both sides of the spiral), then lab 4's clamp (25 rows of 80 x 5 um per column instead of 10: +127 um of height, +0.09 mm2, tile 0.58 mm2 > 0.5) |
 | pad_v_nd | 5 | ff, 27 C, 1.2 V, extracted | 6.484 V | <= 5.0 | negative pulse from VDD: clamp (8000 um nfet_01v8), VDD and VSS wiring (VDD pin to clamp 0.39 ohm, spiral p2 to clamp 0.45 ohm), spiral (R_dc 1.12 ohm), Dn1 (pw2nd_11v0 1100 um2, 0.89 ohm); NS, the same without the clamp, is 4.82-4.92 V; lab 4's 20000 um lvt clamp and 1000 um driver in the same netlist give 6.38/6.44/6.26 V | less series R on the ND path: a spiral of lower R_dc and the VSS return from p2 to the clamp shortened (both sides of the spiral), then lab 4's clamp (25 rows of 80 x 5 um per column instead of 10: +127 um of height, +0.09 mm2, tile 0.58 mm2 > 0.5) |
@@ -351,7 +345,7 @@ spiral_n1p5_w60_s2_d450, model of lib/silt/spiral.tcl (skin effect per frequency
 
 ## Provenance
 
-- generated by `bin/silt sheet` on 2026-12-16 14:16 UTC from commit acb5a05d2907 with uncommitted changes
+- generated by `bin/silt sheet` on 2026-12-16 14:22 UTC from commit 07638cf99e81 with uncommitted changes
 - tools: ngspice-45, XSCHEM V3.4.7, magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, gnuplot 6.0 patchlevel 2
 - kit: /opt/pdk/sky130A (open_pdks sky130A; Magic tech file version 1.0.493; no SOURCES file in this install), models `libs.tech/combined/sky130.lib.spice` md5 9c31f657d1172b651eb57a13aa27d292
 - `.spiceinit` of every run: the kit's `libs.tech/ngspice/spinit` (md5 8474e100052c2b1c4a44ce357d919a31) plus `set num_threads=1` (lib/silt/bench.tcl)
