@@ -177,7 +177,49 @@ proc ::lab5::lvs {dir top schspice} {
     set match [regexp {Final result: Circuits match uniquely} $t]
     set perr [regexp {Property errors were found} $t]
     set verdict [expr {$match && !$perr ? "match" : ($match ? "match with property errors" : "mismatch")}]
-    return [dict create lvs_match $match lvs_property_errors $perr lvs_verdict $verdict]
+    # fingers: netgen compares the merged total W only (see fingers)
+    set fd [fingers_diff [readf $lay] [readf $schspice]]
+    writef [file join $dir lvs_fingers.txt] [expr {$fd eq "" ? "fingers match\n" : "$fd\n"}]
+    if {$fd ne "" && $verdict eq "match"} { set verdict "match in netgen, fingers differ: $fd" }
+    return [dict create lvs_match $match lvs_property_errors $perr lvs_fingers [expr {$fd eq ""}] lvs_verdict $verdict]
+}
+
+# fingers -- MOS fingers by model and L: {model l {finger_w count ...} ...},
+# from a layout netlist (Magic's ext2spice lvs: one line per finger, w= the
+# finger width, m= when merged) or a schematic one (xschem: W= total, nf=,
+# m=). netgen merges parallel fingers and compares the total W only (kit
+# setup: FET classes merge with W summed), so a device redrawn with other
+# fingers and finger width but the same W passes netgen; this count catches
+# it (fT, gate R and drain C follow the finger, not the total W). netgen's
+# per-device W and this per-model finger census together pin every device.
+proc ::lab5::fingers {t} {
+    set f {}
+    set t [regsub -all {\n\+} $t " "]
+    foreach ln [split $t \n] {
+        if {![regexp -nocase {^X\S*\s.*\s(sky130_fd_pr__[np]fet\S*)\s(.*)$} $ln -> model ps]} continue
+        set p {}
+        foreach {- k v} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $ps] { dict set p [string tolower $k] $v }
+        if {![dict exists $p w] || ![dict exists $p l]} continue
+        set nf [expr {[dict exists $p nf] ? int([dict get $p nf]) : 1}]
+        set m [expr {[dict exists $p m] ? int([dict get $p m]) : 1}]
+        set fw [format %.4g [expr {[dict get $p w]/double($nf)}]]
+        set key [list $model [format %.4g [dict get $p l]]]
+        set n [expr {[dict exists $f $key $fw] ? [dict get $f $key $fw] : 0}]
+        dict set f $key $fw [expr {$n + $nf*$m}]
+    }
+    return $f
+}
+
+# fingers_diff -- the models whose finger census differs, as text ("" when equal)
+proc ::lab5::fingers_diff {lay sch} {
+    set a [fingers $lay]; set b [fingers $sch]
+    set out {}
+    foreach key [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+        set la [expr {[dict exists $a $key] ? [lsort -stride 2 -real [dict get $a $key]] : {}}]
+        set lb [expr {[dict exists $b $key] ? [lsort -stride 2 -real [dict get $b $key]] : {}}]
+        if {$la ne $lb} { lappend out "[join $key { L=}]: layout {finger_w count} $la, schematic $lb" }
+    }
+    return [join $out "; "]
 }
 
 # ---------------------------------------------------------------- extraction

@@ -28,6 +28,10 @@ params  {}
 faults  {
   guard_ring_removed {file cell.tcl map {{ring [expr {$fault ne "guard_ring_removed"}]]} {ring 0]}} expect_fail {ring_dist} corners {tt}}
   dnw_removed {file cell.tcl map {{$fault eq "dnw_removed"} {1}} expect_fail {lvs_fail dnw_dn1} corners {tt}}
+  net_shorted {file cell.tcl map {{lassign [shift [dict get $ln bbox] $lx 100] a b c e} {lassign [shift [dict get $ln S] $lx 100] a b; lassign [shift [dict get $ln D] $lx 100] - - - e; r m2 $a $b [expr {$a+0.5}] $e; lassign [shift [dict get $ln bbox] $lx 100] a b c e}} expect_fail {lvs_fail} corners {tt}}
+  net_opened {file cell.tcl map {{    r m3 [lindex $mbot 2] -12 [expr {$p1x+$h-2}] 3} {}} expect_fail {lvs_fail} corners {tt}}
+  spacing_cut {file cell.tcl map {{    r m3 -10 $ys0 10 [expr {-$rin-0.2}]} {    r m3 -10 $ys0 10 [expr {-$rin-0.2}]; r m3 10 [expr {$ys0+11}] 12 [expr {$ys0+13}]; r m3 10 [expr {$ys0+13.1}] 12 [expr {$ys0+15}]}} expect_fail {drc_errors} corners {tt}}
+  fingers_changed {file cell.tcl map {{set ln [::silt::layout::mag::mos nfetlvt [dict get $L w] [dict get $L l] [dict get $L nf]} {set ln [::silt::layout::mag::mos nfetlvt [expr {[dict get $L w]*2.5}] [dict get $L l] [expr {[dict get $L nf]*2/5}]}} expect_fail {lvs_fail} corners {tt}}
 }
 # parts: sys_sp puts the lab-2 reference LNA behind the extracted cell: lab
 # 2's reference lna joins the DUT netlist (issue 13)
