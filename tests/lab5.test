@@ -86,4 +86,21 @@ test lab5-3.9 {wire R: a terminal moved to a node no route reaches is an error} 
     set e
 } -result {wire_r: not connected to the pin: PAD_x (no route)}
 
+# ---- finger census beside netgen (flow.tcl fingers): netgen merges fingers
+# and compares the total W only, so 28 x 25 um passes it where 70 x 10 um is drawn
+test lab5-4.1 {fingers: layout lines per finger (m= counted), schematic W/nf x m} {
+    list [::lab5::fingers "X1 d g s b sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15\nX2 s g d b sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=3"] \
+         [::lab5::fingers "XM1 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.15 W=700 nf=70 m=2"]
+} {{{sky130_fd_pr__nfet_01v8_lvt 0.15} {10 4}} {{sky130_fd_pr__nfet_01v8_lvt 0.15} {10 140}}}
+test lab5-4.2 {fingers_diff: same census is empty; same total W with other fingers is caught} {
+    set sch "XM1 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.15 W=700 nf=70 m=1"
+    list [::lab5::fingers_diff "X1 d g s b sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=70" $sch] \
+         [::lab5::fingers_diff "X1 d g s b sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 m=28" $sch]
+} {{} {sky130_fd_pr__nfet_01v8_lvt L=0.15: layout {finger_w count} 25 28, schematic 10 70}}
+test lab5-4.3 {fingers_diff: another L or a model missing on one side is caught} {
+    set sch "XM1 d g s b sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2"
+    list [expr {[::lab5::fingers_diff "X1 d g s b sky130_fd_pr__pfet_01v8 w=5 l=0.18 m=2" $sch] ne ""}] \
+         [expr {[::lab5::fingers_diff "" $sch] ne ""}]
+} {1 1}
+
 cleanupTests
