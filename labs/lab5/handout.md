@@ -81,7 +81,7 @@ netlist, and grades these rows of `spec/spec.tsv`:
 | pad_v_ns | peak pad voltage magnitude, NS mode (negative pulse, VSS grounded), 1.33 A 100 ns pulse | <= 5.0 | V | tt ss ff | cell_pulse: pad_v_ns |
 | area | input cell tile area (bounding box) | <= 0.5 | mm2 | tt | cell_layout: area_mm2 |
 | drc_errors | full DRC (drc(full)) error count of the laid-out input cell, every subcell loaded | <= 0 | - | tt | cell_layout: drc_errors |
-| lvs_fail | netgen LVS of the input cell against its schematic: 0 = circuits match uniquely with no property errors, 1 otherwise | <= 0 | - | tt | cell_layout: lvs_fail |
+| lvs_fail | netgen LVS of the input cell against its schematic: 0 = circuits match uniquely with no property errors and the finger census (fingers per model, L and finger width; netgen merges fingers) matches, 1 otherwise | <= 0 | - | tt | cell_layout: lvs_fail |
 | ring_dist | ground (p+ tap) ring to the outermost source of the LNA input device | <= 1.0 | um | tt | cell_layout: ring_dist_um |
 | spiral_gap | spiral to guard-ring gap (smallest side) | 2..20 | um | tt | cell_layout: spiral_gap_um |
 | spiral_cut | length of the cut in the spiral's guard ring (tap, li and met1) | >= 2 | um | tt | cell_layout: spiral_cut_um |

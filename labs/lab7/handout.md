@@ -102,7 +102,7 @@ then run at tt, ss and ff on that extracted netlist, and these rows of
 | casc_iip3 | cascade IIP3 (protected LNA + mixer), two tones | >= -18 | dBm | tt ss ff | casc_ip3: casc_iip3_dbm |
 | casc_nf | cascade noise figure, protected LNA (sp NF and S21 into 50 ohm) + mixer, Friis | <= 6.5 | dB | tt ss ff | mix_nf: casc_nf_db |
 | mix_drc | full DRC (drc(full)) error count of the laid-out mixer core, every subcell loaded | <= 0 | - | tt | mix_layout: drc_errors |
-| mix_lvs | netgen LVS of the mixer core against its schematic: 0 = circuits match uniquely with no property errors, 1 otherwise | <= 0 | - | tt | mix_layout: lvs_fail |
+| mix_lvs | netgen LVS of the mixer core against its schematic: 0 = circuits match uniquely with no property errors and the finger census matches (as lvs_fail), 1 otherwise | <= 0 | - | tt | mix_layout: lvs_fail |
 <!-- /silt:rows -->
 
 | bench | how |
