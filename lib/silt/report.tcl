@@ -275,7 +275,13 @@ proc ::silt::report::from_runs {n base} {
         foreach corner [dict get $b corners] {
             set log [file join $base run $bname-$corner ngspice.log]
             if {![file readable $log]} { ::silt::util::fail "no graded run: $log" 1 }
-            dict set runs $bname/$corner [::silt::measure::parse [::silt::util::readfile $log]]
+            # the fields of a ::silt::bench::run result that a lab's analysis reads
+            set res [::silt::measure::parse [::silt::util::readfile $log]]
+            dict set res timeout 0
+            dict set res rc 0
+            dict set res log $log
+            dict set res seconds 0
+            dict set runs $bname/$corner $res
         }
     }
     set flowm {}
@@ -288,11 +294,21 @@ proc ::silt::report::from_runs {n base} {
         set dut [file join $base netlist [dict get $desc cell].spice]
     }
     set checks [::silt::lab::run_checks $desc [file join $base src]]
+    # a lab whose rows come from its own analysis of the runs (lab 6): the
+    # same analysis, on the same runs, with the submission's inputs
+    set an {}
+    if {[dict exists $desc analysis]} {
+        set src [file join $base src]
+        set params [dict merge [dict get $desc params] [::silt::lab::inputs $desc $src]]
+        set an [::silt::lab::run_analysis $desc $src $runs $params [file join $base analysis-sheet]]
+    }
     set out {}
     foreach r [::silt::spec::for_lab [::silt::spec::load] $n] {
         foreach corner [dict get $r corners] {
             set value missing
-            if {[dict get $r bench] eq "check"} {
+            if {[dict exists $an [dict get $r bench]/$corner measures [dict get $r meas]]} {
+                set value [dict get $an [dict get $r bench]/$corner measures [dict get $r meas]]
+            } elseif {[dict get $r bench] eq "check"} {
                 set value [lindex [dict get $checks [dict get $r meas]] 0]
             } elseif {[dict exists $desc flow] && [dict get $r bench] eq [dict get $desc flow bench]} {
                 if {[dict exists $flowm [dict get $r meas]]} { set value [dict get $flowm [dict get $r meas]] }
