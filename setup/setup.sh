@@ -14,6 +14,10 @@ IM_VERSION=8:7.1.1.43+dfsg1-1+deb13u15
 # prlimit and timeout come with util-linux and coreutils
 BWRAP_VERSION=0.12.0-1~deb13u1
 [ "$(dpkg-query -W -f='${Version}' bubblewrap 2>/dev/null)" = "$BWRAP_VERSION" ] || need_apt+=("bubblewrap=$BWRAP_VERSION")
+# every sandboxed step runs with jemalloc preloaded (::silt::util::preload): ngspice
+# loads the sky130 library in half the time with it (docs/architecture.md, 5)
+JEMALLOC_VERSION=5.3.0-3
+[ "$(dpkg-query -W -f='${Version}' libjemalloc2 2>/dev/null)" = "$JEMALLOC_VERSION" ] || need_apt+=("libjemalloc2=$JEMALLOC_VERSION")
 if [ ${#need_apt[@]} -gt 0 ]; then
     echo "setup: installing from Debian: ${need_apt[*]}"
     if [ "$(id -u)" -eq 0 ]; then
@@ -24,6 +28,8 @@ if [ ${#need_apt[@]} -gt 0 ]; then
     fi
 fi
 # the EDA tools come with the machine image; say exactly what is missing
+[ -r /usr/lib/x86_64-linux-gnu/libjemalloc.so.2 ] || [ -r /usr/lib/aarch64-linux-gnu/libjemalloc.so.2 ] \
+    || { echo "setup: MISSING libjemalloc.so.2 (Debian libjemalloc2)"; missing=1; }
 for t in ngspice xschem magic netgen klayout tclsh xvfb-run bwrap prlimit timeout sha256sum; do
     if command -v "$t" >/dev/null; then echo "setup: $t: $(command -v "$t")"; else echo "setup: MISSING $t"; missing=1; fi
 done

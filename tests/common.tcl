@@ -51,3 +51,21 @@ proc verdicts {g} {
     foreach r [dict get $g rows] { dict set out [dict get $r id]/[dict get $r corner] [dict get $r verdict] }
     return $out
 }
+
+# test times: each test's wall time; the unit prints its slowest five before
+# its summary (tests/all.tcl prints the unit's whole time: where CI time goes)
+rename test ::silt_untimed_test
+proc test {name args} {
+    set t0 [clock milliseconds]
+    try { uplevel 1 [list ::silt_untimed_test $name {*}$args] } finally {
+        lappend ::silt_test_times [list $name [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    }
+}
+rename cleanupTests ::silt_cleanupTests
+proc cleanupTests {args} {
+    if {[info exists ::silt_test_times]} {
+        set slow [lrange [lsort -real -decreasing -index 1 $::silt_test_times] 0 4]
+        puts "slowest tests: [join [lmap s $slow {format {%s %.1f s} {*}$s}] {, }]"
+    }
+    uplevel 1 [list ::silt_cleanupTests {*}$args]
+}

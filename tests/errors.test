@@ -38,8 +38,12 @@ test err-1.6 {grading never changes the student's files} -constraints {lab2 xsch
     set d [tmpdir err16]
     file copy [file join $::silt_root labs lab2 starter lna.sch] $d
     set before [snapshot $d]
+    # one corner reads the files as three do (CI time)
+    set ::env(SILT_CORNERS) tt
     silt grade 2 $d
     expr {[snapshot $d] eq $before}
+} -cleanup {
+    unset -nocomplain ::env(SILT_CORNERS)
 } -result 1
 test err-1.7 {a schematic whose pin is misnamed} -constraints {lab2 xschem pdk} -body {
     silt grade 2 [::silt::lab::case 2 [file join $::cases pin_renamed]]

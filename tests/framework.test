@@ -97,7 +97,7 @@ test runner-4.2 {.spiceinit is in every run folder; nothing is written outside i
     ::silt::bench::run $jobs
     set rd [dict get [lindex $jobs 0] rundir]
     lsort [concat [glob -tails -directory $rd *] [glob -tails -directory $rd -types hidden .s*]]
-} -result {.spiceinit deck.spice ngspice.log}
+} -result {.spiceinit deck.spice ngspice.log sky130.tt.lib.spice}
 test runner-4.3 {a hung run is killed by the timeout and reported} -constraints {ngspice} -body {
     set rd [file join $::env(SILT_BUILD) run43]
     ::silt::bench::prepare $rd "* endless\nV1 a 0 sin(0 1 1e9)\nR1 a 0 1k\n.control\ntran 1p 10m\necho SILT-BEGIN\necho SILT-END\n.endc\n.end\n"
@@ -130,6 +130,57 @@ test runner-4.6 {the runner's ngspice sees its run folder and nothing of other g
     }
     list [dict get $res x complete] [file size [file join $rd seen.txt]] [file exists [file join $::silt_root escaped_run46]] $left
 } -result {1 0 0 {}}
+test alloc-1.1 {ngspice runs with jemalloc preloaded, and with glibc's malloc gives the same measures to the last digit} -constraints {ngspice xschem pdk} -body {
+    set out {}
+    foreach m {jemalloc glibc} {
+        if {$m eq "glibc"} { set ::env(SILT_MALLOC) glibc }
+        set jobs [nfet_jobs alloc11$m {tt} 0.7]
+        set rd [dict get [lindex $jobs 0] rundir]
+        set deck [::silt::util::readfile [file join $rd deck.spice]]
+        ::silt::util::writefile [file join $rd deck.spice] [string map [list ".control\n" ".control\nshell env | grep LD_PRELOAD\n"] $deck]
+        set res [::silt::bench::run $jobs]
+        unset -nocomplain ::env(SILT_MALLOC)
+        lappend out [regexp {LD_PRELOAD=\S*libjemalloc} [::silt::util::readfile [file join $rd ngspice.log]]]
+        lappend meas($m) {*}[dict get $res tt measures]
+    }
+    list {*}$out [expr {[dict size $meas(jemalloc)] > 1}] [expr {$meas(jemalloc) eq $meas(glibc)}]
+} -cleanup { unset -nocomplain ::env(SILT_MALLOC) meas } -result {1 0 1 1}
+# the kit's model library, read one section at a time (lib/silt/kit.tcl)
+test kit-2.1 {the one-section library is the kit's section line for line, only its relative includes made absolute; other .lib lines are left alone} -constraints pdk -body {
+    set lib [::silt::util::kitfile libs.tech/combined/sky130.lib.spice]
+    set d [tmpdir kit21]
+    set deck [::silt::kit::one_section ".lib $lib mc\n.lib $lib nosuch\n.lib /x/other.lib tt\nR1 a 0 1" $d]
+    set kit {}; set in 0
+    foreach l [split [::silt::util::readfile $lib] \n] {
+        if {$l eq ".lib mc"} { set in 1 }
+        if {$in} { lappend kit [expr {[regexp {^\.include (\S+)$} $l -> f] ? ".include [file join [file dirname $lib] $f]" : $l}] }
+        if {$in && [string match .endl* $l]} break
+    }
+    set one [lrange [split [::silt::util::readfile [file join $d sky130.mc.lib.spice]] \n] 2 end-1]
+    set missing [lmap l $one { expr {[regexp {^\.include (\S+)$} $l -> f] && ![file readable $f] ? $f : [continue]} }]
+    list [expr {$one eq $kit}] [llength [lsearch -all $one .include*]] $missing [lrange [split $deck \n] 1 end]
+} -result [list 1 11 {} [list ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] nosuch" ".lib /x/other.lib tt" "R1 a 0 1"]]
+test kit-2.2 {a bench gives the same measures to the last printed digit with the kit's own .lib line as with the one-section file, at tt ss ff and a seeded mc} -constraints {ngspice xschem pdk} -body {
+    set lib [::silt::util::kitfile libs.tech/combined/sky130.lib.spice]
+    set jobs {}
+    foreach j [nfet_jobs kit22 {tt ss ff mc} 0.7] {
+        set rd [dict get $j rundir]
+        set one [regsub -line {^(\.lib .*)$} [::silt::util::readfile [file join $rd deck.spice]] "\\1\n.options seed=7"]
+        ::silt::util::writefile [file join $rd deck.spice] $one
+        set kd $rd-kit
+        file delete -force $kd; file copy $rd $kd
+        ::silt::util::writefile [file join $kd deck.spice] [regsub -line {^\.lib \S+ (\S+)$} $one ".lib $lib \\1"]
+        lappend jobs $j [dict create id [dict get $j id]-kit rundir $kd see [dict get $j see]]
+    }
+    set res [::silt::bench::run $jobs]
+    set out {}
+    foreach c {tt ss ff mc} {
+        set a [dict get $res $c measures]; set b [dict get $res $c-kit measures]
+        lappend out [expr {[dict size $a] > 1 && $a eq $b ? "same" : "$c: $a vs $b"}]
+    }
+    # and the kit's line really was the kit's library
+    lappend out [regexp -line "^\\.lib [string map {. \\.} $lib] mc$" [::silt::util::readfile [file join [dict get [lindex $jobs end] rundir] deck.spice]]]
+} -result {same same same same 1}
 test docs-8.1 {the by-hand bench recipe of docs/architecture.md runs as written} -constraints {ngspice xschem pdk} -body {
     set doc [::silt::util::readfile [file join $::silt_root docs architecture.md]]
     regexp {```sh\n(.*?)```} $doc -> recipe

@@ -15,10 +15,24 @@ testConstraint sim [expr {[testConstraint ngspice] && [testConstraint xschem] &&
 testConstraint wired [string match *compare::run* [::silt::util::readfile [file join $::silt_root lib silt cli.tcl]]]
 
 # cmp: run the benches on a case (once) and the compare. Results: {code table-or-error}
+# A case whose circuit (lna.sch) is the reference's, byte for byte, differs
+# only in the student's zesd.tcl: it is compared against the reference's runs
+# (the benches would give the same numbers; CI time)
 proc cmp {name} {
     if {![info exists ::cmp($name)]} {
         set desc [::silt::lab::load 3]
-        set g [::silt::lab::grade 3 [casedir $name] lab3-$name]
+        set dir [casedir $name]
+        set same [expr {$name ne "ref" && [::silt::util::readfile [file join $dir lna.sch]] eq [::silt::util::readfile [file join [casedir ref] lna.sch]]}]
+        if {$same} {
+            cmp ref
+            set g [dict create base [file join $::env(SILT_BUILD) tmp lab3-$name] runs $::cmp_runs(ref)]
+            file delete -force [dict get $g base]
+            file mkdir [dict get $g base]
+            file copy $dir [file join [dict get $g base] src]
+        } else {
+            set g [::silt::lab::grade 3 $dir lab3-$name]
+            set ::cmp_runs($name) [dict get $g runs]
+        }
         set rc [catch {::silt::compare::table $desc [file join [dict get $g base] src] [dict get $g runs]} t opt]
         set ::cmp($name) [list [expr {$rc ? [lindex [dict get $opt -errorcode] 1] : 0}] $t]
     }

@@ -119,7 +119,9 @@ proc check_case {n case expect} {
         if {![string match */* $row]} { set only {}; break }
         lappend only [lindex [split $row /] 1]
     }
-    set g [::silt::lab::grade $n [case_dir $n $case] case-$case [lsort -unique $only]]
+    # and on the benches whose rows it judges (::silt::lab::benches_for)
+    set g [::silt::lab::grade $n [case_dir $n $case] case-$case [lsort -unique $only] {} \
+        [::silt::lab::benches_for [::silt::lab::load $n] [dict keys $expect]]]
     set v [verdicts $g]
     set wrong {}
     dict for {row want} $expect {

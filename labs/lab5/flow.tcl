@@ -539,7 +539,7 @@ proc ::lab5::bench {name dut corner dir {extra {}}} {
     set dfix [file join $rd dut.spice]
     writef $dfix [::silt::kit::fix_text [readf $dut]]
     set t [string map [list "{{DUT}}" $dfix] $t]
-    writef [file join $rd deck.spice] [::silt::kit::fix_text [string map $map $t]]
+    writef [file join $rd deck.spice] [::silt::kit::one_section [::silt::kit::fix_text [string map $map $t]] $rd]
     writef [file join $rd .spiceinit] "[readf $pdk/sky130A/libs.tech/ngspice/spinit]\nset num_threads=1\n"
     set here [pwd]; cd $rd
     try {

@@ -29,7 +29,8 @@ proc ::silt::bench::prepare {rundir deck {fresh 1}} {
     # on a 2-core machine spin against each other (measured: 26 s -> > 300 s)
     ::silt::util::writefile [file join $rundir .spiceinit] \
         "[::silt::util::readfile [::silt::util::kitfile libs.tech/ngspice/spinit]]\nset num_threads=1\n"
-    ::silt::util::writefile [file join $rundir deck.spice] [::silt::kit::fix_text $deck]
+    # the kit's corrections, and its model library read one section at a time (lib/silt/kit.tcl)
+    ::silt::util::writefile [file join $rundir deck.spice] [::silt::kit::one_section [::silt::kit::fix_text $deck] $rundir]
 }
 
 # run: run jobs in parallel, each ngspice in the sandbox (::silt::util::sandbox):

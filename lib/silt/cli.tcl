@@ -375,6 +375,8 @@ proc ::silt::cli::verb_fault {n name} {
         return 1
     }
     set at [expr {[llength [dict get $r corners]] ? " (graded at [join [dict get $r corners] {, }])" : ""}]
+    set b [dict get $r benches]
+    append at [expr {$b eq "all" ? "" : [llength $b] ? " on [join $b {, }]" : " on the layout flow and checks"}]
     puts "fault $name caught: rows [join [dict get $r caught] {, }] failed as expected$at"
     return 0
 }

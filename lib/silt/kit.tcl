@@ -71,3 +71,56 @@ proc ::silt::kit::fix_file {f} {
     if {$u ne $t} { ::silt::util::writefile $f $u }
     return $f
 }
+
+# Model load. ngspice reads the includes of EVERY section of a .lib file, not
+# only the section it selects: the kit's combined library has 19 sections,
+# each including continuous/models_fet.spice (2 MB), so `.lib sky130.lib.spice
+# tt` parses ~40 MB of text and keeps one section of it (measured with
+# jemalloc on one core: 3.1 s to load, against 0.2 s for a file holding the
+# tt section alone; a grader bench of lab 2 runs 0.1-2 s after that). A deck's
+# `.lib KITLIB SECTION` line is pointed at a file in its own run folder that
+# holds that one section exactly as the kit writes it, with the section's
+# relative includes made absolute: the same model files, read once. The
+# measures are the same to the last printed digit (tests/framework.test,
+# kit-2.*), and a designer who writes the kit's own .lib line gets them too.
+
+# section: the text of SECTION of the kit's combined library (.lib to .endl),
+# includes absolute; "" when the library has no such section.
+proc ::silt::kit::section {name} {
+    variable sections
+    set lib [::silt::util::kitfile libs.tech/combined/sky130.lib.spice]
+    if {![info exists sections]} {
+        set sections {}
+        set dir [file dirname $lib]
+        set cur ""
+        foreach line [split [::silt::util::readfile $lib] \n] {
+            if {$cur eq "" && [regexp {^\.lib\s+(\S+)\s*$} $line -> cur]} { set body [list $line]; continue }
+            if {$cur eq ""} continue
+            if {[regexp {^\.include\s+(\S+)\s*$} $line -> inc] && [file pathtype $inc] eq "relative"} {
+                set line ".include [file join $dir $inc]"
+            }
+            lappend body $line
+            if {[regexp {^\.endl\M} $line]} { dict set sections $cur [join $body \n]\n; set cur "" }
+        }
+    }
+    expr {[dict exists $sections $name] ? [dict get $sections $name] : ""}
+}
+
+# one_section: the deck TEXT with each `.lib KITLIB SECTION` line pointed at
+# DIR/sky130.SECTION.lib.spice (written there: the kit's section, see
+# above). A .lib line naming another file, or a section the kit does not
+# have, is left as it is. Results: the deck.
+proc ::silt::kit::one_section {text dir} {
+    set lib [file normalize [::silt::util::kitfile libs.tech/combined/sky130.lib.spice]]
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.lib\s+(\S+)\s+(\S+)\s*$} $line -> f name]
+            && [file normalize $f] eq $lib && [set body [section $name]] ne ""} {
+            set one [file join $dir sky130.$name.lib.spice]
+            ::silt::util::writefile $one "* the $name section of $lib, its includes absolute\n* (ngspice reads every section of a .lib file: lib/silt/kit.tcl)\n$body"
+            set line ".lib $one $name"
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}

@@ -395,8 +395,11 @@ proc ::silt::lab::deck {n sub bench corner} {
 # grade: run the lab's benches on a submission folder and judge the spec rows.
 # Arguments: n, sub (folder), ?tag? (build sub-folder name), ?only? (grade only
 # these corners: the tests use it for cases whose verdicts are stated at tt).
+# ?mode? (pvt/mc flags), ?benches? (run only these benches and grade only
+# their rows, with the layout flow and checks: "all", or a list from
+# ::silt::lab::benches_for; faults and test cases name the rows they judge).
 # Results: dict {rows {row dicts with corner value verdict} runs {id result} lab n dut path}
-proc ::silt::lab::grade {n sub {tag {}} {only {}} {mode {}}} {
+proc ::silt::lab::grade {n sub {tag {}} {only {}} {mode {}} {benches all}} {
     set desc [load $n]
     # SILT_CORNERS=tt (a quick look, and cheap tests through the CLI)
     if {![llength $only] && [info exists ::env(SILT_CORNERS)]} { set only $::env(SILT_CORNERS) }
@@ -407,11 +410,28 @@ proc ::silt::lab::grade {n sub {tag {}} {only {}} {mode {}}} {
     # a deck, a script or a shell), one grade of it at a time
     set tag [expr {$tag eq "" ? [::silt::util::path_key $sub] : [::silt::util::plain $tag]}]
     set base [::silt::util::build_dir grade lab$n $tag]
-    ::silt::util::with_lock $base [list ::silt::lab::grade_in $desc $sub $base $only $mode]
+    ::silt::util::with_lock $base [list ::silt::lab::grade_in $desc $sub $base $only $mode $benches]
+}
+
+# benches_for: the benches of lab DESC whose measures the rows IDS (spec ids,
+# or id/corner) read. Rows of the layout flow or of a check need no bench;
+# a row of the lab's analysis (lab 6) reads every run: "all".
+proc ::silt::lab::benches_for {desc ids} {
+    set n [dict get $desc n]
+    set need {}
+    set flow [expr {[dict exists $desc flow] ? [dict get $desc flow bench] : ""}]
+    foreach r [::silt::spec::for_lab [::silt::spec::load] $n] {
+        if {[lsearch -exact [lmap i $ids {lindex [split $i /] 0}] [dict get $r id]] < 0} continue
+        set b [dict get $r bench]
+        if {$b eq "check" || $b eq $flow} continue
+        if {![dict exists $desc benches $b]} { return all }
+        lappend need $b
+    }
+    return [lsort -unique $need]
 }
 
 # grade_in: grade (above) inside its run folder BASE, lock held.
-proc ::silt::lab::grade_in {desc sub base only {mode {}}} {
+proc ::silt::lab::grade_in {desc sub base only {mode {}} {benches all}} {
     set n [dict get $desc n]
     set t0 [clock milliseconds]
     set dut [prepare $desc $sub $base]
@@ -423,6 +443,7 @@ proc ::silt::lab::grade_in {desc sub base only {mode {}}} {
     set params [dict merge {TEMP 27 VDD 1.2} $params]
     if {[llength $mode]} { return [::silt::pvt::grade $desc $mode $net $base $rows $lib $params] }
     dict for {bname b} [dict get $desc benches] {
+        if {$benches ne "all" && $bname ni $benches} continue
         set tf [file join [dict get $desc dir] [dict get $b template]]
         if {![file readable $tf]} { ::silt::util::fail "lab $n bench template missing: $tf" 1 }
         set tpl [::silt::util::readfile $tf]
@@ -443,6 +464,7 @@ proc ::silt::lab::grade_in {desc sub base only {mode {}}} {
     foreach r $rows {
         foreach corner [dict get $r corners] {
             if {[llength $only] && $corner ni $only && $corner ne "-"} continue
+            if {$benches ne "all" && [dict exists $desc benches [dict get $r bench]] && [dict get $r bench] ni $benches} continue
             set id [dict get $r bench]/$corner
             set value missing
             set note ""
@@ -676,10 +698,13 @@ proc ::silt::lab::fault {n name} {
     set copy [::silt::util::build_dir fault lab$n-[::silt::util::plain $name]]
     # a fault names the corners that show it (default: every corner)
     set only [dict get [dict merge {corners {}} $f] corners]
+    # and is graded on the benches its rows come from (a layout fault on the
+    # layout flow alone)
+    set benches [benches_for $desc [dict get $f expect_fail]]
     # two runs of the same fault at once would write the same copy: one at a time
     set g [::silt::util::with_lock $copy {
         patch $n [list [dict create file [dict get $f file] map [dict get $f map]]] $copy "fault $name"
-        grade $n $copy fault-$name $only
+        grade $n $copy fault-$name $only {} $benches
     }]
     set failed {}
     foreach r [dict get $g rows] {
@@ -690,5 +715,5 @@ proc ::silt::lab::fault {n name} {
     foreach e [dict get $f expect_fail] {
         if {$e in $failed} { lappend caught $e } else { lappend escaped $e }
     }
-    return [dict create grade $g expected [dict get $f expect_fail] caught $caught escaped $escaped failed $failed corners $only]
+    return [dict create grade $g expected [dict get $f expect_fail] caught $caught escaped $escaped failed $failed corners $only benches $benches]
 }

@@ -138,9 +138,14 @@ proc ::silt::util::sandbox {args} {
     if {[info exists ::env(SILT_SANDBOXED)]} {
         set wd [dict get $o -chdir]
         if {$wd eq ""} { set wd [lindex [dict get $o -rw] 0] }
-        return [concat $lim [list env -C $wd HOME=$wd OMP_NUM_THREADS=1]]
+        return [concat $lim [list env -C $wd HOME=$wd OMP_NUM_THREADS=1 {*}[preload env]]]
     }
     set cmd [concat $lim [list [bwrap] --ro-bind / / --dev /dev --proc /proc --tmpfs /tmp --tmpfs /dev/shm]]
+    # a clone or a kit under /tmp (CI may clone anywhere) stays readable
+    # under the fresh /tmp: the grader's code, models and the kit
+    foreach d [list $::silt::root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]] {
+        if {$d ne "" && [string match /tmp/* [file normalize $d]]} { lappend cmd --ro-bind [file normalize $d] [file normalize $d] }
+    }
     # the other grades (other students' copies and results) are not visible
     set b [build_root]
     file mkdir $b
@@ -150,8 +155,30 @@ proc ::silt::util::sandbox {args} {
     set wd [dict get $o -chdir]
     if {$wd eq ""} { set wd [lindex [dict get $o -rw] 0] }
     lappend cmd --unshare-all --die-with-parent --new-session \
-        --setenv HOME $wd --setenv TMPDIR /tmp --setenv OMP_NUM_THREADS 1 --setenv SILT_SANDBOXED 1 --chdir $wd --
+        --setenv HOME $wd --setenv TMPDIR /tmp --setenv OMP_NUM_THREADS 1 --setenv SILT_SANDBOXED 1 {*}[preload bwrap] --chdir $wd --
     return $cmd
+}
+
+# preload: the allocator every sandboxed step runs with. ngspice spent half
+# of its 6-7 s load of the whole combined sky130 library in glibc malloc/free
+# (perf); with jemalloc (Debian libjemalloc2, make setup) it took 3.8 s. With
+# one section loaded (::silt::kit::one_section) the gain is 5-10 % of a
+# bench; the measures are the same to the last printed digit
+# (docs/architecture.md, 5). Arguments: form, bwrap (--setenv pair) or env (NAME=VALUE).
+# Results: the arguments, or none where the library is missing or
+# SILT_MALLOC=glibc asks for the system's allocator (tests compare the two).
+proc ::silt::util::preload {form} {
+    variable jemalloc
+    if {[info exists ::env(SILT_MALLOC)] && $::env(SILT_MALLOC) eq "glibc"} { return {} }
+    if {![info exists jemalloc]} {
+        set jemalloc ""
+        foreach d {/usr/lib/x86_64-linux-gnu /usr/lib/aarch64-linux-gnu /usr/lib64 /usr/lib} {
+            if {[file readable [file join $d libjemalloc.so.2]]} { set jemalloc [file join $d libjemalloc.so.2]; break }
+        }
+    }
+    if {$jemalloc eq ""} { return {} }
+    if {$form eq "bwrap"} { return [list --setenv LD_PRELOAD $jemalloc] }
+    return [list LD_PRELOAD=$jemalloc]
 }
 
 # exit_status: the exit code of a finished child, from exec's error options.

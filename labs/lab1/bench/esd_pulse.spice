@@ -23,7 +23,7 @@
 *
 * Numerics: default tolerances. (With the as-shipped ~1e-12 ohm diode rs this
 * bench needed abstol = 100 uA and still took ~80 s per corner; with the
-* intended rs it runs in ~1 s after the 4 s model load.) tmax 50 ps: tmax
+* intended rs it runs in ~1 s after the model load.) tmax 50 ps: tmax
 * 5 ps / 20 ps / 50 ps / 200 ps gave the four pad voltages within 1 mV of
 * each other on the reference.
 * Runs stop when |V(pad)| passes 15 V (3x the limit): a pad that high has

@@ -50,8 +50,8 @@ LNA behind lab 4's network) are in `{{DUT}}` too: the lab's `parts` key
 .include {{DUT}}
 ```
 
-All analyses of one bench run in ONE ngspice process (the model library takes
-~3.6 s to load). The bench prints its results, and only its results, between
+All analyses of one bench run in ONE ngspice process (each process loads the
+model library once; below). The bench prints its results, and only its results, between
 two marker lines, one `name = value` a line:
 
 ```
@@ -70,12 +70,26 @@ out or printed as `nan`; the grader reports it as missing and the row FAILs.
 Do not write files outside `{{RUNDIR}}`.
 
 The runner copies `libs.tech/ngspice/spinit` as `.spiceinit` into each run
-folder and runs `ngspice -b deck.spice` there, in the sandbox (section 5),
+folder, points the deck's `.lib KITLIB CORNER` line at `sky130.CORNER.lib.spice`
+beside it (the kit's own section CORNER, line for line, its relative includes
+made absolute: `::silt::kit::one_section`) and runs `ngspice -b deck.spice`
+there, in the sandbox (section 5),
 stopped at the bench's time limit: 5x the reference's own run time of that
 bench, at least 30 s (`lib/silt/ref_seconds.tsv`, or `ref_s` in the lab's
 bench entry; 300 s when unknown). A run stopped there FAILs its rows with a
 note naming the bench, the corner, the limit and the likely cause read from
 the log.
+
+Why one section: ngspice reads the includes of every section of a `.lib`
+file, not only the one it selects. The kit's combined library has 19
+sections, each including `continuous/models_fet.spice` (2 MB), so the kit's
+own `.lib .../sky130.lib.spice tt` parses about 40 MB of text per process:
+3.1 s on one core, where the one-section file takes 0.2 s and a lab-4 bench
+then runs in 0.3 s in all (its pulse bench 2 s). The models are the kit's
+files, unchanged; a deck run with either line prints the same measures to
+the last digit (tests/framework.test kit-2.1, kit-2.2: tt, ss, ff and a
+seeded mc), so the recipe below, which writes the kit's own line, gives the
+grader's numbers.
 
 Run by hand, exactly as the grader does (the pad-diode correction of
 lib/silt/kit.tcl and the spiral models included):
@@ -241,6 +255,18 @@ Environment:
 | `SILT_CORNERS` | grade only these corners (e.g. `tt`: a quick look) |
 | `SILT_QUIET=1` | no progress lines on stderr |
 | `SILT_KIT_AS_SHIPPED=1` | the kit's pad-diode rs as shipped (lib/silt/kit.tcl) |
+| `SILT_MALLOC=glibc` | sandboxed steps run with the system's malloc instead of jemalloc (below) |
+
+Allocator: every sandboxed step (ngspice above all) runs with Debian's
+jemalloc preloaded (`::silt::util::preload`; `libjemalloc2`, pinned in
+`make setup`). `perf` on ngspice 45 loading the whole combined sky130 library
+(`.lib ... tt`, one resistor) showed 45 % of its time in glibc's
+malloc/free/consolidate; with jemalloc that load fell from 7.4 s to 3.8 s.
+Since the runner loads one section (section 2) the gain is 5-10 % of a
+bench (lab 4's benches at tt, one core: 0.30 -> 0.29 s, the pulse bench
+2.07 -> 1.97 s). It changes no number: a test
+(framework.test, alloc-1.1) runs one bench with each allocator and compares
+every measure, and the reference tables are byte-identical.
 
 Exit codes: 0 every row PASS; 1 a graded FAIL (or the grader could not finish
 a run it started); 2 refused: unusable input (no folder, missing file, not an
