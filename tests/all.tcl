@@ -37,10 +37,11 @@ foreach f $files {
         lappend units [list $t $f {}]
     }
 }
-# the slowest first (measured): lab 7, 5, 4, 1 and 2 of labs.test, errors, spiral
+# the slowest first (measured on 2 cores, one ngspice a unit: lab 5 ~430 s,
+# pvt ~250, lab 7 ~250, spiral ~110, errors ~90, lab 6 ~50, framework ~40)
 proc weight {u} {
-    set w {{labs.test lab 7} 9 {labs.test lab 5} 8 {labs.test lab 4} 8 {labs.test lab 1} 7 {labs.test lab 2} 7
-           errors.test 6 spiral.test 6 {labs.test lab 6} 5 pvt.test 5 lab3.test 4 {labs.test lab 3} 4 lab5.test 4}
+    set w {{labs.test lab 5} 9 pvt.test 8 {labs.test lab 7} 8 spiral.test 7 errors.test 6 {labs.test lab 6} 5
+           framework.test 4 {labs.test lab 2} 3 {labs.test lab 4} 3 {labs.test lab 1} 3 lab3.test 2 {labs.test lab 3} 2}
     expr {[dict exists $w [lindex $u 0]] ? [dict get $w [lindex $u 0]] : 0}
 }
 set units [lsort -decreasing -command {apply {{a b} { expr {[weight $a] - [weight $b]} }}} $units]

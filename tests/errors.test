@@ -199,14 +199,14 @@ test host-3.3 {a file that is not a schematic: one line, exit 2, before any tool
 test host-5.1 {a bench that runs away stops at 5x the reference's time (30 s), its rows FAIL naming bench, corner and cause, the other benches still grade} -constraints {xschem pdk ngspice} -setup {
     set ::env(SILT_CORNERS) tt
 } -body {
-    # tests/cases/hostile/runaway_array: lab 1's reference with Dp1 as 4000
+    # tests/cases/hostile/runaway_array: lab 1's reference with Dp1 as 12000
     # parallel diodes; its pulse bench runs far past the reference's time
     set d [::silt::lab::case 1 [file join $::silt_root tests cases hostile runaway_array]]
     set t0 [clock seconds]
     lassign [silt grade 1 $d] rc out
     list $rc [expr {[clock seconds] - $t0 < 90}] \
         [expr {[regexp -line {^    FAIL at corner tt: bench esd_pulse at tt stopped at its time limit \(30 s, 5x the reference's 5.4 s\); likely cause: .+; run it by hand: silt deck 1 DIR esd_pulse tt \(.*ngspice.log\)$} $out] ? 1 : $out}] \
-        [regexp -line {^clamp_leak +tt +[0-9.e-]+ uA .*PASS$} $out]
+        [regexp -line {^clamp_leak +tt +[0-9.e-]+ uA .*PASS  -$} $out]
 } -cleanup {
     unset ::env(SILT_CORNERS)
 } -result {1 1 1 1}

@@ -67,6 +67,18 @@ test spec-3.4 {every row has a unit, a limit and a reason when the limit differs
     set bad
 } -result {}
 
+test report-3.5 {the grade table prints the brief's figure beside the limit in force on every row, "-" where the brief sets none} -body {
+    set rows {}
+    foreach {id v} {nf_esd 3.2 mu 1.04 pad_v_ps 3.7} {
+        set r [lsearch -inline -index 1 [lmap x [::silt::spec::load] {list x [dict get $x id] $x}] $id]
+        set r [lindex $r 2]
+        dict set r corner tt; dict set r value $v; dict set r verdict [::silt::spec::judge $r $v]; dict set r note ""
+        lappend rows $r
+    }
+    set text [lindex [::silt::report::grade [dict create lab 2 rows $rows]] 0]
+    lmap l [lrange [split $text \n] 1 3] { string trim [lindex [regexp -inline {PASS\s+(.*)$} $l] 1] }
+} -result {{<= 3.5 dB} - {below a limit set at milestone 1}}
+
 # --- runner ----------------------------------------------------------------------
 proc nfet_jobs {tag corners vgs} {
     set net [::silt::bench::dut_netlist [file join $::silt_root tests cases framework nfet] nfet [file join $::env(SILT_BUILD) $tag net]]

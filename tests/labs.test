@@ -9,13 +9,35 @@ source [file join [file dirname [info script]] common.tcl]
 # from the printed table (a row line: id corner value unit limit verdict ...).
 proc ref_verdicts {n} {
     lassign [silt ref $n] rc out err
+    # CI prints each reference's table: value, limit in force, verdict, the brief's figure
+    puts "silt ref $n (exit $rc):\n$out"
     set v {}
     foreach line [split $out \n] {
-        if {[regexp {^(\S+)\s+(\S+)\s.*\s(PASS|FAIL)(\s|$)} $line -> id corner verdict]} {
+        if {[regexp {^(\S+)\s+(\S+)\s+(\S+)\s.*\s(PASS|FAIL)(\s|$)} $line -> id corner value verdict]} {
             dict set v $id/$corner $verdict
+            dict set ::ref_value($n) $id/$corner $value
         }
     }
     return [list $rc $v [lindex [split $out \n] end] $err]
+}
+
+# listed_values: the list's lines of lab N at 27 C, 1.2 V whose measured value
+# is not the graded value rounded to the digits the line gives (a stale line)
+proc listed_values {n {list {}}} {
+    if {![llength $list]} { set list [::silt::spec::unmet] }
+    set bad {}
+    foreach u $list {
+        if {[dict get $u lab] != $n || [dict get $u temp_c] ne "27" || [dict get $u vdd_v] ne "1.2"} continue
+        set k [dict get $u id]/[dict get $u corner]
+        if {![dict exists $::ref_value($n) $k]} continue
+        set now [dict get $::ref_value($n) $k]
+        set m [lindex [dict get $u measured] 0]
+        set digits [expr {[regexp {\.(\d+)} $m -> f] ? [string length $f] : 0}]
+        if {![string is double -strict $now] || abs($now - $m) > 0.5001 * 10.0 ** -$digits} {
+            lappend bad "$k listed [dict get $u measured], graded $now"
+        }
+    }
+    return $bad
 }
 
 # ref_against_unmet: "ok" or what differs between the reference's grade and
@@ -31,6 +53,7 @@ proc ref_against_unmet {n} {
     # a listed failure must still show as a failed grade: exit non-zero
     set want_rc [expr {[llength $listed] ? 1 : 0}]
     if {$rc != $want_rc} { lappend problems "silt ref $n exited $rc, expected $want_rc ($last)" }
+    foreach b [listed_values $n] { lappend problems "stale value in spec/unmet.tsv: $b" }
     if {[llength $problems]} { return [join $problems "; "] }
     return ok
 }
@@ -103,6 +126,15 @@ test unmet-1.8 "spec/unmet.tsv refuses a line whose why or fix is empty (as prin
     }
     set r
 } -result {{ empty why (the designer writes why and fix)} { empty fix (the designer writes why and fix)} {s11/tt/125/1.08 listed twice}}
+test unmet-1.9 "a listed value that is not the graded one (rounded as written) is named; one that is passes" -body {
+    set f [unmet_file values {
+        {pad_v_nd 5 tt 27 1.2 extracted {6.608 V} {<= 5.0} w f}
+        {pad_v_nd 5 ss 27 1.2 extracted {6.747 V} {<= 5.0} w f}
+        {nf_esd 5 ff 27 1.2 extracted {3.606 dB} {<= 3.5} w f}
+    }]
+    set ::ref_value(5) {pad_v_nd/tt 6.60843 pad_v_nd/ss 6.9 nf_esd/ff 3.60651}
+    listed_values 5 [::silt::spec::unmet $f]
+} -cleanup { unset -nocomplain ::ref_value(5) } -result {{pad_v_nd/ss listed 6.747 V, graded 6.9} {nf_esd/ff listed 3.606 dB, graded 3.60651}}
 }
 
 # a case folder is tests/cases/labN/CASE, either a whole submission or a
@@ -166,13 +198,16 @@ foreach ef [lsort [glob -nocomplain -directory [file join $::silt_root tests cas
     } -result {}
     # the reference fails exactly the rows listed for its lab in spec/unmet.tsv
     # (row and corner), no more and no fewer, printing FAIL and exiting non-zero
-    # when the list is not empty: one graded run (silt ref) for all assertions
+    # when the list is not empty, each line with the value graded (rounded as
+    # the line gives it): one graded run (silt ref) for all assertions
     test lab$n-ref-unmet "lab $n reference fails exactly its rows in spec/unmet.tsv" -body {
         ref_against_unmet $n
     } -result ok
     dict for {name f} [dict get [::silt::lab::load $n] faults] {
         test lab$n-fault-$name "silt fault $n $name is caught" -body {
             set r [silt fault $n $name]
+            # CI prints what each planted fault made the grader say
+            puts "silt fault $n $name (exit [lindex $r 0]): [lindex [split [lindex $r 1] \n] end]"
             list [lindex $r 0] [lindex [split [lindex $r 1] \n] end]
         } -match glob -result [list 0 "fault $name caught: *"]
     }

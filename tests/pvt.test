@@ -1,9 +1,8 @@
 # --pvt and --mc (lib/silt/pvt.tcl): flags, the looped deck, and one cheap
 # graded run of each on lab 2 (a PVT subset: corner tt, 9 points; MC: 3 runs
-# of tt_mm). CPU: ~25 s for the PVT subset plus ~10 s for the tt grade it is
-# checked against, ~30 s for the MC runs (2-core machine, loaded).
-# The failing points against spec/unmet.tsv: the comparison on made-up runs,
-# and lab 4's reference over the tt grid, sys_sp only (~8 s wall, 2 cores).
+# of tt_mm). The failing points against spec/unmet.tsv: the comparison on
+# made-up runs, then the references over the whole grid (labs 2 and 4) and by
+# 30-run Monte Carlo (labs 2, 4, and 5 on its system bench) held to the list.
 source [file join [file dirname [info script]] common.tcl]
 
 test pvt-1.1 {flags: --pvt with a corner subset, --mc with a state} -body {
@@ -109,22 +108,61 @@ test pvt-4.2 {--unmet lines: one per failing point (MC: per row and state, yield
     [list "idd\t2\tmc\t27\t1.2\tschematic\tyield 1/3, worst 3.3 mA (run 2, seed 2)\t<= 3.0\t\t"] \
     1 { empty why (the designer writes why and fix)} {unlisted {} passing {}}]
 
-# one cheap subset on a reference: lab 4 over the tt grid, the system bench
-# only; its failing points must be exactly the list's lab-4 PVT lines at tt
-# (the --unmet lines, why and fix written, make them so: checked on the same run)
-test pvt-4.3 {lab 4 reference, --pvt --corners tt --benches sys_sp: fails exactly its points in spec/unmet.tsv} -constraints {ngspice xschem pdk} -body {
-    set ::lab4_tt [::silt::lab::grade 4 [file join $::silt_root labs lab4 ref] pvt-unmet {} [::silt::pvt::flags {--pvt --corners tt --benches sys_sp}]]
-    set d [::silt::pvt::unmet_check $::lab4_tt]
+# The references over the whole grid and by Monte Carlo against the one list:
+# each run must fail exactly its lines of spec/unmet.tsv (row and point), and
+# each line must carry the value the run measures (the text --unmet prints:
+# 6 digits, or yield and worst run), so a stale line shows. Seeds 1..30 as
+# listed. CPU (2-core machine, one ngspice at a time): lab 2 grid ~40 s,
+# lab 4 grid ~7 s, lab 2 MC ~60 s, lab 4 MC ~140 s, lab 5 MC ~60 s with its flow.
+# list_problems: what differs between run G and the list: failing points not
+# listed, listed points passing, listed values not the measured ones; "ok"
+proc list_problems {g {list {}}} {
+    if {![llength $list]} { set list [::silt::spec::unmet] }
+    set d [::silt::pvt::unmet_check $g $list]
     set p {}
-    if {[llength [dict get $d unlisted]]} { lappend p "failing, not in spec/unmet.tsv: [join [dict get $d unlisted] {, }] (bin/silt ref 4 --pvt --unmet prints the lines)" }
+    if {[llength [dict get $d unlisted]]} { lappend p "failing, not in spec/unmet.tsv: [join [dict get $d unlisted] {, }] (bin/silt ref N --pvt|--mc 30 --unmet prints the lines)" }
     if {[llength [dict get $d passing]]} { lappend p "in spec/unmet.tsv but passing: [join [dict get $d passing] {, }]" }
+    set listed {}
+    foreach u $list { dict set listed [join [list [dict get $u id] [dict get $u lab] [dict get $u corner] [dict get $u temp_c] [dict get $u vdd_v]] /] [dict get $u measured] }
+    foreach l [::silt::pvt::unmet_lines $g] {
+        lassign [split $l \t] id n c t v - meas
+        set k [join [list $id $n $c $t $v] /]
+        if {[dict exists $listed $k] && [dict get $listed $k] ne $meas} { lappend p "$k: listed '[dict get $listed $k]', measured '$meas'" }
+    }
     expr {[llength $p] ? [join $p "; "] : "ok"}
+}
+proc against_list {lab flags} {
+    set g [::silt::lab::grade $lab [file join $::silt_root labs lab$lab ref] list-[join [string map {- ""} $flags] _] {} [::silt::pvt::flags $flags]]
+    set ::graded($lab/$flags) $g
+    list_problems $g
+}
+test pvt-4.6 {the list against a run: a listed value that is not the measured one is named, with the point} -body {
+    set g [fake_run pvt {s11 tt/125/1.08 -9.1 idd tt/125/1.32 3.4}]
+    list [list_problems $g [::silt::spec::unmet [list_file val [list \
+        "s11\t2\ttt\t125\t1.08\tschematic\t-9.1 dB\t<= -10\tw\tf" \
+        "idd\t2\ttt\t125\t1.32\tschematic\t3.5 mA\t<= 3.0\tw\tf"]]]] \
+        [list_problems $g [::silt::spec::unmet [list_file val2 [list "s11\t2\ttt\t125\t1.08\tschematic\t-9.1 dB\t<= -10\tw\tf"]]]]
+} -result {{idd/2/tt/125/1.32: listed '3.5 mA', measured '3.4 mA'} {failing, not in spec/unmet.tsv: idd/tt/125/1.32 (bin/silt ref N --pvt|--mc 30 --unmet prints the lines)}}
+test pvt-4.3 {lab 2 reference over the whole PVT grid: fails exactly its points in spec/unmet.tsv, each with the value it measures} -constraints {ngspice xschem pdk} -body {
+    against_list 2 --pvt
 } -result ok
-test pvt-4.4 {lab 4 tt grid: 36 points graded; the printed lines, why and fix written, are a list the same run meets exactly} -constraints {ngspice xschem pdk} -body {
-    set g $::lab4_tt
+test pvt-4.4 {lab 4 reference over the whole PVT grid: fails exactly its points in spec/unmet.tsv, each with the value it measures} -constraints {ngspice xschem pdk} -body {
+    against_list 4 --pvt
+} -result ok
+test pvt-4.5 {lab 4 grid: 225 row-points graded; the printed lines, why and fix written, are a list the same run meets exactly} -constraints {ngspice xschem pdk} -body {
+    set g $::graded(4/--pvt)
     set lines [filled [::silt::pvt::unmet_lines $g]]
     set nfail [llength [lmap r [dict get $g rows] {expr {[dict get $r verdict] eq "PASS" ? [continue] : 1}}]]
     list [llength [dict get $g rows]] [expr {[llength $lines] == $nfail}] [::silt::pvt::unmet_check $g [::silt::spec::unmet [list_file lab4 $lines]]]
-} -result {36 1 {unlisted {} passing {}}}
+} -result {225 1 {unlisted {} passing {}}}
+test pvt-5.1 {lab 2 reference, Monte Carlo, 30 runs of mc and of tt_mm (seeds 1..30): fails exactly its lines in spec/unmet.tsv, each with its yield and worst run} -constraints {ngspice xschem pdk} -body {
+    against_list 2 {--mc 30}
+} -result ok
+test pvt-5.2 {lab 4 reference (the tank network and the system behind it), Monte Carlo, 30 runs of mc and of tt_mm: fails exactly its lines in spec/unmet.tsv, each with its yield and worst run} -constraints {ngspice xschem pdk} -body {
+    against_list 4 {--mc 30}
+} -result ok
+test pvt-5.3 {lab 5 reference (the extracted cell with the lab-2 LNA, sys_sp), Monte Carlo, 30 runs of mc and of tt_mm: fails exactly its lines in spec/unmet.tsv} -constraints {ngspice xschem magic netgen pdk} -body {
+    against_list 5 {--mc 30 --benches sys_sp}
+} -result ok
 
 cleanupTests

@@ -5,7 +5,10 @@ files   {cell.tcl params.tcl input_cell.sch}
 flow    {script flow.tcl proc ::lab5::run bench cell_layout}
 # ref_s: the reference's own cell_pulse time at its slowest corner (s), measured
 # 2026-12-16 with SILT_JOBS=2 under load 4-5 (lib/silt/ref_seconds.tsv's 10.4 s predates
-# the 1.33 A layout)
+# the 1.33 A layout); again with one section of the model library loaded (lib/silt/kit.tcl,
+# 2-core CI, one job): 9/28/10 s at tt/ss/ff. The 140 s limit lets an undersized clamp
+# finish (PD 86-130 s measured with 400-1600 um clamps: VSS floats at 0.6 V and the
+# step control crawls)
 benches {
   cell_f0    {template bench/cell_f0.spice    corners {tt ss ff}}
   cell_sp    {template bench/cell_sp.spice    corners {tt ss ff}}

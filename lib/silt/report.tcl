@@ -10,17 +10,18 @@ proc ::silt::report::fmt {v} {
     return [format %.6g $v]
 }
 
-# grade: the grade table. One row per (spec row, corner); last line counts.
+# grade: the grade table. One row per (spec row, corner): the value, the
+# limit in force, the verdict and the brief's figure ("-": a row the brief
+# does not set; the reason is in `silt spec`); last line counts.
 # Results: {text passed failed}
 proc ::silt::report::grade {g} {
     set lines {}
-    lappend lines [format "%-14s %-6s %11s %-6s %-15s %-4s  %s" row corner value unit limit "" brief]
+    lappend lines [format "%-14s %-6s %11s %-6s %-15s %-4s  %s" row corner value unit limit "" "brief's figure"]
     set p 0; set f 0
     foreach r [dict get $g rows] {
-        set brief [expr {[::silt::spec::revised $r] ? "(brief: [dict get $r brief])" : ""}]
         set line [format "%-14s %-6s %11s %-6s %-15s %-4s  %s" \
             [dict get $r id] [dict get $r corner] [fmt [dict get $r value]] [dict get $r unit] \
-            [::silt::spec::limit_text $r] [dict get $r verdict] $brief]
+            [::silt::spec::limit_text $r] [dict get $r verdict] [dict get $r brief]]
         lappend lines [string trimright $line]
         if {[dict get $r verdict] eq "PASS"} { incr p } else {
             incr f

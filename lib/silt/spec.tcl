@@ -101,11 +101,6 @@ proc ::silt::spec::limit_text {row} {
     }
 }
 
-# revised: 1 if the row's limit was set or revised at milestone 1 against a brief figure
-# (then the grader shows the brief's words beside the limit in force).
-proc ::silt::spec::revised {row} {
-    expr {[dict get $row reason] ne "-" && [dict get $row brief] ne "-"}
-}
 
 # ---- the list of figures not yet met (spec/unmet.tsv) ---------------------
 # A reference that fails a row fails it honestly (FAIL, non-zero exit); the

@@ -72,6 +72,16 @@ ngspice ran without the kit's `spinit` as `.spiceinit` in its folder. The
 grader copies it into every run folder; a deck run by hand needs it too (`silt
 deck` writes it).
 
+**A deck run by hand sits 3-5 s before it simulates anything.**
+It loads the kit's whole combined library: ngspice reads the includes of every
+section of `.lib .../sky130.lib.spice tt` (19 sections, each including the
+2 MB `models_fet.spice`), not only `tt`'s: 5.0 s on one core, 3.1 s with
+jemalloc preloaded. The grader's decks name a
+one-section copy instead (`sky130.tt.lib.spice` in the run folder: the kit's
+section, its includes absolute; architecture.md, 2), which loads in 0.2 s and
+gives the same numbers. Fix: run the deck `silt deck` writes, or point your
+`.lib` line at that file.
+
 **"bubblewrap (bwrap) is not installed".**
 The grader never runs a submission outside its sandbox. Fix: `make setup`.
 
