@@ -155,6 +155,9 @@ test pvt-4.5 {lab 4 grid: 225 row-points graded; the printed lines, why and fix 
     set nfail [llength [lmap r [dict get $g rows] {expr {[dict get $r verdict] eq "PASS" ? [continue] : 1}}]]
     list [llength [dict get $g rows]] [expr {[llength $lines] == $nfail}] [::silt::pvt::unmet_check $g [::silt::spec::unmet [list_file lab4 $lines]]]
 } -result {225 1 {unlisted {} passing {}}}
+test pvt-4.7 {lab 5 reference (the extracted cell with the lab-2 LNA, sys_sp) over the whole PVT grid: fails exactly its points in spec/unmet.tsv, each with the value it measures} -constraints {ngspice xschem magic netgen pdk} -body {
+    against_list 5 --pvt
+} -result ok
 test pvt-5.1 {lab 2 reference, Monte Carlo, 30 runs of mc and of tt_mm (seeds 1..30): fails exactly its lines in spec/unmet.tsv, each with its yield and worst run} -constraints {ngspice xschem pdk} -body {
     against_list 2 {--mc 30}
 } -result ok
@@ -164,5 +167,37 @@ test pvt-5.2 {lab 4 reference (the tank network and the system behind it), Monte
 test pvt-5.3 {lab 5 reference (the extracted cell with the lab-2 LNA, sys_sp), Monte Carlo, 30 runs of mc and of tt_mm: fails exactly its lines in spec/unmet.tsv} -constraints {ngspice xschem magic netgen pdk} -body {
     against_list 5 {--mc 30 --benches sys_sp}
 } -result ok
+
+# ---- the datasheet's PVT and Monte Carlo columns ---------------------------
+test pvt-6.1 {stats: PVT worst = least margin (with its point); MC of the mc state: mean, sigma (n-1), min, yield} -body {
+    set p [::silt::pvt::stats [fake_run pvt {s11 tt/27/1.2 -11 s11 sf/-40/1.08 -9.1 s11 ff/125/1.32 -10.5 idd tt/125/1.32 3.4 idd ss/-40/1.08 2.0}]]
+    set g [fake_run mc {idd mc/1 2.5 idd mc/2 3.3 idd mc/3 3.1 idd tt_mm/1 9.9}]
+    dict set g mode runs 3
+    set m [dict get [::silt::pvt::stats $g] idd:2]
+    list [dict get $p s11:2] [dict get $p idd:2] [format %.4f [dict get $m mc_mean]] [format %.4f [dict get $m mc_sigma]] \
+        [dict get $m mc_min] [format %.3f [dict get $m mc_yield]] [dict get $m mc_runs] [dict get $m mc_seed] \
+        [::silt::report::stat_cells [dict merge [dict get $p idd:2] $m]] [::silt::report::stat_cells {}]
+} -result {{pvt_worst -9.1 pvt_at {sf 1.08 V -40 C}} {pvt_worst 3.4 pvt_at {tt 1.32 V 125 C}} 2.9667 0.4163 2.5 0.333 3 {1..3 (mc)} {{3.4 (tt 1.32 V 125 C)} 2.967 0.4163 2.5 {33.3 % of 3}} {- - - - -}}
+test pvt-6.2 {docs/datasheet.md: its PVT worst and Monte Carlo cells are those of the runs above (the runs silt sheet reads)} -constraints {ngspice xschem magic netgen pdk} -body {
+    set missing {}
+    set stats {}
+    foreach {lab f} $::silt::pvt::sheet_runs {
+        if {![info exists ::graded($lab/$f)]} { lappend missing "lab $lab $f"; continue }
+        dict for {k v} [::silt::pvt::stats $::graded($lab/$f)] {
+            dict set stats $k [dict merge [expr {[dict exists $stats $k] ? [dict get $stats $k] : {}}] $v]
+        }
+    }
+    if {[llength $missing]} { return "not graded above: [join $missing {, }]" }
+    set bad {}; set n 0
+    foreach l [split [::silt::util::readfile [file join $::silt_root docs datasheet.md]] \n] {
+        set c [lmap x [lrange [split $l |] 1 end-1] {string trim $x}]
+        if {[llength $c] != 16 || ![regexp {^(\d) (sch|ext)$} [lindex $c 1] -> lab]} continue
+        set want [::silt::report::stat_cells [::silt::report::stat $stats [lindex $c 0] $lab]]
+        if {[lrange $c 11 15] ne $want} { lappend bad "[lindex $c 0] lab $lab: sheet {[lrange $c 11 15]}, runs {$want}" }
+        if {[lindex $want 0] ne "-" || [lindex $want 4] ne "-"} { incr n }
+    }
+    if {$n < 20} { lappend bad "only $n rows carry PVT or Monte Carlo figures" }
+    join $bad \n
+} -result {}
 
 cleanupTests

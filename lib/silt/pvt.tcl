@@ -408,3 +408,69 @@ proc ::silt::pvt::unmet_lines {g} {
     }
     return $out
 }
+
+# ---- the datasheet's PVT and Monte Carlo columns (silt sheet) -------------
+# the runs the sheet reads: the references issue 13 puts over the grid and
+# by Monte Carlo (tests/pvt.test holds the same runs to spec/unmet.tsv)
+namespace eval ::silt::pvt {
+    variable sheet_runs {2 --pvt 4 --pvt 5 --pvt 2 {--mc 30} 4 {--mc 30} 5 {--mc 30 --benches sys_sp}}
+}
+
+# stats: the sheet's figures of one PVT or MC grade G, a dict keyed "id:lab".
+# PVT: pvt_worst, the value with the least margin over the grid (a missing
+# value is the worst), and pvt_at, its point. MC, of the state mc (the kit's
+# process variation): mc_mean, mc_sigma (n-1), mc_min, mc_yield (the fraction
+# of runs passing), mc_runs, mc_seed.
+proc ::silt::pvt::stats {g} {
+    variable seed0
+    set lab [dict get $g lab]
+    set kind [dict get $g mode kind]
+    set by {}
+    foreach r [dict get $g rows] { dict lappend by [dict get $r id] $r }
+    set out {}
+    dict for {id rs} $by {
+        if {$kind eq "pvt"} {
+            set wm {}; set wv ""; set wp ""
+            foreach r $rs {
+                set v [dict get $r value]
+                set m [expr {[string is double -strict $v] ? [margin $r $v] : -1e300}]
+                if {$wm eq "" || $m < $wm} { set wm $m; set wv $v; set wp [dict get $r point] }
+            }
+            lassign [split $wp /] c t vdd
+            dict set out $id:$lab [dict create pvt_worst $wv pvt_at "$c $vdd V $t C"]
+            continue
+        }
+        set vs {}; set n 0; set np 0
+        foreach r $rs {
+            if {![string match mc/* [dict get $r point]]} continue
+            incr n
+            if {[dict get $r verdict] eq "PASS"} { incr np }
+            if {[string is double -strict [dict get $r value]]} { lappend vs [dict get $r value] }
+        }
+        if {!$n || ![llength $vs]} continue
+        set k [llength $vs]
+        set mean [expr {[tcl::mathop::+ {*}$vs] / double($k)}]
+        set var 0.0
+        foreach v $vs { set var [expr {$var + ($v - $mean)**2}] }
+        dict set out $id:$lab [dict create mc_mean $mean mc_sigma [expr {$k > 1 ? sqrt($var / ($k - 1)) : 0.0}] \
+            mc_min [tcl::mathfunc::min {*}$vs] mc_yield [expr {double($np) / $n}] mc_runs $n \
+            mc_seed "$seed0..[expr {$seed0 + [dict get $g mode runs] - 1}] (mc)"]
+    }
+    return $out
+}
+
+# sheet_stats: grade the sheet's runs (sheet_runs) on the references and
+# merge their stats. Results: the dict ::silt::report::table reads.
+proc ::silt::pvt::sheet_stats {} {
+    variable sheet_runs
+    set out {}
+    foreach {lab f} $sheet_runs {
+        ::silt::report::progress "lab $lab reference, $f"
+        set g [::silt::lab::grade $lab [file join $::silt::root labs lab$lab ref] sheet-[join [string map {- ""} $f] _] {} [flags $f]]
+        dict for {k v} [stats $g] {
+            dict set out $k [dict merge [expr {[dict exists $out $k] ? [dict get $out $k] : {}}] $v]
+        }
+    }
+    return $out
+}
+

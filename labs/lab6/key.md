@@ -96,12 +96,17 @@ or, at device level, the mirror's current at the design Vgs: the ratio of
 the mirror device MB to M1 is what the process and the mismatch move, and
 it is set by one 10 um finger.
 
-## Runtimes (CPU seconds, best of three; 8 cores shared by seven sessions, load 10-12)
+## Runtimes (CPU seconds, best of three, one core)
 
-| | CPU (s) |
-|---|---|
-| sys_mc, 1 run (model load + nominal + sensitivity + 1 run) | 3.9 |
-| sys_mc, 30 runs in one process | 5.6 (1.4 x one run; 30 processes would take ~117) |
-| sys_mc, 30 runs + 60 monitor draws (as graded) | 8.0 |
-| sys_pvt, one corner, 9 points | 3.1 |
-| `silt ref 6` (5 corner benches + 2 sections) | ~45 CPU, ~30 s wall with 3 jobs |
+Measured 2026-12-16 with the grader's decks, which load one section of the
+kit's model library (lib/silt/kit.tcl); the first column is the earlier
+measurement with the whole library loaded (~3 s of every process; 8 cores
+shared by seven sessions, load 10-12).
+
+| | whole library | one section |
+|---|---|---|
+| sys_mc, 1 run (model load + nominal + sensitivity + 1 run) | 3.9 | 0.46 |
+| sys_mc, 30 runs in one process | 5.6 (1.4 x one run) | 2.6 (5.7 x one run; 30 processes ~14) |
+| sys_mc, 30 runs + 60 monitor draws (as graded) | 8.0 | 5.7 |
+| sys_pvt, one corner, 9 points | 3.1 | 0.3 |
+| `silt ref 6` (5 corner benches + 2 sections) | ~45 CPU, ~30 s wall with 3 jobs | ~13 CPU, 7 s wall with 3 jobs |
