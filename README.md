@@ -76,11 +76,26 @@ build/              everything generated (git-ignored)
 
 ## Setup notes
 
-`make setup` (`setup/setup.sh`) installs `xvfb` and `xauth` from Debian (used
-to test `silt start` with a real xschem window) and klayout-pex from PyPI
-into `build/venv-pex` (RC extraction), and checks ngspice, xschem, magic,
-netgen, klayout and the kit files, naming whatever is missing. The EDA tools
-and the sky130A kit come with the machine image; they are not installed by
-this project.
+`make setup` (`setup/setup.sh`) installs from Debian, versions pinned,
+`xvfb` and `xauth` (to test `silt start` with a real xschem window),
+`gnuplot-nox` and `imagemagick` (the datasheet's plots), `bubblewrap` (the
+grader's sandbox) and `libjemalloc2` (ngspice's allocator), and klayout-pex
+from PyPI into `build/venv-pex` (RC extraction); it checks ngspice, xschem,
+magic, netgen, klayout and the kit files, naming whatever is missing. The EDA
+tools and the sky130A kit come with the machine image; they are not installed
+by this project.
 
-CI: `.ci/run` runs `make setup` then `make test`.
+Benches load one section of the kit's model library (the kit's own text, its
+includes made absolute): ngspice reads every section of a `.lib` file, so the
+kit's own line costs 3-5 s a process and one section 0.2 s, with the same
+numbers (docs/architecture.md, 2).
+
+CI: `.ci/run` runs `make setup`, then the suite (`tests/all.tcl`, what `make
+test` runs), two test units at a time on a 2-core machine. It prints every
+reference's table (value, limit in force, verdict and the brief's figure, at
+tt/ss/ff), what each planted fault made the grader say, the stage times, the
+list of figures not yet met (`spec/unmet.tsv`) and `N passed, N failed`.
+Besides the normal grades it holds labs 2, 4 and 5 over the whole PVT grid
+and by 30-run Monte Carlo to `spec/unmet.tsv`, value by value, and the
+committed datasheet to a fresh table. A clean clone on 2 cores
+(`taskset -c 0,1 bash .ci/run`) takes about 11 minutes.

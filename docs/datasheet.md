@@ -15,39 +15,39 @@ Written by `bin/silt sheet` from the reference solutions of the labs; do not edi
   - lab 7: the mixer core laid out, C extraction (post-layout), and the LNA + mixer cascade
 - min / typ / max over the corners a row is graded at; typ is tt. Worst corner: the one with the least margin; margin: distance inside the limit in the row's unit (negative: outside).
 - brief: the brief's figure as written; limit: the limit in force (`spec/spec.tsv`; `bin/silt spec` gives each revised limit's reason).
-- PVT worst (supply and temperature grid) and Monte Carlo mean / sigma / min / yield: filled from the PVT and Monte Carlo runs when they are given to the sheet; "-" where there are none.
+- PVT worst: the value with the least margin over the grid (corners tt ss ff sf fs x -40/27/125 C x 1.08/1.2/1.32 V; benches whose supply is `{{VDD}}`), with its point. Monte Carlo mean / sigma / min / yield: the kit's `mc` section (process variation), 30 runs, seeds 1-30 (`silt ref N --mc 30` also gives the mismatch section `tt_mm`). Runs: lab 2 --pvt; lab 4 --pvt; lab 5 --pvt; lab 2 --mc 30; lab 4 --mc 30; lab 5 --mc 30 --benches sys_sp; "-": a row those runs do not grade.
 - Numbers have 4 significant digits.
 
 ## Figures
 
 | row | lab, view | unit | brief | limit | min | typ (tt) | max | worst corner | margin | result | PVT worst | MC mean | MC sigma | MC min | MC yield |
 |---|---|---|---|---|--:|--:|--:|---|--:|---|--:|--:|--:|--:|--:|
-| vdd_headroom | 2 sch | V | supply 1.2 V | >= 0.05 | 0.3709 | 0.4221 | 0.4816 | ss | 0.3209 | PASS | - | - | - | - | - |
-| idd | 2 sch | mA | <= 3 mA | <= 3.0 | 2.492 | 2.492 | 2.627 | ff | 0.373 | PASS | - | - | - | - | - |
-| s11 | 2 sch | dB | <= -10 dB over 2.6-2.8 GHz | <= -10 | -19.32 | -19.32 | -16.93 | ss | 6.933 | PASS | - | - | - | - | - |
-| s21_tt | 2 sch | dB | >= 12 dB at tt | >= 12 | 13.67 | 14.2 | 14.2 | ff | 1.667 | PASS | - | - | - | - | - |
-| s21_ss | 2 sch | dB | >= 8 dB at ss | >= 8 | 14.51 | - | 14.51 | ss | 6.512 | PASS | - | - | - | - | - |
-| nf_esd | 2 sch | dB | <= 3.5 dB | <= 3.5 | 2.608 | 2.698 | 2.747 | ss | 0.7534 | PASS | - | - | - | - | - |
-| nf_esd | 4 sch | dB | <= 3.5 dB | <= 3.5 | 3.145 | 3.187 | 3.234 | ff | 0.2664 | PASS | - | - | - | - | - |
-| nf_esd | 5 ext | dB | <= 3.5 dB | <= 3.5 | 3.355 | 3.437 | 3.606 | ff | -0.106 | **NOT MET** at ff | - | - | - | - | - |
-| mu | 2 sch | - | - | >= 1.0 | 1.064 | 1.065 | 1.066 | ff | 0.06425 | PASS | - | - | - | - | - |
-| s21_loss_tank | 4 sch | dB | <= 0.8 dB | <= 0.8 | 0.6474 | 0.6679 | 0.7428 | ff | 0.0572 | PASS | - | - | - | - | - |
+| vdd_headroom | 2 sch | V | supply 1.2 V | >= 0.05 | 0.3709 | 0.4221 | 0.4816 | ss | 0.3209 | PASS | 0.2562 (ss 1.08 V 125 C) | 0.4216 | 0.008505 | 0.4018 | 100.0 % of 30 |
+| idd | 2 sch | mA | <= 3 mA | <= 3.0 | 2.492 | 2.492 | 2.627 | ff | 0.373 | PASS | 4.05 (ff 1.32 V 125 C) | 2.559 | 0.2091 | 2.245 | 96.7 % of 30 |
+| s11 | 2 sch | dB | <= -10 dB over 2.6-2.8 GHz | <= -10 | -19.32 | -19.32 | -16.93 | ss | 6.933 | PASS | -15.08 (sf 1.08 V -40 C) | -19.41 | 1.041 | -21.16 | 100.0 % of 30 |
+| s21_tt | 2 sch | dB | >= 12 dB at tt | >= 12 | 13.67 | 14.2 | 14.2 | ff | 1.667 | PASS | 12.14 (ff 1.08 V 125 C) | 14.17 | 0.4811 | 12.88 | 100.0 % of 30 |
+| s21_ss | 2 sch | dB | >= 8 dB at ss | >= 8 | 14.51 | - | 14.51 | ss | 6.512 | PASS | 12.01 (fs 1.08 V 125 C) | - | - | - | - |
+| nf_esd | 2 sch | dB | <= 3.5 dB | <= 3.5 | 2.608 | 2.698 | 2.747 | ss | 0.7534 | PASS | 4.151 (ss 1.08 V 125 C) | 2.699 | 0.1326 | 2.433 | 100.0 % of 30 |
+| nf_esd | 4 sch | dB | <= 3.5 dB | <= 3.5 | 3.145 | 3.187 | 3.234 | ff | 0.2664 | PASS | 4.814 (sf 1.08 V 125 C) | 3.176 | 0.1075 | 2.933 | 100.0 % of 30 |
+| nf_esd | 5 ext | dB | <= 3.5 dB | <= 3.5 | 3.355 | 3.437 | 3.606 | ff | -0.106 | **NOT MET** at ff | 5.318 (sf 1.08 V 125 C) | 3.417 | 0.09607 | 3.181 | 80.0 % of 30 |
+| mu | 2 sch | - | - | >= 1.0 | 1.064 | 1.065 | 1.066 | ff | 0.06425 | PASS | 1.058 (sf 1.08 V 125 C) | 1.065 | 0.0002628 | 1.065 | 100.0 % of 30 |
+| s21_loss_tank | 4 sch | dB | <= 0.8 dB | <= 0.8 | 0.6474 | 0.6679 | 0.7428 | ff | 0.0572 | PASS | - | 0.6679 | 0.001317 | 0.6633 | 100.0 % of 30 |
 | s21_loss_tank | 5 ext | dB | <= 0.8 dB | <= 0.8 | 0.9569 | 0.9978 | 1.102 | ff | -0.3016 | **NOT MET** at tt, ss, ff | - | - | - | - | - |
-| nf_added_tank | 4 sch | dB | <= 0.8 dB | <= 0.8 | 0.4935 | 0.5557 | 0.6562 | ff | 0.1438 | PASS | - | - | - | - | - |
+| nf_added_tank | 4 sch | dB | <= 0.8 dB | <= 0.8 | 0.4935 | 0.5557 | 0.6562 | ff | 0.1438 | PASS | - | 0.5557 | 0.001932 | 0.5489 | 100.0 % of 30 |
 | nf_added_tank | 5 ext | dB | <= 0.8 dB | <= 0.8 | 0.6384 | 0.7766 | 1.073 | ff | -0.2732 | **NOT MET** at ff | - | - | - | - | - |
-| tank_f0 | 4 sch | GHz | 2.7 GHz +/-5% | 2.565..2.835 | 2.621 | 2.665 | 2.711 | ss | 0.05557 | PASS | - | - | - | - | - |
+| tank_f0 | 4 sch | GHz | 2.7 GHz +/-5% | 2.565..2.835 | 2.621 | 2.665 | 2.711 | ss | 0.05557 | PASS | - | 2.665 | 0.001098 | 2.663 | 100.0 % of 30 |
 | tank_f0 | 5 ext | GHz | 2.7 GHz +/-5% | 2.565..2.835 | 2.586 | 2.671 | 2.766 | ss | 0.02116 | PASS | - | - | - | - | - |
 | pad_v_pd | 1 sch | V | below a limit set at milestone 1 | <= 5.0 | 2.701 | 2.701 | 2.701 | tt | 2.299 | PASS | - | - | - | - | - |
-| pad_v_pd | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 2.718 | 2.718 | 2.718 | ss | 2.282 | PASS | - | - | - | - | - |
+| pad_v_pd | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 2.718 | 2.718 | 2.718 | ss | 2.282 | PASS | - | 2.718 | 0.0001064 | 2.718 | 100.0 % of 30 |
 | pad_v_pd | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 2.924 | 2.924 | 2.924 | ss | 2.076 | PASS; bench log error at ss, ff (see below) | - | - | - | - | - |
 | pad_v_ps | 1 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.511 | 3.562 | 3.61 | ss | 1.39 | PASS | - | - | - | - | - |
-| pad_v_ps | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.647 | 3.717 | 3.78 | ss | 1.22 | PASS | - | - | - | - | - |
+| pad_v_ps | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.647 | 3.717 | 3.78 | ss | 1.22 | PASS | - | 3.718 | 0.0106 | 3.698 | 100.0 % of 30 |
 | pad_v_ps | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 4.584 | 4.688 | 4.748 | ss | 0.2517 | PASS; bench log error at ss, ff (see below) | - | - | - | - | - |
 | pad_v_nd | 1 sch | V | below a limit set at milestone 1 | <= 5.0 | 4.668 | 4.719 | 4.768 | ss | 0.2322 | PASS | - | - | - | - | - |
-| pad_v_nd | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 4.624 | 4.682 | 4.739 | ss | 0.261 | PASS | - | - | - | - | - |
+| pad_v_nd | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 4.624 | 4.682 | 4.739 | ss | 0.261 | PASS | - | 4.824 | 0.801 | 4.65 | 96.7 % of 30 |
 | pad_v_nd | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 6.484 | 6.608 | 6.747 | ss | -1.747 | **NOT MET** at tt, ss, ff; bench log error at ss, ff (see below) | - | - | - | - | - |
 | pad_v_ns | 1 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.859 | 3.859 | 3.859 | tt | 1.141 | PASS | - | - | - | - | - |
-| pad_v_ns | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.674 | 3.697 | 3.697 | tt | 1.303 | PASS | - | - | - | - | - |
+| pad_v_ns | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.674 | 3.697 | 3.697 | tt | 1.303 | PASS | - | 3.695 | 0.001743 | 3.69 | 100.0 % of 30 |
 | pad_v_ns | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 4.824 | 4.919 | 4.919 | tt | 0.08108 | PASS; bench log error at ss, ff (see below) | - | - | - | - | - |
 | cd_p | 1 sch | fF | 300 fF (paper) | 270..330 | 300.4 | 300.4 | 300.4 | tt | 29.58 | PASS | - | - | - | - | - |
 | cd_n | 1 sch | fF | 300 fF (paper) | 270..330 | 314.5 | 314.5 | 314.5 | tt | 15.48 | PASS | - | - | - | - | - |
@@ -82,15 +82,15 @@ Written by `bin/silt sheet` from the reference solutions of the labs; do not edi
 | casc_nf | 7 ext | dB | - | <= 6.5 | 4.67 | 4.67 | 4.733 | ff | 1.767 | PASS | - | - | - | - | - |
 | mix_drc | 7 ext | - | - | <= 0 | 0 | 0 | 0 | tt | 0 | PASS | - | - | - | - | - |
 | mix_lvs | 7 ext | - | - | <= 0 | 0 | 0 | 0 | tt | 0 | PASS | - | - | - | - | - |
-| s11_sys | 4 sch | dB | <= -10 dB over 2.6-2.8 GHz | <= -10 | -15.2 | -13.53 | -11.31 | ff | 1.308 | PASS | - | - | - | - | - |
-| s11_sys | 5 ext | dB | <= -10 dB over 2.6-2.8 GHz | <= -10 | -14.22 | -14.06 | -11.2 | ff | 1.204 | PASS | - | - | - | - | - |
-| s21_tt_sys | 4 sch | dB | >= 12 dB at tt | >= 12 | 12.93 | 13.65 | 13.65 | ff | 0.929 | PASS | - | - | - | - | - |
-| s21_tt_sys | 5 ext | dB | >= 12 dB at tt | >= 12 | 12.68 | 13.48 | 13.48 | ff | 0.684 | PASS | - | - | - | - | - |
-| s21_ss_sys | 4 sch | dB | >= 8 dB at ss | >= 8 | 14.09 | - | 14.09 | ss | 6.086 | PASS | - | - | - | - | - |
-| s21_ss_sys | 5 ext | dB | >= 8 dB at ss | >= 8 | 13.95 | - | 13.95 | ss | 5.946 | PASS | - | - | - | - | - |
-| idd_sys | 4 sch | mA | <= 3 mA | <= 3.0 | 2.492 | 2.492 | 2.627 | ff | 0.373 | PASS | - | - | - | - | - |
-| mu_sys | 4 sch | - | - | >= 1.0 | 1.038 | 1.04 | 1.065 | ss | 0.03803 | PASS | - | - | - | - | - |
-| bias_start | 2 sch | - | - | 0.95..1.05 | 1 | 1 | 1 | tt | 0.05 | PASS | - | - | - | - | - |
+| s11_sys | 4 sch | dB | <= -10 dB over 2.6-2.8 GHz | <= -10 | -15.2 | -13.53 | -11.31 | ff | 1.308 | PASS | -9.707 (sf 1.08 V -40 C) | -13.61 | 0.4095 | -14.52 | 100.0 % of 30 |
+| s11_sys | 5 ext | dB | <= -10 dB over 2.6-2.8 GHz | <= -10 | -14.22 | -14.06 | -11.2 | ff | 1.204 | PASS | -8.773 (sf 1.08 V -40 C) | -14.14 | 0.4207 | -15.32 | 100.0 % of 30 |
+| s21_tt_sys | 4 sch | dB | >= 12 dB at tt | >= 12 | 12.93 | 13.65 | 13.65 | ff | 0.929 | PASS | 11.39 (ff 1.08 V 125 C) | 13.62 | 0.3995 | 12.93 | 100.0 % of 30 |
+| s21_tt_sys | 5 ext | dB | >= 12 dB at tt | >= 12 | 12.68 | 13.48 | 13.48 | ff | 0.684 | PASS | 11.19 (ff 1.08 V 125 C) | 13.53 | 0.3771 | 12.93 | 100.0 % of 30 |
+| s21_ss_sys | 4 sch | dB | >= 8 dB at ss | >= 8 | 14.09 | - | 14.09 | ss | 6.086 | PASS | 11.56 (fs 1.08 V 125 C) | - | - | - | - |
+| s21_ss_sys | 5 ext | dB | >= 8 dB at ss | >= 8 | 13.95 | - | 13.95 | ss | 5.946 | PASS | 11.48 (fs 1.08 V 125 C) | - | - | - | - |
+| idd_sys | 4 sch | mA | <= 3 mA | <= 3.0 | 2.492 | 2.492 | 2.627 | ff | 0.373 | PASS | 4.06 (ff 1.32 V 125 C) | 2.538 | 0.2435 | 2.156 | 93.3 % of 30 |
+| mu_sys | 4 sch | - | - | >= 1.0 | 1.038 | 1.04 | 1.065 | ss | 0.03803 | PASS | 1.033 (ss 1.2 V -40 C) | 1.044 | 0.007995 | 1.037 | 100.0 % of 30 |
+| bias_start | 2 sch | - | - | 0.95..1.05 | 1 | 1 | 1 | tt | 0.05 | PASS | 1 (tt 1.08 V -40 C) | 1 | 1.208e-06 | 1 | 100.0 % of 30 |
 | esd_metal | 5 ext | - | - | <= 1.0 | 0.921 | 0.921 | 0.921 | tt | 0.079 | PASS | - | - | - | - | - |
 
 Rows:
@@ -116,7 +116,7 @@ Rows:
 - `area` (mm2): input cell tile area (bounding box)
 - `table1` (%): the student's ideal f0 of the five L/C pairs of Ker Table I (Tcl), largest relative error against the grader's own computation
 - `drc_errors` (-): full DRC (drc(full)) error count of the laid-out input cell, every subcell loaded
-- `lvs_fail` (-): netgen LVS of the input cell against its schematic: 0 = circuits match uniquely with no property errors, 1 otherwise
+- `lvs_fail` (-): netgen LVS of the input cell against its schematic: 0 = circuits match uniquely with no property errors and the finger census (fingers per model, L and finger width; netgen merges fingers) matches, 1 otherwise
 - `ring_dist` (um): ground (p+ tap) ring to the outermost source of the LNA input device
 - `spiral_gap` (um): spiral to guard-ring gap (smallest side)
 - `spiral_cut` (um): length of the cut in the spiral's guard ring (tap, li and met1)
@@ -141,7 +141,7 @@ Rows:
 - `casc_iip3` (dBm): cascade IIP3 (protected LNA + mixer), two tones
 - `casc_nf` (dB): cascade noise figure, protected LNA (sp NF and S21 into 50 ohm) + mixer, Friis
 - `mix_drc` (-): full DRC (drc(full)) error count of the laid-out mixer core, every subcell loaded
-- `mix_lvs` (-): netgen LVS of the mixer core against its schematic: 0 = circuits match uniquely with no property errors, 1 otherwise
+- `mix_lvs` (-): netgen LVS of the mixer core against its schematic: 0 = circuits match uniquely with no property errors and the finger census matches (as lvs_fail), 1 otherwise
 - `s11_sys` (dB): worst S11 over 2.6-2.8 GHz, lab-2 reference LNA behind the lab's ESD network (system)
 - `s21_tt_sys` (dB): S21 at 2.7 GHz of the system, tt and ff
 - `s21_ss_sys` (dB): S21 at 2.7 GHz of the system, ss
@@ -345,10 +345,10 @@ spiral_n1p5_w60_s2_d450, model of lib/silt/spiral.tcl (skin effect per frequency
 
 ## Provenance
 
-- generated by `bin/silt sheet` on 2026-12-16 14:22 UTC from commit 07638cf99e81 with uncommitted changes
+- generated by `bin/silt sheet` on 2026-12-16 18:02 UTC from commit eebd36e10a48
 - tools: ngspice-45, XSCHEM V3.4.7, magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, gnuplot 6.0 patchlevel 2
 - kit: /opt/pdk/sky130A (open_pdks sky130A; Magic tech file version 1.0.493; no SOURCES file in this install), models `libs.tech/combined/sky130.lib.spice` md5 9c31f657d1172b651eb57a13aa27d292
 - `.spiceinit` of every run: the kit's `libs.tech/ngspice/spinit` (md5 8474e100052c2b1c4a44ce357d919a31) plus `set num_threads=1` (lib/silt/bench.tcl)
 - pad-diode series resistance corrected on every instance: rs_int = 600 (pd2nw) and 981 (pw2nd) ohm*um^2 (lib/silt/kit.tcl)
-- seeds: the graded benches draw nothing at random (tt/ss/ff sections, no mc); Monte Carlo seeds: no Monte Carlo results were given to this sheet
+- seeds: the graded benches draw nothing at random (tt/ss/ff sections, no mc); Monte Carlo seeds: 1..30 (mc), run k seeded k (lib/silt/pvt.tcl)
 
