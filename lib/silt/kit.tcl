@@ -77,7 +77,7 @@ proc ::silt::kit::fix_file {f} {
 # each including continuous/models_fet.spice (2 MB), so `.lib sky130.lib.spice
 # tt` parses ~40 MB of text and keeps one section of it (measured with
 # jemalloc on one core: 3.1 s to load, against 0.2 s for a file holding the
-# tt section alone; a grader bench of lab 2 runs 0.1-2 s after that). A deck's
+# tt section alone; a lab-4 bench then runs in 0.3 s in all, its pulse bench 2 s). A deck's
 # `.lib KITLIB SECTION` line is pointed at a file in its own run folder that
 # holds that one section exactly as the kit writes it, with the section's
 # relative includes made absolute: the same model files, read once. The

@@ -15,6 +15,11 @@
 * Runs stop when |V(pad)| passes 15 V (3x the limit): a pad that high has
 * failed, and a junction pushed into breakdown made the step control crawl
 * (a cell without Dp1: > 5 min for one mode); the peak so far is printed.
+* Start: the unpowered chip, every node at 0 V (`uic`). With no source on,
+* that is the DC solution; the operating-point solver, left to find it on the
+* 10 Mohm floating rail, landed once in 30 Monte Carlo draws (lab 4, mc seed
+* 20) on a spurious state (pad -2.48 V, VSS -4.71 V with no current in: its
+* printed initial transient solution) and ND read 9.06 V; from 0 V, 4.67 V.
 .lib {{LIB}} {{CORNER}}
 .include {{DUT}}
 Ipad 0 pad PULSE(0 1.33 0 10n 10n 100n 1)
@@ -27,7 +32,7 @@ Xdut pad vdd vss esd_tank
   alter Rss 10Meg
   alter @ipad[pulse] = [ 0 1.33 0 10n 10n 100n 1 ]
   stop when v(pad) > 15
-  tran 0.1n 130n 0 50p
+  tran 0.1n 130n 0 50p uic
   delete all
   let pad_v_pd = vecmax(abs(v(pad)))
   meas tran t_pd find v(pad) at=100n
@@ -43,7 +48,7 @@ Xdut pad vdd vss esd_tank
   alter Rdd 10Meg
   alter Rss 1m
   stop when v(pad) > 15
-  tran 0.1n 130n 0 50p
+  tran 0.1n 130n 0 50p uic
   delete all
   let pad_v_ps = vecmax(abs(v(pad)))
   meas tran t_ps find v(pad) at=100n
@@ -58,7 +63,7 @@ Xdut pad vdd vss esd_tank
   * NS: -, VSS grounded, VDD floating
   alter @ipad[pulse] = [ 0 -1.33 0 10n 10n 100n 1 ]
   stop when v(pad) < -15
-  tran 0.1n 130n 0 50p
+  tran 0.1n 130n 0 50p uic
   delete all
   let pad_v_ns = vecmax(abs(v(pad)))
   meas tran t_ns find v(pad) at=100n
@@ -74,7 +79,7 @@ Xdut pad vdd vss esd_tank
   alter Rdd 1m
   alter Rss 10Meg
   stop when v(pad) < -15
-  tran 0.1n 130n 0 50p
+  tran 0.1n 130n 0 50p uic
   delete all
   let pad_v_nd = vecmax(abs(v(pad)))
   meas tran t_nd find v(pad) at=100n

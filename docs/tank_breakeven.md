@@ -76,7 +76,7 @@ the pulse: at 2400 um^2 Dn1's DNW pocket already fills the 1.21 pF tank budget
 | network | loss tt / ss / ff (dB) | NF added tt / ss / ff (dB) | ND tt / ss / ff (V) | NS (V) |
 |---|---|---|---|---|
 | lab 1 reference, diodes only (Dp1 495 um^2, Dn1 11v0 432 um^2, 20000 um lvt clamp) | **0.305 / 0.371 / 0.239** | **0.021 / 0.026 / 0.016** | 4.719 / 4.768 / 4.668 | 3.859 |
-| lab 4 reference, tank network (Dn1 11v0 1100 um^2 behind spiral_n1p5_w60_s2_d450, same clamp) | 0.668 / 0.647 / 0.743 | 0.556 / 0.493 / 0.656 | 4.682 / 4.739 / 4.624 | 3.697 |
+| lab 4 reference, tank network (Dn1 11v0 1100 um^2 behind spiral_n1p5_w60_s2_d450, same clamp) | 0.668 / 0.647 / 0.743 | 0.556 / 0.493 / 0.656 | 4.665 / 4.736 / 4.627 | 3.696 |
 | lab 4's diodes without the tank (tank_sp's diodes-only comparison) | 0.878 / 1.085 / 0.669 | 0.042 / 0.054 / 0.030 | - | - |
 
 (Lab-1 loss/NF measured with tank_sp's diodes-only circuit on lab 1's diodes.)
