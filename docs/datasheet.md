@@ -38,16 +38,16 @@ Written by `bin/silt sheet` from the reference solutions of the labs; do not edi
 | tank_f0 | 4 sch | GHz | 2.7 GHz +/-5% | 2.565..2.835 | 2.621 | 2.665 | 2.711 | ss | 0.05557 | PASS | - | 2.665 | 0.001098 | 2.663 | 100.0 % of 30 |
 | tank_f0 | 5 ext | GHz | 2.7 GHz +/-5% | 2.565..2.835 | 2.586 | 2.671 | 2.766 | ss | 0.02116 | PASS | - | - | - | - | - |
 | pad_v_pd | 1 sch | V | below a limit set at milestone 1 | <= 5.0 | 2.701 | 2.701 | 2.701 | tt | 2.299 | PASS | - | - | - | - | - |
-| pad_v_pd | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 2.718 | 2.718 | 2.718 | ss | 2.282 | PASS | - | 2.718 | 0.0001064 | 2.718 | 100.0 % of 30 |
+| pad_v_pd | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 2.718 | 2.718 | 2.718 | ss | 2.282 | PASS | - | 2.718 | 1.05e-05 | 2.718 | 100.0 % of 30 |
 | pad_v_pd | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 2.924 | 2.924 | 2.924 | ss | 2.076 | PASS; bench log error at ss, ff (see below) | - | - | - | - | - |
 | pad_v_ps | 1 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.511 | 3.562 | 3.61 | ss | 1.39 | PASS | - | - | - | - | - |
-| pad_v_ps | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.647 | 3.717 | 3.78 | ss | 1.22 | PASS | - | 3.718 | 0.0106 | 3.698 | 100.0 % of 30 |
+| pad_v_ps | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.647 | 3.717 | 3.779 | ss | 1.221 | PASS | - | 3.718 | 0.01062 | 3.698 | 100.0 % of 30 |
 | pad_v_ps | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 4.584 | 4.688 | 4.748 | ss | 0.2517 | PASS; bench log error at ss, ff (see below) | - | - | - | - | - |
 | pad_v_nd | 1 sch | V | below a limit set at milestone 1 | <= 5.0 | 4.668 | 4.719 | 4.768 | ss | 0.2322 | PASS | - | - | - | - | - |
-| pad_v_nd | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 4.624 | 4.682 | 4.739 | ss | 0.261 | PASS | - | 4.824 | 0.801 | 4.65 | 96.7 % of 30 |
+| pad_v_nd | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 4.627 | 4.665 | 4.736 | ss | 0.264 | PASS | - | 4.674 | 0.01188 | 4.65 | 100.0 % of 30 |
 | pad_v_nd | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 6.484 | 6.608 | 6.747 | ss | -1.747 | **NOT MET** at tt, ss, ff; bench log error at ss, ff (see below) | - | - | - | - | - |
 | pad_v_ns | 1 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.859 | 3.859 | 3.859 | tt | 1.141 | PASS | - | - | - | - | - |
-| pad_v_ns | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.674 | 3.697 | 3.697 | tt | 1.303 | PASS | - | 3.695 | 0.001743 | 3.69 | 100.0 % of 30 |
+| pad_v_ns | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.677 | 3.696 | 3.696 | tt | 1.304 | PASS | - | 3.696 | 0.001106 | 3.694 | 100.0 % of 30 |
 | pad_v_ns | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 4.824 | 4.919 | 4.919 | tt | 0.08108 | PASS; bench log error at ss, ff (see below) | - | - | - | - | - |
 | cd_p | 1 sch | fF | 300 fF (paper) | 270..330 | 300.4 | 300.4 | 300.4 | tt | 29.58 | PASS | - | - | - | - | - |
 | cd_n | 1 sch | fF | 300 fF (paper) | 270..330 | 314.5 | 314.5 | 314.5 | tt | 15.48 | PASS | - | - | - | - | - |
@@ -169,15 +169,15 @@ Rows:
 | pad_v_pd | V | tt | 2.718 | 2.924 | 0.2056 | <= 5.0 |  |
 | pad_v_pd | V | ss | 2.718 | 2.924 | 0.2056 | <= 5.0 | lab 5 bench log error |
 | pad_v_pd | V | ff | 2.718 | 2.924 | 0.2056 | <= 5.0 | lab 5 bench log error |
-| pad_v_ps | V | tt | 3.717 | 4.688 | 0.9704 | <= 5.0 |  |
-| pad_v_ps | V | ss | 3.78 | 4.748 | 0.9687 | <= 5.0 | lab 5 bench log error |
+| pad_v_ps | V | tt | 3.717 | 4.688 | 0.9707 | <= 5.0 |  |
+| pad_v_ps | V | ss | 3.779 | 4.748 | 0.969 | <= 5.0 | lab 5 bench log error |
 | pad_v_ps | V | ff | 3.647 | 4.584 | 0.9369 | <= 5.0 | lab 5 bench log error |
-| pad_v_nd | V | tt | 4.682 | 6.608 | 1.926 | <= 5.0 |  |
-| pad_v_nd | V | ss | 4.739 | 6.747 | 2.008 | <= 5.0 | lab 5 bench log error |
-| pad_v_nd | V | ff | 4.624 | 6.484 | 1.86 | <= 5.0 | lab 5 bench log error |
-| pad_v_ns | V | tt | 3.697 | 4.919 | 1.222 | <= 5.0 |  |
-| pad_v_ns | V | ss | 3.687 | 4.874 | 1.186 | <= 5.0 | lab 5 bench log error |
-| pad_v_ns | V | ff | 3.674 | 4.824 | 1.15 | <= 5.0 | lab 5 bench log error |
+| pad_v_nd | V | tt | 4.665 | 6.608 | 1.943 | <= 5.0 |  |
+| pad_v_nd | V | ss | 4.736 | 6.747 | 2.011 | <= 5.0 | lab 5 bench log error |
+| pad_v_nd | V | ff | 4.627 | 6.484 | 1.856 | <= 5.0 | lab 5 bench log error |
+| pad_v_ns | V | tt | 3.696 | 4.919 | 1.223 | <= 5.0 |  |
+| pad_v_ns | V | ss | 3.687 | 4.874 | 1.187 | <= 5.0 | lab 5 bench log error |
+| pad_v_ns | V | ff | 3.677 | 4.824 | 1.148 | <= 5.0 | lab 5 bench log error |
 | s11_sys | dB | tt | -13.53 | -14.06 | -0.5262 | <= -10 |  |
 | s11_sys | dB | ss | -15.2 | -14.22 | 0.9802 | <= -10 |  |
 | s11_sys | dB | ff | -11.31 | -11.2 | 0.104 | <= -10 |  |
@@ -252,7 +252,6 @@ From `spec/unmet.tsv` (the reference's figures that fail a row, with why and the
 | idd_sys | 4 | sf, 125 C, 1.32 V, schematic | 3.73807 mA | <= 3.0 | the constant-gm (beta-multiplier) bias raises the LNA current with temperature: tt 1.89/2.49/3.28 mA at -40/27/125 C (lab 2 key), more at ff and 1.32 V | a bias that holds the current over temperature (PTAT+CTAT sum) with gm kept by a wider M1; or a current limit stated for 125 C with a written reason |
 | idd_sys | 4 | fs, 125 C, 1.2 V, schematic | 3.23589 mA | <= 3.0 | the constant-gm (beta-multiplier) bias raises the LNA current with temperature: tt 1.89/2.49/3.28 mA at -40/27/125 C (lab 2 key), more at ff and 1.32 V | a bias that holds the current over temperature (PTAT+CTAT sum) with gm kept by a wider M1; or a current limit stated for 125 C with a written reason |
 | idd_sys | 4 | fs, 125 C, 1.32 V, schematic | 3.54183 mA | <= 3.0 | the constant-gm (beta-multiplier) bias raises the LNA current with temperature: tt 1.89/2.49/3.28 mA at -40/27/125 C (lab 2 key), more at ff and 1.32 V | a bias that holds the current over temperature (PTAT+CTAT sum) with gm kept by a wider M1; or a current limit stated for 125 C with a written reason |
-| pad_v_nd | 4 | mc, 27 C, 1.2 V, schematic | yield 29/30, worst 9.06406 V (run 20, seed 20) | <= 5.0 | one process draw of 30 (seed 20) gives ND 9.06 V against 4.68 V nominal; not yet diagnosed (the clamp trigger and Dn1's 11v0 junction are the candidates) | find the device whose draw stops the clamp or Dn1 path (rerun seed 20 with the clamp gate probed) and size it for process margin |
 | idd_sys | 4 | mc, 27 C, 1.2 V, schematic | yield 28/30, worst 3.15533 mA (run 15, seed 15) | <= 3.0 | process draws move the bias current: Idd yield 28/30, worst 3.15533 mA (run 15, seed 15); the mirror device MB and the reference draw their process separately | a nominal Idd near 2.35 mA (measured: 30/30) at the cost of S21/NF margin at ff, or larger bias devices |
 | pad_v_nd | 5 | tt, 27 C, 1.2 V, extracted | 6.608 V | <= 5.0 | negative pulse from VDD: clamp (8000 um nfet_01v8), VDD and VSS wiring (VDD pin to clamp 0.39 ohm, spiral p2 to clamp 0.45 ohm), spiral (R_dc 1.12 ohm), Dn1 (pw2nd_11v0 1100 um2, 0.89 ohm); NS, the same without the clamp, is 4.82-4.92 V; lab 4's 20000 um lvt clamp and 1000 um driver in the same netlist give 6.38/6.44/6.26 V | less series R on the ND path: a spiral of lower R_dc and the VSS return from p2 to the clamp shortened (both sides of the spiral), then lab 4's clamp (25 rows of 80 x 5 um per column instead of 10: +127 um of height, +0.09 mm2, tile 0.58 mm2 > 0.5) |
 | pad_v_nd | 5 | ss, 27 C, 1.2 V, extracted | 6.747 V | <= 5.0 | negative pulse from VDD: clamp (8000 um nfet_01v8), VDD and VSS wiring (VDD pin to clamp 0.39 ohm, spiral p2 to clamp 0.45 ohm), spiral (R_dc 1.12 ohm), Dn1 (pw2nd_11v0 1100 um2, 0.89 ohm); NS, the same without the clamp, is 4.82-4.92 V; lab 4's 20000 um lvt clamp and 1000 um driver in the same netlist give 6.38/6.44/6.26 V | less series R on the ND path: a spiral of lower R_dc and the VSS return from p2 to the clamp shortened (both sides of the spiral), then lab 4's clamp (25 rows of 80 x 5 um per column instead of 10: +127 um of height, +0.09 mm2, tile 0.58 mm2 > 0.5) |
@@ -345,7 +344,7 @@ spiral_n1p5_w60_s2_d450, model of lib/silt/spiral.tcl (skin effect per frequency
 
 ## Provenance
 
-- generated by `bin/silt sheet` on 2026-12-16 18:02 UTC from commit eebd36e10a48
+- generated by `bin/silt sheet` on 2026-12-16 18:19 UTC from commit 1c62a98ef008
 - tools: ngspice-45, XSCHEM V3.4.7, magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, gnuplot 6.0 patchlevel 2
 - kit: /opt/pdk/sky130A (open_pdks sky130A; Magic tech file version 1.0.493; no SOURCES file in this install), models `libs.tech/combined/sky130.lib.spice` md5 9c31f657d1172b651eb57a13aa27d292
 - `.spiceinit` of every run: the kit's `libs.tech/ngspice/spinit` (md5 8474e100052c2b1c4a44ce357d919a31) plus `set num_threads=1` (lib/silt/bench.tcl)
