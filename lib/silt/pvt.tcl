@@ -234,6 +234,15 @@ proc ::silt::pvt::margin {row value} {
     tcl::mathfunc::min {*}$m
 }
 
+# moments: {mean sigma min max} of a list of numbers (sigma with n-1; 0 for one)
+proc ::silt::pvt::moments {vs} {
+    set k [llength $vs]
+    set mean [expr {[tcl::mathop::+ {*}$vs] / double($k)}]
+    set var 0.0
+    foreach v $vs { set var [expr {$var + ($v - $mean)**2}] }
+    list $mean [expr {$k > 1 ? sqrt($var / ($k - 1)) : 0.0}] [tcl::mathfunc::min {*}$vs] [tcl::mathfunc::max {*}$vs]
+}
+
 # print: the table of a PVT or MC grade. Results: exit code (0: every point passes).
 proc ::silt::pvt::print {g} {
     set mode [dict get $g mode]
@@ -294,14 +303,10 @@ proc ::silt::pvt::print {g} {
                     if {[string is double -strict $v]} { lappend vs $v }
                 }
                 if {!$n} continue
-                set k [llength $vs]
-                if {$k} {
-                    set mean [expr {[tcl::mathop::+ {*}$vs] / $k}]
-                    set var 0.0
-                    foreach v $vs { set var [expr {$var + ($v - $mean)**2}] }
-                    set sig [expr {$k > 1 ? sqrt($var / ($k - 1)) : 0.0}]
+                if {[llength $vs]} {
+                    lassign [moments $vs] mean sig mn mx
                     set line [format "%-8s %-14s %10s %10s %10s %10s %-14s %8s" $s $id [$fmt $mean] [$fmt $sig] \
-                        [$fmt [tcl::mathfunc::min {*}$vs]] [$fmt [tcl::mathfunc::max {*}$vs]] [::silt::spec::limit_text $r] $np/$n]
+                        [$fmt $mn] [$fmt $mx] [::silt::spec::limit_text $r] $np/$n]
                 } else {
                     set line [format "%-8s %-14s %10s %10s %10s %10s %-14s %8s" $s $id - - - - [::silt::spec::limit_text $r] 0/$n]
                 }
@@ -448,12 +453,9 @@ proc ::silt::pvt::stats {g} {
             if {[string is double -strict [dict get $r value]]} { lappend vs [dict get $r value] }
         }
         if {!$n || ![llength $vs]} continue
-        set k [llength $vs]
-        set mean [expr {[tcl::mathop::+ {*}$vs] / double($k)}]
-        set var 0.0
-        foreach v $vs { set var [expr {$var + ($v - $mean)**2}] }
-        dict set out $id:$lab [dict create mc_mean $mean mc_sigma [expr {$k > 1 ? sqrt($var / ($k - 1)) : 0.0}] \
-            mc_min [tcl::mathfunc::min {*}$vs] mc_yield [expr {double($np) / $n}] mc_runs $n \
+        lassign [moments $vs] mean sig mn
+        dict set out $id:$lab [dict create mc_mean $mean mc_sigma $sig \
+            mc_min $mn mc_yield [expr {double($np) / $n}] mc_runs $n \
             mc_seed "$seed0..[expr {$seed0 + [dict get $g mode runs] - 1}] (mc)"]
     }
     return $out

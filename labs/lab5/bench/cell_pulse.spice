@@ -60,6 +60,16 @@
 Ipad 0 pad PULSE(0 1.33 0 10n 10n 100n 1)
 Rdd vdd 0 1m
 Rss vss 0 100k
+* The rest of the chip on each rail: 10 pF to ground (the lab-2 LNA alone
+* puts 43 pF of MIM decoupling between VDD and VSS). Without it the floating
+* rail is a node with no capacitance held by a junction at ~0.6 V: with an
+* undersized clamp (400-2000 um) PD crawled for 86-153 s at 2-3 ps steps
+* (VSS chattering +-15 mV, 27 Newton iterations a step), near the bench's
+* 140 s limit; with it 38 s (400 um, tt). Measured on the reference, tt/ss/ff:
+* PD and PS move < 0.5 mV, ND -22/-2/0 mV, NS -58/+12/+9 mV, inside this
+* bench's own step-to-step spread (ND 6.52-6.63 V over 20-50 ps at tt).
+Cdd vdd 0 10p
+Css vss 0 10p
 Rg lg vss 1k
 Rs ls vss 1k
 Rd ld vss 1k

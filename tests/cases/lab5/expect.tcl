@@ -26,7 +26,7 @@ broken {
   tank_f0/tt PASS pad_v_ps/tt PASS
 }
 # tank_small (MIM 4 x 40 um, ss): f0 3.169 GHz, S21 loss 4.00 dB, NF added 3.63 dB
-# (measured); NS 5.018 V (FAIL) against the reference's 4.87 V.
+# (measured); NS 4.987 V against the reference's 4.885 V (not asserted).
 tank_small {
   tank_f0/ss FAIL s21_loss_tank/ss FAIL nf_added_tank/ss FAIL pad_v_ps/ss PASS pad_v_pd/ss PASS
 }
@@ -34,8 +34,11 @@ spiral_short {
   lvs_fail/tt FAIL drc_errors/tt PASS ring_dist/tt PASS spiral_gap/tt PASS spiral_cut/tt PASS
   dnw_dn1/tt PASS tank_f0/tt PASS
 }
+# clamp_small (400 um clamp, tt): PS 12.37 V and ND 12.90 V cross the clamp and
+# FAIL; NS does not cross it (4.98 V against the reference's 4.86 V, measured),
+# so it is not asserted here: spiral_narrow and the starter FAIL it.
 clamp_small {
-  pad_v_ps/tt FAIL pad_v_nd/tt FAIL pad_v_ns/tt FAIL pad_v_pd/tt PASS
+  pad_v_ps/tt FAIL pad_v_nd/tt FAIL pad_v_pd/tt PASS
   lvs_fail/tt PASS drc_errors/tt PASS tank_f0/tt PASS
 }
 spiral_narrow {

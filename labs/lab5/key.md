@@ -100,14 +100,14 @@ spread (with 3922 um^2 f0 spanned 2.71-3.01 GHz over ss-ff).
 
 | corner | f0 (GHz) | S21 loss (dB) | NF added (dB) | PD (V) | PS (V) | ND (V) | NS (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.671 | 0.998 FAIL | 0.777 | 2.92 | 4.69 | 6.61 FAIL | 4.92 |
-| ss | 2.586 | 0.957 FAIL | 0.638 | 2.92 | 4.75 | 6.75 FAIL | 4.87 |
-| ff | 2.766 | 1.102 FAIL | 1.073 FAIL | 2.92 | 4.58 | 6.48 FAIL | 4.82 |
+| tt | 2.671 | 0.998 FAIL | 0.777 | 2.92 | 4.69 | 6.59 FAIL | 4.86 |
+| ss | 2.586 | 0.957 FAIL | 0.638 | 2.92 | 4.75 | 6.75 FAIL | 4.89 |
+| ff | 2.766 | 1.102 FAIL | 1.073 FAIL | 2.92 | 4.58 | 6.48 FAIL | 4.83 |
 
 Layout rows: area 0.4889 mm2, DRC 0, LVS match (sizes), dnw_dn1 5.9 um,
 diode density 6.39 mA/um, esd_metal 0.921. ND: lab 4's 20000 um lvt clamp
-with its 1000 um driver, put into the extracted netlist by hand, gives
-6.38 / 6.44 / 6.26 V: the clamp is not what holds ND up; the wiring (VDD pin
+with its 1000 um driver, put into the extracted netlist by hand, gave
+6.38 / 6.44 / 6.26 V (before the pulse bench's 10 pF rail capacitance): the clamp is not what holds ND up; the wiring (VDD pin
 to clamp 0.39 ohm, spiral p2 to clamp 0.45 ohm) and the spiral's 1.12 ohm are.
 Drawn, that clamp (25 rows per column instead of 10) would add 127 um of
 height: +0.09 mm2, a 0.58 mm2 tile against the 0.5 mm2 row.
@@ -119,7 +119,7 @@ height: +0.09 mm2, a 0.58 mm2 tile against the 0.5 mm2 row.
 | starter | `labs/lab5/starter` as given | layout checks, LVS; benches not run (PAD on no device) |
 | broken | ring gap 25 um, cut 1 um, met3 sliver, MIM 16 um | DRC, area, gap, cut, f0, loss (tt), NF added (ss) |
 | spiral_short | schematic names 2.5 turns, layout draws 1.5 | LVS |
-| clamp_small | big clamp nfet 400 um instead of 8000 um | PS, ND, NS |
+| clamp_small | big clamp nfet 400 um instead of 8000 um | PS, ND (NS does not cross the clamp: 4.98 V) |
 | tank_small | tank MIM 4 x 40 um instead of 12.5 x 40 (ss) | f0, loss, NF added |
 | spiral_narrow | tank spiral 2.5 turns, 10 um track, 300 um | ND, NS, f0 |
 
