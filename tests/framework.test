@@ -126,9 +126,12 @@ test runner-4.4 {a deck with an error finishes incomplete with the error collect
 test runner-4.5 {a bench's limit is 5x the reference's own time, at least 30 s; the timeout row names bench, corner, limit and a likely cause} -body {
     set desc [dict create n 2 benches {fast {ref_s 2} slow {ref_s 20} unknown {}}]
     set res [dict create limit_s 30 errors {{doAnalyses: TRAN:  Timestep too small; time = 1e-09}} log /x/ngspice.log]
+    dict set desc benches own {ref_s 2 limit_s 140}
     list [::silt::lab::bench_limit $desc fast] [::silt::lab::bench_limit $desc slow] [::silt::lab::bench_limit $desc unknown] \
-        [::silt::lab::bench_limit [::silt::lab::load 2] lna_sp] [::silt::lab::timeout_note $desc fast ss $res]
-} -result {30 100 300 30 {bench fast at ss stopped at its time limit (30 s, 5x the reference's 2 s); likely cause: the transient cannot converge (timestep too small): a node with no DC path, or an element value far off its range; run it by hand: silt deck 2 DIR fast ss (/x/ngspice.log)}}
+        [::silt::lab::bench_limit [::silt::lab::load 2] lna_sp] [::silt::lab::timeout_note $desc fast ss $res] \
+        [::silt::lab::bench_limit $desc own] [::silt::lab::bench_limit [::silt::lab::load 5] cell_pulse] \
+        [string range [::silt::lab::timeout_note $desc own tt [dict replace $res limit_s 140]] 0 96]
+} -result {30 100 300 30 {bench fast at ss stopped at its time limit (30 s, 5x the reference's 2 s); likely cause: the transient cannot converge (timestep too small): a node with no DC path, or an element value far off its range; run it by hand: silt deck 2 DIR fast ss (/x/ngspice.log)} 140 140 {bench own at tt stopped at its time limit (140 s, the bench's own limit; the reference takes 2 s)}}
 test runner-4.6 {the runner's ngspice sees its run folder and nothing of other grades; a process it leaves is gone when it ends} -constraints {ngspice} -body {
     set rd [file join $::env(SILT_BUILD) run46]
     set other [file join $::env(SILT_BUILD) grade other.txt]

@@ -3,16 +3,17 @@ cell    input_cell
 pins    {PAD VDD VSS NT LNA_G LNA_S LNA_D}
 files   {cell.tcl params.tcl input_cell.sch}
 flow    {script flow.tcl proc ::lab5::run bench cell_layout}
-# ref_s: the reference's own cell_pulse time at its slowest corner (s), measured
-# 2026-12-16 with SILT_JOBS=2 under load 4-5 (lib/silt/ref_seconds.tsv's 10.4 s predates
-# the 1.33 A layout); again with one section of the model library loaded (lib/silt/kit.tcl,
-# 2-core CI, one job): 9/28/10 s at tt/ss/ff. The 140 s limit lets an undersized clamp
-# finish (PD 86-130 s measured with 400-1600 um clamps: VSS floats at 0.6 V and the
-# step control crawls)
+# ref_s: the reference's own cell_pulse time at its slowest corner (s): 8.4 s at
+# ss (tt 7.9, ff 3.7; 2 cores, SILT_JOBS=2, one section of the model library,
+# the bench's 10 pF rail capacitance; measured 2026-12-16). limit_s: 5x that
+# (42 s) would stop an undersized clamp, which runs 4.5-5x longer (400 um:
+# 38-44 s at tt, PS and ND at 12-13 V): such a design must get its figures,
+# so the limit stays at 140 s (5x the 28 s the reference took before the rail
+# capacitance).
 benches {
   cell_f0    {template bench/cell_f0.spice    corners {tt ss ff}}
   cell_sp    {template bench/cell_sp.spice    corners {tt ss ff}}
-  cell_pulse {template bench/cell_pulse.spice corners {tt ss ff} ref_s 28}
+  cell_pulse {template bench/cell_pulse.spice corners {tt ss ff} ref_s 8.4 limit_s 140}
   sys_sp     {template bench/sys_sp.spice     corners {tt ss ff}}
 }
 params  {}

@@ -546,8 +546,11 @@ proc ::silt::lab::ref_seconds {desc bench} {
 
 # bench_limit: the wall-time limit of one bench run: 5x the reference's own
 # time, at least 30 s (a loaded 2-core CI machine runs 2-3x slower than the
-# machine that measured it); 300 s when the reference time is unknown.
+# machine that measured it); 300 s when the reference time is unknown. A
+# bench entry's `limit_s` sets it instead, where a legal but weaker design
+# runs far longer than the reference (lab.tcl says why).
 proc ::silt::lab::bench_limit {desc bench} {
+    if {[dict exists $desc benches $bench limit_s]} { return [dict get $desc benches $bench limit_s] }
     set r [ref_seconds $desc $bench]
     if {$r eq ""} { return $::silt::bench::timeout_s }
     expr {max(30, int(ceil(5 * $r)))}
@@ -558,7 +561,11 @@ proc ::silt::lab::bench_limit {desc bench} {
 proc ::silt::lab::timeout_note {desc bench corner res} {
     set r [ref_seconds $desc $bench]
     set lim [dict get $res limit_s]
-    set why [expr {$r ne "" ? "${lim} s, 5x the reference's $r s" : "${lim} s"}]
+    if {[dict exists $desc benches $bench limit_s]} {
+        set why "${lim} s, the bench's own limit; the reference takes $r s"
+    } else {
+        set why [expr {$r ne "" ? "${lim} s, 5x the reference's $r s" : "${lim} s"}]
+    }
     set errs [join [dict get $res errors] \n]
     if {[regexp -nocase {timestep too small} $errs]} {
         set cause "the transient cannot converge (timestep too small): a node with no DC path, or an element value far off its range"

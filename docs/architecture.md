@@ -76,7 +76,9 @@ made absolute: `::silt::kit::one_section`) and runs `ngspice -b deck.spice`
 there, in the sandbox (section 5),
 stopped at the bench's time limit: 5x the reference's own run time of that
 bench, at least 30 s (`lib/silt/ref_seconds.tsv`, or `ref_s` in the lab's
-bench entry; 300 s when unknown). A run stopped there FAILs its rows with a
+bench entry; 300 s when unknown), or the entry's `limit_s` where a legal but
+weaker design runs far longer than the reference (lab 5's cell_pulse: an
+undersized clamp takes 4.5-5x the reference's time). A run stopped there FAILs its rows with a
 note naming the bench, the corner, the limit and the likely cause read from
 the log.
 
