@@ -39,16 +39,16 @@ Written by `bin/silt sheet` from the reference solutions of the labs; do not edi
 | tank_f0 | 5 ext | GHz | 2.7 GHz +/-5% | 2.565..2.835 | 2.586 | 2.671 | 2.766 | ss | 0.02116 | PASS | - | - | - | - | - |
 | pad_v_pd | 1 sch | V | below a limit set at milestone 1 | <= 5.0 | 2.701 | 2.701 | 2.701 | tt | 2.299 | PASS | - | - | - | - | - |
 | pad_v_pd | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 2.718 | 2.718 | 2.718 | ss | 2.282 | PASS | - | 2.718 | 1.05e-05 | 2.718 | 100.0 % of 30 |
-| pad_v_pd | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 2.924 | 2.924 | 2.924 | ss | 2.076 | PASS; bench log error at ss, ff (see below) | - | - | - | - | - |
+| pad_v_pd | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 2.923 | 2.924 | 2.924 | tt | 2.076 | PASS; bench log error at ss, ff (see below) | - | - | - | - | - |
 | pad_v_ps | 1 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.511 | 3.562 | 3.61 | ss | 1.39 | PASS | - | - | - | - | - |
 | pad_v_ps | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.647 | 3.717 | 3.779 | ss | 1.221 | PASS | - | 3.718 | 0.01062 | 3.698 | 100.0 % of 30 |
-| pad_v_ps | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 4.584 | 4.688 | 4.748 | ss | 0.2517 | PASS; bench log error at ss, ff (see below) | - | - | - | - | - |
+| pad_v_ps | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 4.584 | 4.688 | 4.748 | ss | 0.2519 | PASS; bench log error at ss, ff (see below) | - | - | - | - | - |
 | pad_v_nd | 1 sch | V | below a limit set at milestone 1 | <= 5.0 | 4.668 | 4.719 | 4.768 | ss | 0.2322 | PASS | - | - | - | - | - |
 | pad_v_nd | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 4.627 | 4.665 | 4.736 | ss | 0.264 | PASS | - | 4.674 | 0.01188 | 4.65 | 100.0 % of 30 |
-| pad_v_nd | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 6.484 | 6.608 | 6.747 | ss | -1.747 | **NOT MET** at tt, ss, ff; bench log error at ss, ff (see below) | - | - | - | - | - |
+| pad_v_nd | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 6.483 | 6.586 | 6.745 | ss | -1.745 | **NOT MET** at tt, ss, ff; bench log error at ss, ff (see below) | - | - | - | - | - |
 | pad_v_ns | 1 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.859 | 3.859 | 3.859 | tt | 1.141 | PASS | - | - | - | - | - |
 | pad_v_ns | 4 sch | V | below a limit set at milestone 1 | <= 5.0 | 3.677 | 3.696 | 3.696 | tt | 1.304 | PASS | - | 3.696 | 0.001106 | 3.694 | 100.0 % of 30 |
-| pad_v_ns | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 4.824 | 4.919 | 4.919 | tt | 0.08108 | PASS; bench log error at ss, ff (see below) | - | - | - | - | - |
+| pad_v_ns | 5 ext | V | below a limit set at milestone 1 | <= 5.0 | 4.833 | 4.861 | 4.885 | ss | 0.1147 | PASS; bench log error at ss, ff (see below) | - | - | - | - | - |
 | cd_p | 1 sch | fF | 300 fF (paper) | 270..330 | 300.4 | 300.4 | 300.4 | tt | 29.58 | PASS | - | - | - | - | - |
 | cd_n | 1 sch | fF | 300 fF (paper) | 270..330 | 314.5 | 314.5 | 314.5 | tt | 15.48 | PASS | - | - | - | - | - |
 | clamp_leak | 1 sch | uA | - | <= 10 | 0.016 | 0.07421 | 0.5969 | ff | 9.403 | PASS | - | - | - | - | - |
@@ -167,17 +167,17 @@ Rows:
 | tank_f0 | GHz | ss | 2.621 | 2.586 | -0.0344 | 2.565..2.835 |  |
 | tank_f0 | GHz | ff | 2.711 | 2.766 | 0.05447 | 2.565..2.835 |  |
 | pad_v_pd | V | tt | 2.718 | 2.924 | 0.2056 | <= 5.0 |  |
-| pad_v_pd | V | ss | 2.718 | 2.924 | 0.2056 | <= 5.0 | lab 5 bench log error |
-| pad_v_pd | V | ff | 2.718 | 2.924 | 0.2056 | <= 5.0 | lab 5 bench log error |
-| pad_v_ps | V | tt | 3.717 | 4.688 | 0.9707 | <= 5.0 |  |
-| pad_v_ps | V | ss | 3.779 | 4.748 | 0.969 | <= 5.0 | lab 5 bench log error |
-| pad_v_ps | V | ff | 3.647 | 4.584 | 0.9369 | <= 5.0 | lab 5 bench log error |
-| pad_v_nd | V | tt | 4.665 | 6.608 | 1.943 | <= 5.0 |  |
-| pad_v_nd | V | ss | 4.736 | 6.747 | 2.011 | <= 5.0 | lab 5 bench log error |
-| pad_v_nd | V | ff | 4.627 | 6.484 | 1.856 | <= 5.0 | lab 5 bench log error |
-| pad_v_ns | V | tt | 3.696 | 4.919 | 1.223 | <= 5.0 |  |
-| pad_v_ns | V | ss | 3.687 | 4.874 | 1.187 | <= 5.0 | lab 5 bench log error |
-| pad_v_ns | V | ff | 3.677 | 4.824 | 1.148 | <= 5.0 | lab 5 bench log error |
+| pad_v_pd | V | ss | 2.718 | 2.923 | 0.2052 | <= 5.0 | lab 5 bench log error |
+| pad_v_pd | V | ff | 2.718 | 2.923 | 0.2052 | <= 5.0 | lab 5 bench log error |
+| pad_v_ps | V | tt | 3.717 | 4.688 | 0.9705 | <= 5.0 |  |
+| pad_v_ps | V | ss | 3.779 | 4.748 | 0.9688 | <= 5.0 | lab 5 bench log error |
+| pad_v_ps | V | ff | 3.647 | 4.584 | 0.9368 | <= 5.0 | lab 5 bench log error |
+| pad_v_nd | V | tt | 4.665 | 6.586 | 1.921 | <= 5.0 |  |
+| pad_v_nd | V | ss | 4.736 | 6.745 | 2.009 | <= 5.0 | lab 5 bench log error |
+| pad_v_nd | V | ff | 4.627 | 6.483 | 1.856 | <= 5.0 | lab 5 bench log error |
+| pad_v_ns | V | tt | 3.696 | 4.861 | 1.164 | <= 5.0 |  |
+| pad_v_ns | V | ss | 3.687 | 4.885 | 1.198 | <= 5.0 | lab 5 bench log error |
+| pad_v_ns | V | ff | 3.677 | 4.833 | 1.156 | <= 5.0 | lab 5 bench log error |
 | s11_sys | dB | tt | -13.53 | -14.06 | -0.5262 | <= -10 |  |
 | s11_sys | dB | ss | -15.2 | -14.22 | 0.9802 | <= -10 |  |
 | s11_sys | dB | ff | -11.31 | -11.2 | 0.104 | <= -10 |  |
@@ -253,9 +253,9 @@ From `spec/unmet.tsv` (the reference's figures that fail a row, with why and the
 | idd_sys | 4 | fs, 125 C, 1.2 V, schematic | 3.23589 mA | <= 3.0 | the constant-gm (beta-multiplier) bias raises the LNA current with temperature: tt 1.89/2.49/3.28 mA at -40/27/125 C (lab 2 key), more at ff and 1.32 V | a bias that holds the current over temperature (PTAT+CTAT sum) with gm kept by a wider M1; or a current limit stated for 125 C with a written reason |
 | idd_sys | 4 | fs, 125 C, 1.32 V, schematic | 3.54183 mA | <= 3.0 | the constant-gm (beta-multiplier) bias raises the LNA current with temperature: tt 1.89/2.49/3.28 mA at -40/27/125 C (lab 2 key), more at ff and 1.32 V | a bias that holds the current over temperature (PTAT+CTAT sum) with gm kept by a wider M1; or a current limit stated for 125 C with a written reason |
 | idd_sys | 4 | mc, 27 C, 1.2 V, schematic | yield 28/30, worst 3.15533 mA (run 15, seed 15) | <= 3.0 | process draws move the bias current: Idd yield 28/30, worst 3.15533 mA (run 15, seed 15); the mirror device MB and the reference draw their process separately | a nominal Idd near 2.35 mA (measured: 30/30) at the cost of S21/NF margin at ff, or larger bias devices |
-| pad_v_nd | 5 | tt, 27 C, 1.2 V, extracted | 6.608 V | <= 5.0 | negative pulse from VDD: clamp (8000 um nfet_01v8), VDD and VSS wiring (VDD pin to clamp 0.39 ohm, spiral p2 to clamp 0.45 ohm), spiral (R_dc 1.12 ohm), Dn1 (pw2nd_11v0 1100 um2, 0.89 ohm); NS, the same without the clamp, is 4.82-4.92 V; lab 4's 20000 um lvt clamp and 1000 um driver in the same netlist give 6.38/6.44/6.26 V | less series R on the ND path: a spiral of lower R_dc and the VSS return from p2 to the clamp shortened (both sides of the spiral), then lab 4's clamp (25 rows of 80 x 5 um per column instead of 10: +127 um of height, +0.09 mm2, tile 0.58 mm2 > 0.5) |
-| pad_v_nd | 5 | ss, 27 C, 1.2 V, extracted | 6.747 V | <= 5.0 | negative pulse from VDD: clamp (8000 um nfet_01v8), VDD and VSS wiring (VDD pin to clamp 0.39 ohm, spiral p2 to clamp 0.45 ohm), spiral (R_dc 1.12 ohm), Dn1 (pw2nd_11v0 1100 um2, 0.89 ohm); NS, the same without the clamp, is 4.82-4.92 V; lab 4's 20000 um lvt clamp and 1000 um driver in the same netlist give 6.38/6.44/6.26 V | less series R on the ND path: a spiral of lower R_dc and the VSS return from p2 to the clamp shortened (both sides of the spiral), then lab 4's clamp (25 rows of 80 x 5 um per column instead of 10: +127 um of height, +0.09 mm2, tile 0.58 mm2 > 0.5) |
-| pad_v_nd | 5 | ff, 27 C, 1.2 V, extracted | 6.484 V | <= 5.0 | negative pulse from VDD: clamp (8000 um nfet_01v8), VDD and VSS wiring (VDD pin to clamp 0.39 ohm, spiral p2 to clamp 0.45 ohm), spiral (R_dc 1.12 ohm), Dn1 (pw2nd_11v0 1100 um2, 0.89 ohm); NS, the same without the clamp, is 4.82-4.92 V; lab 4's 20000 um lvt clamp and 1000 um driver in the same netlist give 6.38/6.44/6.26 V | less series R on the ND path: a spiral of lower R_dc and the VSS return from p2 to the clamp shortened (both sides of the spiral), then lab 4's clamp (25 rows of 80 x 5 um per column instead of 10: +127 um of height, +0.09 mm2, tile 0.58 mm2 > 0.5) |
+| pad_v_nd | 5 | tt, 27 C, 1.2 V, extracted | 6.586 V | <= 5.0 | negative pulse from VDD: clamp (8000 um nfet_01v8), VDD and VSS wiring (VDD pin to clamp 0.39 ohm, spiral p2 to clamp 0.45 ohm), spiral (R_dc 1.12 ohm), Dn1 (pw2nd_11v0 1100 um2, 0.89 ohm); NS, the same without the clamp, is 4.83-4.89 V; lab 4's 20000 um lvt clamp and 1000 um driver in the same netlist gave 6.38/6.44/6.26 V (measured before the bench's 10 pF rail capacitance) | less series R on the ND path: a spiral of lower R_dc and the VSS return from p2 to the clamp shortened (both sides of the spiral), then lab 4's clamp (25 rows of 80 x 5 um per column instead of 10: +127 um of height, +0.09 mm2, tile 0.58 mm2 > 0.5) |
+| pad_v_nd | 5 | ss, 27 C, 1.2 V, extracted | 6.745 V | <= 5.0 | negative pulse from VDD: clamp (8000 um nfet_01v8), VDD and VSS wiring (VDD pin to clamp 0.39 ohm, spiral p2 to clamp 0.45 ohm), spiral (R_dc 1.12 ohm), Dn1 (pw2nd_11v0 1100 um2, 0.89 ohm); NS, the same without the clamp, is 4.83-4.89 V; lab 4's 20000 um lvt clamp and 1000 um driver in the same netlist gave 6.38/6.44/6.26 V (measured before the bench's 10 pF rail capacitance) | less series R on the ND path: a spiral of lower R_dc and the VSS return from p2 to the clamp shortened (both sides of the spiral), then lab 4's clamp (25 rows of 80 x 5 um per column instead of 10: +127 um of height, +0.09 mm2, tile 0.58 mm2 > 0.5) |
+| pad_v_nd | 5 | ff, 27 C, 1.2 V, extracted | 6.483 V | <= 5.0 | negative pulse from VDD: clamp (8000 um nfet_01v8), VDD and VSS wiring (VDD pin to clamp 0.39 ohm, spiral p2 to clamp 0.45 ohm), spiral (R_dc 1.12 ohm), Dn1 (pw2nd_11v0 1100 um2, 0.89 ohm); NS, the same without the clamp, is 4.83-4.89 V; lab 4's 20000 um lvt clamp and 1000 um driver in the same netlist gave 6.38/6.44/6.26 V (measured before the bench's 10 pF rail capacitance) | less series R on the ND path: a spiral of lower R_dc and the VSS return from p2 to the clamp shortened (both sides of the spiral), then lab 4's clamp (25 rows of 80 x 5 um per column instead of 10: +127 um of height, +0.09 mm2, tile 0.58 mm2 > 0.5) |
 | s21_loss_tank | 5 | tt, 27 C, 1.2 V, extracted | 0.998 dB | <= 0.8 | the tank loop carries the wiring R (MIM top to spiral p2 1.0 ohm around the spiral) beside the spiral's; the p-well/DNW junction of Dn1's pocket (2683 um2) is a lossy part of the tank C | a tank loop without the 1.0 ohm return (MIM beside the spiral's inner terminal), a smaller DNW pocket, a spiral of higher Q |
 | s21_loss_tank | 5 | ss, 27 C, 1.2 V, extracted | 0.957 dB | <= 0.8 | the tank loop carries the wiring R (MIM top to spiral p2 1.0 ohm around the spiral) beside the spiral's; the p-well/DNW junction of Dn1's pocket (2683 um2) is a lossy part of the tank C | a tank loop without the 1.0 ohm return (MIM beside the spiral's inner terminal), a smaller DNW pocket, a spiral of higher Q |
 | s21_loss_tank | 5 | ff, 27 C, 1.2 V, extracted | 1.102 dB | <= 0.8 | the tank loop carries the wiring R (MIM top to spiral p2 1.0 ohm around the spiral) beside the spiral's; the p-well/DNW junction of Dn1's pocket (2683 um2) is a lossy part of the tank C | a tank loop without the 1.0 ohm return (MIM beside the spiral's inner terminal), a smaller DNW pocket, a spiral of higher Q |
@@ -295,8 +295,8 @@ From `spec/unmet.tsv` (the reference's figures that fail a row, with why and the
 
 Bench runs whose ngspice log reports an error (their values are not to be trusted):
 
-- lab 5 cell_pulse/ss: `doAnalyses: TRAN:  Timestep too small; time = 7.68843e-09, timestep = 6.25e-23: trouble with node "xdut.xcell.nt_dn1"`
-- lab 5 cell_pulse/ff: `doAnalyses: TRAN:  Timestep too small; time = 7.12932e-09, timestep = 6.25e-23: trouble with node "xdut.xcell.nt_dn1"`
+- lab 5 cell_pulse/ss: `doAnalyses: TRAN:  Timestep too small; time = 1.12672e-08, timestep = 6.25e-23: trouble with node "xdut.xcell.nt_dn1"`
+- lab 5 cell_pulse/ff: `doAnalyses: TRAN:  Timestep too small; time = 2.24424e-08, timestep = 6.25e-23: trouble with node "xdut.xcell.nt_dn1"`
 
 ## Plots
 
@@ -334,7 +334,7 @@ Z_tank = V(nt)/I(Dn1), bench docs/plots/plot_tank_z.spice. Phase zero (resonance
 
 ![Pad voltage in the four ESD-stress modes](img/pulse.png)
 
-At tt; bench docs/plots/plot_pulse.spice (abstol 1 uA, vntol 10 uV as labs/lab5/bench/cell_pulse.spice). Peak |V(pad)| (V): lab 1 PD 2.701 PS 3.562 ND 4.719 NS 3.859; lab 4 PD 2.718 PS 3.717 ND 4.670 NS 3.697; lab 5 PD 2.924 PS 4.688 ND 6.608 NS 4.943.
+At tt; bench docs/plots/plot_pulse.spice (abstol 1 uA, vntol 10 uV as labs/lab5/bench/cell_pulse.spice). Peak |V(pad)| (V): lab 1 PD 2.701 PS 3.562 ND 4.719 NS 3.859; lab 4 PD 2.718 PS 3.717 ND 4.670 NS 3.697; lab 5 PD 2.924 PS 4.688 ND 6.608 NS 4.943; DIFFERENT FROM THE GRADED PEAKS (more than 1 %): lab 5 NS: graded 4.861 V, plot bench 4.943 V; see the bench-log errors under Not met.
 
 ### Tank spiral: L and Q against frequency
 
@@ -344,7 +344,7 @@ spiral_n1p5_w60_s2_d450, model of lib/silt/spiral.tcl (skin effect per frequency
 
 ## Provenance
 
-- generated by `bin/silt sheet` on 2026-12-16 18:19 UTC from commit 1c62a98ef008
+- generated by `bin/silt sheet` on 2026-12-16 18:57 UTC from commit 44e4ddbc6c35
 - tools: ngspice-45, XSCHEM V3.4.7, magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, gnuplot 6.0 patchlevel 2
 - kit: /opt/pdk/sky130A (open_pdks sky130A; Magic tech file version 1.0.493; no SOURCES file in this install), models `libs.tech/combined/sky130.lib.spice` md5 9c31f657d1172b651eb57a13aa27d292
 - `.spiceinit` of every run: the kit's `libs.tech/ngspice/spinit` (md5 8474e100052c2b1c4a44ce357d919a31) plus `set num_threads=1` (lib/silt/bench.tcl)
