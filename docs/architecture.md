@@ -166,7 +166,8 @@ cell    lna                      ;# top schematic lna.sch, netlisted as .subckt 
 files   {lna.sch}                ;# what a submission must contain
 benches {
   lna_sp {template bench/lna_sp.spice corners {tt ss ff}}
-}
+}                                ;# a bench may add ref_s (the reference's seconds) and
+                                 ;# limit_s (its own time limit, with the reason beside it; section 2)
 params  {}                       ;# extra {{NAME}} values
 faults  {
   lna_width_cut {file lna.sch map {{nf=8} {nf=4}} expect_fail {nf_esd s11} corners {tt}}
