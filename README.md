@@ -98,4 +98,4 @@ list of figures not yet met (`spec/unmet.tsv`) and `N passed, N failed`.
 Besides the normal grades it holds labs 2, 4 and 5 over the whole PVT grid
 and by 30-run Monte Carlo to `spec/unmet.tsv`, value by value, and the
 committed datasheet to a fresh table. A clean clone on 2 cores
-(`taskset -c 0,1 bash .ci/run`) takes about 11 minutes.
+(`taskset -c 0,1 bash .ci/run`) takes 10-12 minutes (measured 2026-12-16).
