@@ -180,14 +180,13 @@ test pvt-6.1 {stats: PVT worst = least margin (with its point); MC of the mc sta
 } -result {{pvt_worst -9.1 pvt_at {sf 1.08 V -40 C}} {pvt_worst 3.4 pvt_at {tt 1.32 V 125 C}} 2.9667 0.4163 2.5 0.333 3 {1..3 (mc)} {{3.4 (tt 1.32 V 125 C)} 2.967 0.4163 2.5 {33.3 % of 3}} {- - - - -}}
 test pvt-6.2 {docs/datasheet.md: its PVT worst and Monte Carlo cells are those of the runs above (the runs silt sheet reads)} -constraints {ngspice xschem magic netgen pdk} -body {
     set missing {}
-    set stats {}
+    set grades {}
     foreach {lab f} $::silt::pvt::sheet_runs {
         if {![info exists ::graded($lab/$f)]} { lappend missing "lab $lab $f"; continue }
-        dict for {k v} [::silt::pvt::stats $::graded($lab/$f)] {
-            dict set stats $k [dict merge [expr {[dict exists $stats $k] ? [dict get $stats $k] : {}}] $v]
-        }
+        lappend grades $::graded($lab/$f)
     }
     if {[llength $missing]} { return "not graded above: [join $missing {, }]" }
+    set stats [::silt::pvt::merged_stats $grades]
     set bad {}; set n 0
     foreach l [split [::silt::util::readfile [file join $::silt_root docs datasheet.md]] \n] {
         set c [lmap x [lrange [split $l |] 1 end-1] {string trim $x}]

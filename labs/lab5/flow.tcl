@@ -33,9 +33,10 @@
 
 set ::lab5_here [file dirname [file normalize [info script]]]
 set ::lab5_root [file normalize [file join $::lab5_here .. ..]]
-source [file join $::lab5_root lib silt spiral.tcl]
+# the grader's package (spiral models, the kit's corrections, bench::prepare), by hand as in the grader
+lappend auto_path [file join $::lab5_root lib]
+package require silt
 source [file join $::lab5_root lib silt layout.tcl]
-source [file join $::lab5_root lib silt kit.tcl]
 
 namespace eval ::lab5 {
     variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -539,18 +540,14 @@ proc ::lab5::bench {name dut corner dir {extra {}}} {
     set dfix [file join $rd dut.spice]
     writef $dfix [::silt::kit::fix_text [readf $dut]]
     set t [string map [list "{{DUT}}" $dfix] $t]
-    writef [file join $rd deck.spice] [::silt::kit::one_section [::silt::kit::fix_text [string map $map $t]] $rd]
-    writef [file join $rd .spiceinit] "[readf $pdk/sky130A/libs.tech/ngspice/spinit]\nset num_threads=1\n"
+    # deck and .spiceinit as the grader writes them (kit correction, one
+    # section of the model library, one thread): ::silt::bench::prepare
+    ::silt::bench::prepare $rd [string map $map $t] 0
     set here [pwd]; cd $rd
     try {
         catch {exec ngspice -b deck.spice < /dev/null > ngspice.log 2>@1}
     } finally { cd $here }
-    set log [readf [file join $rd ngspice.log]]
-    set res {}
-    if {[regexp {SILT-BEGIN\n(.*?)SILT-END} $log -> body]} {
-        foreach {- k v} [regexp -all -inline -line {^\s*(\w+)\s*=\s*(\S+)} $body] { dict set res $k $v }
-    }
-    return $res
+    dict get [::silt::measure::parse [readf [file join $rd ngspice.log]]] measures
 }
 
 # ---------------------------------------------------------------- run

@@ -461,18 +461,27 @@ proc ::silt::pvt::stats {g} {
     return $out
 }
 
-# sheet_stats: grade the sheet's runs (sheet_runs) on the references and
-# merge their stats. Results: the dict ::silt::report::table reads.
-proc ::silt::pvt::sheet_stats {} {
-    variable sheet_runs
+# merged_stats: the stats of several PVT/MC grades, one dict per "id:lab"
+# (a row's PVT and MC figures side by side).
+proc ::silt::pvt::merged_stats {grades} {
     set out {}
-    foreach {lab f} $sheet_runs {
-        ::silt::report::progress "lab $lab reference, $f"
-        set g [::silt::lab::grade $lab [file join $::silt::root labs lab$lab ref] sheet-[join [string map {- ""} $f] _] {} [flags $f]]
+    foreach g $grades {
         dict for {k v} [stats $g] {
             dict set out $k [dict merge [expr {[dict exists $out $k] ? [dict get $out $k] : {}}] $v]
         }
     }
     return $out
+}
+
+# sheet_stats: grade the sheet's runs (sheet_runs) on the references and
+# merge their stats. Results: the dict ::silt::report::table reads.
+proc ::silt::pvt::sheet_stats {} {
+    variable sheet_runs
+    set grades {}
+    foreach {lab f} $sheet_runs {
+        ::silt::report::progress "lab $lab reference, $f"
+        lappend grades [::silt::lab::grade $lab [file join $::silt::root labs lab$lab ref] sheet-[join [string map {- ""} $f] _] {} [flags $f]]
+    }
+    merged_stats $grades
 }
 
